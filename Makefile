@@ -1,0 +1,36 @@
+# gmc_filter: builds what the benches need before signoff runs them.
+#   make          the SAR for ngspice's d_cosim (build/sar_cosim.so, named by decks through $ROOT):
+#                 Verilator's library, built by ngspice's vlnggen script. Icarus's libvvp can't run
+#                 a second analysis in one deck (the filter bench's .op/.ac/.noise after its transient).
+#   make filter   the main job: the filter bench at the typical corner, printing its figures
+#   make test     the measurement package's pytest cases
+#   make signoff  the whole sign-off run (minutes; its last line is the verdict)
+#   make check    what CI runs: test, signoff, then the open items of signoff/pending
+PYTHON   ?= python3
+RTL      := rtl/sar.sv rtl/sar_cosim.sv
+
+all: build/sar_cosim.so
+
+# vlnggen names its library after a source ending in .v; with .sv sources it writes '.so'
+build/sar_cosim.so: $(RTL)
+	rm -rf build/vlnggen && mkdir -p build/vlnggen
+	cd build/vlnggen && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	test -f build/vlnggen/.so || { cat build/vlnggen/vlnggen.log; exit 1; }
+	mv build/vlnggen/.so $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+filter: all
+	signoff sim signoff/gmc_filter.toml filter --corner tt --samples 0
+
+signoff: all
+	signoff run signoff/gmc_filter.toml
+
+check: test all
+	status=0; signoff run signoff/gmc_filter.toml || status=$$?; \
+	echo "== signoff/pending: the rows and parts not met or not built yet"; \
+	cat signoff/pending; exit $$status
+
+.PHONY: all test filter signoff check

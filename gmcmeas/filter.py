@@ -1,0 +1,117 @@
+"""Post step of the filter bench: reads the raw files the deck wrote and prints its figures.
+
+Files in the run folder (written by benches/filter.sp):
+  filter_tran.raw   reset, calibration, offset window and the 200 kHz sine, in one transient
+  filter_ac.raw     .ac at the frozen code (ovr_en and ovr_code from DC sources), source vd ac = 1
+  filter_noise.raw  .noise at the frozen code, one differential source vd (its noise1 plot)
+Figures (the specification's "How each figure is taken"):
+  done_cycles  rising clock edges from the release of reset to the rise of done
+  vos_mv       mean differential output over 2 us after done, inputs at 0.9 V through their sources
+  hd3_dbc      HD3 of the differential output, 200 mVpp differential at 200 kHz, whole periods
+  power_mw     mean supply power over the HD3 window (after done, signal applied)
+  f3db_mhz     -3.01 dB frequency below |H| at 10 kHz
+  gain_db      |H| at 10 kHz (the ladder's DC gain is 1: R7)
+  vn_nv        input-referred noise density at 100 kHz
+"""
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import (MeasureError, crossings, f3db, hd3_dbc, rising_edges, window_mean,
+                      _interp_logf)
+from .raw import RawFileError, read_raw
+
+F_SIG = 200e3          # Hz, the HD3 tone
+SETTLE_PERIODS = 1     # periods of the tone left out after it starts
+FFT_PERIODS = 2        # whole periods in the FFT
+VOS_WINDOW = 2e-6      # s after done
+F_NOISE = 100e3        # Hz
+
+
+def _plot(path: Path, want: str):
+    for p in read_raw(path):
+        if want in p.name.lower():
+            return p
+    raise RawFileError(path, f"no plot named like '{want}'")
+
+
+def _vec(plot, path, *names):
+    for n in names:
+        if n in plot:
+            return plot[n].real
+    raise RawFileError(path, f"no vector {' or '.join(names)}")
+
+
+def measure_tran(path: Path) -> dict[str, float]:
+    p = _plot(path, "transient")
+    t = _vec(p, path, "time")
+    vdd = _vec(p, path, "v(vdd)", "vdd")
+    half = float(np.median(vdd)) / 2
+    rst = _vec(p, path, "v(rst_n)", "rst_n")
+    done = _vec(p, path, "v(done)", "done")
+    clk = _vec(p, path, "v(clk)", "clk")
+    vind = _vec(p, path, "v(vd)", "vd")
+    out_d = _vec(p, path, "v(outp)", "outp") - _vec(p, path, "v(outn)", "outn")
+    i_vdd = _vec(p, path, "i(vdd)", "vdd#branch")
+    t_rel = crossings(t, rst, half)
+    t_done = crossings(t, done, half)
+    if len(t_rel) == 0:
+        raise MeasureError("reset is never released")
+    if len(t_done) == 0:
+        raise MeasureError("done never rises")
+    t_rel, t_done = t_rel[0], t_done[0]
+    amp = np.max(np.abs(vind))
+    started = np.nonzero(np.abs(vind) > 0.01 * amp)[0] if amp > 0 else []
+    if len(started) == 0:
+        raise MeasureError("the 200 kHz input never starts")
+    t_sig = t[max(started[0] - 1, 0)]      # the last point before the sine leaves zero
+    if t_done + VOS_WINDOW > t_sig:
+        raise MeasureError(f"the offset window ends at {t_done + VOS_WINDOW:g} s, after the sine "
+                           f"starts at {t_sig:g} s")
+    t0 = t_sig + SETTLE_PERIODS / F_SIG
+    t1 = t0 + FFT_PERIODS / F_SIG
+    return {
+        "done_cycles": rising_edges(t, clk, half, t_rel, t_done),
+        "vos_mv": 1e3 * window_mean(t, out_d, t_done, t_done + VOS_WINDOW),
+        "hd3_dbc": hd3_dbc(t, out_d, F_SIG, t0, FFT_PERIODS),
+        "power_mw": 1e3 * window_mean(t, -vdd * i_vdd, t0, t1),
+    }
+
+
+def measure_ac(path: Path) -> dict[str, float]:
+    p = _plot(path, "ac")
+    f = _vec(p, path, "frequency")
+    h = p["v(outp)"] - p["v(outn)"] if "v(outp)" in p else p["outp"] - p["outn"]
+    return {
+        "f3db_mhz": f3db(f, h) / 1e6,
+        "gain_db": _interp_logf(f, 20 * np.log10(np.abs(h)), 10e3),
+    }
+
+
+def measure_noise(path: Path) -> dict[str, float]:
+    p = _plot(path, "noise spectral density")
+    f = _vec(p, path, "frequency")
+    inoise = _vec(p, path, "inoise_spectrum")
+    return {"vn_nv": 1e9 * 10 ** _interp_logf(f, np.log10(inoise), F_NOISE)}
+
+
+def main(argv: list[str]) -> int:
+    d = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    figs: dict[str, float] = {}
+    steps = ((measure_tran, "filter_tran.raw"), (measure_ac, "filter_ac.raw"),
+             (measure_noise, "filter_noise.raw"))
+    for fn, name in steps:
+        path = d / name
+        try:
+            figs.update(fn(path))
+        except (RawFileError, MeasureError, KeyError) as e:
+            print(f"gmcmeas: {path}: {e}" if not isinstance(e, RawFileError) else f"gmcmeas: {e}",
+                  file=sys.stderr)
+            return 2
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0

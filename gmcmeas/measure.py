@@ -1,0 +1,110 @@
+"""The specification's figures, from arrays (section "How each figure is taken").
+
+f3db        frequency where |H| is 3.01 dB below |H| at 10 kHz (log-frequency interpolation)
+hd3_dbc     third harmonic against the fundamental, by FFT over whole periods
+window_mean time-weighted mean over a window (offset, power)
+rising_edges rising crossings of a threshold in a window (done_cycles)
+spread      sigma over mean of a set of figures
+input_referred_noise  output noise density over |H| from the one differential source, at a frequency
+"""
+from __future__ import annotations
+
+import numpy as np
+
+F_REF = 10e3        # Hz: the pass-band reference of f3db
+DROP_DB = 3.01      # dB below the reference
+
+
+class MeasureError(Exception):
+    """A figure that the data can't give: it is never replaced by a number."""
+
+
+def _interp_logf(freq, y, f):
+    freq = np.asarray(freq, float)
+    if f < freq[0] or f > freq[-1]:
+        raise MeasureError(f"{f:g} Hz lies outside the sweep {freq[0]:g}..{freq[-1]:g} Hz")
+    return float(np.interp(np.log10(f), np.log10(freq), np.asarray(y, float)))
+
+
+def f3db(freq, h, f_ref: float = F_REF) -> float:
+    """-3.01 dB frequency of the response h(freq) (complex or magnitude), in Hz."""
+    freq = np.asarray(freq, float).real
+    mag_db = 20 * np.log10(np.maximum(np.abs(np.asarray(h)), 1e-300))
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the frequency vector is not a rising sweep")
+    ref = _interp_logf(freq, mag_db, f_ref)
+    target = ref - DROP_DB
+    start = np.searchsorted(freq, f_ref)
+    below = np.nonzero(mag_db[start:] <= target)[0]
+    if len(below) == 0:
+        raise MeasureError(f"|H| never falls {DROP_DB} dB below its value at {f_ref:g} Hz")
+    i = start + below[0]
+    if i == 0:
+        raise MeasureError("the response starts below the -3 dB level")
+    x0, x1 = np.log10(freq[i - 1]), np.log10(freq[i])
+    y0, y1 = mag_db[i - 1], mag_db[i]
+    return float(10 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def _uniform(t, v, t0, t1, n):
+    t = np.asarray(t, float)
+    if t0 < t[0] or t1 > t[-1] + 1e-15:
+        raise MeasureError(f"window {t0:g}..{t1:g} s lies outside the run {t[0]:g}..{t[-1]:g} s")
+    tu = t0 + (t1 - t0) * np.arange(n) / n
+    return np.interp(tu, t, np.asarray(v, float))
+
+
+def hd3_dbc(t, v, f0: float, t0: float, periods: int, points_per_period: int = 256) -> float:
+    """HD3 in dBc of v over `periods` whole periods of f0 from t0 (resampled uniformly)."""
+    if periods < 1:
+        raise MeasureError("at least one whole period is needed")
+    n = periods * points_per_period
+    x = _uniform(t, v, t0, t0 + periods / f0, n)
+    spec = np.abs(np.fft.rfft(x - np.mean(x)))
+    fund, third = spec[periods], spec[3 * periods]
+    if fund <= 0:
+        raise MeasureError("no fundamental in the window")
+    return float(20 * np.log10(max(third, 1e-30) / fund))
+
+
+def window_mean(t, v, t0: float, t1: float) -> float:
+    """Time-weighted mean of v over t0..t1."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if not t[0] <= t0 < t1 <= t[-1] + 1e-15:
+        raise MeasureError(f"window {t0:g}..{t1:g} s lies outside the run {t[0]:g}..{t[-1]:g} s")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (t1 - t0))
+
+
+def crossings(t, v, level: float, rising: bool = True) -> np.ndarray:
+    """Times where v crosses level upward (or downward), linearly interpolated."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    if rising:
+        idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    return t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def rising_edges(t, v, level: float, t0: float, t1: float) -> int:
+    """Rising crossings of level with t0 < time <= t1."""
+    c = crossings(t, v, level)
+    return int(np.count_nonzero((c > t0) & (c <= t1)))
+
+
+def spread(values) -> float:
+    """Sigma (n - 1) over mean."""
+    x = np.asarray(values, float)
+    if len(x) < 2:
+        raise MeasureError("a spread needs two figures or more")
+    return float(np.std(x, ddof=1) / np.mean(x))
+
+
+def input_referred_noise(freq, onoise, h, f: float) -> float:
+    """Input-referred density at f: output density over |H| from the one differential source."""
+    dens = np.abs(np.asarray(onoise)) / np.maximum(np.abs(np.asarray(h)), 1e-300)
+    return 10 ** _interp_logf(freq, np.log10(dens), f)

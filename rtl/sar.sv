@@ -1,0 +1,60 @@
+// sar: successive-approximation search of the 6-bit tuning code (architecture, "Tuning and calibration").
+// After reset it waits N_START cycles with the MSB trial applied, then tries each bit MSB first for
+// 2*HALF cycles: HALF with pol = 1 (+v_cal), HALF with pol = 0 (-v_cal); smp is high in the last cycle of
+// each half, when the master samples. At the edge that ends a bit the comparator's decision is read:
+// cmp = 1 means G_rep*R_sc > 1 (G too high), so the bit is cleared. Rounding to the nearest code comes
+// from the DAC: the replica's output is half an I_lsb below the filter's at every code, so this plain
+// search ends on the code nearest the target. After bit 0 the code freezes and done rises.
+// Reset is asynchronous: !rst_n or ovr_en (an override holds the search; its release calibrates again).
+`timescale 1ns/1ps
+module sar #(
+    parameter int N_START = 32,  // cycles for bias, DAC and replica to settle after reset
+    parameter int HALF    = 10   // cycles in each polarity: the SC node halves its error each clock
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       ovr_en,
+    input  logic       cmp,
+    output logic [5:0] sar_code,
+    output logic       pol,
+    output logic       smp,
+    output logic       done
+);
+    logic       arst_n;
+    logic       waiting;
+    logic [7:0] cnt;     // cycles within the start wait or within one bit trial
+    logic [2:0] bit_i;   // the bit under trial, 5 down to 0
+    logic [5:0] res;     // bits decided so far
+
+    assign arst_n = rst_n & ~ovr_en;
+
+    always_ff @(posedge clk or negedge arst_n) begin
+        if (!arst_n) begin
+            waiting <= 1'b1;
+            cnt     <= '0;
+            bit_i   <= 3'd5;
+            res     <= '0;
+            done    <= 1'b0;
+        end else if (waiting) begin
+            if (cnt == 8'(N_START - 1)) begin
+                waiting <= 1'b0;
+                cnt     <= '0;
+            end else begin
+                cnt <= cnt + 8'd1;
+            end
+        end else if (!done) begin
+            if (cnt == 8'(2 * HALF - 1)) begin
+                cnt <= '0;
+                if (!cmp) res[bit_i] <= 1'b1;  // G still low with this bit set: keep it
+                if (bit_i == 3'd0) done <= 1'b1;
+                else bit_i <= bit_i - 3'd1;
+            end else begin
+                cnt <= cnt + 8'd1;
+            end
+        end
+    end
+
+    assign sar_code = done ? res : (res | (6'b000001 << bit_i));
+    assign pol      = waiting | done | (cnt < 8'(HALF));
+    assign smp      = ~waiting & ~done & ((cnt == 8'(HALF - 1)) | (cnt == 8'(2 * HALF - 1)));
+endmodule

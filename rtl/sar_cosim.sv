@@ -1,0 +1,19 @@
+// sar_cosim: the SAR as ngspice's d_cosim sees it, one input vector and one output vector.
+// din  = {cmp, ovr_en, rst_n, clk}
+// dout = {done, smp, pol, sar_code[5:0]}
+`timescale 1ns/1ps
+module sar_cosim (
+    input  logic [3:0] din,
+    output logic [8:0] dout
+);
+    sar u_sar (
+        .clk     (din[0]),
+        .rst_n   (din[1]),
+        .ovr_en  (din[2]),
+        .cmp     (din[3]),
+        .sar_code(dout[5:0]),
+        .pol     (dout[6]),
+        .smp     (dout[7]),
+        .done    (dout[8])
+    );
+endmodule

@@ -1,0 +1,154 @@
+"""Cases of the measurement package: a known RC response, a known tone pair, garbled raw files,
+and the noise bench's differential input referral (design review R11)."""
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from gmcmeas import (MeasureError, RawFileError, f3db, hd3_dbc, input_referred_noise, read_raw,
+                     window_mean, rising_edges)
+
+from conftest import ROOT
+
+R, C = 10e3, 15.9155e-12          # fc = 1/(2 pi R C) = 1.000 MHz
+
+
+def test_rc_analytic():
+    f = np.logspace(3, 8, 301)
+    _, h = signal.freqs([1.0], [R * C, 1.0], worN=2 * np.pi * f)
+    assert f3db(f, h) == pytest.approx(1 / (2 * math.pi * R * C), rel=2e-3)
+
+
+def test_rc_through_ngspice_raw(ngspice):
+    d = ngspice(f"""rc low-pass
+V1 in 0 dc 0 ac 1
+R1 in out {R}
+C1 out 0 {C}
+.control
+set filetype=binary
+ac dec 50 1k 100Meg
+write rc.raw v(out)
+.endc
+.end
+""")
+    ac = read_raw(d / "rc.raw")[0]
+    assert ac.complex
+    fc = f3db(ac["frequency"].real, ac["v(out)"])
+    assert fc == pytest.approx(1 / (2 * math.pi * R * C), rel=2e-3)
+
+
+def test_rc_never_falls():
+    f = np.logspace(3, 5, 50)
+    with pytest.raises(MeasureError):
+        f3db(f, np.ones_like(f))
+
+
+def test_tone_pair():
+    f0, a1, a3 = 200e3, 0.1, 0.1 * 10 ** (-42 / 20)
+    rng = np.random.default_rng(20261220)          # uneven steps, as a transient writes them
+    t = np.cumsum(rng.uniform(2e-9, 8e-9, 4000))
+    v = 0.9 + a1 * np.sin(2 * np.pi * f0 * t) + a3 * np.sin(3 * 2 * np.pi * f0 * t + 0.3)
+    assert hd3_dbc(t, v, f0, 1e-6, 2) == pytest.approx(-42.0, abs=0.05)
+
+
+def test_tone_pair_window_outside_run():
+    t = np.linspace(0, 5e-6, 1000)
+    with pytest.raises(MeasureError):
+        hd3_dbc(t, np.sin(t), 200e3, 1e-6, 2)
+
+
+def test_window_mean_and_edges():
+    t = np.linspace(0, 1e-6, 1001)
+    assert window_mean(t, 2 * t / 1e-6, 0, 1e-6) == pytest.approx(1.0)
+    clk = np.where((t % 100e-9) < 50e-9, 0.0, 1.8)
+    assert rising_edges(t, clk, 0.9, 0, 1e-6) == 10
+
+
+@pytest.mark.parametrize("damage", ["empty", "truncated", "garbled_header", "garbled_values",
+                                    "not_a_number"])
+def test_garbled_raw(ngspice, damage):
+    d = ngspice("""rc for damage
+V1 in 0 dc 0 ac 1
+R1 in out 10k
+C1 out 0 16p
+.control
+set filetype=binary
+ac dec 10 1k 10Meg
+write good.raw v(out)
+set filetype=ascii
+write good_ascii.raw v(out)
+.endc
+.end
+""")
+    good = (d / "good.raw").read_bytes()
+    bad = d / "bad.raw"
+    if damage == "empty":
+        bad.write_bytes(b"")
+    elif damage == "truncated":
+        bad.write_bytes(good[: len(good) - 100])
+    elif damage == "garbled_header":
+        bad.write_bytes(good.replace(b"No. Points:", b"No. Pxints:"))
+    elif damage == "garbled_values":
+        txt = (d / "good_ascii.raw").read_bytes()
+        bad.write_bytes(txt.replace(b"\t1\t", b"\t1\tx", 1).replace(b"\n1\t", b"\n1\tzz", 1))
+    else:
+        txt = (d / "good_ascii.raw").read_text()
+        head, _, vals = txt.partition("Values:\n")
+        lines = vals.splitlines()
+        lines[1] = "\tnan,nan"
+        bad.write_text(head + "Values:\n" + "\n".join(lines) + "\n")
+    with pytest.raises(RawFileError) as e:
+        read_raw(bad)
+    assert str(bad) in str(e.value)
+    # The bench's post step stops with a non-zero exit that names the file, and prints no figure.
+    run = d / "run"
+    run.mkdir()
+    (run / "filter_tran.raw").write_bytes(bad.read_bytes())
+    r = subprocess.run([sys.executable, "-m", "gmcmeas", "filter", str(run)], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0
+    assert "filter_tran.raw" in r.stderr
+    assert "=" not in r.stdout
+
+
+def test_noise_differential_referral(ngspice):
+    """R11: one differential source split +-1/2 into the two 2 kohm legs. Into a differential load
+    a noiseless R_L across the legs, the divider is H = R_L/(R_L + 4k); the two legs' noise reaches
+    the output as sqrt(4kT 4k) H, so the input-referred density is sqrt(4kT 4k) (8.14 nV/rtHz):
+    the package's referral must give that, not twice or half of it."""
+    rl = 10e3
+    d = ngspice(f"""differential referral
+Vd vd 0 dc 0 ac 1
+Ep sp cm vd 0 0.5
+En sn cm vd 0 -0.5
+Vcm cm 0 0.9
+Rsp sp inp 2k noisy=1
+Rsn sn inn 2k noisy=1
+Rl inp inn {rl} noisy=0
+.options temp=27 tnom=27
+.control
+set filetype=binary
+ac dec 10 10k 1Meg
+write ac.raw v(inp) v(inn)
+noise v(inp,inn) Vd dec 10 10k 1Meg
+setplot noise1
+write noise.raw
+.endc
+.end
+""")
+    ac = read_raw(d / "ac.raw")[0]
+    nz = [p for p in read_raw(d / "noise.raw") if "spectral" in p.name.lower()][0]
+    f = ac["frequency"].real
+    h = ac["v(inp)"] - ac["v(inn)"]
+    kt4 = 4 * 1.380649e-23 * 300.15
+    gain = rl / (rl + 4e3)
+    expected = math.sqrt(kt4 * 4e3)
+    assert np.abs(h[0]) == pytest.approx(gain, rel=1e-6)
+    ours = input_referred_noise(f, nz["onoise_spectrum"].real, h, 100e3)
+    assert ours == pytest.approx(expected, rel=1e-3)
+    assert ours == pytest.approx(
+        10 ** np.interp(5.0, np.log10(nz["frequency"].real), np.log10(nz["inoise_spectrum"].real)),
+        rel=1e-3)
