@@ -7,7 +7,6 @@ filter: calibration from reset, offset, HD3 and power in one transient; .ac and 
 .include levels/gmc_core.sp
 .param t_rel = 2u
 + t_sig = 22u
-.param tlead = 0
 Vdd vdd 0 {vdd}
 Vref vref 0 0.9
 Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
@@ -36,7 +35,6 @@ Clp outp 0 2p
 Cln outn 0 2p
 Xcore vdd 0 vref inp inn outp outn clk ovr_en ovr0 ovr1 ovr2 ovr3 ovr4 ovr5
 + sar0 sar1 sar2 sar3 sar4 sar5 pol smp cmp code0 code1 code2 code3 code4 code5 gmc_core
-+ tlead={tlead}
 * The SAR (rtl/sar.sv) through d_cosim (Verilator's library: make); the first node of each
 * vector is its MSB
 .model sar_lib d_cosim simulation="$ROOT/build/sar_cosim.so"

@@ -1,0 +1,12 @@
+"""Generated files equal what their generators write now."""
+import subprocess
+import sys
+
+from conftest import ROOT
+
+
+def test_itune_dac_netlist(tmp_path):
+    out = tmp_path / "itune_dac.sp"
+    subprocess.run([sys.executable, str(ROOT / "tools/itune_dac_netlist.py"), str(out)], check=True,
+                   timeout=60)
+    assert out.read_text() == (ROOT / "cells/itune_dac.sp").read_text()
