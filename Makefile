@@ -2,6 +2,7 @@
 #   make          the SAR for ngspice's d_cosim (build/sar_cosim.so, named by decks through $ROOT):
 #                 Verilator's library, built by ngspice's vlnggen script. Icarus's libvvp can't run
 #                 a second analysis in one deck (the filter bench's .op/.ac/.noise after its transient).
+#   make setup    Debian and Python packages (tools/setup.sh); filter and check run it first
 #   make filter   the main job: the filter bench at the typical corner, printing its figures
 #   make test     the measurement package's pytest cases
 #   make signoff  the whole sign-off run (minutes; its last line is the verdict)
@@ -19,18 +20,21 @@ build/sar_cosim.so: $(RTL)
 	test -f build/vlnggen/.so || { cat build/vlnggen/vlnggen.log; exit 1; }
 	mv build/vlnggen/.so $@
 
+setup:
+	bash tools/setup.sh
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-filter: all
+filter: setup all
 	signoff sim signoff/gmc_filter.toml filter --corner tt --samples 0
 
 signoff: all
 	signoff run signoff/gmc_filter.toml
 
-check: test all
+check: setup test all
 	status=0; signoff run signoff/gmc_filter.toml || status=$$?; \
 	echo "== signoff/pending: the rows and parts not met or not built yet"; \
 	cat signoff/pending; exit $$status
 
-.PHONY: all test filter signoff check
+.PHONY: all setup test filter signoff check

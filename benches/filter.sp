@@ -1,40 +1,16 @@
 filter: calibration from reset, offset, HD3 and power in one transient; .ac and .noise at the frozen code
 * The specification's "How each figure is taken"; the post step (python3 -m gmcmeas filter) reads
-* the raw files written here. 2 kohm source in each input leg, 2 pF on each output. One
-* differential source vd, split +-1/2 (R11), serves the sine, .ac and .noise.
+* the raw files written here. After the transient the deck is reloaded with lin_run = 1 and
+* frozen_code = the code frozen at done (alterparam and reset); d_cosim holds the SAR's outputs
+* low at an operating point, so the DAC takes ovr_code (R6).
 .include levels/ladder.sp
 .include levels/master.sp
 .include levels/gmc_core.sp
+.include benches/fixture.sp
+* reset released at t_rel; the offset window (2 us after done) lies before the sine at t_sig = 22 us
+* as long as done comes within 200 cycles (t_rel + 20 us)
 .param t_rel = 2u
-+ t_sig = 22u
-Vdd vdd 0 {vdd}
-Vref vref 0 0.9
-Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 Vrst rst_n 0 pwl(0 0 {t_rel} 0 {t_rel + 1n} {vdd})
-* ovr_en and ovr_code: low in the transient (lin_run = 0); for .op, .ac and .noise (lin_run = 1) the deck
-* is reloaded with ovr_en high and ovr_code = the frozen code from DC sources, through the
-* transistor-level override mux (R6). d_cosim holds the SAR's outputs low at an operating point.
-.param lin_run = 0 frozen_code = 0
-.func codebit(cc, kk) {floor(cc/2**kk) - 2*floor(cc/2**(kk+1))}
-Vovr_en ovr_en 0 {lin_run*vdd}
-Vovr0 ovr0 0 {lin_run*vdd*codebit(frozen_code, 0)}
-Vovr1 ovr1 0 {lin_run*vdd*codebit(frozen_code, 1)}
-Vovr2 ovr2 0 {lin_run*vdd*codebit(frozen_code, 2)}
-Vovr3 ovr3 0 {lin_run*vdd*codebit(frozen_code, 3)}
-Vovr4 ovr4 0 {lin_run*vdd*codebit(frozen_code, 4)}
-Vovr5 ovr5 0 {lin_run*vdd*codebit(frozen_code, 5)}
-* input: legs at 0.9 V through their 2 kohm sources until t_sig (the offset window lies after
-* done and before it: done at <= 200 cycles is t_rel + 20 us), then 200 mVpp differential, 200 kHz
-Vd vd 0 dc 0 sin(0 0.1 200k {t_sig}) ac 1
-Ep sp cm vd 0 0.5
-En sn cm vd 0 -0.5
-Vcm cm 0 0.9
-Rsp sp inp 2k
-Rsn sn inn 2k
-Clp outp 0 2p
-Cln outn 0 2p
-Xcore vdd 0 vref inp inn outp outn clk ovr_en ovr0 ovr1 ovr2 ovr3 ovr4 ovr5
-+ sar0 sar1 sar2 sar3 sar4 sar5 pol smp cmp code0 code1 code2 code3 code4 code5 gmc_core
 * The SAR (rtl/sar.sv) through d_cosim (Verilator's library: make); the first node of each
 * vector is its MSB
 .model sar_lib d_cosim simulation="$ROOT/build/sar_cosim.so"

@@ -47,7 +47,7 @@ XM1N  dn gn sn vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.6 
 * the other half's gate (which moves opposite) into this half's drain (measured: 0.04 deg at 1 MHz, tt).
 XCNP  gn dp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCNN  gp dn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* R1: four units, two series pairs in parallel (= one unit, 19.88 kohm); common centroid in layout
+* R1: four units, two series pairs in parallel (= one unit, rk*19.21 kohm); common centroid in layout
 XR1A  sp r1a vss sky130_fd_pr__res_high_po w=1.41 l={lr1}
 XR1B  r1a sn vss sky130_fd_pr__res_high_po w=1.41 l={lr1}
 XR1C  sp r1c vss sky130_fd_pr__res_high_po w=1.41 l={lr1}
@@ -95,8 +95,9 @@ XMK1N out1n vbpc c1n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=3 as=3 pd=
 XMO2N c2n a3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.5 as=1.5 pd=11 ps=11
 XMK2N out2n vbpc c2n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=3 as=3 pd=20.6 ps=20.6
 * CM sinks, cascoded: main sink 0.8*Itune from the itune diode (W = 32 vs 40, L = 4 um for flicker);
-* trim sink W/L = 1 on cm1/cm2, ~0.15*Itune nominal, small gate (the CMFB follower drives 8 of them) (the CMFB trims only the mismatch: small trim gm, so
-* the CM loop's crossover stays within its PI range over 1 to 4 pairs)
+* trim sink W/L = 1 on cm1/cm2, ~0.15*Itune nominal, small gate (the CMFB follower drives 8 of
+* them); the CMFB trims only the mismatch: small trim gm, so the CM loop's crossover stays within
+* its PI range over 1 to 4 pairs
 XMM1P s1p itune vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=10 as=10 pd=66.6 ps=66.6
 XMR1P s1p cm1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 XMN1P out1p vbnc s1p vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=3 as=3 pd=20.6 ps=20.6

@@ -1,0 +1,57 @@
+code_sweep: the whole filter's -3 dB frequency at every ovr_code, and the code nearest 1.00 MHz (R3)
+* The exhaustive sweep that the filter bench's frozen code is held to: ovr_en high and ovr_code from
+* DC sources (lin_run = 1), the SAR's pins low, .ac at each of the 64 codes. Prints the code whose
+* f3db lies nearest 1.00 MHz (best_code), its f3db and its neighbours', and the ends of the range.
+.include levels/ladder.sp
+.include levels/master.sp
+.include levels/gmc_core.sp
+.include benches/fixture.sp
+Vrst rst_n 0 0
+Vsar sar_lo 0 0
+Rs0 sar0 sar_lo 1
+Rs1 sar1 sar_lo 1
+Rs2 sar2 sar_lo 1
+Rs3 sar3 sar_lo 1
+Rs4 sar4 sar_lo 1
+Rs5 sar5 sar_lo 1
+Rpol pol sar_lo 1
+Rsmp smp sar_lo 1
+.control
+let f3s = vector(64)
+let code = 0
+while code < 64
+  alterparam lin_run = 1
+  alterparam frozen_code = $&code
+  reset
+  ac dec 40 10k 10Meg
+  let h = v(outp) - v(outn)
+  meas ac g10k find vdb(h) at=10k
+  let lim = g10k - 3.01
+  meas ac f3 when vdb(h)=lim
+  let f3s[code] = f3/1e6
+  let code = code + 1
+end
+let err = abs(f3s - 1)
+let best = 0
+let k = 0
+while k < 64
+  if err[k] < err[best]
+    let best = k
+  end
+  let k = k + 1
+end
+let f_best = f3s[best]
+let lo = best - 1*(best gt 0)
+let hi = best + 1*(best lt 63)
+let f_below = f3s[lo]
+let f_above = f3s[hi]
+let f_c0 = f3s[0]
+let f_c63 = f3s[63]
+echo "best_code = $&best"
+echo "f3db_best_mhz = $&f_best"
+echo "f3db_below_mhz = $&f_below"
+echo "f3db_above_mhz = $&f_above"
+echo "f3db_code0_mhz = $&f_c0"
+echo "f3db_code63_mhz = $&f_c63"
+.endc
+.end

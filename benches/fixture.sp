@@ -1,0 +1,28 @@
+* fixture: the specification's set-up around gmc_core, shared by the filter bench and the code
+* sweep: 2 kohm source in each input leg, 2 pF on each output, one differential source vd split
+* +-1/2 (R11) that serves the sine, .ac and .noise. ovr_en and ovr_code come from DC sources:
+* low while lin_run = 0; with lin_run = 1, ovr_en is high and ovr_code = frozen_code, through the
+* transistor-level override mux (R6).
+.param t_sig = 22u lin_run = 0 frozen_code = 0
+.func codebit(cc, kk) {floor(cc/2**kk) - 2*floor(cc/2**(kk+1))}
+Vdd vdd 0 {vdd}
+Vref vref 0 0.9
+Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Vovr_en ovr_en 0 {lin_run*vdd}
+Vovr0 ovr0 0 {lin_run*vdd*codebit(frozen_code, 0)}
+Vovr1 ovr1 0 {lin_run*vdd*codebit(frozen_code, 1)}
+Vovr2 ovr2 0 {lin_run*vdd*codebit(frozen_code, 2)}
+Vovr3 ovr3 0 {lin_run*vdd*codebit(frozen_code, 3)}
+Vovr4 ovr4 0 {lin_run*vdd*codebit(frozen_code, 4)}
+Vovr5 ovr5 0 {lin_run*vdd*codebit(frozen_code, 5)}
+* input: both legs at 0.9 V through their sources until t_sig, then 200 mVpp differential, 200 kHz
+Vd vd 0 dc 0 sin(0 0.1 200k {t_sig}) ac 1
+Ep sp cm vd 0 0.5
+En sn cm vd 0 -0.5
+Vcm cm 0 0.9
+Rsp sp inp 2k
+Rsn sn inn 2k
+Clp outp 0 2p
+Cln outn 0 2p
+Xcore vdd 0 vref inp inn outp outn clk ovr_en ovr0 ovr1 ovr2 ovr3 ovr4 ovr5
++ sar0 sar1 sar2 sar3 sar4 sar5 pol smp cmp code0 code1 code2 code3 code4 code5 gmc_core

@@ -1,0 +1,52 @@
+* clkgen: two-phase non-overlapping clock from the 10 MHz clk.
+* Ports: vdd vss clk phi1 phi1b phi2 phi2b (all 0/vdd CMOS levels).
+* phi1 lies inside clk high and phi2 inside clk low (each ends one buffer delay after its
+* clk edge). A cross-coupled NOR pair starts each phase only after the other has fallen at
+* its own output pin; the gap is a feedback delay line of two loaded stages plus a NOR:
+* 3.7 ns at ff_cold, 6.3 ns at tt, 13 ns at ss_cold. cds closes its sampling in this gap.
+.subckt clkgen vdd vss clk phi1 phi1b phi2 phi2b
+* input buffer: restores slow edges, gives both senses of clk
+Xb0 clk ckb vdd vss clkgen_inv wn=0.65 wp=1.3
+Xb1 ckb ck vdd vss clkgen_inv wn=0.65 wp=1.3
+* phi1 side: a1 = NOR(ckb, phi2 delayed): high only with clk high and phi2 fallen D ago
+Xg1 ckb f2 a1 vdd vss clkgen_nor2
+* phi1b one stage, phi1 two stages from a1: the TG's pfet turns off just before its nfet
+Xo1 a1 phi1b vdd vss clkgen_inv wn=2 wp=4
+Xo2 a1 e1 vdd vss clkgen_inv wn=1 wp=2
+Xo3 e1 phi1 vdd vss clkgen_inv wn=2 wp=4
+* phi2 side: a2 = NOR(ck, phi1 delayed): high only with clk low and phi1 fallen D ago
+Xg2 ck f1 a2 vdd vss clkgen_nor2
+Xo4 a2 phi2b vdd vss clkgen_inv wn=2 wp=4
+Xo5 a2 e2 vdd vss clkgen_inv wn=1 wp=2
+Xo6 e2 phi2 vdd vss clkgen_inv wn=2 wp=4
+* delay lines in the cross feedback only: each phase ends one buffer after its clk edge
+* and starts D after the other phase has fallen at its own pin (D = the non-overlap)
+Xd1 phi1 b1 vdd vss clkgen_dly
+Xd2 b1 f1 vdd vss clkgen_dly
+Xd3 phi2 b2 vdd vss clkgen_dly
+Xd4 b2 f2 vdd vss clkgen_dly
+.ends clkgen
+
+* inverter; wn, wp in um. Logic sizes: pfet twice the nfet for about equal edges.
+.subckt clkgen_inv a y vdd vss wn=0.65 wp=1.3
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15
+.ends clkgen_inv
+
+* 2-input NOR: series pfets 4x the nfets
+.subckt clkgen_nor2 a b y vdd vss
+XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
+XMpb y b x vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
+.ends clkgen_nor2
+
+* delay stage of the non-overlap line: L = 1 um devices into 50 fF of MIM, about 1.8 ns a
+* stage at ff_cold (gap 3.7 ns; 6.3 ns at tt, 13 ns at ss_cold, phi1 still 37 ns wide)
+.subckt clkgen_dly a y vdd vss
+XMn yb a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XMp yb a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1
+XC yb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMn2 y yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMp2 y yb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends clkgen_dly

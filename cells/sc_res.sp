@@ -1,0 +1,49 @@
+* sc_res: switched-capacitor resistor loading the replica's out1 pair, R_sc = 1/G_rep.
+* Ports: vdd vss vref outp outn capp capn phi1 phi1b phi2 phi2b
+*   outp, outn: the SC node (replica out1p/out1n), carries the hold cap
+*   capp, capn: capacitor side of the phi1 switches, where cds samples v_out (review case 2)
+*   phi1/phi1b, phi2/phi2b: non-overlapping phases from clkgen
+* Each side is its own SC resistor to vref: Cg (top plate) goes to the node in phi1 and to
+* vref in phi2, so R_se = 1/(f Cg) per side and R_sc = 2/(f Cg) differential. With
+* Cg + C1 (mean) = 2 C_sc = 2.513 pF, R_sc = 1/(f C_sc) = 79.6 kohm at 10 MHz (C_sc = 1.2566 pF = C_d1/6.366).
+* Why grounded and not one floating C_sc: the replica's CMFB holds out2 and out1 follows
+* only by matching; a floating cap gives out1's common mode no DC path, so any source/sink
+* mismatch (0.1 uA into a cascoded node) rails it. Each side to vref holds out1's CM with
+* about 25 kohm (0.1 uA of mismatch: 2.6 mV), and the cap ratio to the filter's C_d1 is
+* unchanged; the price is 4x the MIM of a floating C_sc.
+* The charge that leaves the node per clock is exactly (Cg + C1)*(v(cap) at phi1's fall - vref) if
+* the phi2 reset settles: cds samples the cap side after the phi1 switch has opened, so the
+* replica current through R_on (node above cap by i*R_on) is no error.
+.subckt sc_res vdd vss vref outp outn capp capn phi1 phi1b phi2 phi2b
+* switched caps: 2 C_sc = 2.513 pF a side in all, of which cds's sampling cap C1 on this
+* node supplies 0.38 pF on average (see cells/cds.sp): Cg = 2.133 pF (2 fF/um2,
+* w = l = 32.66 um), bottom plate on vss
+XCgp capp vss sky130_fd_pr__cap_mim_m3_1 w=32.66 l=32.66
+XCgn capn vss sky130_fd_pr__cap_mim_m3_1 w=32.66 l=32.66
+* hold caps, one a side to vss: 1.26 pF (w = l = 25.1 um). A side's node then holds its own
+* common mode between phi1s (a floating cap alone leaves the CM on a few fF of drain, where
+* the phi1 gate's charge and out1's mismatch current swing it by a volt), and a step
+* decays by C_h/(C_h + Cg + C1) = 0.33 each clock (10 clocks: 2e-5); ripple stays under v_out/2
+XChp outp vss sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1
+XChn outn vss sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1
+* Switch devices: the n side of every gate is the native nfet_03v3_nvt. At ss_cold an
+* nfet_01v8_lvt with its source at vref (0.9 V, body effect) and 1.62 V on its gate has
+* R_on = 540 kohm per um: it is off. The native gives 2.5 kohm per um at tt and ss_cold,
+* 4.1 at ss_hot, 1.5 at ff_cold, and 1 pA off at Vgs = -0.9 V. The p side is the lvt pfet
+* (16..26 kohm per um at L = 0.35), which completes the transmission gate near vdd/2.
+* phi1 gates, node to cap. Small on purpose: their junctions and the signal-dependent part
+* of their channel charge are switched with Cg and read as extra C_sc. nvt 1/0.5 with
+* plvt 1/0.35: R_on 2.3 kohm (ss_cold) to 3.3 kohm (ss_hot), so Cg settles with
+* tau = R_on*Cg*C_node/(Cg+C_node) <= 3.8 ns, 10 tau inside phi1 (37 ns at ss_cold).
+XS1pn outp phi1 capp vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1pp outp phi1b capp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XS1nn outn phi1 capn vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1np outn phi1b capn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.27 as=0.27 pd=2.54 ps=2.54
+* phi2 reset gates, cap to vref: nvt 4/0.5 with plvt 2/0.35, R_on 0.6 kohm (ss_cold) to
+* 1 kohm (ss_hot): R_on*Cg <= 2.5 ns against 37 ns of phi2, residual exp(-15) of the sample.
+* The reset always opens at vref, so its charge injection is the same every clock and sign.
+XS2pn capp phi2 vref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2pp capp phi2b vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XS2nn capn phi2 vref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2np capn phi2b vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
+.ends sc_res

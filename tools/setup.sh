@@ -1,0 +1,17 @@
+#!/usr/bin/env bash
+# Set-up on a fresh machine of the project's kind: Debian packages that building the SAR's
+# d_cosim library needs, a check for the image's EDA tools, and the Python packages.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+missing=()
+command -v make >/dev/null || missing+=(make)
+command -v g++ >/dev/null || missing+=(g++)
+if [ ${#missing[@]} -gt 0 ]; then
+  apt-get update -q && apt-get install -y -q "${missing[@]}"
+fi
+# The machine's image carries these; no registry serves them, so a missing one stops here.
+for tool in ngspice verilator signoff; do
+  command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under PDK_ROOT" >&2; exit 1; }
+python3 -m pip install -q --disable-pip-version-check -r requirements.txt
