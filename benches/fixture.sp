@@ -3,7 +3,7 @@
 * +-1/2 (R11) that serves the sine, .ac and .noise. ovr_en and ovr_code come from DC sources:
 * low while lin_run = 0; with lin_run = 1, ovr_en is high and ovr_code = frozen_code, through the
 * transistor-level override mux (R6).
-.param t_sig = 22u lin_run = 0 frozen_code = 0
+.param t_sig = 21u lin_run = 0 frozen_code = 0
 .func codebit(cc, kk) {floor(cc/2**kk) - 2*floor(cc/2**(kk+1))}
 Vdd vdd 0 {vdd}
 Vref vref 0 0.9
@@ -25,4 +25,4 @@ Rsn sn inn 2k
 Clp outp 0 2p
 Cln outn 0 2p
 Xcore vdd 0 vref inp inn outp outn clk ovr_en ovr0 ovr1 ovr2 ovr3 ovr4 ovr5
-+ sar0 sar1 sar2 sar3 sar4 sar5 pol smp cmp code0 code1 code2 code3 code4 code5 gmc_core
++ sar0 sar1 sar2 sar3 sar4 sar5 pol smp done cmp code0 code1 code2 code3 code4 code5 gmc_core

@@ -1,12 +1,16 @@
 * clkgen: two-phase non-overlapping clock from the 10 MHz clk.
-* Ports: vdd vss clk phi1 phi1b phi2 phi2b (all 0/vdd CMOS levels).
+* Ports: vdd vss clk stop phi1 phi1b phi2 phi2b (all 0/vdd CMOS levels).
+* stop high (the SAR's done) holds the phases as with clk low: phi1 low, phi2 high, so the
+* master's switches rest with C_sc reset to vref and the calibration clock no longer toggles
+* anything near the filter once the code is frozen.
 * phi1 lies inside clk high and phi2 inside clk low (each ends one buffer delay after its
 * clk edge). A cross-coupled NOR pair starts each phase only after the other has fallen at
 * its own output pin; the gap is a feedback delay line of two loaded stages plus a NOR:
 * 3.7 ns at ff_cold, 6.3 ns at tt, 13 ns at ss_cold. cds closes its sampling in this gap.
-.subckt clkgen vdd vss clk phi1 phi1b phi2 phi2b
-* input buffer: restores slow edges, gives both senses of clk
-Xb0 clk ckb vdd vss clkgen_inv wn=0.65 wp=1.3
+.subckt clkgen vdd vss clk stop phi1 phi1b phi2 phi2b
+* input gate: ckb = NAND(clk, NOT stop) restores slow edges and stops the clock; ck = NOT ckb
+Xs0 stop stopb vdd vss clkgen_inv wn=0.65 wp=1.3
+Xb0 clk stopb ckb vdd vss clkgen_nand2
 Xb1 ckb ck vdd vss clkgen_inv wn=0.65 wp=1.3
 * phi1 side: a1 = NOR(ckb, phi2 delayed): high only with clk high and phi2 fallen D ago
 Xg1 ckb f2 a1 vdd vss clkgen_nor2
@@ -32,6 +36,14 @@ Xd4 b2 f2 vdd vss clkgen_dly
 XMn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15
 XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15
 .ends clkgen_inv
+
+* 2-input NAND: series nfets twice the single-gate width, pfets as an inverter's
+.subckt clkgen_nand2 a b y vdd vss
+XMna y a x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+XMnb x b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+.ends clkgen_nand2
 
 * 2-input NOR: series pfets 4x the nfets
 .subckt clkgen_nor2 a b y vdd vss

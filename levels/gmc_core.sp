@@ -1,16 +1,17 @@
 * gmc_core: the analog top of the IP (architecture, "Block diagram" and "Pins of the IP").
 * The SAR is logic outside this subcircuit (rtl/sar.sv); its pins here are sar0..5, pol, smp
-* (from the SAR) and cmp (to it). code0..5 is the code the DAC is using (the override mux output).
-* Ports: vdd vss vref inp inn outp outn clk ovr_en ovr0..5 sar0..5 pol smp cmp code0..5
+* (from the SAR) and cmp (to it); done (from the SAR) stops the master's clock once the code is
+* frozen. code0..5 is the code the DAC is using (the override mux output).
+* Ports: vdd vss vref inp inn outp outn clk ovr_en ovr0..5 sar0..5 pol smp done cmp code0..5
 .subckt gmc_core vdd vss vref inp inn outp outn clk ovr_en
-+ ovr0 ovr1 ovr2 ovr3 ovr4 ovr5 sar0 sar1 sar2 sar3 sar4 sar5 pol smp cmp
++ ovr0 ovr1 ovr2 ovr3 ovr4 ovr5 sar0 sar1 sar2 sar3 sar4 sar5 pol smp done cmp
 + code0 code1 code2 code3 code4 code5
 * I_ref = vref/R_ref: 10 uA to each transconductor, 10 uA to the DAC, v_cal taps about vref
 Xbias vdd vss vref ibg1 ibg2 ibg3 ibg4 ibg5 ibd vcalp vcaln bias
 * Itune for the four filter cells and the replica (replica half an I_lsb lower: rounding)
 Xdac vdd vss ibd sar0 sar1 sar2 sar3 sar4 sar5 ovr0 ovr1 ovr2 ovr3 ovr4 ovr5 ovr_en
 + code0 code1 code2 code3 code4 code5 it1 it2 it3 it4 itrep itune_dac
-Xclk vdd vss clk phi1 phi1b phi2 phi2b clkgen
+Xclk vdd vss clk done phi1 phi1b phi2 phi2b clkgen
 Xlad vdd vss vref inp inn outp outn it1 it2 it3 it4 ibg1 ibg2 ibg3 ibg4 ladder
 Xmas vdd vss vref vcalp vcaln phi1 phi1b phi2 phi2b pol smp itrep ibg5 cmp master
 .ends gmc_core

@@ -16,6 +16,7 @@ Rs4 sar4 sar_lo 1
 Rs5 sar5 sar_lo 1
 Rpol pol sar_lo 1
 Rsmp smp sar_lo 1
+Rdone done sar_lo 1
 .control
 let f3s = vector(64)
 let code = 0

@@ -15,7 +15,7 @@ Vpol pol 0 PULSE(0 {vdd} 10.5n 1n 1n 999n 2000n)
 Vsmp smp 0 PULSE(0 {vdd} 910.5n 1n 1n 99n 1000n)
 Iit vdd itune {itv}
 Iib vdd ib 10u
-Xcg vdd vss clk phi1 phi1b phi2 phi2b clkgen
+Xcg vdd vss clk 0 phi1 phi1b phi2 phi2b clkgen
 Xm vdd vss vref vcalp vcaln phi1 phi1b phi2 phi2b pol smp itune ib cmp master
 .save v(xm.cmpp) v(xm.cmpn) v(xm.strobe) v(cmp) v(xm.o1p) v(xm.o1n)
 .tran 0.1n 4.05u
