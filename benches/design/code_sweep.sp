@@ -1,7 +1,8 @@
 code_sweep: the whole filter's -3 dB frequency at every ovr_code, and the code nearest 1.00 MHz (R3)
 * The exhaustive sweep that the filter bench's frozen code is held to: ovr_en high and ovr_code from
 * DC sources (lin_run = 1), the SAR's pins low, .ac at each of the 64 codes. Prints the code whose
-* f3db lies nearest 1.00 MHz (best_code), its f3db and its neighbours', and the ends of the range.
+* f3db lies nearest 1.00 MHz (best_code), its f3db and its neighbours', and the ends of the range;
+* and the node common modes and CMFB controls at codes 0 and 63 (R4).
 .include levels/ladder.sp
 .include levels/master.sp
 .include levels/gmc_core.sp
@@ -18,6 +19,24 @@ Rpol pol sar_lo 1
 Rsmp smp sar_lo 1
 Rdone done sar_lo 1
 .control
+foreach c 0 63
+  alterparam lin_run = 1
+  alterparam frozen_code = $c
+  reset
+  op
+  let cm1 = 1000*((v(xcore.xlad.n1p) + v(xcore.xlad.n1n))/2 - v(vref))
+  let cm2 = 1000*((v(xcore.xlad.n2p) + v(xcore.xlad.n2n))/2 - v(vref))
+  let cm3 = 1000*((v(outp) + v(outn))/2 - v(vref))
+  let k1 = v(xcore.xlad.ctl1)
+  let k2 = v(xcore.xlad.ctl2)
+  let k3 = v(xcore.xlad.ctl3)
+  echo "cm_n1_mv_c$c = $&cm1"
+  echo "cm_n2_mv_c$c = $&cm2"
+  echo "cm_n3_mv_c$c = $&cm3"
+  echo "cmfb_ctl1_c$c = $&k1"
+  echo "cmfb_ctl2_c$c = $&k2"
+  echo "cmfb_ctl3_c$c = $&k3"
+end
 let f3s = vector(64)
 let code = 0
 while code < 64
