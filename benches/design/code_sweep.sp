@@ -37,6 +37,8 @@ foreach c 0 63
   echo "cmfb_ctl2_c$c = $&k2"
   echo "cmfb_ctl3_c$c = $&k3"
 end
+* vectors made in the const plot stay visible through the later analyses
+setplot const
 let f3s = vector(64)
 let code = 0
 while code < 64
