@@ -26,7 +26,29 @@ yet. What is not met or not built is listed, with its reason, in `signoff/pendin
 
 ## Results
 
-RESULTS_TABLE
+Figures of the first cut, on schematics (nothing is drawn yet). "tt run": `signoff sim
+signoff/gmc_filter.toml filter --corner tt --samples 0` at commit 417a7d4. "CI rehearsal":
+`bash .ci/run` on a clean clone of commit 1b3300a (the same circuits and benches), 2026-12-20.
+"vi_loop run": `signoff sim signoff/gmc_filter.toml vi_loop gm_dc --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0` at commit 417a7d4.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run | Status |
+|---|---|---|---|---|---|---|---|
+| f3db, MHz after calibration | 0.96 to 1.04 | 1.0053 (code 28) | 0.5445 (code 1) | 1.0233 (code 54) | not measured: time-out | tt run; CI rehearsal | met at tt; open (signoff/pending) |
+| done, cycles | <= 200 | 152 | 152 | 152 | not measured | CI rehearsal | met where measured |
+| spread, sigma/mean of f3db | <= 2% | 10.7% over 30 samples (codes 17 to 43) | | | | CI rehearsal | open |
+| offset, sigma of vos | <= 15 mV | 25.2 mV over 30 samples | | | | CI rehearsal | open |
+| hd3, dBc | <= -35 | -75.5 | -60.2 | -66.7 | not measured | CI rehearsal | met where measured |
+| noise at 100 kHz, nV/rtHz | <= 500 (stretch 250) | 300 | | | | tt run | met; stretch missed |
+| power, mW | <= 6 | 3.50 | | | | tt run | met |
+| pm, degrees | >= 50 | 66.4 | 77.4 | 69.9 | 63.7 | vi_loop run | met |
+| model, sar, flow_* | | not built | | | | | open |
+
+The frozen code at tt equals the best code of an exhaustive sweep of ovr_code (code 28: 1.0055 MHz,
+neighbours 0.992 and 1.018 MHz; `signoff sim signoff/gmc_filter.toml code_sweep --corner tt
+--samples 0`, its deck as at commit 47df835 and the circuits as at 417a7d4), and the code read at the operating point
+before .ac equals it (code_op = 28, tt run). The filter bench takes 14.3 minutes a run at tt on one
+thread (tt run).
 
 ## Tools the project needs
 
