@@ -1,5 +1,5 @@
 * master design bench with the real replica (gm_cell rk = 4): the decision at Itune = 20 uA
-* and at 20.2 uA (+1%), two bits (40 clocks) each, SAR timing as fixed by the lead.
+* and at 20.2 uA (+1%), two bits (40 clocks) each, SAR timing of rtl/sar.sv.
 * Prints vdec_mv (v(cmpp)-v(cmpn) at the strobe of the second bit, Itune = 20 uA), the
 * decision slope per 1% of Itune, itune_bal_ua (the Itune where G_rep*R_sc = 1, by linear
 * interpolation), cmp at both points, and out1's common mode against vref.

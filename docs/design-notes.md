@@ -29,6 +29,11 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 
 ## Blocks
 
+A figure below with no run named comes from the block's own design runs (signoff sim of its
+design benches and work decks, one corner at a time), made before the commit that added the block:
+b09e6c1 for gm_cell, vi_opamp, cmfb_amp, bias and itune_dac; babace1 for clkgen, sc_res, cds and
+strongarm.
+
 - **The calibration clock ran on after done.** Cause: clkgen had no enable, so the master kept
   switching at 10 MHz beside the filter for as long as the chip runs, and the bench paid for every
   edge. Fix: clkgen takes the SAR's done (pin stop) and holds phi1 low and phi2 high; C_sc rests
@@ -41,11 +46,11 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   1.0053 MHz at tt after calibration (filter bench at tt, commit 417a7d4). The lag's spread over
   the corners, about +-0.35 degree, is about +-1% of f0, which the master cannot see (R1). Open
   budget: faster internal nodes.
-- **Noise per cell is 188 to 236 nV/rtHz at 100 kHz** (gm_dc at the four corners) against the
+- **Noise per cell is 188 to 236 nV/rtHz at 100 kHz** (gm_dc at the four corners, commit 417a7d4) against the
   plan's 160: flicker noise of the gain-cell devices (W*L = 49 um^2) first, then the main sinks
   and the PMOS mirrors. The filter reads 300 nV/rtHz at tt (filter bench, commit 417a7d4): the
   binding 500 holds, the stretch 250 does not. Larger devices cost excess phase: the trade is open.
-- **G*R_node is 50 to 106** (gm_dc, four pairs on a node) against the plan's 100: the lvt PMOS
+- **G*R_node is 50 to 106** (gm_dc, four pairs on a node, four corners, commit 417a7d4) against the plan's 100: the lvt PMOS
   output cascodes' output resistance, worse when hot. The filter's DC gain is -0.119 dB at tt
   (filter bench, commit 417a7d4) against the plan's 0.1 dB (R7). Open: gain-boosted or longer
   cascodes, traded against excess phase.
@@ -53,7 +58,7 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   the input side's own finger (same width, same narrow-width threshold).
 - **Output mirrors in triode with L = 2 um cascodes.** Fix: cascodes W/L = 20 at L = 1 um.
 - **The CMFB had 45 degrees of margin with four pairs on a node.** Fix: smaller trim gates, a
-  20 uA source follower on cmfb_ctl and Cc = 5 pF; 62 degrees worst (gm_dc at the four corners).
+  20 uA source follower on cmfb_ctl and Cc = 5 pF; 62 degrees worst (gm_dc at the four corners, commit 417a7d4).
   Open: the CMFB amplifier's tail keeps only 23 mV above VDSsat at ss_cold.
 - **Plain pfet_01v8 does not fit under 1.62 V** (|Vt| about 1.05 V at tt): every PMOS of the
   transconductor is pfet_01v8_lvt.
@@ -77,10 +82,11 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - **Bias outputs not flat at the top of their range.** Fix: main devices 64/8, cascodes 40/1.
 - **DAC output flatness 0.4%** (units near triode, VDS 0.28 V against VDSsat 0.23 V). Fix: unit
   finger 1 um wide: 0.11 to 0.19%.
-- **I_lsb 1.7% low at ss_cold** (itune_dac bench): the DAC's reference sink works at 0.37 V while
-  its diode sits near 0.7 V. Common to all five outputs, so the calibration absorbs it; an NMOS
+- **I_lsb 1.7% low at ss_cold** (itune_dac bench at ss_cold): the DAC's reference sink works at
+  0.37 V while its diode sits near 0.7 V. Common to all five outputs, so the calibration absorbs it; an NMOS
   cascode would remove it. Open.
-- **The StrongARM's offset is 3.68 mV sigma** (strongarm bench, 30 samples at tt), 0.48 times
+- **The StrongARM's offset is 3.68 mV sigma** (strongarm bench, 30 samples at tt: row cmp_offset in
+  the CI rehearsal at commit 1b3300a), 0.48 times
   attenuated islands in front of it: about 7.7% of G sigma in the calibration against the
   spread's 2%. The auto-zeroed preamplifier that review case S3 calls for is not built. Open.
 
@@ -92,12 +98,12 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 | noise per cell at 100 kHz | <= 160 nV/rtHz | 188 to 236 | gm_dc, four corners, commit 417a7d4 |
 | G*R_node | >= 100 | 50 to 106 | gm_dc (gr_node4), four corners, commit 417a7d4 |
 | filter DC gain | within 0.1 dB of 0 dB | -0.119 dB | filter, tt, commit 417a7d4 |
-| comparator offset at the decision | 0.3 mV sigma | 3.68 mV / 0.48 = 7.7 mV sigma | strongarm, 30 samples at tt (helper's run, before commit babace1) |
+| comparator offset at the decision | 0.3 mV sigma | 3.68 mV / 0.48 = 7.7 mV sigma | strongarm, 30 samples at tt (row cmp_offset, CI rehearsal at commit 1b3300a) |
 | BIAS, DAC reference, v_cal, CDS, comparator, CLKGEN | <= 0.2 mA | bias 74 uA of which 60 uA delivered; DAC 173 uA (all units always on, the unused current dumped) | bias and itune_dac benches at tt, commit 417a7d4 |
 | filter bench run time | <= 5 minutes | 14.3 minutes | filter, tt, commit 417a7d4 |
 
 Met at tt: G = 50.29 uS at 20 uA, chord error 0.013%, 342 uA a cell (gm_dc); DAC output-to-output
-mismatch 0.20 to 0.30% sigma (itune_dac with 30 samples, the DAC helper's run before commit
+mismatch 0.20 to 0.30% sigma (itune_dac with 30 samples at tt, the DAC's design run before commit
 b09e6c1); phase margin 63.7 degrees worst over the corners (vi_loop); total power 3.50 mW
 (filter, tt, commit 417a7d4).
 

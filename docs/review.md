@@ -31,4 +31,4 @@ The cases were found by reading; each was checked here with the shortest simulat
 |---|---|---|---|---|
 | S1 The SAR cannot round to the nearest code | Yes: six one-bit trials only bracket the target | The replica's DAC output is half an I_lsb below the four filter outputs at every code (84 against 85 half-LSB fingers of base), so the unchanged search ends on the nearest code; the offset is left out of the output-matching figure | Rows rounding_c0, rounding_c28, rounding_c63 (itune_dac.half_lsb_lsb_* within 0.45..0.55 at every corner): 0.50002 (tt), 0.50067 (ss_cold), 0.50043 (ss_hot), 0.49946 (ff_cold) LSB at each of the three codes (CI rehearsal, commit 1b3300a) | Fixed |
 | S2 The switch resistance gives a 3% calibration error | Yes: sampled on the node side, the error reads +3.97% at tt and +2.3 to +6.7% over the corners | v_out is sampled on the capacitor side of the phi1 switch (sc_res's capp/capn into cds) | Row sc_switch_err: sc_err_pct = 0.111% against sc_err_node_pct = 3.97% on the node side (sim sc_res tt, commit 417a7d4) | Fixed |
-| S3 The double sampling does not cancel the StrongARM's offset | Yes: 3.68 mV sigma over 30 samples at tt (strongarm bench, master helper's run before commit babace1), 0.48 times attenuated islands in front: about 7.7% of G sigma | Not fixed yet: the auto-zeroed preamplifier is not built | Row cmp_offset (strongarm.vos_mv, sigma of 30 samples at most 0.144 mV), listed in signoff/pending; the spread row with it | Still open (listed) |
+| S3 The double sampling does not cancel the StrongARM's offset | Yes: 3.68 mV sigma over 30 samples at tt (row cmp_offset, CI rehearsal at commit 1b3300a), 0.48 times attenuated islands in front: about 7.7% of G sigma | Not fixed yet: the auto-zeroed preamplifier is not built | Row cmp_offset (strongarm.vos_mv, sigma of 30 samples at most 0.144 mV), listed in signoff/pending; the spread row with it | Still open (listed) |
