@@ -26,6 +26,11 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   run at tt then takes 14.3 minutes on one thread (`signoff sim ... filter --corner tt` at commit
   417a7d4), still over the first cut's 5-minute goal: about 900 transistors evaluated at every
   time point of a 36.5 us transient. Open, listed in signoff/pending.
+- **The planted fault stopped applying.** Cause: comments of gm_cell.sp inside the patch's
+  context were tidied after the patch was made, so in the CI rehearsal (commit 1b3300a) patch
+  refused a hunk and the fault check ended in an error. Fix: the patch was made again against the
+  cells as they are, and tests/test_faults.py now checks with pytest that every fault patch
+  applies, long before a whole sign-off run would show it.
 
 ## Blocks
 
