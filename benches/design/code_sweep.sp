@@ -19,8 +19,9 @@ Rpol pol sar_lo 1
 Rsmp smp sar_lo 1
 Rdone done sar_lo 1
 .control
+* alterparam holds through every reset below
+alterparam lin_run = 1
 foreach c 0 63
-  alterparam lin_run = 1
   alterparam frozen_code = $c
   reset
   op
@@ -42,7 +43,6 @@ setplot const
 let f3s = vector(64)
 let code = 0
 while code < 64
-  alterparam lin_run = 1
   alterparam frozen_code = $&code
   reset
   ac dec 40 10k 10Meg
