@@ -71,13 +71,30 @@ echo "loop_peak_db = $&pk"
 meas ac loop_f3db_hz when hx=-3 fall=1
 let f3 = loop_f3db_hz/1e6
 echo "loop_f3db_mhz = $&f3"
+* --- reference loop gain by voltage injection at the probe between x and the op-amp's input
+alter vref acmag=0
+alter @v.xdut.vlp[acmag]=1
+ac dec 40 1k 1g
+let tl = -v(xdut.x)/v(xdut.xg)
+let tdb = db(tl)
+let tph = cph(tl)*180/pi
+meas ac ugf_hz when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+let pm_deg = 180 + phu
+let ugf_mhz = ugf_hz/1e6
+let t0_db = tdb[0]
+echo "loop_t0_db = $&t0_db"
+echo "loop_ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
 * --- start-up: vdd and vref ramp 0 -> final in 1 us
 tran 10n 20u
 let ibt = i(vl1)
 let ifin = ibt[length(ibt)-1]
 let lo = ifin*0.99
-meas tran startup_s when ibt=lo cross=last
-let tst_us = startup_s*1e6
+let hi = ifin*1.01
+meas tran t_below when ibt=lo cross=last
+meas tran t_above when ibt=hi cross=last
+let tst_us = max(t_below, t_above)*1e6
 let ifin_ua = ifin*1e6
 echo "startup_us = $&tst_us"
 echo "i_ibg1_after_startup_ua = $&ifin_ua"
