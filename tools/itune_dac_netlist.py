@@ -5,6 +5,7 @@
 The netlist is generated: edit this script, not the file (tests/test_generated.py checks that the
 two agree).
 """
+import re
 import sys
 WF, LM = 1, 8          # main finger: pfet_01v8 W = 1, L = 8 (one finger = I_lsb/2)
 WC, LC = 1, 1          # cascode finger: pfet_01v8_lvt W = 1, L = 1 (weak inversion, VDSsat ~ 0.07 V)
@@ -44,23 +45,24 @@ XMcb  vcp  vcp  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 XCcp  vcp  vdd  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 """)
 a("""* --- override mux (hand-written static CMOS): code = ovr_en ? ovr : sar, as NAND(NAND(ovr,en), NAND(sar,!en))
-* logic devices: nfet W/L = 0.84/0.15, pfet 1.26/0.15; NAND stacks 0.84 each
+* logic devices: nfet W/L = 0.65/0.15, pfet 1.26/0.15; nfet_01v8 at L = 0.15 and W >= 0.84 makes
+* Newton fail at each edge at -40 C, so no nfet here is wider
 XMie  enb  ovr_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMien enb  ovr_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMien enb  ovr_en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 """)
 def nand(name, out, x, y):
     return (f"XM{name}p1 {out} {x} vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15\n"
             f"XM{name}p2 {out} {y} vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15\n"
-            f"XM{name}n1 {out} {x} {name}m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n"
-            f"XM{name}n2 {name}m {y} vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n")
+            f"XM{name}n1 {out} {x} {name}m vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            f"XM{name}n2 {name}m {y} vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n")
 def inv(name, out, x, wn, wp):
     return (f"XM{name}p {out} {x} vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15\n"
             f"XM{name}n {out} {x} vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15\n")
 for k in range(6):
     a(f"* bit {k}: code{k} to the pin; cb{k} = !code{k} drives the output switches, cd{k} = code{k} the dump switches")
     a(nand(f"a{k}", f"na{k}", f"ovr{k}", "ovr_en") + nand(f"b{k}", f"nb{k}", f"sar{k}", "enb")
-      + nand(f"c{k}", f"code{k}", f"na{k}", f"nb{k}") + inv(f"cb{k}", f"cb{k}", f"code{k}", 1, 2)
-      + inv(f"cd{k}", f"cd{k}", f"cb{k}", 1, 2))
+      + nand(f"c{k}", f"code{k}", f"na{k}", f"nb{k}") + inv(f"cb{k}", f"cb{k}", f"code{k}", 0.65, 2)
+      + inv(f"cd{k}", f"cd{k}", f"cb{k}", 0.65, 2))
 for o, nb in outs:
     a(f"* --- output {o}: base {nb} fingers ({nb/2:g} I_lsb), always on; bit k = 2^(k+1) fingers, steered to {o}")
     a(f"* (switch on when code bit = 1, gate cb) or to the dump at vss (gate cd); switches lvt L = 0.35, W by bit")
@@ -73,5 +75,27 @@ for o, nb in outs:
         a(f"XMo{k}_{o} {o} cb{k} d{k}_{o} vdd sky130_fd_pr__pfet_01v8_lvt w={SW[k]} l=0.35")
         a(f"XMd{k}_{o} vss cd{k} d{k}_{o} vdd sky130_fd_pr__pfet_01v8_lvt w={SW[k]} l=0.35")
     a("")
+a("""* --- estimated wire loads (not drawn): each output runs to its cell, vgp and vcp across the arrays
+Cwo1  o1   vss 60f
+Cwo2  o2   vss 60f
+Cwo3  o3   vss 60f
+Cwo4  o4   vss 60f
+Cworep orep vss 60f
+Cwvgp vgp  vss 80f
+Cwvcp vcp  vss 80f
+""")
 a(".ends itune_dac")
-open(sys.argv[1], "w").write("\n".join(L) + "\n")
+
+
+def junctions(line):
+    """Source and drain areas of a single-finger device (nf devices get theirs from the model)."""
+    m = re.match(r"XM\S+ .* w=([\d.]+) ", line)
+    if not m or " nf=" in line or " ad=" in line:
+        return line
+    w = float(m.group(1))
+    return f"{line} ad={w * 0.29:.4g} as={w * 0.29:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"
+
+
+text = "\n".join(L) + "\n"
+text = "\n".join(junctions(line) for line in text.split("\n"))
+open(sys.argv[1], "w").write(text)
