@@ -7,10 +7,13 @@ filter: calibration from reset, offset, HD3 and power in one transient; .ac and 
 .include levels/master.sp
 .include levels/gmc_core.sp
 .include benches/fixture.sp
-* reset released at t_rel; the offset window (2 us after done) lies before the sine at t_sig = 21 us
-* as long as done comes within 200 cycles (t_rel + 20 us)
-.param t_rel = 1u
-Vrst rst_n 0 pwl(0 0 {t_rel} 0 {t_rel + 1n} {vdd})
+* timeline: reset released at t_rel, done after n_start + 12*half clock cycles (the SAR's timing in
+* rtl/sar.sv), the 2 us offset window, then the sine at t_sig: one period to settle and one for the FFT
+.param t_rel = 0.3u n_start = 32 half = 10
+.param t_sig = {t_rel + (n_start + 12*half + 1)*100n + 2.2u}
+.csparam t_stop = {t_sig + 10.2u}
+Vrsts rsts 0 pwl(0 0 {t_rel} 0 {t_rel + 2n} {vdd})
+Rrst  rsts rst_n 1k
 * The SAR (rtl/sar.sv) through d_cosim (Verilator's library: make); the first node of each
 * vector is its MSB
 .model sar_lib d_cosim simulation="$ROOT/build/sar_cosim.so"
@@ -22,10 +25,14 @@ Aout [d_done d_smp d_pol d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] [done smp pol sar5 sar4 
 .control
 set filetype=binary
 save v(vdd) i(vdd) v(clk) v(rst_n) v(done) v(vd) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(cmp) v(xcore.xmas.cmpp) v(xcore.xmas.cmpn) v(xcore.xmas.strobe)
 * XSPICE sets trtol to 1 whenever 'A' devices are present, which triples the time points of this
 * clocked deck; the blocks were designed at ngspice's default trtol of 7, which xtrtol restores
 set xtrtol=7
-tran 2n 36.5u 0 5n
+* gear: trapezoidal steps through the StrongARM's regeneration can resolve the latch to the wrong
+* side; cmp_wrong counts the decisions that disagree with the latch's input
+option method=gear
+tran 2n $&t_stop 0 10n
 write filter_tran.raw
 let vh = v(vdd)[0]/2
 let code_tran = 0

@@ -3,11 +3,14 @@
 * +-1/2 (R11) that serves the sine, .ac and .noise. ovr_en and ovr_code come from DC sources:
 * low while lin_run = 0; with lin_run = 1, ovr_en is high and ovr_code = frozen_code, through the
 * transistor-level override mux (R6).
-.param t_sig = 21u lin_run = 0 frozen_code = 0
+.param lin_run = 0 frozen_code = 0
 .func codebit(cc, kk) {floor(cc/2**kk) - 2*floor(cc/2**(kk+1))}
 Vdd vdd 0 {vdd}
-Vref vref 0 0.9
-Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* vref and clk from outside the IP through real source impedances, clk with 2 ns edges
+Vrefs vrefs 0 0.9
+Rref  vrefs vref 1k
+Vclks clks 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
+Rclk  clks clk 500
 Vovr_en ovr_en 0 {lin_run*vdd}
 Vovr0 ovr0 0 {lin_run*vdd*codebit(frozen_code, 0)}
 Vovr1 ovr1 0 {lin_run*vdd*codebit(frozen_code, 1)}
@@ -15,7 +18,8 @@ Vovr2 ovr2 0 {lin_run*vdd*codebit(frozen_code, 2)}
 Vovr3 ovr3 0 {lin_run*vdd*codebit(frozen_code, 3)}
 Vovr4 ovr4 0 {lin_run*vdd*codebit(frozen_code, 4)}
 Vovr5 ovr5 0 {lin_run*vdd*codebit(frozen_code, 5)}
-* input: both legs at 0.9 V through their sources until t_sig, then 200 mVpp differential, 200 kHz
+* input: both legs at 0.9 V through their sources until t_sig (set by the deck), then 200 mVpp
+* differential at 200 kHz
 Vd vd 0 dc 0 sin(0 0.1 200k {t_sig}) ac 1
 Ep sp cm vd 0 0.5
 En sn cm vd 0 -0.5

@@ -6,7 +6,7 @@ filter   the filter bench's post step: reads the bench's raw files and prints it
 """
 from .raw import RawFileError, Plot, read_raw
 from .measure import (f3db, hd3_dbc, window_mean, spread, input_referred_noise,
-                      rising_edges, MeasureError)
+                      rising_edges, wrong_decisions, MeasureError)
 
 __all__ = ["RawFileError", "Plot", "read_raw", "f3db", "hd3_dbc", "window_mean", "spread",
-           "input_referred_noise", "rising_edges", "MeasureError"]
+           "input_referred_noise", "rising_edges", "wrong_decisions", "MeasureError"]

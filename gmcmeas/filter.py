@@ -9,6 +9,8 @@ Figures (the specification's "How each figure is taken"):
   vos_mv       mean differential output over 2 us after done, inputs at 0.9 V through their sources
   hd3_dbc      HD3 of the differential output, 200 mVpp differential at 200 kHz, whole periods
   power_mw     mean supply power over the HD3 window (after done, signal applied)
+  decisions    comparator strobes from the release of reset to done
+  cmp_wrong    of those, decisions that disagree with the sign of v(cmpp)-v(cmpn) by more than 1 mV
   f3db_mhz     -3.01 dB frequency below |H| at 10 kHz
   gain_db      |H| at 10 kHz (the ladder's DC gain is 1: R7)
   vn_nv        input-referred noise density at 100 kHz
@@ -22,12 +24,12 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasureError, crossings, f3db, hd3_dbc, rising_edges, window_mean,
-                      _interp_logf)
+                      wrong_decisions, _interp_logf)
 from .raw import RawFileError, read_raw
 
 F_SIG = 200e3          # Hz, the HD3 tone
 SETTLE_PERIODS = 1     # periods of the tone left out after it starts
-FFT_PERIODS = 2        # whole periods in the FFT
+FFT_PERIODS = 1        # whole periods in the FFT
 VOS_WINDOW = 2e-6      # s after done
 F_NOISE = 100e3        # Hz
 
@@ -72,6 +74,12 @@ def measure_tran(path: Path) -> dict[str, float]:
     if t_done + VOS_WINDOW > t_sig:
         raise MeasureError(f"the offset window ends at {t_done + VOS_WINDOW:g} s, after the sine "
                            f"starts at {t_sig:g} s")
+    cmp_in = _vec(p, path, "v(xcore.xmas.cmpp)") - _vec(p, path, "v(xcore.xmas.cmpn)")
+    strobe = _vec(p, path, "v(xcore.xmas.strobe)")
+    cmp = _vec(p, path, "v(cmp)", "cmp")
+    upto = t <= t_done
+    decisions, wrong = wrong_decisions(t[upto], strobe[upto], cmp_in[upto], cmp[upto], clk[upto],
+                                       half)
     t0 = t_sig + SETTLE_PERIODS / F_SIG
     t1 = t0 + FFT_PERIODS / F_SIG
     return {
@@ -79,6 +87,8 @@ def measure_tran(path: Path) -> dict[str, float]:
         "vos_mv": 1e3 * window_mean(t, out_d, t_done, t_done + VOS_WINDOW),
         "hd3_dbc": hd3_dbc(t, out_d, F_SIG, t0, FFT_PERIODS),
         "power_mw": 1e3 * window_mean(t, -vdd * i_vdd, t0, t1),
+        "decisions": decisions,
+        "cmp_wrong": wrong,
     }
 
 

@@ -5,6 +5,7 @@ hd3_dbc     third harmonic against the fundamental, by FFT over whole periods
 window_mean time-weighted mean over a window (offset, power)
 rising_edges rising crossings of a threshold in a window (done_cycles)
 spread      sigma over mean of a set of figures
+wrong_decisions  latch decisions that disagree with the sign of the latch's input
 input_referred_noise  output noise density over |H| from the one differential source, at a frequency
 """
 from __future__ import annotations
@@ -108,3 +109,30 @@ def input_referred_noise(freq, onoise, h, f: float) -> float:
     """Input-referred density at f: output density over |H| from the one differential source."""
     dens = np.abs(np.asarray(onoise)) / np.maximum(np.abs(np.asarray(h)), 1e-300)
     return 10 ** _interp_logf(freq, np.log10(dens), f)
+
+
+def wrong_decisions(t, strobe, v_in, out, clk, level: float, margin: float = 1e-3) -> tuple[int, int]:
+    """Strobes, and those whose decision disagrees with the input's sign by more than margin.
+
+    v_in is sampled at each rising crossing of strobe; the decision is out at the next rising
+    clock edge, where the SAR reads it (out high means v_in > 0).
+    """
+    t = np.asarray(t, float)
+    arrays = [np.asarray(a, float) for a in (strobe, v_in, out, clk)]
+    if any(a.shape != t.shape for a in arrays):
+        raise MeasureError("the time vector and the waveforms differ in length")
+    strobe, v_in, out, clk = arrays
+    fires = crossings(t, strobe, level)
+    if len(fires) == 0:
+        raise MeasureError("the comparator is never strobed")
+    edges = crossings(t, clk, level)
+    wrong = 0
+    for ts in fires:
+        later = edges[edges > ts]
+        if len(later) == 0:
+            raise MeasureError(f"no clock edge reads the decision strobed at {ts:g} s")
+        v = float(np.interp(ts, t, v_in))
+        high = float(np.interp(later[0], t, out)) > level
+        if abs(v) > margin and (v > 0) != high:
+            wrong += 1
+    return len(fires), wrong

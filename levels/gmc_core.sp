@@ -7,6 +7,10 @@
 + ovr0 ovr1 ovr2 ovr3 ovr4 ovr5 sar0 sar1 sar2 sar3 sar4 sar5 pol smp done cmp
 + code0 code1 code2 code3 code4 code5
 * I_ref = vref/R_ref: 10 uA to each transconductor, 10 uA to the DAC, v_cal taps about vref
+* vref decoupling: 10 pF against the charge that sc_res and cds return to vref at every phi2,
+* since the pin may come through 1 kohm
+XCvr1 vref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCvr2 vref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 Xbias vdd vss vref ibg1 ibg2 ibg3 ibg4 ibg5 ibd vcalp vcaln bias
 * Itune for the four filter cells and the replica (replica half an I_lsb lower: rounding)
 Xdac vdd vss ibd sar0 sar1 sar2 sar3 sar4 sar5 ovr0 ovr1 ovr2 ovr3 ovr4 ovr5 ovr_en

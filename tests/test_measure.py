@@ -9,7 +9,7 @@ import pytest
 from scipy import signal
 
 from gmcmeas import (MeasureError, RawFileError, f3db, hd3_dbc, input_referred_noise, read_raw,
-                     window_mean, rising_edges)
+                     window_mean, rising_edges, wrong_decisions)
 
 from conftest import ROOT
 
@@ -152,3 +152,49 @@ write noise.raw
     assert ours == pytest.approx(
         10 ** np.interp(5.0, np.log10(nz["frequency"].real), np.log10(nz["inoise_spectrum"].real)),
         rel=1e-3)
+
+
+def _latch_run(inputs, decisions):
+    """A 10 MHz clock rising at 50 ns into each period, a strobe at 20 ns, the latch's input held
+    from each strobe to the next, and the decision changing 5 ns after each strobe."""
+    t = np.arange(0, len(inputs) * 100e-9 + 100e-9, 0.5e-9)
+    clk = np.where((t % 100e-9) < 50e-9, 0.0, 1.8)
+    strobe = np.zeros_like(t)
+    v_in = np.zeros_like(t)
+    out = np.zeros_like(t)
+    for k, (v, d) in enumerate(zip(inputs, decisions)):
+        ts = k * 100e-9 + 20e-9
+        strobe[(t >= ts) & (t < ts + 10e-9)] = 1.8
+        v_in[t >= ts - 5e-9] = v
+        out[t >= ts + 5e-9] = 1.8 if d else 0.0
+    return t, strobe, v_in, out, clk
+
+
+def test_decisions_all_right():
+    t, s, v, o, c = _latch_run([5e-3, -4e-3, 2e-3, -20e-3], [1, 0, 1, 0])
+    assert wrong_decisions(t, s, v, o, c, 0.9) == (4, 0)
+
+
+def test_decisions_wrong_in_both_directions():
+    t, s, v, o, c = _latch_run([5e-3, -4e-3, 2e-3, -20e-3], [0, 0, 1, 1])
+    assert wrong_decisions(t, s, v, o, c, 0.9) == (4, 2)
+    t, s, v, o, c = _latch_run([-5e-3, 4e-3, 2e-3], [1, 1, 0])
+    assert wrong_decisions(t, s, v, o, c, 0.9) == (3, 2)
+
+
+def test_decisions_within_margin_not_counted():
+    t, s, v, o, c = _latch_run([0.5e-3, -0.5e-3], [0, 1])
+    assert wrong_decisions(t, s, v, o, c, 0.9) == (2, 0)
+    assert wrong_decisions(t, s, v, o, c, 0.9, margin=0.1e-3) == (2, 2)
+
+
+def test_decisions_never_strobed():
+    t, s, v, o, c = _latch_run([5e-3], [1])
+    with pytest.raises(MeasureError):
+        wrong_decisions(t, np.zeros_like(s), v, o, c, 0.9)
+
+
+def test_decisions_garbled_lengths():
+    t, s, v, o, c = _latch_run([5e-3, -4e-3], [1, 0])
+    with pytest.raises(MeasureError):
+        wrong_decisions(t, s[:-3], v, o, c, 0.9)
