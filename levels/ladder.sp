@@ -14,10 +14,10 @@
 * each side (R1); the load's 1 pF has none.
 * Ports: vdd vss vref inp inn outp outn it1..it4 (Itune of D A B C) ib1..ib4 (10 uA biases)
 .subckt ladder vdd vss vref inp inn outp outn it1 it2 it3 it4 ib1 ib2 ib3 ib4
-XD vdd vss vref inp inn n1p n1n n1p n1n n1p n1n ctl1 ctl1 ctl1 it1 ib1 gm_cell
-XA vdd vss vref n1p n1n n2p n2n n1n n1p n2p n2n ctl2 ctl2 ctl1 it2 ib2 gm_cell
-XB vdd vss vref n2p n2n n1n n1p outp outn vref vref ctlb ctl1 ctl3 it3 ib3 gm_cell
-XC vdd vss vref outp outn outn outp n2n n2p outp outn ctl3 ctl3 ctl2 it4 ib4 gm_cell
+XD vdd vss vref inp inn n1p n1n n1p n1n n1p n1n ctl1 ctl1 ctl1 it1 ib1 vdd gm_cell
+XA vdd vss vref n1p n1n n2p n2n n1n n1p n2p n2n ctl2 ctl2 ctl1 it2 ib2 vdd gm_cell
+XB vdd vss vref n2p n2n n1n n1p outp outn vref vref ctlb ctl1 ctl3 it3 ib3 vss gm_cell
+XC vdd vss vref outp outn outn outp n2n n2p outp outn ctl3 ctl3 ctl2 it4 ib4 vdd gm_cell
 * Integrating caps, cap_mim_m3_1 at 2 fF/um^2, what is left after each node's own capacitance:
 * the owning cell's CMFB sense string puts 0.625 pF differential on its node (0.25 pF across each
 * 2 Mohm sense resistor, 1 pF grounded each side), so C1 = 8 - 0.625 = 7.375 pF = 2 x (42.94 um)^2,
