@@ -24,8 +24,8 @@ XMI2  z  vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.29 as=0.29 pd=2.
 XML1  ya ya vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML2  z  ya vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PI compensation: Rz = 80 kohm, Cc = 5 pF, zero at 0.4 MHz
-XRZ   z cz vss sky130_fd_pr__res_high_po w=0.35 l=80
+* PI compensation: Rz = 60 kohm, Cc = 5 pF, zero at 0.53 MHz
+XRZ   z cz vss sky130_fd_pr__res_high_po w=0.35 l=60
 XCC   cz vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * native follower, 20 uA: ctl reaches the trim gates at ss_cold; its pole on eight trim gates
