@@ -1,16 +1,25 @@
 vi_loop: phase margin of both V-to-I loops of gm_cell at codes 0 and 63 and at the replica point
-* Loop gain by voltage injection at the 0 V probes inside gm_cell (VLPP, VLPN, between M1's source
-* and the op-amp's inverting input): T = -v(sp)/v(fbp), one probe at a time, the other loop closed.
-* Instances: X0 (code 0, Itune 12.1 uA), X63 (code 63, 30.1 uA), XR0/XR63 (replica, rk = 4,
-* v_d = +50 mV DC, codes 0 and 63), XT (rk = 1, Itune 20 uA: G and its excess phase at 1 MHz).
+* Each half is a unity-feedback follower from its input to M1's source, so its loop gain comes from
+* labelled nets: H = v(sp)/v(inp) with one input driven by AC and the other AC-grounded, and
+* T = H/(1 - H). Instances: X0 (code 0, Itune 12.1 uA), X63 (code 63, 30.1 uA), XR0/XR63 (replica,
+* rk = 4, v_d = +50 mV DC, codes 0 and 63), XT (rk = 1, Itune 20 uA: G and its excess phase at 1 MHz).
 * ib: ideal 10 uA; outputs held at 0.9 V by 0 V sources; CM trim gates held at a fixed 0.7 V.
 Vdd vdd 0 {vdd}
 Vref vref 0 0.9
 Vcm  vc 0 0.9
 Vcmg cmg 0 0.7
-* inputs: replica at v_d = +50 mV DC; XT driven by one differential AC source split +/- 1/2
-Vrp rinp 0 0.925
-Vrn rinn 0 0.875
+
+* loop inputs, one source a half (AC magnitude set one at a time)
+Vi0p  i0p  0 0.9
+Vi0n  i0n  0 0.9
+Vi63p i63p 0 0.9
+Vi63n i63n 0 0.9
+Vir0p  ir0p  0 0.925
+Vir0n  ir0n  0 0.875
+Vir63p ir63p 0 0.925
+Vir63n ir63n 0 0.875
+
+* XT: one differential AC source split +/- 1/2
 Vd  vd 0 0 ac 1
 Etp tinp vc vd 0 0.5
 Etn tinn vc vd 0 -0.5
@@ -20,25 +29,29 @@ V1n o1n 0 0.9
 V2p o2p 0 0.9
 V2n o2n 0 0.9
 .ends hold
+
 * code 0
 Ib0   vdd ib0 10u
 It0   vdd it0 12.1u
-X0    vdd 0 vref vc vc a1p a1n a2p a2n vref vref ctl0 cmg cmg it0 ib0 vdd gm_cell rk=1
+X0    vdd 0 vref i0p i0n a1p a1n a2p a2n vref vref ctl0 cmg cmg it0 ib0 vdd gm_cell rk=1
 XH0   a1p a1n a2p a2n hold
+
 * code 63
 Ib63  vdd ib63 10u
 It63  vdd it63 30.1u
-X63   vdd 0 vref vc vc b1p b1n b2p b2n vref vref ctl63 cmg cmg it63 ib63 vdd gm_cell rk=1
+X63   vdd 0 vref i63p i63n b1p b1n b2p b2n vref vref ctl63 cmg cmg it63 ib63 vdd gm_cell rk=1
 XH63  b1p b1n b2p b2n hold
+
 * replica, code 0 and 63
 IbR0  vdd ibr0 10u
 ItR0  vdd itr0 12.1u
-XR0   vdd 0 vref rinp rinn c1p c1n c2p c2n vref vref ctlr0 cmg cmg itr0 ibr0 vdd gm_cell rk=4
+XR0   vdd 0 vref ir0p ir0n c1p c1n c2p c2n vref vref ctlr0 cmg cmg itr0 ibr0 vdd gm_cell rk=4
 XHR0  c1p c1n c2p c2n hold
 IbR63 vdd ibr63 10u
 ItR63 vdd itr63 30.1u
-XR63  vdd 0 vref rinp rinn d1p d1n d2p d2n vref vref ctlr63 cmg cmg itr63 ibr63 vdd gm_cell rk=4
+XR63  vdd 0 vref ir63p ir63n d1p d1n d2p d2n vref vref ctlr63 cmg cmg itr63 ibr63 vdd gm_cell rk=4
 XHR63 d1p d1n d2p d2n hold
+
 * typical: G and excess phase
 IbT   vdd ibt 10u
 ItT   vdd itt 20u
@@ -63,10 +76,9 @@ let vg[7] = v(xr63.gn)
 let vgate_max = vecmax(vg)
 echo "vgate_max = $&vgate_max"
 
-* G and its excess phase (XT), all probes off
+* G and its excess phase (XT), loop inputs AC-grounded
 ac dec 40 1e4 1e9
 let gxt = (i(vt1p) - i(vt1n))/2
-let gdb = db(gxt)
 let gph = cph(gxt)*180/pi
 let gmag = mag(gxt)
 meas ac g_s find gmag at=1e4
@@ -76,11 +88,12 @@ let phase_1m_deg = -ph1m
 echo "g_us = $&g_us"
 echo "phase_1m_deg = $&phase_1m_deg"
 
-* loop gains, one probe at a time
+* loop gains, one half at a time
 alter vd acmag=0
-alter @v.x0.vlpp[acmag]=1
+alter vi0p acmag=1
 ac dec 40 1e5 3e9
-let tl = -v(x0.sp)/v(x0.fbp)
+let hl = v(x0.sp)/v(i0p)
+let tl = hl/(1 - hl)
 let tdb = db(tl)
 let tph = cph(tl)*180/pi
 meas ac ugf_p_0 when tdb=0 fall=1
@@ -90,10 +103,12 @@ let ugf_p_0_mhz = ugf_p_0/1e6
 echo "ugf_p_0_mhz = $&ugf_p_0_mhz"
 echo "pm_p_0_deg = $&pm_p_0_deg"
 set sv_p_0 = "$&pm_p_0_deg"
-alter @v.x0.vlpp[acmag]=0
-alter @v.x0.vlpn[acmag]=1
+alter vi0p acmag=0
+
+alter vi0n acmag=1
 ac dec 40 1e5 3e9
-let tl = -v(x0.sn)/v(x0.fbn)
+let hl = v(x0.sn)/v(i0n)
+let tl = hl/(1 - hl)
 let tdb = db(tl)
 let tph = cph(tl)*180/pi
 meas ac ugf_n_0 when tdb=0 fall=1
@@ -103,10 +118,12 @@ let ugf_n_0_mhz = ugf_n_0/1e6
 echo "ugf_n_0_mhz = $&ugf_n_0_mhz"
 echo "pm_n_0_deg = $&pm_n_0_deg"
 set sv_n_0 = "$&pm_n_0_deg"
-alter @v.x0.vlpn[acmag]=0
-alter @v.x63.vlpp[acmag]=1
+alter vi0n acmag=0
+
+alter vi63p acmag=1
 ac dec 40 1e5 3e9
-let tl = -v(x63.sp)/v(x63.fbp)
+let hl = v(x63.sp)/v(i63p)
+let tl = hl/(1 - hl)
 let tdb = db(tl)
 let tph = cph(tl)*180/pi
 meas ac ugf_p_63 when tdb=0 fall=1
@@ -116,10 +133,12 @@ let ugf_p_63_mhz = ugf_p_63/1e6
 echo "ugf_p_63_mhz = $&ugf_p_63_mhz"
 echo "pm_p_63_deg = $&pm_p_63_deg"
 set sv_p_63 = "$&pm_p_63_deg"
-alter @v.x63.vlpp[acmag]=0
-alter @v.x63.vlpn[acmag]=1
+alter vi63p acmag=0
+
+alter vi63n acmag=1
 ac dec 40 1e5 3e9
-let tl = -v(x63.sn)/v(x63.fbn)
+let hl = v(x63.sn)/v(i63n)
+let tl = hl/(1 - hl)
 let tdb = db(tl)
 let tph = cph(tl)*180/pi
 meas ac ugf_n_63 when tdb=0 fall=1
@@ -129,10 +148,12 @@ let ugf_n_63_mhz = ugf_n_63/1e6
 echo "ugf_n_63_mhz = $&ugf_n_63_mhz"
 echo "pm_n_63_deg = $&pm_n_63_deg"
 set sv_n_63 = "$&pm_n_63_deg"
-alter @v.x63.vlpn[acmag]=0
-alter @v.xr0.vlpp[acmag]=1
+alter vi63n acmag=0
+
+alter vir0p acmag=1
 ac dec 40 1e5 3e9
-let tl = -v(xr0.sp)/v(xr0.fbp)
+let hl = v(xr0.sp)/v(ir0p)
+let tl = hl/(1 - hl)
 let tdb = db(tl)
 let tph = cph(tl)*180/pi
 meas ac ugf_p_r0 when tdb=0 fall=1
@@ -142,10 +163,12 @@ let ugf_p_r0_mhz = ugf_p_r0/1e6
 echo "ugf_p_r0_mhz = $&ugf_p_r0_mhz"
 echo "pm_p_r0_deg = $&pm_p_r0_deg"
 set sv_p_r0 = "$&pm_p_r0_deg"
-alter @v.xr0.vlpp[acmag]=0
-alter @v.xr0.vlpn[acmag]=1
+alter vir0p acmag=0
+
+alter vir0n acmag=1
 ac dec 40 1e5 3e9
-let tl = -v(xr0.sn)/v(xr0.fbn)
+let hl = v(xr0.sn)/v(ir0n)
+let tl = hl/(1 - hl)
 let tdb = db(tl)
 let tph = cph(tl)*180/pi
 meas ac ugf_n_r0 when tdb=0 fall=1
@@ -155,10 +178,12 @@ let ugf_n_r0_mhz = ugf_n_r0/1e6
 echo "ugf_n_r0_mhz = $&ugf_n_r0_mhz"
 echo "pm_n_r0_deg = $&pm_n_r0_deg"
 set sv_n_r0 = "$&pm_n_r0_deg"
-alter @v.xr0.vlpn[acmag]=0
-alter @v.xr63.vlpp[acmag]=1
+alter vir0n acmag=0
+
+alter vir63p acmag=1
 ac dec 40 1e5 3e9
-let tl = -v(xr63.sp)/v(xr63.fbp)
+let hl = v(xr63.sp)/v(ir63p)
+let tl = hl/(1 - hl)
 let tdb = db(tl)
 let tph = cph(tl)*180/pi
 meas ac ugf_p_r63 when tdb=0 fall=1
@@ -168,10 +193,12 @@ let ugf_p_r63_mhz = ugf_p_r63/1e6
 echo "ugf_p_r63_mhz = $&ugf_p_r63_mhz"
 echo "pm_p_r63_deg = $&pm_p_r63_deg"
 set sv_p_r63 = "$&pm_p_r63_deg"
-alter @v.xr63.vlpp[acmag]=0
-alter @v.xr63.vlpn[acmag]=1
+alter vir63p acmag=0
+
+alter vir63n acmag=1
 ac dec 40 1e5 3e9
-let tl = -v(xr63.sn)/v(xr63.fbn)
+let hl = v(xr63.sn)/v(ir63n)
+let tl = hl/(1 - hl)
 let tdb = db(tl)
 let tph = cph(tl)*180/pi
 meas ac ugf_n_r63 when tdb=0 fall=1
@@ -181,7 +208,7 @@ let ugf_n_r63_mhz = ugf_n_r63/1e6
 echo "ugf_n_r63_mhz = $&ugf_n_r63_mhz"
 echo "pm_n_r63_deg = $&pm_n_r63_deg"
 set sv_n_r63 = "$&pm_n_r63_deg"
-alter @v.xr63.vlpn[acmag]=0
+alter vir63n acmag=0
 let pmv = vector(8)
 let pmv[0] = $sv_p_0
 let pmv[1] = $sv_n_0

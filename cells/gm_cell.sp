@@ -38,11 +38,8 @@ XRPRB rpra rprb vss  sky130_fd_pr__res_high_po w=4 l=16
 XRPRC rprb spr  vss  sky130_fd_pr__res_high_po w=4 l=16
 
 *** V-to-I halves (p: inp, sp, dp, ga; n: inn, sn, dn, gb)
-XOPP  vdd vss inp fbp gp ib vi_opamp
-XOPN  vdd vss inn fbn gn ib vi_opamp
-* loop probes: 0 V sources between M1's source and the op-amp's inverting input
-VLPP  fbp sp 0
-VLPN  fbn sn 0
+XOPP  vdd vss inp sp gp ib vi_opamp
+XOPN  vdd vss inn sn gn ib vi_opamp
 * M1: native nvt (gate <= vdd - 0.2 V at ss_cold); gm ~ 0.3 mS at 20 uA, small Cgd
 XM1P  dp gp sp vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XM1N  dn gn sn vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -123,9 +120,7 @@ XCSN  snsn mid sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * CM capacitance of the owned node, 1 pF a side: one PI compensation holds over 1 to 4 pairs
 XCGP  snsp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCGN  snsn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* CMFB loop probe: 0 V source between the sense mid-point and the amplifier's input
-VLPC  mida mid 0
-XCMA  vdd vss mida vref cmfb_ctl ib cmen cmfb_amp
+XCMA  vdd vss mid vref cmfb_ctl ib cmen cmfb_amp
 
 *** estimated wire loads (2 fF per 10 um), removed once the cell is drawn
 CWSP  sp   vss 12f

@@ -11,6 +11,11 @@ Vdd vdd 0 {vdd}
 Vref vref 0 0.9
 Vcm  vc 0 0.9
 Vcmg cmg 0 0.75
+* each owning cell's own vref, so the CM loop gains come from vref to the sense mid-point
+Vrk1 vrk1 0 0.9
+Vrk2 vrk2 0 0.9
+Vrk4 vrk4 0 0.9
+Vrk5 vrk5 0 0.9
 Vd   vd 0 0 ac 1
 Ep   gip vc vd 0 0.5
 En   gin vc vd 0 -0.5
@@ -28,7 +33,7 @@ Hzn  nzn 0 Vh1n 1e4
 * K1
 IbK1 vdd ibk1 10u
 ItK1 vdd itk1 12.1u
-XK1  vdd 0 vref k1n k1p k1p k1n q1p q1n k1p k1n ctlk1 ctlk1 cmg itk1 ibk1 vdd gm_cell rk=1
+XK1  vdd 0 vrk1 k1n k1p k1p k1n q1p q1n k1p k1n ctlk1 ctlk1 cmg itk1 ibk1 vdd gm_cell rk=1
 Vq1p q1p 0 0.9
 Vq1n q1n 0 0.9
 CK1  k1p k1n 16p
@@ -37,12 +42,12 @@ CK1n k1n 0 2p
 * K2
 IbK2 vdd ibk2 10u
 ItK2 vdd itk2 30.1u
-XK2  vdd 0 vref k2n k2p k2p k2n k2p k2n k2p k2n ctlk2 ctlk2 ctlk2 itk2 ibk2 vdd gm_cell rk=1
+XK2  vdd 0 vrk2 k2n k2p k2p k2n k2p k2n k2p k2n ctlk2 ctlk2 ctlk2 itk2 ibk2 vdd gm_cell rk=1
 CK2  k2p k2n 8p
-* K4 (XK4 owns the node; XK4B's sense pins on vref, its CMFB unused)
+* K4 (XK4 owns the node; XK4B's sense pins on vref, its CMFB powered down by cmen)
 IbK4 vdd ibk4 10u
 ItK4 vdd itk4 30.1u
-XK4  vdd 0 vref k4n k4p k4p k4n k4p k4n k4p k4n ctlk4 ctlk4 ctlk4 itk4 ibk4 vdd gm_cell rk=1
+XK4  vdd 0 vrk4 k4n k4p k4p k4n k4p k4n k4p k4n ctlk4 ctlk4 ctlk4 itk4 ibk4 vdd gm_cell rk=1
 IbK4B vdd ibk4b 10u
 ItK4B vdd itk4b 30.1u
 XK4B vdd 0 vref k4n k4p k4p k4n k4p k4n vref vref nck4b ctlk4 ctlk4 itk4b ibk4b 0 gm_cell rk=1
@@ -50,7 +55,7 @@ CK4  k4p k4n 8p
 * K4S
 IbK5 vdd ibk5 10u
 ItK5 vdd itk5 12.1u
-XK5  vdd 0 vref k5n k5p k5p k5n k5p k5n k5p k5n ctlk5 ctlk5 ctlk5 itk5 ibk5 vdd gm_cell rk=1
+XK5  vdd 0 vrk5 k5n k5p k5p k5n k5p k5n k5p k5n ctlk5 ctlk5 ctlk5 itk5 ibk5 vdd gm_cell rk=1
 IbK5B vdd ibk5b 10u
 ItK5B vdd itk5b 12.1u
 XK5B vdd 0 vref k5n k5p k5p k5n k5p k5n vref vref nck5b ctlk5 ctlk5 itk5b ibk5b 0 gm_cell rk=1
@@ -139,11 +144,12 @@ echo "noise_f_chk = $&fchk"
 let vn_nv = vn*1e9
 echo "vn_nv = $&vn_nv"
 
-* CM loop gains at the CMFB probes (VLPC, between the sense mid-point and the amplifier's input)
+* CM loop gains: the loop holds the sense mid-point at vref, so H = v(mid)/v(vref) and T = H/(1 - H)
 alter vd acmag=0
-alter @v.xk1.vlpc[acmag]=1
+alter vrk1 acmag=1
 ac dec 20 1e3 1e9
-let tl = -v(xk1.mid)/v(xk1.mida)
+let hl = v(xk1.mid)/v(vrk1)
+let tl = hl/(1 - hl)
 let tdb = db(tl)
 let tph = cph(tl)*180/pi
 meas ac ugf_k1 when tdb=0 fall=1
@@ -155,10 +161,11 @@ echo "cm_ugf_k1_mhz = $&cm_ugf_k1_mhz"
 echo "cm_pm_k1_deg = $&cm_pm_k1_deg"
 echo "cm_t0_k1_db = $&t0_k1"
 set sv_k1 = "$&cm_pm_k1_deg"
-alter @v.xk1.vlpc[acmag]=0
-alter @v.xk2.vlpc[acmag]=1
+alter vrk1 acmag=0
+alter vrk2 acmag=1
 ac dec 20 1e3 1e9
-let tl = -v(xk2.mid)/v(xk2.mida)
+let hl = v(xk2.mid)/v(vrk2)
+let tl = hl/(1 - hl)
 let tdb = db(tl)
 let tph = cph(tl)*180/pi
 meas ac ugf_k2 when tdb=0 fall=1
@@ -170,10 +177,11 @@ echo "cm_ugf_k2_mhz = $&cm_ugf_k2_mhz"
 echo "cm_pm_k2_deg = $&cm_pm_k2_deg"
 echo "cm_t0_k2_db = $&t0_k2"
 set sv_k2 = "$&cm_pm_k2_deg"
-alter @v.xk2.vlpc[acmag]=0
-alter @v.xk4.vlpc[acmag]=1
+alter vrk2 acmag=0
+alter vrk4 acmag=1
 ac dec 20 1e3 1e9
-let tl = -v(xk4.mid)/v(xk4.mida)
+let hl = v(xk4.mid)/v(vrk4)
+let tl = hl/(1 - hl)
 let tdb = db(tl)
 let tph = cph(tl)*180/pi
 meas ac ugf_k4 when tdb=0 fall=1
@@ -185,10 +193,11 @@ echo "cm_ugf_k4_mhz = $&cm_ugf_k4_mhz"
 echo "cm_pm_k4_deg = $&cm_pm_k4_deg"
 echo "cm_t0_k4_db = $&t0_k4"
 set sv_k4 = "$&cm_pm_k4_deg"
-alter @v.xk4.vlpc[acmag]=0
-alter @v.xk5.vlpc[acmag]=1
+alter vrk4 acmag=0
+alter vrk5 acmag=1
 ac dec 20 1e3 1e9
-let tl = -v(xk5.mid)/v(xk5.mida)
+let hl = v(xk5.mid)/v(vrk5)
+let tl = hl/(1 - hl)
 let tdb = db(tl)
 let tph = cph(tl)*180/pi
 meas ac ugf_k4s when tdb=0 fall=1
@@ -200,7 +209,7 @@ echo "cm_ugf_k4s_mhz = $&cm_ugf_k4s_mhz"
 echo "cm_pm_k4s_deg = $&cm_pm_k4s_deg"
 echo "cm_t0_k4s_db = $&t0_k4s"
 set sv_k4s = "$&cm_pm_k4s_deg"
-alter @v.xk5.vlpc[acmag]=0
+alter vrk5 acmag=0
 let pmv = vector(4)
 let pmv[0] = $sv_k1
 let pmv[1] = $sv_k2
