@@ -3,21 +3,21 @@
 *-------------------------------------------------------------------
 .subckt gm_cell vdd vss vref inp inn out1p out1n out2p out2n snsp snsn cmfb_ctl cm1 cm2 itune ib
 + cmen rk=1
-* R1 = rk*18.86 kohm: unit length l = rk*(80.71 + 1.207) - 1.207 um at w = 1.41 um (230.3 ohm/um
+* R1 = rk*18.95 kohm: unit length l = rk*(81.09 + 1.207) - 1.207 um at w = 1.41 um (230.3 ohm/um
 * plus heads). G = Itune/(I_g*R1) with I_g = I_F - I1 = 20 uA: 50.3 uS at Itune = 20 uA (tt).
-.param lr1 = {rk*(80.71+1.207)-1.207}
+.param lr1 = {rk*(81.09+1.207)-1.207}
 
 *** bias from ib (10 uA)
 * NMOS unit W/L = 1, L = 16 um: the diode's error moves I1, I_F and G alike
 XMB0  ib   ib   vss  vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.8 as=4.8 pd=32.6 ps=32.6
 * fold reference, 10 uA: I_g = I_F - I1 doubles an I_F error, so the sink is 256 um^2 and the PMOS
-* diode is a pfet_01v8 of 288 um^2 (W/L = 8) behind 4 resistor units (0.1 V), like each fold source
+* diode is a pfet_01v8 of 272 um^2 (W/L = 17) behind 4 resistor units (80 mV), like each fold source
 XMB1  vbr  ib   vss  vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.8 as=4.8 pd=32.6 ps=32.6
-XMB2  vbr  vbr  sb2  vdd sky130_fd_pr__pfet_01v8 w=48 l=6 nf=2 ad=7.2 as=7.2 pd=54 ps=54
-XRB2A vdd  rb2a vss  sky130_fd_pr__res_high_po w=4 l=30
-XRB2B rb2a rb2b vss  sky130_fd_pr__res_high_po w=4 l=30
-XRB2C rb2b rb2c vss  sky130_fd_pr__res_high_po w=4 l=30
-XRB2D rb2c sb2  vss  sky130_fd_pr__res_high_po w=4 l=30
+XMB2  vbr  vbr  sb2  vdd sky130_fd_pr__pfet_01v8 w=68 l=4 nf=2 ad=10.2 as=10.2 pd=74 ps=74
+XRB2A vdd  rb2a vss  sky130_fd_pr__res_high_po w=4 l=24
+XRB2B rb2a rb2b vss  sky130_fd_pr__res_high_po w=4 l=24
+XRB2C rb2b rb2c vss  sky130_fd_pr__res_high_po w=4 l=24
+XRB2D rb2c sb2  vss  sky130_fd_pr__res_high_po w=4 l=24
 * PMOS cascode bias vbpc: W/L = 1/2 lvt diode at 10 uA, so the fold and output sources keep
 * VSD - VDSsat >= 50 mV behind their 0.1 to 0.15 V degeneration
 XMB7  vbpc vbpc vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6
@@ -32,7 +32,7 @@ XMT0  itune itune vss vss sky130_fd_pr__nfet_01v8 w=60 l=6 ad=18 as=18 pd=120.6 
 * output-source reference: Itune/2 into a pfet_01v8 diode behind 3 resistor units, one third of
 * each output source (1.5*Itune behind one unit)
 XMTR  vpo  itune vss vss sky130_fd_pr__nfet_01v8 w=30 l=6 ad=9 as=9 pd=60.6 ps=60.6
-XMPR  vpo  vpo  spr  vdd sky130_fd_pr__pfet_01v8 w=26.67 l=3 ad=8 as=8 pd=54 ps=54
+XMPR  vpo  vpo  spr  vdd sky130_fd_pr__pfet_01v8 w=33.33 l=3 ad=10 as=10 pd=67.3 ps=67.3
 XRPRA vdd  rpra vss  sky130_fd_pr__res_high_po w=4 l=16
 XRPRB rpra rprb vss  sky130_fd_pr__res_high_po w=4 l=16
 XRPRC rprb spr  vss  sky130_fd_pr__res_high_po w=4 l=16
@@ -51,17 +51,17 @@ XR1A  sp r1a vss sky130_fd_pr__res_high_po w=1.41 l={lr1}
 XR1B  r1a sn vss sky130_fd_pr__res_high_po w=1.41 l={lr1}
 XR1C  sp r1c vss sky130_fd_pr__res_high_po w=1.41 l={lr1}
 XR1D  r1c sn vss sky130_fd_pr__res_high_po w=1.41 l={lr1}
-* I1 sinks, 20 uA: two NMOS units (512 um^2, flicker and matching); W/L = 48 cascodes leave them
+* I1 sinks, 20 uA: two NMOS units (512 um^2, flicker and matching); lvt cascodes leave them
 * 50 mV above VDSsat at ss_hot
 XMS1P sp1 ib   vss vss sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.6 as=9.6 pd=64.6 ps=64.6
-XMC1P sp  vbnc sp1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.6 as=3.6 pd=27.6 ps=27.6
+XMC1P sp  vbnc sp1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.6 as=3.6 pd=27.6 ps=27.6
 XMS1N sn1 ib   vss vss sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.6 as=9.6 pd=64.6 ps=64.6
-XMC1N sn  vbnc sn1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.6 as=3.6 pd=27.6 ps=27.6
+XMC1N sn  vbnc sn1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.6 as=3.6 pd=27.6 ps=27.6
 * fold sources I_F = 40 uA: four units of XMB2, each behind one resistor unit
-XMFP  dp vbr sfp vdd sky130_fd_pr__pfet_01v8 w=192 l=6 nf=8 ad=28.8 as=28.8 pd=224 ps=224
-XRFP  vdd sfp vss sky130_fd_pr__res_high_po w=4 l=30
-XMFN  dn vbr sfn vdd sky130_fd_pr__pfet_01v8 w=192 l=6 nf=8 ad=28.8 as=28.8 pd=224 ps=224
-XRFN  vdd sfn vss sky130_fd_pr__res_high_po w=4 l=30
+XMFP  dp vbr sfp vdd sky130_fd_pr__pfet_01v8 w=272 l=4 nf=8 ad=40.8 as=40.8 pd=312 ps=312
+XRFP  vdd sfp vss sky130_fd_pr__res_high_po w=4 l=24
+XMFN  dn vbr sfn vdd sky130_fd_pr__pfet_01v8 w=272 l=4 nf=8 ad=40.8 as=40.8 pd=312 ps=312
+XRFN  vdd sfn vss sky130_fd_pr__res_high_po w=4 l=24
 * fold cascodes: carry I_g -/+ i down to the gain cell; W/L = 20 keeps dp low-impedance
 XMFCP ga vbpc dp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=3 as=3 pd=20.6 ps=20.6
 XMFCN gb vbpc dn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=3 as=3 pd=20.6 ps=20.6
@@ -82,16 +82,16 @@ XMTB  vtb itune vss vss sky130_fd_pr__nfet_01v8 w=120 l=6 ad=36 as=36 pd=240.6 p
 *** folded outputs: a fixed source of 1.5*Itune at each gain-cell drain, the rest through a cascode
 * out1p, out2p take 1.5*Itune - I3; out1n, out2n take 1.5*Itune - I4. The sources carry no signal,
 * so they are large and degenerated (offset) at no cost in phase.
-XMP1P a3 vpo sr1p vdd sky130_fd_pr__pfet_01v8 w=80 l=3 nf=2 ad=12 as=12 pd=84 ps=84
+XMP1P a3 vpo sr1p vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=2 ad=15 as=15 pd=104 ps=104
 XRP1P vdd sr1p vss sky130_fd_pr__res_high_po w=4 l=16
 XMK1P out1p vbpc a3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
-XMP1N a4 vpo sr1n vdd sky130_fd_pr__pfet_01v8 w=80 l=3 nf=2 ad=12 as=12 pd=84 ps=84
+XMP1N a4 vpo sr1n vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=2 ad=15 as=15 pd=104 ps=104
 XRP1N vdd sr1n vss sky130_fd_pr__res_high_po w=4 l=16
 XMK1N out1n vbpc a4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
-XMP2P b3 vpo sr2p vdd sky130_fd_pr__pfet_01v8 w=80 l=3 nf=2 ad=12 as=12 pd=84 ps=84
+XMP2P b3 vpo sr2p vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=2 ad=15 as=15 pd=104 ps=104
 XRP2P vdd sr2p vss sky130_fd_pr__res_high_po w=4 l=16
 XMK2P out2p vbpc b3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
-XMP2N b4 vpo sr2n vdd sky130_fd_pr__pfet_01v8 w=80 l=3 nf=2 ad=12 as=12 pd=84 ps=84
+XMP2N b4 vpo sr2n vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=2 ad=15 as=15 pd=104 ps=104
 XRP2N vdd sr2n vss sky130_fd_pr__res_high_po w=4 l=16
 XMK2N out2n vbpc b4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
 * CM sinks, cascoded: main sink 0.3*Itune from the itune diode; trim sink W/L = 1 on cm1/cm2,
