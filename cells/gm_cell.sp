@@ -18,8 +18,8 @@ XRB2A vdd  rb2a vss  sky130_fd_pr__res_high_po w=4 l=24
 XRB2B rb2a rb2b vss  sky130_fd_pr__res_high_po w=4 l=24
 XRB2C rb2b rb2c vss  sky130_fd_pr__res_high_po w=4 l=24
 XRB2D rb2c sb2  vss  sky130_fd_pr__res_high_po w=4 l=24
-* PMOS cascode bias vbpc: W/L = 1/2 lvt diode at 10 uA, so the fold and output sources keep
-* VSD - VDSsat >= 50 mV behind their 0.1 to 0.15 V degeneration
+* PMOS cascode bias vbpc: W/L = 1 lvt diode at 10 uA, so the fold and output sources keep
+* VSD - VDSsat >= 50 mV behind their degeneration at ss_cold and ss_hot
 XMB7  vbpc vbpc vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XMB8  vbpc ib   vss  vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.8 as=4.8 pd=32.6 ps=32.6
 * NMOS cascode bias vbnc: W/L = 1/2 diode fed 10 uA by a copy of the vbpc diode
@@ -67,11 +67,12 @@ XMFCP ga vbpc dp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=3 as=3 pd=20.6 ps
 XMFCN gb vbpc dn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=3 as=3 pd=20.6 ps=20.6
 
 *** translinear gain cell (weak inversion, every device at 20 uA typical)
-* W*L = 80 um^2 a device: offset; L = 0.5 um keeps the diode-node pole near 100 MHz
+* W*L = 80 um^2 a device (offset, flicker); L = 0.5 um keeps the diode-node pole near 100 MHz
 XMDA  ga ga vx vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=8 ad=24 as=24 pd=192 ps=192
 XMDB  gb gb vx vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=8 ad=24 as=24 pd=192 ps=192
+* vx = 2*I_g*Rx ~ 0.3 V: headroom of the output-pair tails at code 63
 XRX   vx vss vss sky130_fd_pr__res_high_po w=2.85 l=65
-* one output pair a side, tail 2*Itune each; I4 (gate gb) rises with v_d
+* one output pair an output (A: out1, B: out2), tail 2*Itune each; I4 (gate gb) rises with v_d
 XMQ3A a3 ga vta vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=8 ad=24 as=24 pd=192 ps=192
 XMQ4A a4 gb vta vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=8 ad=24 as=24 pd=192 ps=192
 XMTA  vta itune vss vss sky130_fd_pr__nfet_01v8 w=120 l=6 ad=36 as=36 pd=240.6 ps=240.6
@@ -81,7 +82,8 @@ XMTB  vtb itune vss vss sky130_fd_pr__nfet_01v8 w=120 l=6 ad=36 as=36 pd=240.6 p
 
 *** folded outputs: a fixed source of 1.5*Itune at each gain-cell drain, the rest through a cascode
 * out1p, out2p take 1.5*Itune - I3; out1n, out2n take 1.5*Itune - I4. The sources carry no signal,
-* so they are large and degenerated (offset) at no cost in phase.
+* so they are large and degenerated (offset) at no cost in phase. W/L = 33 keeps them 50 mV above
+* VDSsat at code 63 and ss_cold; cascodes L = 1 um for G*R_node >= 100.
 XMP1P a3 vpo sr1p vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=2 ad=15 as=15 pd=104 ps=104
 XRP1P vdd sr1p vss sky130_fd_pr__res_high_po w=4 l=16
 XMK1P out1p vbpc a3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
