@@ -7,12 +7,13 @@
 * mid-band gain gm_a*Rz ~ 1, zero 1/(Rz*Cc) below the slowest crossover. A native follower drives
 * the trim-sink gates of up to four output pairs.
 
-* enable: en low gates the bias off, grounds the PI node and pulls ctl to vss
+* enable: en low gates the bias off, opens the follower and pulls ctl to vss; the PI node goes to
+* vdd, because grounding it would let the pair conduct backwards into it
 XMEI  enb en  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEO  enb en  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XMEP  vbn en  vbg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEG  vbg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEZ  z   enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEZ  z   en  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEC  ctl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail: 2 uA (W/L = 0.2 of the 10 uA unit)
@@ -30,6 +31,8 @@ XCC   cz vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * native follower, 20 uA: ctl reaches the trim gates at ss_cold; its pole on eight trim gates
 * stays above five times the fastest crossover
-XMF   vdd z ctl vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMF   vf  z ctl vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* supply switch of the follower: the native device still conducts at Vgs = 0, so en low opens its drain
+XMES  vf  enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFB  ctl vbg vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends cmfb_amp
