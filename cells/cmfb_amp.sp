@@ -19,9 +19,10 @@ XMEC  ctl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * tail: 2 uA (W/L = 0.2 of the 10 uA unit)
 XMT   tail vbg vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair: lvt, W/L = 1 at 1 uA: a low Vgs leaves the tail 50 mV above VDSsat at ss_hot; vin on the diode side, so ctl rises with vin
-XMI1  ya vin  tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI2  z  vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* input pair: lvt, W/L = 1 at 1 uA, so a low Vgs leaves the tail 50 mV above VDSsat at ss_hot;
+* vin on the diode side, so ctl rises with vin
+XMI1  ya vin  tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2  z  vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML1  ya ya vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML2  z  ya vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
