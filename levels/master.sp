@@ -10,6 +10,6 @@
 .subckt master vdd vss vref vcalp vcaln phi1 phi1b phi2 phi2b pol smp itune ib cmp
 Xrep vdd vss vref inp inn o1p o1n o2 o2 o2 o2 ctl ctl ctl itune ib gm_cell rk=4
 Xsc vdd vss vref o1p o1n capp capn phi1 phi1b phi2 phi2b sc_res
-Xcds vdd vss vref vcalp vcaln pol smp phi1 phi2 inp inn capp capn cmpp cmpn strobe cds
-Xsa vdd vss cmpp cmpn strobe cmp strongarm
+Xcds vdd vss vref vcalp vcaln pol smp phi1 phi2 inp inn capp capn cmpp cmpn strobe az azb cds
+Xsa vdd vss vref cmpp cmpn strobe az azb cmp strongarm
 .ends master

@@ -1,53 +1,145 @@
-* master design bench with the real replica (gm_cell rk = 4): the decision at Itune = 20 uA
-* and at 20.2 uA (+1%), two bits (40 clocks) each, SAR timing of rtl/sar.sv.
-* Prints vdec_mv (v(cmpp)-v(cmpn) at the strobe of the second bit, Itune = 20 uA), the
-* decision slope per 1% of Itune, itune_bal_ua (the Itune where G_rep*R_sc = 1, by linear
-* interpolation), cmp at both points, and out1's common mode against vref.
+master design bench: SC-node settling, strobes and decisions against the latch input
+*-------------------------------------------------------------------
+* master.sp  settling, strobe count and decision check
+*-------------------------------------------------------------------
+* Run 1 holds pol = 1 for 26 cycles with an Itune step of one MSB (32 I_lsb) at cycle 10,
+* then pol = 0 for 16 cycles. The SC node's capacitor side is read just after each phi1
+* falls; settle_cycles is the count of phi1 samples after a change until every later one
+* stays within 0.1% of the half's last sample, the worse of the code step and the polarity
+* change. The last samples of both halves give G_rep*R_sc and so the balance Itune.
+* Run 2 tries six bits with the SAR's timing (10 cycles a polarity) at Itune = the balance
+* times 1.3, 0.7, 1.06, 0.94, 1.025 and 0.975 (inputs of about +-14, +-2.9 and +-1.2 mV).
+* cmp_wrong counts bits where cmp, read 1 ns before the SAR's edge, disagrees with the sign
+* of v(cmpp)-v(cmpn) at the strobe by more than 1 mV. strobes counts every rise of strobe
+* through vdd/4 in run 2 (exactly one a bit is right).
 .include levels/master.sp
-.param itv=20u
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vref vref 0 0.9
-Vcp vcalp 0 0.925
-Vcn vcaln 0 0.875
-Vclk clk 0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
-Vpol pol 0 PULSE(0 {vdd} 10.5n 1n 1n 999n 2000n)
-Vsmp smp 0 PULSE(0 {vdd} 910.5n 1n 1n 99n 1000n)
-Iit vdd itune {itv}
-Iib vdd ib 10u
-Xcg vdd vss clk 0 phi1 phi1b phi2 phi2b clkgen
-Xm vdd vss vref vcalp vcaln phi1 phi1b phi2 phi2b pol smp itune ib cmp master
-.save v(xm.cmpp) v(xm.cmpn) v(xm.strobe) v(cmp) v(xm.o1p) v(xm.o1n)
-.tran 0.1n 4.05u
+.param mode=0 i_a=16.57u i_b=25.71u i_bal=20u
+Vdd   vdd   0 {vdd}
+Vss   vss   0 0
+Vref  vref  0 0.9
+Vcp   vcalp 0 0.925
+Vcn   vcaln 0 0.875
+Vclk  clk   0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
+
+* pol and smp: run 1 (mode 0) and the SAR's pattern (mode 1)
+Vpol1 pol1  0 PWL(0 {vdd} 2.6105u {vdd} 2.6115u 0)
+Vpol2 pol2  0 PULSE(0 {vdd} 10.5n 1n 1n 999n 2000n)
+Vsmp2 smp2  0 PULSE(0 {vdd} 910.5n 1n 1n 99n 1000n)
+Bpol  pol   0 V = {mode} < 0.5 ? v(pol1) : v(pol2)
+Bsmp  smp   0 V = {mode} < 0.5 ? 0 : v(smp2)
+
+* Itune: one MSB step in run 1; the six trial values in run 2, each set at its bit's start
+Iit1  vdd itune PWL(0 {(1-mode)*i_a} 1.01u {(1-mode)*i_a} 1.011u {(1-mode)*i_b})
+Iit2  vdd itune PWL(0 {mode*i_bal*1.3} 2.01u {mode*i_bal*1.3} 2.011u {mode*i_bal*0.7}
++ 4.01u {mode*i_bal*0.7} 4.011u {mode*i_bal*1.06} 6.01u {mode*i_bal*1.06} 6.011u {mode*i_bal*0.94}
++ 8.01u {mode*i_bal*0.94} 8.011u {mode*i_bal*1.025} 10.01u {mode*i_bal*1.025} 10.011u {mode*i_bal*0.975})
+Iib   vdd ib 10u
+
+Xcg   vdd vss clk 0 phi1 phi1b phi2 phi2b clkgen
+Xm    vdd vss vref vcalp vcaln phi1 phi1b phi2 phi2b pol smp itune ib cmp master
+
+* Gear integration: trapezoidal steps through the latch's regeneration can flip its decision
+.options method=gear
+.save v(xm.cmpp) v(xm.cmpn) v(xm.strobe) v(cmp) v(xm.capp) v(xm.capn) v(phi1) v(phi2)
+.tran 0.1n 4.25u 0 5n
+
 .control
 run
-meas tran ts when v(xm.strobe)=0.9 rise=2
-let vd = v(xm.cmpp) - v(xm.cmpn)
-meas tran vd1 find vd at=$&ts
-let cm = (v(xm.o1p) + v(xm.o1n))/2
-meas tran cm1 find cm at=$&ts
-meas tran cmpa find v(cmp) at=4.04e-6
-set vd1s = $&vd1
-set cm1s = $&cm1
-set cmpas = $&cmpa
-alterparam itv = 20.2u
+
+* gap between phi1's fall and phi2's rise, cycle 20
+meas tran tg1 when v(phi1)=0.9 fall=20
+meas tran tg2 when v(phi2)=0.9 rise=20
+let gap_ns = (tg2 - tg1)*1e9
+
+* capacitor-side samples, 1.5 ns after each phi1 fall
+let vc = v(xm.capp) - v(xm.capn)
+let s = vector(42)
+let m = 0
+while m < 42
+  let mm = m + 1
+  meas tran tf when v(phi1)=0.9 fall=$&mm
+  let tc = tf + 1.5e-9
+  meas tran sv find vc at=$&tc
+  let s[m] = sv
+  let m = m + 1
+end
+
+* settling after the code step (cycle 10) and after the polarity change (cycle 26)
+let f1 = s[25]
+let f2 = s[41]
+let last1 = 9
+let last2 = 25
+let m = 10
+while m < 26
+  if abs(s[m] - f1) > 1e-3*abs(f1)
+    let last1 = m
+  end
+  let m = m + 1
+end
+let m = 26
+while m < 42
+  if abs(s[m] - f2) > 1e-3*abs(f2)
+    let last2 = m
+  end
+  let m = m + 1
+end
+let settle_code = last1 - 10 + 2
+let settle_pol = last2 - 26 + 2
+let settle_cycles = max(settle_code, settle_pol)
+let gr = abs(f1 - f2)/0.1
+let itune_bal_ua = 25.71/gr
+set gaps = $&gap_ns
+set scs = $&settle_code
+set sps = $&settle_pol
+set ss = $&settle_cycles
+set grs = $&gr
+set ibs = $&itune_bal_ua
+
+* run 2: six decisions about the balance
+alterparam mode = 1
+let i_bal_a = itune_bal_ua*1e-6
+alterparam i_bal = $&i_bal_a
 reset
-run
-meas tran ts2 when v(xm.strobe)=0.9 rise=2
-let vd = v(xm.cmpp) - v(xm.cmpn)
-meas tran vd2 find vd at=$&ts2
-meas tran cmpb find v(cmp) at=4.04e-6
-let vd1 = $vd1s
-let vdec_mv = vd1*1e3
-let slope_mv_per_pct = (vd2 - vd1)*1e3
-let itune_bal_ua = 20 + 0.2*(0 - vd1)/(vd2 - vd1)
-let cm_out1_mv = ($cm1s - 0.9)*1e3
-let cmp_20u = $cmpas
-echo "vdec_mv = $&vdec_mv"
-echo "slope_mv_per_pct = $&slope_mv_per_pct"
-echo "itune_bal_ua = $&itune_bal_ua"
-echo "cm_out1_mv = $&cm_out1_mv"
-echo "cmp_20u = $&cmp_20u"
-echo "cmp_20u2 = $&cmpb"
+tran 0.1n 12.05u 0 5n
+
+let st = v(xm.strobe) gt 0.45
+let n = length(st)
+let sa = st[0,n-2]
+let sb = st[1,n-1]
+let r = (sb - sa) gt 0.5
+let strobes = mean(r)*length(r)
+
+let wrong = 0
+let vmin = 1
+let k = 0
+let vdiff = v(xm.cmpp) - v(xm.cmpn)
+while k < 6
+  let ta = 10e-9 + 2e-6*k + 1.9e-6
+  let tb = ta + 0.1e-6
+  meas tran ts when v(xm.strobe)=0.9 rise=1 from=$&ta to=$&tb
+  meas tran vdk find vdiff at=$&ts
+  let tr = tb - 1e-9
+  meas tran ck find v(cmp) at=$&tr
+  if (vdk > 1e-3) & (ck < 0.9)
+    let wrong = wrong + 1
+  end
+  if (vdk < -1e-3) & (ck > 0.9)
+    let wrong = wrong + 1
+  end
+  if abs(vdk) < vmin
+    let vmin = abs(vdk)
+  end
+  let k = k + 1
+end
+let vmin_mv = vmin*1e3
+echo "gap_ns = $gaps"
+echo "settle_code_cycles = $scs"
+echo "settle_pol_cycles = $sps"
+echo "settle_cycles = $ss"
+echo "gr_at_i_b = $grs"
+echo "itune_bal_ua = $ibs"
+echo "strobes = $&strobes"
+echo "cmp_wrong = $&wrong"
+echo "vd_min_mv = $&vmin_mv"
 .endc
 .end
