@@ -4,8 +4,9 @@
 * calibrated code) drives sc_res from out1; out2p, out2n and its sense pins are one node,
 * which its own CMFB holds at vref, so out1's sinks (cm1 = cmfb_ctl) track by matching and
 * nothing resistive but the SC resistors loads out1 (R7). cds applies +/-v_cal by pol and
-* samples v_out on sc_res's capacitor side; the StrongARM decides in the phi1-phi2 gap of
-* the - half's smp cycle; cmp = 1 means G_rep*R_sc > 1 (G too high), held until the next
+* samples v_out on sc_res's capacitor side; its island reset (az) auto-zeroes the comparator's
+* preamp in the + half, and the comparator decides in the phi1-phi2 gap of the - half's smp
+* cycle; cmp = 1 means G_rep*R_sc > 1 (G too high), held until the next
 * decision, so the SAR reads it at the next rising clk edge.
 .subckt master vdd vss vref vcalp vcaln phi1 phi1b phi2 phi2b pol smp itune ib cmp
 Xrep vdd vss vref inp inn o1p o1n o2 o2 o2 o2 ctl ctl ctl itune ib gm_cell rk=4
