@@ -4,20 +4,21 @@
 * Two resistor-loaded stages, each coupled to the next through its own MIM caps. While az is
 * high the inputs sit at vref (cds holds its islands there), so each stage's offset times its
 * gain is stored on its coupling caps, whose far plates are held at vref. The StrongARM's own
-* 3.7 mV sigma is then divided by the preamp gain (about 80 at tt). az falls with cds's
-* island release and stays low until after the decision, up to 1 us later.
+* 3.7 mV sigma is then divided by the preamp gain: 76 at tt, 75 at ss_cold, 51 at ss_hot and
+* 109 at ff_cold, inputs to latch. az falls with cds's island release and stays low until
+* after the decision, 1 us later.
 .subckt strongarm vdd vss vref inp inn clk az azb cmp
 
 * bias: I_ref = (vdd - Vgs)/R_b with R_b of the loads' material, so gm*R_L holds over process
-XRb   vdd nb   vss sky130_fd_pr__res_high_po w=0.35 l=330         $ 330 kohm: 4 uA at tt
+XRb   vdd nb   vss sky130_fd_pr__res_high_po w=0.35 l=330         $ 330 kohm: 3.4 uA at tt
 XMb   nb  nb   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt1  s1  nb   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 uA tail
+XMt1  s1  nb   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail twice the reference
 XMt2  s2  nb   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* stage 1: lvt pair in weak inversion keeps the tail in saturation at ss_cold; gain about 10
+* stage 1: lvt pair near weak inversion keeps the tail in saturation at ss_cold
 XM1p  a1n inp  s1  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1n  a1p inn  s1  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRl1p vdd a1p  vss sky130_fd_pr__res_high_po w=0.35 l=150         $ 150 kohm: 0.5 V drop, tau 5 ns
+XRl1p vdd a1p  vss sky130_fd_pr__res_high_po w=0.35 l=150         $ 150 kohm: 0.5 V drop, gain 9 at tt
 XRl1n vdd a1n  vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * stage 1 output storage: 200 fF each, 8 times stage 2's input
