@@ -9,7 +9,7 @@ filter: calibration from reset, offset, HD3 and power in one transient; .ac and 
 .include benches/fixture.sp
 * timeline: reset released at t_rel, done after n_start + 12*half clock cycles (the SAR's timing in
 * rtl/sar.sv), the 2 us offset window, then the sine at t_sig: one period to settle and one for the FFT
-.param t_rel = 0.3u n_start = 32 half = 10
+.param t_rel = 0.3u n_start = 32 half = 9
 .param t_sig = {t_rel + (n_start + 12*half + 1)*100n + 2.2u}
 .csparam t_stop = {t_sig + 10.2u}
 Vrsts rsts 0 pwl(0 0 {t_rel} 0 {t_rel + 2n} {vdd})
@@ -29,9 +29,9 @@ save v(cmp) v(xcore.xmas.cmpp) v(xcore.xmas.cmpn) v(xcore.xmas.strobe)
 * XSPICE sets trtol to 1 whenever 'A' devices are present, which triples the time points of this
 * clocked deck; the blocks were designed at ngspice's default trtol of 7, which xtrtol restores
 set xtrtol=7
-* gear: trapezoidal steps through the StrongARM's regeneration can resolve the latch to the wrong
-* side; cmp_wrong counts the decisions that disagree with the latch's input
-option method=gear
+* Trapezoidal steps through a bare latch's regeneration resolved it to the wrong side; the preamp
+* in front now gives the latch 50 to 109 times its input. cmp_wrong counts every decision that
+* disagrees with the sign of the comparator's input, at every corner and sample.
 tran 2n $&t_stop 0 10n
 write filter_tran.raw
 let vh = v(vdd)[0]/2

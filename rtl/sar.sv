@@ -9,7 +9,7 @@
 `timescale 1ns/1ps
 module sar #(
     parameter int N_START = 32,  // cycles for bias, DAC and replica to settle after reset
-    parameter int HALF    = 10   // cycles in each polarity: the SC node halves its error each clock
+    parameter int HALF    = 9    // cycles in each polarity: the SC node settles to 0.1% in 8 (master bench)
 ) (
     input  logic       clk,
     input  logic       rst_n,
