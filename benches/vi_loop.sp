@@ -33,29 +33,29 @@ V2n o2n 0 0.9
 * code 0
 Ib0   vdd ib0 10u
 It0   vdd it0 12.1u
-X0    vdd 0 vref i0p i0n a1p a1n a2p a2n vref vref ctl0 cmg cmg it0 ib0 vdd gm_cell rk=1
+X0    vdd 0 vref i0p i0n a1p a1n a2p a2n vref vref ctl0 cmg cmg it0 ib0 vdd gm_cell
 XH0   a1p a1n a2p a2n hold
 
 * code 63
 Ib63  vdd ib63 10u
 It63  vdd it63 30.1u
-X63   vdd 0 vref i63p i63n b1p b1n b2p b2n vref vref ctl63 cmg cmg it63 ib63 vdd gm_cell rk=1
+X63   vdd 0 vref i63p i63n b1p b1n b2p b2n vref vref ctl63 cmg cmg it63 ib63 vdd gm_cell
 XH63  b1p b1n b2p b2n hold
 
 * replica, code 0 and 63
 IbR0  vdd ibr0 10u
 ItR0  vdd itr0 12.1u
-XR0   vdd 0 vref ir0p ir0n c1p c1n c2p c2n vref vref ctlr0 cmg cmg itr0 ibr0 vdd gm_cell rk=4
+XR0   vdd 0 vref ir0p ir0n c1p c1n c2p c2n vref vref ctlr0 cmg cmg itr0 ibr0 vdd gm_rep
 XHR0  c1p c1n c2p c2n hold
 IbR63 vdd ibr63 10u
 ItR63 vdd itr63 30.1u
-XR63  vdd 0 vref ir63p ir63n d1p d1n d2p d2n vref vref ctlr63 cmg cmg itr63 ibr63 vdd gm_cell rk=4
+XR63  vdd 0 vref ir63p ir63n d1p d1n d2p d2n vref vref ctlr63 cmg cmg itr63 ibr63 vdd gm_rep
 XHR63 d1p d1n d2p d2n hold
 
 * typical: G and excess phase
 IbT   vdd ibt 10u
 ItT   vdd itt 20u
-XT    vdd 0 vref tinp tinn t1p t1n t2p t2n vref vref ctlt cmg cmg itt ibt vdd gm_cell rk=1
+XT    vdd 0 vref tinp tinn t1p t1n t2p t2n vref vref ctlt cmg cmg itt ibt vdd gm_cell
 VT1p  t1p 0 0.9
 VT1n  t1n 0 0.9
 VT2p  t2p 0 0.9

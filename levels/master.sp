@@ -1,6 +1,6 @@
 * master: the calibration master, a level above the cells (never includes a listed cell).
 * Ports: vdd vss vref vcalp vcaln phi1 phi1b phi2 phi2b pol smp itune ib cmp
-* The replica gm_cell (rk = 4: R1 four times larger, G_rep = G/4 = 12.57 uS at the
+* The replica gm_rep (R1 four times larger, G_rep = G/4 = 12.57 uS at the
 * calibrated code) drives sc_res from out1; out2p, out2n and its sense pins are one node,
 * which its own CMFB holds at vref, so out1's sinks (cm1 = cmfb_ctl) track by matching and
 * nothing resistive but the SC resistors loads out1 (R7). cds applies +/-v_cal by pol and
@@ -9,7 +9,7 @@
 * cycle; cmp = 1 means G_rep*R_sc > 1 (G too high), held until the next
 * decision, so the SAR reads it at the next rising clk edge.
 .subckt master vdd vss vref vcalp vcaln phi1 phi1b phi2 phi2b pol smp itune ib cmp
-Xrep vdd vss vref inp inn o1p o1n o2 o2 o2 o2 ctl ctl ctl itune ib vdd gm_cell rk=4
+Xrep vdd vss vref inp inn o1p o1n o2 o2 o2 o2 ctl ctl ctl itune ib vdd gm_rep
 Xsc vdd vss vref o1p o1n capp capn phi1 phi1b phi2 phi2b sc_res
 Xcds vdd vss vref vcalp vcaln pol smp phi1 phi2 inp inn capp capn cmpp cmpn strobe az azb cds
 Xsa vdd vss vref cmpp cmpn strobe az azb cmp strongarm

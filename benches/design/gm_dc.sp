@@ -22,7 +22,7 @@ En   gin vc vd 0 -0.5
 Vmg  vdd vddg 0
 IbG  vdd ibg 10u
 ItG  vdd itg 20u
-XG   vddg 0 vref gip gin g1p g1n g2p g2n vref vref ctlg cmg cmg itg ibg vddg gm_cell rk=1
+XG   vddg 0 vref gip gin g1p g1n g2p g2n vref vref ctlg cmg cmg itg ibg vddg gm_cell
 Vh1p g1p 0 0.9
 Vh1n g1n 0 0.9
 Vh2p g2p 0 0.9
@@ -33,7 +33,7 @@ Hzn  nzn 0 Vh1n 1e4
 * K1
 IbK1 vdd ibk1 10u
 ItK1 vdd itk1 12.1u
-XK1  vdd 0 vrk1 k1n k1p k1p k1n q1p q1n k1p k1n ctlk1 ctlk1 cmg itk1 ibk1 vdd gm_cell rk=1
+XK1  vdd 0 vrk1 k1n k1p k1p k1n q1p q1n k1p k1n ctlk1 ctlk1 cmg itk1 ibk1 vdd gm_cell
 Vq1p q1p 0 0.9
 Vq1n q1n 0 0.9
 CK1  k1p k1n 16p
@@ -42,23 +42,23 @@ CK1n k1n 0 2p
 * K2
 IbK2 vdd ibk2 10u
 ItK2 vdd itk2 30.1u
-XK2  vdd 0 vrk2 k2n k2p k2p k2n k2p k2n k2p k2n ctlk2 ctlk2 ctlk2 itk2 ibk2 vdd gm_cell rk=1
+XK2  vdd 0 vrk2 k2n k2p k2p k2n k2p k2n k2p k2n ctlk2 ctlk2 ctlk2 itk2 ibk2 vdd gm_cell
 CK2  k2p k2n 8p
 * K4 (XK4 owns the node; XK4B's sense pins on vref, its CMFB powered down by cmen)
 IbK4 vdd ibk4 10u
 ItK4 vdd itk4 30.1u
-XK4  vdd 0 vrk4 k4n k4p k4p k4n k4p k4n k4p k4n ctlk4 ctlk4 ctlk4 itk4 ibk4 vdd gm_cell rk=1
+XK4  vdd 0 vrk4 k4n k4p k4p k4n k4p k4n k4p k4n ctlk4 ctlk4 ctlk4 itk4 ibk4 vdd gm_cell
 IbK4B vdd ibk4b 10u
 ItK4B vdd itk4b 30.1u
-XK4B vdd 0 vref k4n k4p k4p k4n k4p k4n vref vref nck4b ctlk4 ctlk4 itk4b ibk4b 0 gm_cell rk=1
+XK4B vdd 0 vref k4n k4p k4p k4n k4p k4n vref vref nck4b ctlk4 ctlk4 itk4b ibk4b 0 gm_cell
 CK4  k4p k4n 8p
 * K4S
 IbK5 vdd ibk5 10u
 ItK5 vdd itk5 12.1u
-XK5  vdd 0 vrk5 k5n k5p k5p k5n k5p k5n k5p k5n ctlk5 ctlk5 ctlk5 itk5 ibk5 vdd gm_cell rk=1
+XK5  vdd 0 vrk5 k5n k5p k5p k5n k5p k5n k5p k5n ctlk5 ctlk5 ctlk5 itk5 ibk5 vdd gm_cell
 IbK5B vdd ibk5b 10u
 ItK5B vdd itk5b 12.1u
-XK5B vdd 0 vref k5n k5p k5p k5n k5p k5n vref vref nck5b ctlk5 ctlk5 itk5b ibk5b 0 gm_cell rk=1
+XK5B vdd 0 vref k5n k5p k5p k5n k5p k5n vref vref nck5b ctlk5 ctlk5 itk5b ibk5b 0 gm_cell
 CK5  k5p k5n 16p
 CK5p k5p 0 2p
 CK5n k5n 0 2p
