@@ -32,12 +32,8 @@ XMT0  itune itune vss vss sky130_fd_pr__nfet_01v8 w=40 l=4
 
 *** V-to-I halves (p: inp, sp, dp, ga; n: inn, sn, dn, gb)
 * op-amps: hold M1's source at the half's input
-XOPP  vdd vss inp fbp gp ib vi_opamp
-XOPN  vdd vss inn fbn gn ib vi_opamp
-* loop probes: 0 V sources between M1's source and the op-amp's inverting input (the break point
-* with the lowest source impedance against a gate); vi_loop sets their AC magnitude one at a time
-VLPP  fbp sp 0
-VLPN  fbn sn 0
+XOPP  vdd vss inp sp gp ib vi_opamp
+XOPN  vdd vss inn sn gn ib vi_opamp
 * M1: native nvt (gate ~ 1.15 V, <= vdd - 0.2 V at ss_cold); W = 10 um, L = 0.6 um: gm ~ 0.3 mS at
 * 20 uA keeps the source-node pole near 1 GHz; small Cgd
 XM1P  dp gp sp vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -124,7 +120,5 @@ XCSN  snsn mid sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * 0..2 pF grounded load) so one PI compensation holds over 1 to 4 pairs; adds 0.5 pF to C_d
 XCGP  snsp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCGN  snsn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* CMFB loop probe: 0 V source between the sense mid-point and the amplifier's input
-VLPC  mida mid 0
-XCMA  vdd vss mida vref cmfb_ctl ib cmfb_amp
+XCMA  vdd vss mid vref cmfb_ctl ib cmfb_amp
 .ends gm_cell
