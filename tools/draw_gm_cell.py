@@ -1,0 +1,692 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# draw_gm_cell.py  gm_cell layout on SKY130, drawn with klayout.db
+# ------------------------------------------------------------------
+import os
+import sys
+
+import klayout.db as db
+
+OUT = "build/gds/gm_cell.gds"
+
+# ------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------
+# MOS: name, model, drain, gate, source, W, L, nf (schematic), fingers (drawn).
+# Bodies are vss (NMOS) and vdd (PMOS). Drawn fingers may differ from nf: LVS merges
+# parallel fingers, so only W and L must agree.
+MOS = [
+    # bias from ib
+    ("MB0",     "nfet_01v8",     "ib",       "ib",       "vss",     6,    6,    1, 1),
+    ("MB1",     "nfet_01v8",     "vbp",      "ib",       "vss",     6,    6,    1, 1),
+    ("MB2",     "pfet_01v8_lvt", "vbp",      "vbp",      "vdd",    12,    2,    1, 2),
+    ("MB3",     "pfet_01v8_lvt", "vbnc",     "vbp",      "vdd",    12,    2,    1, 2),
+    ("MB4",     "nfet_01v8",     "vbnc",     "vbnc",     "vss",     1,    4,    1, 1),
+    ("MB5",     "nfet_01v8",     "vbpc",     "ib",       "vss",     6,    6,    1, 1),
+    ("MB6",     "pfet_01v8_lvt", "vbpc",     "vbpc",     "vdd",     2,    2,    1, 1),
+    ("MT0",     "nfet_01v8",     "itune",    "itune",    "vss",    40,    4,    1, 4),
+
+    # op-amp of the p half (vi_opamp)
+    ("OPP.MT",  "nfet_01v8",     "tailp",    "ib",       "vss",     6,    3,    1, 1),
+    ("OPP.MIN", "nfet_01v8_lvt", "xap",      "sp",       "tailp",  20,    0.5,  1, 4),
+    ("OPP.MIP", "nfet_01v8_lvt", "xp",       "inp",      "tailp",  20,    0.5,  1, 4),
+    ("OPP.ML1", "pfet_01v8_lvt", "xap",      "xap",      "vdd",     2,    0.5,  1, 1),
+    ("OPP.ML2", "pfet_01v8_lvt", "xp",       "xap",      "vdd",     2,    0.5,  1, 1),
+    ("OPP.M6",  "pfet_01v8_lvt", "gp",       "xp",       "vdd",     8,    0.5,  1, 2),
+    ("OPP.M7",  "nfet_01v8",     "gp",       "ib",       "vss",    12,    3,    1, 2),
+
+    # op-amp of the n half
+    ("OPN.MT",  "nfet_01v8",     "tailn",    "ib",       "vss",     6,    3,    1, 1),
+    ("OPN.MIN", "nfet_01v8_lvt", "xan",      "sn",       "tailn",  20,    0.5,  1, 4),
+    ("OPN.MIP", "nfet_01v8_lvt", "xn",       "inn",      "tailn",  20,    0.5,  1, 4),
+    ("OPN.ML1", "pfet_01v8_lvt", "xan",      "xan",      "vdd",     2,    0.5,  1, 1),
+    ("OPN.ML2", "pfet_01v8_lvt", "xn",       "xan",      "vdd",     2,    0.5,  1, 1),
+    ("OPN.M6",  "pfet_01v8_lvt", "gn",       "xn",       "vdd",     8,    0.5,  1, 2),
+    ("OPN.M7",  "nfet_01v8",     "gn",       "ib",       "vss",    12,    3,    1, 2),
+
+    # V-to-I halves
+    ("M1P",     "nfet_03v3_nvt", "dp",       "gp",       "sp",     10,    0.6,  1, 1),
+    ("M1N",     "nfet_03v3_nvt", "dn",       "gn",       "sn",     10,    0.6,  1, 1),
+    ("MS1P",    "nfet_01v8",     "sp1",      "ib",       "vss",    12,    6,    1, 2),
+    ("MC1P",    "nfet_01v8",     "sp",       "vbnc",     "sp1",     6,    0.5,  1, 1),
+    ("MS1N",    "nfet_01v8",     "sn1",      "ib",       "vss",    12,    6,    1, 2),
+    ("MC1N",    "nfet_01v8",     "sn",       "vbnc",     "sn1",     6,    0.5,  1, 1),
+    ("MFP",     "pfet_01v8_lvt", "dp",       "vbp",      "vdd",    48,    2,    1, 4),
+    ("MFN",     "pfet_01v8_lvt", "dn",       "vbp",      "vdd",    48,    2,    1, 4),
+    ("MFCP",    "pfet_01v8_lvt", "ga",       "vbpc",     "dp",     10,    0.5,  1, 2),
+    ("MFCN",    "pfet_01v8_lvt", "gb",       "vbpc",     "dn",     10,    0.5,  1, 2),
+
+    # gain cell: 28 fingers of 5 um a device, so that each pair is an ABBA row
+    ("MDA",     "nfet_01v8",     "ga",       "ga",       "vx",    140,    0.35, 7, 28),
+    ("MDB",     "nfet_01v8",     "gb",       "gb",       "vx",    140,    0.35, 7, 28),
+    ("MQ3",     "nfet_01v8",     "a3",       "ga",       "vt",    140,    0.35, 7, 28),
+    ("MQ4",     "nfet_01v8",     "a4",       "gb",       "vt",    140,    0.35, 7, 28),
+    ("MTT",     "nfet_01v8",     "vt",       "itune",    "vss",    40,    4,    1, 4),
+
+    # output mirrors
+    ("MP3",     "pfet_01v8_lvt", "b3",       "a3",       "vdd",     4,    0.5,  1, 1),
+    ("MPC3",    "pfet_01v8_lvt", "a3",       "vbpc",     "b3",     20,    1,    1, 2),
+    ("MP4",     "pfet_01v8_lvt", "b4",       "a4",       "vdd",     4,    0.5,  1, 1),
+    ("MPC4",    "pfet_01v8_lvt", "a4",       "vbpc",     "b4",     20,    1,    1, 2),
+    ("MO1P",    "pfet_01v8_lvt", "c1p",      "a4",       "vdd",     8,    0.5,  2, 2),
+    ("MK1P",    "pfet_01v8_lvt", "out1p",    "vbpc",     "c1p",    40,    1,    2, 2),
+    ("MO2P",    "pfet_01v8_lvt", "c2p",      "a4",       "vdd",     8,    0.5,  2, 2),
+    ("MK2P",    "pfet_01v8_lvt", "out2p",    "vbpc",     "c2p",    40,    1,    2, 2),
+    ("MO1N",    "pfet_01v8_lvt", "c1n",      "a3",       "vdd",     8,    0.5,  2, 2),
+    ("MK1N",    "pfet_01v8_lvt", "out1n",    "vbpc",     "c1n",    40,    1,    2, 2),
+    ("MO2N",    "pfet_01v8_lvt", "c2n",      "a3",       "vdd",     8,    0.5,  2, 2),
+    ("MK2N",    "pfet_01v8_lvt", "out2n",    "vbpc",     "c2n",    40,    1,    2, 2),
+
+    # CM sinks
+    ("MM1P",    "nfet_01v8",     "s1p",      "itune",    "vss",    32,    4,    1, 2),
+    ("MR1P",    "nfet_01v8",     "s1p",      "cm1",      "vss",     2,    2,    1, 1),
+    ("MN1P",    "nfet_01v8",     "out1p",    "vbnc",     "s1p",    10,    1,    1, 2),
+    ("MM1N",    "nfet_01v8",     "s1n",      "itune",    "vss",    32,    4,    1, 2),
+    ("MR1N",    "nfet_01v8",     "s1n",      "cm1",      "vss",     2,    2,    1, 1),
+    ("MN1N",    "nfet_01v8",     "out1n",    "vbnc",     "s1n",    10,    1,    1, 2),
+    ("MM2P",    "nfet_01v8",     "s2p",      "itune",    "vss",    32,    4,    1, 2),
+    ("MR2P",    "nfet_01v8",     "s2p",      "cm2",      "vss",     2,    2,    1, 1),
+    ("MN2P",    "nfet_01v8",     "out2p",    "vbnc",     "s2p",    10,    1,    1, 2),
+    ("MM2N",    "nfet_01v8",     "s2n",      "itune",    "vss",    32,    4,    1, 2),
+    ("MR2N",    "nfet_01v8",     "s2n",      "cm2",      "vss",     2,    2,    1, 1),
+    ("MN2N",    "nfet_01v8",     "out2n",    "vbnc",     "s2n",    10,    1,    1, 2),
+
+    # CMFB amplifier (cmfb_amp)
+    ("CMA.MT",  "nfet_01v8",     "cmtail",   "ib",       "vss",     1,    5,    1, 1),
+    ("CMA.MI1", "nfet_01v8_lvt", "ya",       "mid",      "cmtail",  1,    4,    1, 1),
+    ("CMA.MI2", "nfet_01v8_lvt", "z",        "vref",     "cmtail",  1,    4,    1, 1),
+    ("CMA.ML1", "pfet_01v8_lvt", "ya",       "ya",       "vdd",     1,    2,    1, 1),
+    ("CMA.ML2", "pfet_01v8_lvt", "z",        "ya",       "vdd",     1,    2,    1, 1),
+    ("CMA.MF",  "nfet_03v3_nvt", "vdd",      "z",        "cmfb_ctl", 8,   0.6,  1, 1),
+    ("CMA.MFB", "nfet_01v8",     "cmfb_ctl", "ib",       "vss",     6,    3,    1, 1),
+]
+
+# res_high_po: name, end a, end b, W, L (total), drawn segments in series
+LR1 = 82.22
+RES = [
+    ("R1A",     "sp",     "r1a",   1.41, LR1,    1),
+    ("R1B",     "r1a",    "sn",    1.41, LR1,    1),
+    ("R1C",     "sp",     "r1c",   1.41, LR1,    1),
+    ("R1D",     "r1c",    "sn",    1.41, LR1,    1),
+    ("RX",      "vx",     "vss",   2.85, 50,     1),
+    ("OPP.RZ",  "cczp",   "xp",    0.69, 7.4,    1),
+    ("OPN.RZ",  "cczn",   "xn",    0.69, 7.4,    1),
+    ("CMA.RZ",  "z",      "cz",    0.35, 80,     1),
+    ("RSP1",    "snsp",   "rsp",   0.35, 1004,  12),
+    ("RSP2",    "rsp",    "mid",   0.35, 1004,  12),
+    ("RSN2",    "mid",    "rsn",   0.35, 1004,  12),
+    ("RSN1",    "rsn",    "snsn",  0.35, 1004,  12),
+]
+
+# cap_mim_m3_1: name, top plate, bottom plate, W, L
+CAP = [
+    ("CNP",     "gn",     "dp",     2,  2),
+    ("CNN",     "gp",     "dn",     2,  2),
+    ("OPP.CC",  "gp",     "cczp",  10, 10),
+    ("OPN.CC",  "gn",     "cczn",  10, 10),
+    ("CSP",     "snsp",   "mid",   11, 11),
+    ("CSN",     "snsn",   "mid",   11, 11),
+    ("CGP",     "snsp",   "vss",   22, 22),
+    ("CGN",     "snsn",   "vss",   22, 22),
+    ("CMA.CC",  "cz",     "vss",   50, 50),
+]
+
+PORTS = "vdd vss vref inp inn out1p out1n out2p out2n snsp snsn cmfb_ctl cm1 cm2 itune ib".split()
+
+# ------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------
+# Rows from the routing channel outwards; "CC:A,B" is a common-centroid pair, numbers are
+# extra gaps in um. Every row is centred on the cell's axis (x = 0).
+PMOS_ROWS = [
+    ["MK1P", "MO1P", "MK2P", "MO2P", "MPC4", "MP4", "MP3", "MPC3", "MO2N", "MK2N", "MO1N", "MK1N"],
+    ["OPP.ML1", "OPP.ML2", "OPP.M6", "MFP", "MFCP", "MB2", "MB6", "CMA.ML1", "CMA.ML2", "MB3",
+     "MFCN", "MFN", "OPN.M6", "OPN.ML2", "OPN.ML1"],
+]
+NMOS_ROWS = [
+    ["OPP.MT", "OPP.MIN", "OPP.MIP", "OPP.M7", "M1P", "MC1P", "MS1P", "CC:MDA,MDB",
+     "MS1N", "MC1N", "M1N", "OPN.M7", "OPN.MIP", "OPN.MIN", "OPN.MT"],
+    ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3,MQ4",
+     "MN2N", "MR2N", "MM2N", "MN1N", "MR1N", "MM1N"],
+    ["MB0", "MB1", "MB5", "MB4", "MT0", "MTT", "CMA.MT", "CMA.MI1", "CMA.MI2", "CMA.MF",
+     "CMA.MFB"],
+]
+# resistor row below the NMOS rows: R1 in common centroid (A C D B) between two dummies
+RES_ROW = ["SENSE:RSP1,RSP2,RSN2,RSN1", "OPP.RZ", "R1:R1A,R1C,R1D,R1B", "OPN.RZ", "RX", "CMA.RZ"]
+# MIMs over the resistor row: name, lower-left x, y above the row's bottom
+CAP_PLACE = {
+    "CMA.CC": (-44.0,  2.0),
+    "CSP":    (-44.0, 58.0),
+    "CSN":    (-30.5, 58.0),
+    "OPP.CC": (-17.0, 58.0),
+    "OPN.CC": ( -4.5, 58.0),
+    "CNP":    (-44.0, 73.0),
+    "CNN":    (-36.0, 73.0),
+    "CGP":    ( 10.0,  2.0),
+    "CGN":    ( 10.0, 28.0),
+}
+
+# channel tracks (met3) from the bottom up; nets on one track must not overlap in x
+TRACKS = [
+    "vss", "snsp", "snsn", "mid", "vx", "vt", "s1p", "s2n", "s2p", "s1n",
+    "cm1", "cm2", "tailp", "tailn", "sp1", "sn1", "sp", "sn", "inp", "inn", "vref",
+    "itune", "ib", "cmfb_ctl", "ga", "gb", "a3", "a4", "gp", "gn", "dp", "dn", "xap", "xan",
+    "xp", "xn", "vbnc", "out1p", "out1n", "out2p", "out2n", "z", "ya", "vbp", "vbpc",
+    "b3", "b4", "c1p", "c1n", "c2p", "c2n", "vdd",
+]
+
+# lower channel, between the NMOS rows and the resistor row
+TRACKS2 = [
+    "vss", "vdd", "ib", "itune", "vbp", "vbpc", "vbnc", "vt", "cmtail", "ya", "vref",
+    "cmfb_ctl", "z", "mid", "sp", "sn", "gp", "gn", "dp", "dn", "xp", "xn", "vx", "cz",
+    "cczp", "cczn", "snsp", "snsn",
+]
+
+# ------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------
+L_ = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvntm": (125, 20),
+    "hvi": (75, 20), "lvid": (81, 60), "rpm": (86, 20), "polyres": (66, 13),
+    "m3label": (70, 5), "m3pin": (70, 16), "boundary": (235, 4),
+}
+SD = 0.29          # contacted source/drain region
+GAP = 1.0          # between devices in a row
+GAP_MV = 2.0       # around a thick-oxide device
+STUB = 0.32        # met2 stub width
+PITCH = 0.5        # stub-to-stub pitch
+TRACK = 0.4        # met3 track width
+TPITCH = 0.7
+
+ly = db.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("gm_cell")
+reg = {k: db.Region() for k in L_}
+
+
+def g(v):
+    return int(round(v / 0.005)) * 5
+
+
+def box(layer, x1, y1, x2, y2):
+    reg[layer].insert(db.Box(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
+
+
+def cuts(layer, x1, y1, x2, y2, size, space, margin=0.0):
+    """Array of square cuts centred in a box."""
+    pitch = size + space
+    w, h = x2 - x1 - 2 * margin, y2 - y1 - 2 * margin
+    nx, ny = int((w - size) / pitch + 1e-6) + 1, int((h - size) / pitch + 1e-6) + 1
+    if nx < 1 or ny < 1:
+        raise ValueError("no room for %s in %.3f x %.3f" % (layer, w, h))
+    ox = x1 + (x2 - x1 - (nx - 1) * pitch - size) / 2
+    oy = y1 + (y2 - y1 - (ny - 1) * pitch - size) / 2
+    for i in range(nx):
+        for j in range(ny):
+            box(layer, ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
+
+
+# terminals: net, met1 (or met3) bar x1, x2, centre y, layer
+TERMS = []
+
+
+def term(net, x1, x2, y, layer="m1", more=()):
+    """A bar that a stub may land on anywhere; more: other bars of the same node."""
+    TERMS.append((net, [(x1, x2)] + list(more), y, layer))
+
+
+# ------------------------------------------------------------------
+# Devices from shapes
+# ------------------------------------------------------------------
+DEV = {d[0]: d for d in MOS}
+
+
+MINW = 3.5        # bars of a narrow device reach this width, so that three stubs fit
+
+
+def mos_width(name):
+    d = DEV[name]
+    return max(MINW, d[8] * d[6] + (d[8] + 1) * SD)
+
+
+def strip(x0, y0, wf, L, regions, gates, model, nets, bars=None):
+    """One diffusion strip of fingers. regions: route of each source/drain region ('up', 'down'
+    or 'li'); gates: route of each poly finger ('down', 'up' or 'tie'); nets: net of each route."""
+    n = len(gates)
+    x1 = x0 + n * L + (n + 1) * SD
+    b0, b1 = bars or (x0, x1)
+    pch = model.startswith("pfet")
+    box("diff", x0, y0, x1, y0 + wf)
+    ncon = int((wf - 0.12 - 0.17) / 0.34 + 1e-6) + 1
+    span = (ncon - 1) * 0.34 + 0.17
+    cy0 = y0 + (wf - span) / 2
+    for i, route in enumerate(regions):
+        cx = x0 + i * (SD + L) + SD / 2
+        for k in range(ncon):
+            box("licon", cx - 0.085, cy0 + k * 0.34, cx + 0.085, cy0 + k * 0.34 + 0.17)
+        ly0, ly1 = cy0 - 0.08, cy0 + span + 0.08
+        if route == "li":
+            box("li", cx - 0.085, y0 - 0.65, cx + 0.085, ly1)
+            continue
+        box("li", cx - 0.085, ly0, cx + 0.085, ly1)
+        nm = int((ly1 - ly0 - 0.17 - 0.1) / 0.36 + 1e-6) + 1
+        my0 = ly0 + (ly1 - ly0 - (nm - 1) * 0.36 - 0.17) / 2
+        for k in range(nm):
+            box("mcon", cx - 0.085, my0 + k * 0.36, cx + 0.085, my0 + k * 0.36 + 0.17)
+        if route == "up":
+            box("m1", cx - 0.115, my0 - 0.06, cx + 0.115, y0 + wf + 0.9)
+        else:
+            box("m1", cx - 0.115, y0 - 1.25, cx + 0.115, my0 + (nm - 1) * 0.36 + 0.23)
+    routes = set(regions)
+    if "up" in routes:
+        box("m1", b0, y0 + wf + 0.5, b1, y0 + wf + 0.9)
+        term(nets["up"], b0, b1, y0 + wf + 0.7)
+    if "down" in routes:
+        box("m1", b0, y0 - 1.25, b1, y0 - 0.85)
+        term(nets["down"], b0, b1, y0 - 1.05)
+    if "li" in routes:
+        box("li", x0 - 1.2, y0 - 0.65, x1 + 1.2, y0 - 0.32)
+        pads = ((x0 - 1.2, x0 - 0.2), (x1 + 0.2, x1 + 1.2))
+        for xa, xb in pads:
+            box("mcon", (xa + xb) / 2 - 0.085, y0 - 0.57, (xa + xb) / 2 + 0.085, y0 - 0.4)
+            box("m1", xa, y0 - 0.685, xb, y0 - 0.285)
+        term(nets["li"], *pads[0], y0 - 0.485, more=pads[1:])
+    # poly fingers and bars
+    xs = {"down": [], "up": []}
+    for i, route in enumerate(gates):
+        px = x0 + SD + i * (SD + L)
+        if route == "down":
+            box("poly", px, y0 - 2.05, px + L, y0 + wf + 0.15)
+        elif route == "up":
+            box("poly", px, y0 - 0.15, px + L, y0 + wf + 1.7)
+        else:
+            box("poly", px, y0 - 0.69, px + L, y0 + wf + 0.15)
+            box("licon", px + L / 2 - 0.085, y0 - 0.57, px + L / 2 + 0.085, y0 - 0.4)
+            box("npc", px + L / 2 - 0.185, y0 - 0.67, px + L / 2 + 0.185, y0 - 0.3)
+            continue
+        xs[route].append((px, px + L))
+    for route, yb in (("down", y0 - 2.05), ("up", y0 + wf + 1.3)):
+        if not xs[route]:
+            continue
+        bx0, bx1 = xs[route][0][0], xs[route][-1][1]
+        box("poly", bx0, yb, bx1, yb + 0.4)
+        nl = int((bx1 - bx0 - 0.2 - 0.17) / 0.34 + 1e-6) + 1
+        lx0 = bx0 + (bx1 - bx0 - (nl - 1) * 0.34 - 0.17) / 2
+        for k in range(nl):
+            box("licon", lx0 + k * 0.34, yb + 0.115, lx0 + k * 0.34 + 0.17, yb + 0.285)
+        box("npc", lx0 - 0.1, yb + 0.015, lx0 + (nl - 1) * 0.34 + 0.27, yb + 0.385)
+        li0, li1 = lx0 - 0.08, lx0 + (nl - 1) * 0.34 + 0.25
+        box("li", li0, yb + 0.035, li1, yb + 0.365)
+        nm = int((li1 - li0 - 0.17 - 0.12) / 0.36 + 1e-6) + 1
+        mx0 = li0 + (li1 - li0 - (nm - 1) * 0.36 - 0.17) / 2
+        for k in range(nm):
+            box("mcon", mx0 + k * 0.36, yb + 0.115, mx0 + k * 0.36 + 0.17, yb + 0.285)
+        gx0 = min(bx0, mx0 - 0.06, b0 if route == "down" else bx0)
+        gx1 = max(bx1, mx0 + (nm - 1) * 0.36 + 0.23, b1 if route == "down" else bx1)
+        box("m1", gx0, yb, gx1, yb + 0.4)
+        term(nets["g" + route], gx0, gx1, yb + 0.2)
+    # implants and markers
+    top_y = y0 + wf + (1.7 if xs["up"] else 0.9)
+    box("psdm" if pch else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + wf + 0.125)
+    if model.endswith("lvt") or model.endswith("nvt"):
+        box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y0 + wf + 0.18)
+    if model.endswith("nvt"):
+        box("hvntm", x0 - 0.185, y0 - 0.185, x1 + 0.185, y0 + wf + 0.185)
+        box("lvid", x0 + SD - 0.1, y0 - 0.1, x1 - SD + 0.1, y0 + wf + 0.1)
+        box("hvi", x0 - 0.6, y0 - 2.35, x1 + 0.6, top_y + 0.3)
+    return x1, top_y
+
+
+def mos(name, x0, y0):
+    _, model, d, gate, s, w, l, nf, fingers = DEV[name]
+    regions = ["up" if i % 2 == 0 else "down" for i in range(fingers + 1)]
+    wd = fingers * l + (fingers + 1) * SD
+    xs = x0 + (mos_width(name) - wd) / 2
+    return strip(xs, y0, w / fingers, l, regions, ["down"] * fingers, model,
+                 {"up": s, "down": d, "gdown": gate}, (x0, x0 + mos_width(name)))
+
+
+def cc_width(a, b):
+    fingers = DEV[a][8] + DEV[b][8] + 2
+    return fingers * DEV[a][6] + (fingers + 1) * SD + 2.4
+
+
+def cc_pair(a, b, x0, y0):
+    """Two devices with a common source in one strip: pairs of fingers around each drain in the
+    order A B B A ..., a shorted dummy at each end. A's gates and drains leave downwards, B's
+    upwards."""
+    da, db_ = DEV[a], DEV[b]
+    assert da[4] == db_[4] and da[5:7] == db_[5:7] and da[8] == db_[8] and da[8] % 4 == 0
+    order = []
+    for k in range(da[8] // 2):
+        order += ["A", "B"] if k % 2 == 0 else ["B", "A"]
+    regions, gates = ["li"], ["tie"]
+    for p in order:
+        regions += ["li", "down" if p == "A" else "up"]
+        gates += ["down" if p == "A" else "up"] * 2
+    regions += ["li", "li"]
+    gates += ["tie"]
+    w = da[5] / da[8]
+    return strip(x0 + 1.2, y0, w, da[6], regions, gates, da[1],
+                 {"li": da[4], "down": da[2], "up": db_[2], "gdown": da[3], "gup": db_[3]})
+
+
+def tap_row(x0, x1, y, pch):
+    """Body tap strip: ntap to vdd in the nwell, ptap to vss elsewhere."""
+    box("tap", x0, y, x1, y + 0.5)
+    box("nsdm" if pch else "psdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.625)
+    cuts("licon", x0, y + 0.165, x1, y + 0.335, 0.17, 0.17, 0.1)
+    box("li", x0, y + 0.085, x1, y + 0.415)
+    cuts("mcon", x0, y + 0.165, x1, y + 0.335, 0.17, 0.19, 0.1)
+    box("m1", x0, y + 0.05, x1, y + 0.45)
+    term("vdd" if pch else "vss", x0, x1, y + 0.25)
+
+
+def res_segment(x, y0, w, l, heads):
+    """Vertical res_high_po segment centred on x, body from y0 to y0 + l. heads: (bottom net,
+    top net) for ends that carry a terminal, None where a jumper joins the next segment."""
+    box("poly", x - w / 2, y0 - 2.08, x + w / 2, y0 + l + 2.08)
+    box("polyres", x - w / 2, y0, x + w / 2, y0 + l)
+    ns = int((w - 0.35) / 0.71 + 1e-6) + 1
+    sx0 = x - (ns - 1) * 0.71 / 2
+    nm = int((w - 0.17 - 0.08) / 0.36 + 1e-6) + 1
+    mx0 = x - (nm - 1) * 0.36 / 2
+    wm = max(w, 0.5)
+    for hy0, hy1 in ((y0 - 2.08, y0), (y0 + l, y0 + l + 2.08)):
+        cy0 = hy0 + 0.08 if hy0 < y0 else hy0
+        for k in range(ns):
+            box("licon", sx0 + k * 0.71 - 0.095, cy0, sx0 + k * 0.71 + 0.095, cy0 + 2.0)
+        box("li", x - w / 2, hy0 - (0 if hy0 < y0 else 0.08), x + w / 2, hy1 + (0.08 if hy0 < y0 else 0))
+        for k in range(nm):
+            for j in range(5):
+                yy = cy0 + 0.1 + j * 0.36
+                box("mcon", mx0 + k * 0.36 - 0.085, yy, mx0 + k * 0.36 + 0.085, yy + 0.17)
+        box("m1", x - wm / 2, hy0, x + wm / 2, hy1)
+    for net, yy in zip(heads, (y0 - 1.04, y0 + l + 1.04)):
+        if net:
+            term(net, x - wm / 2, x + wm / 2, yy)
+
+
+def res_marks(x0, y0, x1, y1):
+    """Implant, resistor and NPC marks over an array of segments (poly box given)."""
+    box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+    xm = max(0, (1.27 - (x1 - x0) - 0.4) / 2)
+    box("rpm", x0 - 0.2 - xm, y0 - 0.2, x1 + 0.2 + xm, y1 + 0.2)
+    box("psdm", x0 - 0.2 - xm, y0 - 0.2, x1 + 0.2 + xm, y1 + 0.2)
+
+
+def mim(name, x, y):
+    _, topnet, botnet, w, l = [c for c in CAP if c[0] == name][0]
+    box("capm", x, y, x + w, y + l)
+    box("m3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+    box("m4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+    cuts("via3", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2, 0.2, 0.8, 0.15)
+    # bottom plate: met3 tab on the top edge, left
+    bx1 = max(x + 1.8, x + w / 2 - 0.6)
+    box("m3", x - 0.2, y + l, bx1, y + l + 1.0)
+    term(botnet, x - 0.2, bx1, y + l + 0.6, "m3")
+    # top plate: met4 from the plate's middle up and right to a met3 island clear of the
+    # bottom plate (capm.2b)
+    ix1 = max(x + w - 0.2, x + 5.0)
+    mx = x + w / 2
+    box("m4", mx - 0.4, y + l - 0.4, mx + 0.4, y + l + 2.7)
+    box("m4", mx - 0.4, y + l + 1.7, ix1, y + l + 2.7)
+    box("via3", ix1 - 0.5, y + l + 2.2, ix1 - 0.3, y + l + 2.4)
+    ix0 = min(ix1 - 2.0, mx + 0.6)
+    box("m3", ix0, y + l + 1.7, ix1, y + l + 2.7)
+    term(topnet, ix0, ix1, y + l + 1.95, "m3")
+
+
+# ------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------
+def item_width(item):
+    if item.startswith("CC:"):
+        return cc_width(*item[3:].split(","))
+    return mos_width(item)
+
+
+def item_gap(item):
+    return GAP_MV if not item.startswith("CC:") and DEV[item][1].endswith("nvt") else GAP
+
+
+def item_wf(item):
+    name = item[3:].split(",")[0] if item.startswith("CC:") else item
+    d = DEV[name]
+    return d[5] / d[8], (1.7 if item.startswith("CC:") else 0.9)
+
+
+def place_row(items, y0, pch):
+    widths = [item_width(i) for i in items]
+    gaps = [max(item_gap(a), item_gap(b)) for a, b in zip(items, items[1:])]
+    total = sum(widths) + sum(gaps)
+    x = -total / 2
+    top_y = y0
+    for k, item in enumerate(items):
+        if item.startswith("CC:"):
+            _, ty = cc_pair(*item[3:].split(","), x, y0)
+        else:
+            _, ty = mos(item, x, y0)
+        top_y = max(top_y, ty)
+        x += widths[k] + (gaps[k] if k < len(gaps) else 0)
+    tap_row(-total / 2, total / 2, y0 - 3.45, pch)
+    return -total / 2, total / 2, top_y
+
+
+# NMOS rows downwards from the channel, PMOS rows upwards
+CH0 = 0.0
+ch_top = CH0 + len(TRACKS) * TPITCH + 1.5
+y = CH0 - 1.5
+nmos_box = []
+for items in NMOS_ROWS:
+    base = y - max(sum(item_wf(i)) for i in items)
+    nmos_box.append(place_row(items, base, False))
+    y = base - 3.6 - 1.0
+    if len(nmos_box) == len(NMOS_ROWS) - 1:
+        low_split = y  # the last NMOS row wires to the lower channel
+nmos_bottom = y
+
+y = ch_top + 3.6
+pmos_x0, pmos_x1 = 0, 0
+for items in PMOS_ROWS:
+    x0, x1, ty = place_row(items, y, True)
+    pmos_x0, pmos_x1 = min(pmos_x0, x0), max(pmos_x1, x1)
+    y = ty + 1.0 + 3.6
+pmos_top = y - 3.6
+box("nwell", pmos_x0 - 1.0, ch_top - 0.5, pmos_x1 + 1.0, pmos_top + 0.5)
+
+# resistor row
+RH = 2.08
+ch2_top = nmos_bottom - 1.0
+ch2_bottom = ch2_top - len(TRACKS2) * TPITCH - 0.8
+ry0 = ch2_bottom - 1.5 - 83.665 - RH  # bottom of the bodies
+RPITCH_S = 1.0
+
+
+def place_res_row():
+    groups = []
+    for item in RES_ROW:
+        if item.startswith("SENSE:"):
+            names = item[6:].split(",")
+            segs = []
+            for nm in names:
+                r = [c for c in RES if c[0] == nm][0]
+                segs += [r] * r[5]
+            groups.append(("sense", segs, 0.35, RPITCH_S * len(segs)))
+        elif item.startswith("R1:"):
+            groups.append(("r1", item[3:].split(","), 1.41, 6 * 3.0))
+        else:
+            r = [c for c in RES if c[0] == item][0]
+            groups.append(("one", r, r[3], r[3] + 3.0))
+    total = sum(gr[3] for gr in groups) + 2.0 * (len(groups) - 1)
+    x = -total / 2
+    for kind, data, w, width in groups:
+        if kind == "sense":
+            seglen = round(data[0][4] / data[0][5] / 0.005) * 0.005
+            xs = [x + RPITCH_S / 2 + k * RPITCH_S for k in range(len(data))]
+            for k, xx in enumerate(xs):
+                first, last = k == 0, k == len(data) - 1
+                # segment k runs up when k is even
+                heads = [None, None]
+                if first:
+                    heads[1] = data[0][1]
+                if last:
+                    heads[1] = data[-1][2]
+                res_segment(xx, ry0, w, seglen, heads)
+            # jumpers: bottoms join k, k+1 for even k; tops for odd k
+            for k in range(len(data) - 1):
+                yj = ry0 - 1.04 if k % 2 == 0 else ry0 + seglen + 1.04
+                box("m1", xs[k], yj - 0.3, xs[k + 1], yj + 0.3)
+                if k % 2 == 1 and data[k][0] != data[k + 1][0] and data[k][2] == "mid":
+                    term("mid", xs[k] - 0.25, xs[k + 1] + 0.25, yj)
+            res_marks(xs[0] - w / 2, ry0 - RH, xs[-1] + w / 2, ry0 + seglen + RH)
+        elif kind == "r1":
+            rs = {c[0]: c for c in RES}
+            xs = [x + 1.5 + k * 3.0 for k in range(6)]
+            for k, xx in enumerate(xs):
+                res_segment(xx, ry0, w, LR1, (None, None))
+            # dummies: both ends to vss through a strip on their outer side
+            for k, side in ((0, -1), (5, 1)):
+                xo = xs[k] + side * (w / 2 + 0.6)
+                box("m1", xo - 0.2, ry0 - 1.5, xo + 0.2, ry0 + LR1 + 1.5)
+                box("m1", min(xs[k], xo), ry0 - 1.5, max(xs[k], xo), ry0 - 0.6)
+                box("m1", min(xs[k], xo), ry0 + LR1 + 0.6, max(xs[k], xo), ry0 + LR1 + 1.5)
+                term("vss", xs[k] - 0.7, xs[k] + 0.7, ry0 + LR1 + 1.04)
+            # A C D B: tops sp (A, C) and sn (D, B); bottoms r1c (C, D) and r1a (A, B)
+            top = ry0 + LR1 + 1.04
+            box("m1", xs[1], top - 0.3, xs[2], top + 0.3)
+            box("m1", xs[3], top - 0.3, xs[4], top + 0.3)
+            term(rs["R1A"][1], xs[1] - 0.5, xs[2] + 0.5, top)
+            term(rs["R1B"][2], xs[3] - 0.5, xs[4] + 0.5, top)
+            bot = ry0 - 1.04
+            box("m1", xs[2], bot - 0.3, xs[3], bot + 0.3)
+            box("m1", xs[1] - 0.3, ry0 - 3.2, xs[1] + 0.3, bot)
+            box("m1", xs[4] - 0.3, ry0 - 3.2, xs[4] + 0.3, bot)
+            box("m1", xs[1] - 0.3, ry0 - 3.8, xs[4] + 0.3, ry0 - 3.2)
+            res_marks(xs[0] - w / 2, ry0 - RH, xs[-1] + w / 2, ry0 + LR1 + RH)
+        else:
+            xx = x + width / 2
+            # the top head's stub needs its own column beside the bottom head's
+            res_segment(xx, ry0, w, data[4], (data[2], None))
+            yt = ry0 + data[4] + 1.04
+            box("m1", xx, yt - 0.3, xx + max(w, 0.5) / 2 + 1.2, yt + 0.3)
+            term(data[1], xx, xx + max(w, 0.5) / 2 + 1.2, yt)
+            res_marks(xx - w / 2, ry0 - RH, xx + w / 2, ry0 + data[4] + RH)
+        x += width + 2.0
+    return -total / 2, total / 2
+
+
+rx0, rx1 = place_res_row()
+for name, (cx, cy) in CAP_PLACE.items():
+    mim(name, cx, ry0 - RH + cy)
+
+# ------------------------------------------------------------------
+# Wiring: a met2 stub from every terminal to its net's met3 track
+# ------------------------------------------------------------------
+track_y = {}
+for k, entry in enumerate(TRACKS):
+    for net in entry.split():
+        track_y[1, net] = CH0 + 0.75 + k * TPITCH
+for k, entry in enumerate(TRACKS2):
+    for net in entry.split():
+        track_y[2, net] = ch2_top - 0.75 - k * TPITCH
+
+stubs = []  # x, y1, y2, net
+
+
+def free(x, y1, y2):
+    for sx, a, b, _ in stubs:
+        if abs(sx - x) < PITCH - 1e-6 and a < y2 + 0.3 and y1 < b + 0.3:
+            return False
+    return True
+
+
+span = {}
+
+
+def stub(net, ranges, yt, layer, ch, ty, prefer=None):
+    y1, y2 = min(yt, ty) - 0.2, max(yt, ty) + 0.2
+    cands = []
+    for x1, x2 in ranges:
+        lo, hi = x1 + STUB / 2 + (0.005 if layer == "m1" else 0.06), x2 - STUB / 2 - 0.005
+        centre = (lo + hi) / 2 if prefer is None else prefer
+        cands += sorted({round(lo + k * 0.05, 3) for k in range(int((hi - lo) / 0.05) + 1)}
+                        | {(lo + hi) / 2}, key=lambda v: abs(v - centre))
+    for x in cands:
+        if free(x, y1, y2):
+            break
+    else:
+        for st in stubs:
+            if ranges[0][0] - 0.5 < st[0] < ranges[-1][1] + 0.5 and st[1] < y2 and y1 < st[2]:
+                print("  blocked by", st)
+        sys.exit("no free stub column for %s at x %s y %.2f" % (net, ranges, yt))
+    stubs.append((x, y1, y2, net))
+    box("m2", x - STUB / 2, y1, x + STUB / 2, y2)
+    if layer == "m1":
+        box("via", x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
+    else:
+        box("via2", x - 0.1, yt - 0.1, x + 0.1, yt + 0.1)
+    box("via2", x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
+    for key in ((ch, net), (1, net) if layer == "riser" else None):
+        if key:
+            a, b = span.get(key, (x, x))
+            span[key] = (min(a, x), max(b, x))
+    return x
+
+
+# resistors and MIMs to the lower channel, then one riser a net to the main channel, then the
+# rest, longest first
+low = [t for t in TERMS if t[2] < low_split and (2, t[0]) in track_y]
+high = [t for t in TERMS if t not in low]
+missing = sorted({t[0] for t in high if (1, t[0]) not in track_y})
+if missing:
+    sys.exit("nets without a track: " + " ".join(missing))
+for net, ranges, yt, layer in low:
+    stub(net, ranges, yt, layer, 2, track_y[2, net])
+for net in sorted({t[0] for t in low} & {t[0] for t in high}):
+    # risers run beside the NMOS rows, on the side where the net's lower track lies
+    a, b = span[2, net]
+    edge = max(r[1] for r in nmos_box) + 1.0
+    side = [(edge, edge + 10.0), (-edge - 10.0, -edge)]
+    if a + b < 0:
+        side.reverse()
+    stub(net, side, track_y[2, net], "riser", 2, track_y[1, net])
+for net, ranges, yt, layer in sorted(high, key=lambda t: -abs(t[2] - track_y[1, t[0]])):
+    stub(net, ranges, yt, layer, 1, track_y[1, net])
+
+for ch, tracks in ((1, TRACKS), (2, TRACKS2)):
+    for entry in tracks:
+        nets = [n for n in entry.split() if (ch, n) in span]
+        for net in nets:
+            a, b = span[ch, net]
+            yy = track_y[ch, net]
+            box("m3", a - 0.35, yy - TRACK / 2, b + 0.35, yy + TRACK / 2)
+        for n1 in nets:
+            for n2 in nets:
+                if n1 < n2 and span[ch, n1][0] - 1.5 < span[ch, n2][1] and \
+                        span[ch, n2][0] - 1.5 < span[ch, n1][1]:
+                    sys.exit("nets %s and %s overlap on one track" % (n1, n2))
+
+# port labels on the tracks
+for net in PORTS:
+    key = (1, net) if (1, net) in span else (2, net)
+    a, b = span[key]
+    yy = track_y[key]
+    box("m3pin", a - 0.35, yy - TRACK / 2, b + 0.35, yy + TRACK / 2)
+    top.shapes(ly.layer(*L_["m3label"])).insert(db.Text(net, db.Trans(db.Point(g((a + b) / 2), g(yy)))))
+
+# ------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------
+for k, r in reg.items():
+    if not r.is_empty():
+        top.shapes(ly.layer(*L_[k])).insert(r.merged())
+bb = top.dbbox()
+box("boundary", bb.left, bb.bottom, bb.right, bb.top)
+top.shapes(ly.layer(*L_["boundary"])).insert(reg["boundary"].merged())
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+ly.write(OUT)
+print("%s: %.2f x %.2f um" % (OUT, bb.width(), bb.height()))
