@@ -160,10 +160,10 @@ CAP_PLACE = {
     "CSN":    (-30.5, 58.0),
     "OPP.CC": (-17.0, 58.0),
     "OPN.CC": ( -4.5, 58.0),
-    "CNP":    (-44.0, 73.0),
-    "CNN":    (-36.0, 73.0),
+    "CNP":    (-44.0, 74.0),
+    "CNN":    (-36.0, 74.0),
     "CGP":    ( 10.0,  2.0),
-    "CGN":    ( 10.0, 28.0),
+    "CGN":    ( 10.0, 29.0),
 }
 
 # channel tracks (met3) from the bottom up; nets on one track must not overlap in x
@@ -496,7 +496,9 @@ for items in PMOS_ROWS:
     pmos_x0, pmos_x1 = min(pmos_x0, x0), max(pmos_x1, x1)
     y = ty + 1.0 + 3.6
 pmos_top = y - 3.6
-box("nwell", pmos_x0 - 1.0, ch_top - 0.5, pmos_x1 + 1.0, pmos_top + 0.5)
+# a second tap strip above the last row keeps every P diffusion within 15 um of an N tap (LU.3)
+tap_row(pmos_x0, pmos_x1, pmos_top, True)
+box("nwell", pmos_x0 - 1.0, ch_top - 0.5, pmos_x1 + 1.0, pmos_top + 1.0)
 
 # resistor row
 RH = 2.08
@@ -613,8 +615,9 @@ def stub(net, ranges, yt, layer, ch, ty, prefer=None):
     for x1, x2 in ranges:
         lo, hi = x1 + STUB / 2 + (0.005 if layer == "m1" else 0.06), x2 - STUB / 2 - 0.005
         centre = (lo + hi) / 2 if prefer is None else prefer
-        cands += sorted({round(lo + k * 0.05, 3) for k in range(int((hi - lo) / 0.05) + 1)}
-                        | {(lo + hi) / 2}, key=lambda v: abs(v - centre))
+        grid = {lo + k * 0.05 for k in range(int((hi - lo) / 0.05) + 1)} | {(lo + hi) / 2}
+        cands += sorted({round(v / 0.005) * 0.005 for v in grid if lo - 1e-6 <= round(v / 0.005) * 0.005 <= hi + 1e-6},
+                        key=lambda v: abs(v - centre))
     for x in cands:
         if free(x, y1, y2):
             break
