@@ -13,14 +13,15 @@ OUT = "build/gds/gm_cell.gds"
 # Devices
 # ------------------------------------------------------------------
 # MOS: name, model, drain, gate, source, W, L, nf (schematic), fingers (drawn).
-# Bodies are vss (NMOS) and vdd (PMOS). Drawn fingers may differ from nf: LVS merges
-# parallel fingers, so only W and L must agree.
+# Bodies are vss (NMOS) and vdd (PMOS). Drawn fingers may differ from nf, because LVS merges
+# parallel fingers, but each drawn finger's W must stay in the model bin of the schematic's
+# W/nf (bins start at 3, 5 and 7 um), or the extracted cell simulates another device.
 MOS = [
     # bias from ib
     ("MB0",     "nfet_01v8",     "ib",       "ib",       "vss",     6,    6,    1, 1),
     ("MB1",     "nfet_01v8",     "vbp",      "ib",       "vss",     6,    6,    1, 1),
-    ("MB2",     "pfet_01v8_lvt", "vbp",      "vbp",      "vdd",    12,    2,    1, 2),
-    ("MB3",     "pfet_01v8_lvt", "vbnc",     "vbp",      "vdd",    12,    2,    1, 2),
+    ("MB2",     "pfet_01v8_lvt", "vbp",      "vbp",      "vdd",    12,    2,    1, 1),
+    ("MB3",     "pfet_01v8_lvt", "vbnc",     "vbp",      "vdd",    12,    2,    1, 1),
     ("MB4",     "nfet_01v8",     "vbnc",     "vbnc",     "vss",     1,    4,    1, 1),
     ("MB5",     "nfet_01v8",     "vbpc",     "ib",       "vss",     6,    6,    1, 1),
     ("MB6",     "pfet_01v8_lvt", "vbpc",     "vbpc",     "vdd",     2,    2,    1, 1),
@@ -28,39 +29,39 @@ MOS = [
 
     # op-amp of the p half (vi_opamp)
     ("OPP.MT",  "nfet_01v8",     "tailp",    "ib",       "vss",     6,    3,    1, 1),
-    ("OPP.MIN", "nfet_01v8_lvt", "xap",      "sp",       "tailp",  20,    0.5,  1, 4),
-    ("OPP.MIP", "nfet_01v8_lvt", "xp",       "inp",      "tailp",  20,    0.5,  1, 4),
+    ("OPP.MIN", "nfet_01v8_lvt", "xap",      "sp",       "tailp",  20,    0.5,  1, 2),
+    ("OPP.MIP", "nfet_01v8_lvt", "xp",       "inp",      "tailp",  20,    0.5,  1, 2),
     ("OPP.ML1", "pfet_01v8_lvt", "xap",      "xap",      "vdd",     2,    0.5,  1, 1),
     ("OPP.ML2", "pfet_01v8_lvt", "xp",       "xap",      "vdd",     2,    0.5,  1, 1),
-    ("OPP.M6",  "pfet_01v8_lvt", "gp",       "xp",       "vdd",     8,    0.5,  1, 2),
-    ("OPP.M7",  "nfet_01v8",     "gp",       "ib",       "vss",    12,    3,    1, 2),
+    ("OPP.M6",  "pfet_01v8_lvt", "gp",       "xp",       "vdd",     8,    0.5,  1, 1),
+    ("OPP.M7",  "nfet_01v8",     "gp",       "ib",       "vss",    12,    3,    1, 1),
 
     # op-amp of the n half
     ("OPN.MT",  "nfet_01v8",     "tailn",    "ib",       "vss",     6,    3,    1, 1),
-    ("OPN.MIN", "nfet_01v8_lvt", "xan",      "sn",       "tailn",  20,    0.5,  1, 4),
-    ("OPN.MIP", "nfet_01v8_lvt", "xn",       "inn",      "tailn",  20,    0.5,  1, 4),
+    ("OPN.MIN", "nfet_01v8_lvt", "xan",      "sn",       "tailn",  20,    0.5,  1, 2),
+    ("OPN.MIP", "nfet_01v8_lvt", "xn",       "inn",      "tailn",  20,    0.5,  1, 2),
     ("OPN.ML1", "pfet_01v8_lvt", "xan",      "xan",      "vdd",     2,    0.5,  1, 1),
     ("OPN.ML2", "pfet_01v8_lvt", "xn",       "xan",      "vdd",     2,    0.5,  1, 1),
-    ("OPN.M6",  "pfet_01v8_lvt", "gn",       "xn",       "vdd",     8,    0.5,  1, 2),
-    ("OPN.M7",  "nfet_01v8",     "gn",       "ib",       "vss",    12,    3,    1, 2),
+    ("OPN.M6",  "pfet_01v8_lvt", "gn",       "xn",       "vdd",     8,    0.5,  1, 1),
+    ("OPN.M7",  "nfet_01v8",     "gn",       "ib",       "vss",    12,    3,    1, 1),
 
     # V-to-I halves
     ("M1P",     "nfet_03v3_nvt", "dp",       "gp",       "sp",     10,    0.6,  1, 1),
     ("M1N",     "nfet_03v3_nvt", "dn",       "gn",       "sn",     10,    0.6,  1, 1),
-    ("MS1P",    "nfet_01v8",     "sp1",      "ib",       "vss",    12,    6,    1, 2),
+    ("MS1P",    "nfet_01v8",     "sp1",      "ib",       "vss",    12,    6,    1, 1),
     ("MC1P",    "nfet_01v8",     "sp",       "vbnc",     "sp1",     6,    0.5,  1, 1),
-    ("MS1N",    "nfet_01v8",     "sn1",      "ib",       "vss",    12,    6,    1, 2),
+    ("MS1N",    "nfet_01v8",     "sn1",      "ib",       "vss",    12,    6,    1, 1),
     ("MC1N",    "nfet_01v8",     "sn",       "vbnc",     "sn1",     6,    0.5,  1, 1),
     ("MFP",     "pfet_01v8_lvt", "dp",       "vbp",      "vdd",    48,    2,    1, 4),
     ("MFN",     "pfet_01v8_lvt", "dn",       "vbp",      "vdd",    48,    2,    1, 4),
-    ("MFCP",    "pfet_01v8_lvt", "ga",       "vbpc",     "dp",     10,    0.5,  1, 2),
-    ("MFCN",    "pfet_01v8_lvt", "gb",       "vbpc",     "dn",     10,    0.5,  1, 2),
+    ("MFCP",    "pfet_01v8_lvt", "ga",       "vbpc",     "dp",     10,    0.5,  1, 1),
+    ("MFCN",    "pfet_01v8_lvt", "gb",       "vbpc",     "dn",     10,    0.5,  1, 1),
 
-    # gain cell: 28 fingers of 5 um a device, so that each pair is an ABBA row
-    ("MDA",     "nfet_01v8",     "ga",       "ga",       "vx",    140,    0.35, 7, 28),
-    ("MDB",     "nfet_01v8",     "gb",       "gb",       "vx",    140,    0.35, 7, 28),
-    ("MQ3",     "nfet_01v8",     "a3",       "ga",       "vt",    140,    0.35, 7, 28),
-    ("MQ4",     "nfet_01v8",     "a4",       "gb",       "vt",    140,    0.35, 7, 28),
+    # gain cell: 20 fingers of 7 um a device (the W/nf = 20 um bin), so that each pair is an ABBA row
+    ("MDA",     "nfet_01v8",     "ga",       "ga",       "vx",    140,    0.35, 7, 20),
+    ("MDB",     "nfet_01v8",     "gb",       "gb",       "vx",    140,    0.35, 7, 20),
+    ("MQ3",     "nfet_01v8",     "a3",       "ga",       "vt",    140,    0.35, 7, 20),
+    ("MQ4",     "nfet_01v8",     "a4",       "gb",       "vt",    140,    0.35, 7, 20),
     ("MTT",     "nfet_01v8",     "vt",       "itune",    "vss",    40,    4,    1, 4),
 
     # output mirrors
@@ -80,16 +81,16 @@ MOS = [
     # CM sinks
     ("MM1P",    "nfet_01v8",     "s1p",      "itune",    "vss",    32,    4,    1, 2),
     ("MR1P",    "nfet_01v8",     "s1p",      "cm1",      "vss",     2,    2,    1, 1),
-    ("MN1P",    "nfet_01v8",     "out1p",    "vbnc",     "s1p",    10,    1,    1, 2),
+    ("MN1P",    "nfet_01v8",     "out1p",    "vbnc",     "s1p",    10,    1,    1, 1),
     ("MM1N",    "nfet_01v8",     "s1n",      "itune",    "vss",    32,    4,    1, 2),
     ("MR1N",    "nfet_01v8",     "s1n",      "cm1",      "vss",     2,    2,    1, 1),
-    ("MN1N",    "nfet_01v8",     "out1n",    "vbnc",     "s1n",    10,    1,    1, 2),
+    ("MN1N",    "nfet_01v8",     "out1n",    "vbnc",     "s1n",    10,    1,    1, 1),
     ("MM2P",    "nfet_01v8",     "s2p",      "itune",    "vss",    32,    4,    1, 2),
     ("MR2P",    "nfet_01v8",     "s2p",      "cm2",      "vss",     2,    2,    1, 1),
-    ("MN2P",    "nfet_01v8",     "out2p",    "vbnc",     "s2p",    10,    1,    1, 2),
+    ("MN2P",    "nfet_01v8",     "out2p",    "vbnc",     "s2p",    10,    1,    1, 1),
     ("MM2N",    "nfet_01v8",     "s2n",      "itune",    "vss",    32,    4,    1, 2),
     ("MR2N",    "nfet_01v8",     "s2n",      "cm2",      "vss",     2,    2,    1, 1),
-    ("MN2N",    "nfet_01v8",     "out2n",    "vbnc",     "s2n",    10,    1,    1, 2),
+    ("MN2N",    "nfet_01v8",     "out2n",    "vbnc",     "s2n",    10,    1,    1, 1),
 
     # CMFB amplifier (cmfb_amp)
     ("CMA.MT",  "nfet_01v8",     "cmtail",   "ib",       "vss",     1,    5,    1, 1),
@@ -479,11 +480,14 @@ def place_row(items, y0, pch):
 # NMOS rows downwards from the channel, PMOS rows upwards
 CH0 = 0.0
 ch_top = CH0 + len(TRACKS) * TPITCH + 1.5
-y = CH0 - 1.5
+y = CH0 - 2.5
 nmos_box = []
 for items in NMOS_ROWS:
     base = y - max(sum(item_wf(i)) for i in items)
     nmos_box.append(place_row(items, base, False))
+    if len(nmos_box) == 1:
+        # a P tap strip above the first row too keeps every N diffusion within 15 um of one (LU.2)
+        tap_row(nmos_box[0][0], nmos_box[0][1], y + 0.5, False)
     y = base - 3.6 - 1.0
     if len(nmos_box) == len(NMOS_ROWS) - 1:
         low_split = y  # the last NMOS row wires to the lower channel
