@@ -7,7 +7,10 @@
 #   make test     the measurement package's pytest cases
 #   make signoff  the whole sign-off run (minutes; its last line is the verdict)
 #   make check    what CI runs: test, signoff, then the open items of signoff/pending
+#   make gds      the transconductor's layout (build/gds/gm_cell.gds) from tools/draw_gm_cell.py
+#   make plots    the layout's picture (doc/plots/gm_cell_layout.png)
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RTL      := rtl/sar.sv rtl/sar_cosim.sv
 
 all: build/sar_cosim.so
@@ -19,6 +22,16 @@ build/sar_cosim.so: $(RTL)
 	  || { cat vlnggen.log; exit 1; }
 	test -f build/vlnggen/.so || { cat build/vlnggen/vlnggen.log; exit 1; }
 	mv build/vlnggen/.so $@
+
+gds: build/gds/gm_cell.gds
+
+build/gds/gm_cell.gds: tools/draw_gm_cell.py
+	$(KLAYOUT_PYTHON) tools/draw_gm_cell.py
+
+plots: doc/plots/gm_cell_layout.png
+
+doc/plots/gm_cell_layout.png: build/gds/gm_cell.gds tools/plot_gm_cell_layout.py
+	$(KLAYOUT_PYTHON) tools/plot_gm_cell_layout.py
 
 setup:
 	bash tools/setup.sh
@@ -37,4 +50,4 @@ check: setup test all
 	echo "== signoff/pending: the rows and parts not met or not built yet"; \
 	cat signoff/pending; exit $$status
 
-.PHONY: all setup test filter signoff check
+.PHONY: all gds plots setup test filter signoff check

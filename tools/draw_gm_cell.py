@@ -145,26 +145,31 @@ PMOS_ROWS = [
      "MFCN", "MFN", "OPN.M6", "OPN.ML2", "OPN.ML1"],
 ]
 NMOS_ROWS = [
-    ["OPP.MT", "OPP.MIN", "OPP.MIP", "OPP.M7", "M1P", "MC1P", "MS1P", "CC:MDA,MDB",
-     "MS1N", "MC1N", "M1N", "OPN.M7", "OPN.MIP", "OPN.MIN", "OPN.MT"],
+    ["OPP.MT", "OPP.MIN", "OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "MS1P",
+     "CC:MDA,MDB", "MS1N", "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "OPN.MIP", "OPN.MIN",
+     "OPN.MT"],
     ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3,MQ4",
      "MN2N", "MR2N", "MM2N", "MN1N", "MR1N", "MM1N"],
     ["MB0", "MB1", "MB5", "MB4", "MT0", "MTT", "CMA.MT", "CMA.MI1", "CMA.MI2", "CMA.MF",
      "CMA.MFB"],
 ]
 # resistor row below the NMOS rows: R1 in common centroid (A C D B) between two dummies
-RES_ROW = ["SENSE:RSP1,RSP2,RSN2,RSN1", "OPP.RZ", "R1:R1A,R1C,R1D,R1B", "OPN.RZ", "RX", "CMA.RZ"]
+RES_ROW = ["SENSE:RSP1,RSP2,RSN2,RSN1", "R1:R1A,R1C,R1D,R1B", "RX", "CMA.RZ"]
 # MIMs over the resistor row: name, lower-left x, y above the row's bottom
 CAP_PLACE = {
     "CMA.CC": (-44.0,  2.0),
     "CSP":    (-44.0, 58.0),
     "CSN":    (-30.5, 58.0),
-    "OPP.CC": (-17.0, 58.0),
-    "OPN.CC": ( -4.5, 58.0),
-    "CNP":    (-44.0, 74.0),
-    "CNN":    (-36.0, 74.0),
     "CGP":    ( 10.0,  2.0),
     "CGN":    ( 10.0, 29.0),
+}
+
+# MIMs over a device row: name, the item they start over, its side, y above the row's base
+CAP_OVER = {
+    "OPP.CC": ("OPP.MT",  "left",  -1.5),
+    "OPN.CC": ("OPN.MT",  "right", -1.5),
+    "CNP":    ("M1P",     "left",  -1.5),
+    "CNN":    ("M1N",     "right", -1.5),
 }
 
 # channel tracks (met3) from the bottom up; nets on one track must not overlap in x
@@ -172,15 +177,14 @@ TRACKS = [
     "vss", "snsp", "snsn", "mid", "vx", "vt", "s1p", "s2n", "s2p", "s1n",
     "cm1", "cm2", "tailp", "tailn", "sp1", "sn1", "sp", "sn", "inp", "inn", "vref",
     "itune", "ib", "cmfb_ctl", "ga", "gb", "a3", "a4", "gp", "gn", "dp", "dn", "xap", "xan",
-    "xp", "xn", "vbnc", "out1p", "out1n", "out2p", "out2n", "z", "ya", "vbp", "vbpc",
+    "xp", "xn", "cczp", "cczn", "vbnc", "out1p", "out1n", "out2p", "out2n", "z", "ya", "vbp", "vbpc",
     "b3", "b4", "c1p", "c1n", "c2p", "c2n", "vdd",
 ]
 
 # lower channel, between the NMOS rows and the resistor row
 TRACKS2 = [
     "vss", "vdd", "ib", "itune", "vbp", "vbpc", "vbnc", "vt", "cmtail", "ya", "vref",
-    "cmfb_ctl", "z", "mid", "sp", "sn", "gp", "gn", "dp", "dn", "xp", "xn", "vx", "cz",
-    "cczp", "cczn", "snsp", "snsn",
+    "cmfb_ctl", "z", "mid", "sp", "sn", "vx", "cz", "snsp", "snsn",
 ]
 
 # ------------------------------------------------------------------
@@ -195,6 +199,7 @@ L_ = {
     "m3label": (70, 5), "m3pin": (70, 16), "boundary": (235, 4),
 }
 SD = 0.29          # contacted source/drain region
+RH = 2.08          # resistor head beyond the body
 GAP = 1.0          # between devices in a row
 GAP_MV = 2.0       # around a thick-oxide device
 STUB = 0.32        # met2 stub width
@@ -444,20 +449,47 @@ def mim(name, x, y):
 # ------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------
+RESD = {r[0]: r for r in RES}
+POS = {}  # item: x0, x1, row base
+
+
 def item_width(item):
     if item.startswith("CC:"):
         return cc_width(*item[3:].split(","))
+    if item.startswith("RES:"):
+        return max(RESD[item[4:]][3], 0.5) + 6.0
     return mos_width(item)
 
 
 def item_gap(item):
+    if item.startswith("RES:"):
+        return GAP_MV
     return GAP_MV if not item.startswith("CC:") and DEV[item][1].endswith("nvt") else GAP
 
 
 def item_wf(item):
+    if item.startswith("RES:"):
+        return RESD[item[4:]][4] - 2.0, 2.08
     name = item[3:].split(",")[0] if item.startswith("CC:") else item
     d = DEV[name]
     return d[5] / d[8], (1.7 if item.startswith("CC:") else 0.9)
+
+
+def res_item(name, x0, y0):
+    """A short resistor standing in a device row, its body starting 2 um above the row's base."""
+    _, a, b, w, l, _ = RESD[name]
+    wm = max(w, 0.5)
+    xx = x0 + 3.0 + wm / 2
+    ry = y0 - 2.0 + 2.08 - 0.08
+    res_segment(xx, ry, w, l, (None, None))
+    yb = ry - 1.04
+    box("m1", x0, yb - 0.3, xx, yb + 0.3)
+    term(b, x0, xx + wm / 2, yb)
+    yt = ry + l + 1.04
+    box("m1", xx, yt - 0.3, xx + max(w, 0.5) / 2 + 3.0, yt + 0.3)
+    term(a, xx, xx + max(w, 0.5) / 2 + 3.0, yt)
+    res_marks(xx - w / 2, ry - RH, xx + w / 2, ry + l + RH)
+    return x0 + item_width("RES:" + name), ry + l + RH
 
 
 def place_row(items, y0, pch):
@@ -469,8 +501,11 @@ def place_row(items, y0, pch):
     for k, item in enumerate(items):
         if item.startswith("CC:"):
             _, ty = cc_pair(*item[3:].split(","), x, y0)
+        elif item.startswith("RES:"):
+            _, ty = res_item(item[4:], x, y0)
         else:
             _, ty = mos(item, x, y0)
+        POS[item] = (x, x + widths[k], y0)
         top_y = max(top_y, ty)
         x += widths[k] + (gaps[k] if k < len(gaps) else 0)
     tap_row(-total / 2, total / 2, y0 - 3.45, pch)
@@ -505,7 +540,6 @@ tap_row(pmos_x0, pmos_x1, pmos_top, True)
 box("nwell", pmos_x0 - 1.0, ch_top - 0.5, pmos_x1 + 1.0, pmos_top + 1.0)
 
 # resistor row
-RH = 2.08
 ch2_top = nmos_bottom - 1.0
 ch2_bottom = ch2_top - len(TRACKS2) * TPITCH - 0.8
 ry0 = ch2_bottom - 1.5 - 83.665 - RH  # bottom of the bodies
@@ -588,6 +622,10 @@ def place_res_row():
 rx0, rx1 = place_res_row()
 for name, (cx, cy) in CAP_PLACE.items():
     mim(name, cx, ry0 - RH + cy)
+for name, (item, side, dy) in CAP_OVER.items():
+    x0, x1, base = POS[item]
+    w = [c for c in CAP if c[0] == name][0][3]
+    mim(name, x0 if side == "left" else x1 - max(w, 5.2), base + dy)
 
 # ------------------------------------------------------------------
 # Wiring: a met2 stub from every terminal to its net's met3 track
@@ -654,13 +692,16 @@ if missing:
 for net, ranges, yt, layer in low:
     stub(net, ranges, yt, layer, 2, track_y[2, net])
 for net in sorted({t[0] for t in low} & {t[0] for t in high}):
-    # risers run beside the NMOS rows, on the side where the net's lower track lies
+    # a riser runs in the gap after a device's bars where one is free near the net's lower
+    # track, else beside the NMOS rows
     a, b = span[2, net]
     edge = max(r[1] for r in nmos_box) + 1.0
     side = [(edge, edge + 10.0), (-edge - 10.0, -edge)]
     if a + b < 0:
         side.reverse()
-    stub(net, side, track_y[2, net], "riser", 2, track_y[1, net])
+    gaps = sorted(((p[1] + 0.18, p[1] + 0.82) for p in POS.values()),
+                  key=lambda r: abs(r[0] - (a + b) / 2))[:12]
+    stub(net, gaps + side, track_y[2, net], "riser", 2, track_y[1, net])
 for net, ranges, yt, layer in sorted(high, key=lambda t: -abs(t[2] - track_y[1, t[0]])):
     stub(net, ranges, yt, layer, 1, track_y[1, net])
 
