@@ -19,7 +19,8 @@ def test_there_are_fault_patches():
 def test_fault_patch_applies(patch, tmp_path):
     assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
     copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "cells", copy / "cells")
+    for folder in ("cells", "tools"):
+        shutil.copytree(ROOT / folder, copy / folder)
     r = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy,
                        capture_output=True, text=True, timeout=60)
     assert r.returncode == 0, r.stdout + r.stderr
