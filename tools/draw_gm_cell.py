@@ -638,72 +638,79 @@ for k, entry in enumerate(TRACKS2):
     for net in entry.split():
         track_y[2, net] = ch2_top - 0.75 - k * TPITCH
 
-stubs = []  # x, y1, y2, net
+class Blocked(Exception):
+    pass
 
 
-def free(x, y1, y2):
+def free(stubs, x, y1, y2):
     for sx, a, b, _ in stubs:
         if abs(sx - x) < PITCH - 1e-6 and a < y2 + 0.3 and y1 < b + 0.3:
             return False
     return True
 
 
-span = {}
-
-
-def stub(net, ranges, yt, layer, ch, ty, prefer=None):
+def column(stubs, job):
+    """The first free stub column of a job, nearest its preferred place."""
+    net, ranges, yt, layer, ty, prefer = job
     y1, y2 = min(yt, ty) - 0.2, max(yt, ty) + 0.2
-    cands = []
     for x1, x2 in ranges:
         lo, hi = x1 + STUB / 2 + (0.005 if layer == "m1" else 0.06), x2 - STUB / 2 - 0.005
         centre = (lo + hi) / 2 if prefer is None else prefer
-        grid = {lo + k * 0.05 for k in range(int((hi - lo) / 0.05) + 1)} | {(lo + hi) / 2}
-        cands += sorted({round(v / 0.005) * 0.005 for v in grid if lo - 1e-6 <= round(v / 0.005) * 0.005 <= hi + 1e-6},
-                        key=lambda v: abs(v - centre))
-    for x in cands:
-        if free(x, y1, y2):
-            break
-    else:
-        for st in stubs:
-            if ranges[0][0] - 0.5 < st[0] < ranges[-1][1] + 0.5 and st[1] < y2 and y1 < st[2]:
-                print("  blocked by", st)
-        sys.exit("no free stub column for %s at x %s y %.2f" % (net, ranges, yt))
-    stubs.append((x, y1, y2, net))
+        grid = {round(v / 0.005) * 0.005 for v in
+                [lo + k * 0.05 for k in range(int((hi - lo) / 0.05) + 1)] + [(lo + hi) / 2]}
+        for x in sorted((v for v in grid if lo - 1e-6 <= v <= hi + 1e-6),
+                        key=lambda v: abs(v - centre)):
+            if free(stubs, x, y1, y2):
+                return x, y1, y2
+    raise Blocked
+
+
+# resistors and MIMs go to the lower channel, one riser a net joins it to the main channel,
+# the rest go to the main channel. Long stubs are placed first; a stub that finds no column
+# moves to the front and the plan starts again.
+low = [t for t in TERMS if t[2] < low_split and (2, t[0]) in track_y]
+high = [t for t in TERMS if t not in low]
+missing = sorted({t[0] for t in high if (1, t[0]) not in track_y})
+if missing:
+    sys.exit("nets without a track: " + " ".join(missing))
+jobs = [(net, r, yt, layer, track_y[2, net], None) for net, r, yt, layer in low]
+edge = max(r[1] for r in nmos_box) + 1.0
+for net in sorted({t[0] for t in low} & {t[0] for t in high}):
+    xs = [(a + b) / 2 for t in low if t[0] == net for a, b in t[1]]
+    centre = sum(xs) / len(xs)
+    side = [(edge, edge + 10.0), (-edge - 10.0, -edge)][::1 if centre > 0 else -1]
+    gaps = sorted(((p[1] + 0.18, p[1] + 0.82) for p in POS.values()),
+                  key=lambda r: abs(r[0] - centre))[:12]
+    jobs.append((net, gaps + side, track_y[2, net], "riser", track_y[1, net], None))
+jobs += sorted(((net, r, yt, layer, track_y[1, net], None) for net, r, yt, layer in high),
+               key=lambda j: -abs(j[2] - j[4]))
+for attempt in range(200):
+    stubs = []
+    try:
+        for job in jobs:
+            stubs.append(column(stubs, job) + (job,))
+        break
+    except Blocked:
+        jobs.remove(job)
+        jobs.insert(0, job)
+else:
+    sys.exit("no free stub column for %s at x %s y %.2f" % job[:3])
+
+span = {}
+for x, y1, y2, (net, ranges, yt, layer, ty, _) in stubs:
     box("m2", x - STUB / 2, y1, x + STUB / 2, y2)
     if layer == "m1":
         box("via", x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
     else:
         box("via2", x - 0.1, yt - 0.1, x + 0.1, yt + 0.1)
     box("via2", x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
-    for key in ((ch, net), (1, net) if layer == "riser" else None):
-        if key:
-            a, b = span.get(key, (x, x))
-            span[key] = (min(a, x), max(b, x))
-    return x
-
-
-# resistors and MIMs to the lower channel, then one riser a net to the main channel, then the
-# rest, longest first
-low = [t for t in TERMS if t[2] < low_split and (2, t[0]) in track_y]
-high = [t for t in TERMS if t not in low]
-missing = sorted({t[0] for t in high if (1, t[0]) not in track_y})
-if missing:
-    sys.exit("nets without a track: " + " ".join(missing))
-for net, ranges, yt, layer in low:
-    stub(net, ranges, yt, layer, 2, track_y[2, net])
-for net in sorted({t[0] for t in low} & {t[0] for t in high}):
-    # a riser runs in the gap after a device's bars where one is free near the net's lower
-    # track, else beside the NMOS rows
-    a, b = span[2, net]
-    edge = max(r[1] for r in nmos_box) + 1.0
-    side = [(edge, edge + 10.0), (-edge - 10.0, -edge)]
-    if a + b < 0:
-        side.reverse()
-    gaps = sorted(((p[1] + 0.18, p[1] + 0.82) for p in POS.values()),
-                  key=lambda r: abs(r[0] - (a + b) / 2))[:12]
-    stub(net, gaps + side, track_y[2, net], "riser", 2, track_y[1, net])
-for net, ranges, yt, layer in sorted(high, key=lambda t: -abs(t[2] - track_y[1, t[0]])):
-    stub(net, ranges, yt, layer, 1, track_y[1, net])
+    if layer == "riser":
+        keys = [(2, net), (1, net)]
+    else:
+        keys = [(2 if ty == track_y.get((2, net)) else 1, net)]
+    for key in keys:
+        a, b = span.get(key, (x, x))
+        span[key] = (min(a, x), max(b, x))
 
 for ch, tracks in ((1, TRACKS), (2, TRACKS2)):
     for entry in tracks:
