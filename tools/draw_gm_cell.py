@@ -102,7 +102,8 @@ MOS = [
     ("CMA.MFB", "nfet_01v8",     "cmfb_ctl", "ib",       "vss",     6,    3,    1, 1),
 ]
 
-# res_high_po: name, end a, end b, W, L (total), drawn segments in series
+# res_high_po: name, end a, end b, W, L (total), drawn segments in series. A chain in the
+# resistor row lists its resistors in the order drawn.
 LR1 = 82.22
 RES = [
     ("R1A",     "sp",     "r1a",   1.41, LR1,    1),
@@ -154,7 +155,7 @@ NMOS_ROWS = [
      "CMA.MFB"],
 ]
 # resistor row below the NMOS rows: R1 in common centroid (A C D B) between two dummies
-RES_ROW = ["SENSE:RSP1,RSP2,RSN2,RSN1", "R1:R1A,R1C,R1D,R1B", "RX", "CMA.RZ"]
+RES_ROW = ["CHAIN:RSP1,RSP2,RSN2,RSN1", "R1:R1A,R1C,R1D,R1B", "RX", "CMA.RZ"]
 # MIMs over the resistor row: name, lower-left x, y above the row's bottom
 CAP_PLACE = {
     "CMA.CC": (-44.0,  2.0),
@@ -318,6 +319,8 @@ def strip(x0, y0, wf, L, regions, gates, model, nets, bars=None):
         if not xs[route]:
             continue
         bx0, bx1 = xs[route][0][0], xs[route][-1][1]
+        if bx1 - bx0 < 0.5:
+            bx0, bx1 = (bx0 + bx1) / 2 - 0.25, (bx0 + bx1) / 2 + 0.25
         box("poly", bx0, yb, bx1, yb + 0.4)
         nl = int((bx1 - bx0 - 0.2 - 0.17) / 0.34 + 1e-6) + 1
         lx0 = bx0 + (bx1 - bx0 - (nl - 1) * 0.34 - 0.17) / 2
@@ -450,6 +453,10 @@ def mim(name, x, y):
 # Placement
 # ------------------------------------------------------------------
 RESD = {r[0]: r for r in RES}
+USES = {}  # devices on each net
+for dev in [(m[2], m[3], m[4]) for m in MOS] + [r[1:3] for r in RES] + [c[1:3] for c in CAP]:
+    for net in set(dev):
+        USES[net] = USES.get(net, 0) + 1
 POS = {}  # item: x0, x1, row base
 
 
@@ -543,19 +550,18 @@ box("nwell", pmos_x0 - 1.0, ch_top - 0.5, pmos_x1 + 1.0, pmos_top + 1.0)
 ch2_top = nmos_bottom - 1.0
 ch2_bottom = ch2_top - len(TRACKS2) * TPITCH - 0.8
 ry0 = ch2_bottom - 1.5 - 83.665 - RH  # bottom of the bodies
-RPITCH_S = 1.0
 
 
 def place_res_row():
     groups = []
     for item in RES_ROW:
-        if item.startswith("SENSE:"):
+        if item.startswith("CHAIN:"):
             names = item[6:].split(",")
             segs = []
             for nm in names:
-                r = [c for c in RES if c[0] == nm][0]
-                segs += [r] * r[5]
-            groups.append(("sense", segs, 0.35, RPITCH_S * len(segs)))
+                segs += [RESD[nm]] * RESD[nm][5]
+            w = segs[0][3]
+            groups.append(("chain", segs, w, max(1.0, w + 1.0) * len(segs)))
         elif item.startswith("R1:"):
             groups.append(("r1", item[3:].split(","), 1.41, 6 * 3.0))
         else:
@@ -564,24 +570,37 @@ def place_res_row():
     total = sum(gr[3] for gr in groups) + 2.0 * (len(groups) - 1)
     x = -total / 2
     for kind, data, w, width in groups:
-        if kind == "sense":
+        if kind == "chain":
+            # nodes along the chain, each resistor's ends put in chain order
+            ends = []
+            for k, r in enumerate(data):
+                if k and r is data[k - 1]:
+                    continue
+                ends.append((r[1], r[2]))
+            nodes = [ends[0][0] if ends[0][0] not in ends[1] else ends[0][1]] if len(ends) > 1 \
+                else [ends[0][0]]
+            for e in ends:
+                nodes.append(e[1] if e[0] == nodes[-1] else e[0])
+            pitch = max(1.0, w + 1.0)
             seglen = round(data[0][4] / data[0][5] / 0.005) * 0.005
-            xs = [x + RPITCH_S / 2 + k * RPITCH_S for k in range(len(data))]
+            xs = [x + pitch / 2 + k * pitch for k in range(len(data))]
+            # segment k runs up when k is even: bottoms of k and k + 1 join for even k, tops
+            # for odd k
             for k, xx in enumerate(xs):
-                first, last = k == 0, k == len(data) - 1
-                # segment k runs up when k is even
                 heads = [None, None]
-                if first:
-                    heads[1] = data[0][1]
-                if last:
-                    heads[1] = data[-1][2]
+                if k == 0:
+                    heads[1] = nodes[0]
+                if k == len(data) - 1:
+                    heads[k % 2] = nodes[-1]
                 res_segment(xx, ry0, w, seglen, heads)
-            # jumpers: bottoms join k, k+1 for even k; tops for odd k
+            node = 0
             for k in range(len(data) - 1):
                 yj = ry0 - 1.04 if k % 2 == 0 else ry0 + seglen + 1.04
                 box("m1", xs[k], yj - 0.3, xs[k + 1], yj + 0.3)
-                if k % 2 == 1 and data[k][0] != data[k + 1][0] and data[k][2] == "mid":
-                    term("mid", xs[k] - 0.25, xs[k + 1] + 0.25, yj)
+                if data[k] is not data[k + 1]:
+                    node += 1
+                    if USES[nodes[node]] > 2:
+                        term(nodes[node], xs[k] - 0.25, xs[k + 1] + 0.25, yj)
             res_marks(xs[0] - w / 2, ry0 - RH, xs[-1] + w / 2, ry0 + seglen + RH)
         elif kind == "r1":
             rs = {c[0]: c for c in RES}
