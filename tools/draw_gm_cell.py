@@ -154,7 +154,9 @@ NMOS_ROWS = [
     ["MB0", "MB1", "MB5", "MB4", "MT0", "MTT", "CMA.MT", "CMA.MI1", "CMA.MI2", "CMA.MF",
      "CMA.MFB"],
 ]
-# resistor row below the NMOS rows: R1 in common centroid (A C D B) between two dummies
+# resistor rows below the NMOS rows and above the PMOS rows; R1 in common centroid (A C D B)
+# between two dummies
+RES_ROW_TOP = []
 RES_ROW = ["CHAIN:RSP1,RSP2,RSN2,RSN1", "R1:R1A,R1C,R1D,R1B", "RX", "CMA.RZ"]
 # MIMs over the resistor row: name, lower-left x, y above the row's bottom
 CAP_PLACE = {
@@ -549,12 +551,17 @@ box("nwell", pmos_x0 - 1.0, ch_top - 0.5, pmos_x1 + 1.0, pmos_top + 1.0)
 # resistor row
 ch2_top = nmos_bottom - 1.0
 ch2_bottom = ch2_top - len(TRACKS2) * TPITCH - 0.8
-ry0 = ch2_bottom - 1.5 - 83.665 - RH  # bottom of the bodies
 
 
-def place_res_row():
+def body_length(item):
+    names = item.split(":")[-1].split(",")
+    return max(RESD[n][4] / RESD[n][5] for n in names)
+
+
+def place_res_row(items, ry0):
+    """A row of resistors whose bodies start at ry0."""
     groups = []
-    for item in RES_ROW:
+    for item in items:
         if item.startswith("CHAIN:"):
             names = item[6:].split(",")
             segs = []
@@ -604,18 +611,19 @@ def place_res_row():
             res_marks(xs[0] - w / 2, ry0 - RH, xs[-1] + w / 2, ry0 + seglen + RH)
         elif kind == "r1":
             rs = {c[0]: c for c in RES}
+            lr = rs[data[0]][4]
             xs = [x + 1.5 + k * 3.0 for k in range(6)]
             for k, xx in enumerate(xs):
-                res_segment(xx, ry0, w, LR1, (None, None))
+                res_segment(xx, ry0, w, lr, (None, None))
             # dummies: both ends to vss through a strip on their outer side
             for k, side in ((0, -1), (5, 1)):
                 xo = xs[k] + side * (w / 2 + 0.6)
-                box("m1", xo - 0.2, ry0 - 1.5, xo + 0.2, ry0 + LR1 + 1.5)
+                box("m1", xo - 0.2, ry0 - 1.5, xo + 0.2, ry0 + lr + 1.5)
                 box("m1", min(xs[k], xo), ry0 - 1.5, max(xs[k], xo), ry0 - 0.6)
-                box("m1", min(xs[k], xo), ry0 + LR1 + 0.6, max(xs[k], xo), ry0 + LR1 + 1.5)
-                term("vss", xs[k] - 0.7, xs[k] + 0.7, ry0 + LR1 + 1.04)
+                box("m1", min(xs[k], xo), ry0 + lr + 0.6, max(xs[k], xo), ry0 + lr + 1.5)
+                term("vss", xs[k] - 0.7, xs[k] + 0.7, ry0 + lr + 1.04)
             # A C D B: tops sp (A, C) and sn (D, B); bottoms r1c (C, D) and r1a (A, B)
-            top = ry0 + LR1 + 1.04
+            top = ry0 + lr + 1.04
             box("m1", xs[1], top - 0.3, xs[2], top + 0.3)
             box("m1", xs[3], top - 0.3, xs[4], top + 0.3)
             term(rs["R1A"][1], xs[1] - 0.5, xs[2] + 0.5, top)
@@ -625,7 +633,7 @@ def place_res_row():
             box("m1", xs[1] - 0.3, ry0 - 3.2, xs[1] + 0.3, bot)
             box("m1", xs[4] - 0.3, ry0 - 3.2, xs[4] + 0.3, bot)
             box("m1", xs[1] - 0.3, ry0 - 3.8, xs[4] + 0.3, ry0 - 3.2)
-            res_marks(xs[0] - w / 2, ry0 - RH, xs[-1] + w / 2, ry0 + LR1 + RH)
+            res_marks(xs[0] - w / 2, ry0 - RH, xs[-1] + w / 2, ry0 + lr + RH)
         else:
             xx = x + width / 2
             # the top head's stub needs its own column beside the bottom head's
@@ -638,7 +646,10 @@ def place_res_row():
     return -total / 2, total / 2
 
 
-rx0, rx1 = place_res_row()
+ry0 = ch2_bottom - 1.5 - max(body_length(i) for i in RES_ROW) - RH
+place_res_row(RES_ROW, ry0)
+if RES_ROW_TOP:
+    place_res_row(RES_ROW_TOP, pmos_top + 1.0 + 3.0 + RH)
 for name, (cx, cy) in CAP_PLACE.items():
     mim(name, cx, ry0 - RH + cy)
 for name, (item, side, dy) in CAP_OVER.items():
