@@ -220,6 +220,11 @@ def g(v):
     return int(round(v / 0.005)) * 5
 
 
+def snap(v):
+    """Origin of a cut array on the 5 nm grid, so that every cut keeps its size and spacing."""
+    return g(v) / 1000.0
+
+
 def box(layer, x1, y1, x2, y2):
     reg[layer].insert(db.Box(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
 
@@ -231,8 +236,8 @@ def cuts(layer, x1, y1, x2, y2, size, space, margin=0.0):
     nx, ny = int((w - size) / pitch + 1e-6) + 1, int((h - size) / pitch + 1e-6) + 1
     if nx < 1 or ny < 1:
         raise ValueError("no room for %s in %.3f x %.3f" % (layer, w, h))
-    ox = x1 + (x2 - x1 - (nx - 1) * pitch - size) / 2
-    oy = y1 + (y2 - y1 - (ny - 1) * pitch - size) / 2
+    ox = snap(x1 + (x2 - x1 - (nx - 1) * pitch - size) / 2)
+    oy = snap(y1 + (y2 - y1 - (ny - 1) * pitch - size) / 2)
     for i in range(nx):
         for j in range(ny):
             box(layer, ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
@@ -271,7 +276,7 @@ def strip(x0, y0, wf, L, regions, gates, model, nets, bars=None):
     box("diff", x0, y0, x1, y0 + wf)
     ncon = int((wf - 0.12 - 0.17) / 0.34 + 1e-6) + 1
     span = (ncon - 1) * 0.34 + 0.17
-    cy0 = y0 + (wf - span) / 2
+    cy0 = snap(y0 + (wf - span) / 2)
     for i, route in enumerate(regions):
         cx = x0 + i * (SD + L) + SD / 2
         for k in range(ncon):
@@ -282,7 +287,7 @@ def strip(x0, y0, wf, L, regions, gates, model, nets, bars=None):
             continue
         box("li", cx - 0.085, ly0, cx + 0.085, ly1)
         nm = int((ly1 - ly0 - 0.17 - 0.1) / 0.36 + 1e-6) + 1
-        my0 = ly0 + (ly1 - ly0 - (nm - 1) * 0.36 - 0.17) / 2
+        my0 = snap(ly0 + (ly1 - ly0 - (nm - 1) * 0.36 - 0.17) / 2)
         for k in range(nm):
             box("mcon", cx - 0.085, my0 + k * 0.36, cx + 0.085, my0 + k * 0.36 + 0.17)
         if route == "up":
@@ -325,14 +330,14 @@ def strip(x0, y0, wf, L, regions, gates, model, nets, bars=None):
             bx0, bx1 = (bx0 + bx1) / 2 - 0.25, (bx0 + bx1) / 2 + 0.25
         box("poly", bx0, yb, bx1, yb + 0.4)
         nl = int((bx1 - bx0 - 0.2 - 0.17) / 0.34 + 1e-6) + 1
-        lx0 = bx0 + (bx1 - bx0 - (nl - 1) * 0.34 - 0.17) / 2
+        lx0 = snap(bx0 + (bx1 - bx0 - (nl - 1) * 0.34 - 0.17) / 2)
         for k in range(nl):
             box("licon", lx0 + k * 0.34, yb + 0.115, lx0 + k * 0.34 + 0.17, yb + 0.285)
         box("npc", lx0 - 0.1, yb + 0.015, lx0 + (nl - 1) * 0.34 + 0.27, yb + 0.385)
         li0, li1 = lx0 - 0.08, lx0 + (nl - 1) * 0.34 + 0.25
         box("li", li0, yb + 0.035, li1, yb + 0.365)
         nm = int((li1 - li0 - 0.17 - 0.12) / 0.36 + 1e-6) + 1
-        mx0 = li0 + (li1 - li0 - (nm - 1) * 0.36 - 0.17) / 2
+        mx0 = snap(li0 + (li1 - li0 - (nm - 1) * 0.36 - 0.17) / 2)
         for k in range(nm):
             box("mcon", mx0 + k * 0.36, yb + 0.115, mx0 + k * 0.36 + 0.17, yb + 0.285)
         gx0 = min(bx0, mx0 - 0.06, b0 if route == "down" else bx0)
@@ -355,7 +360,7 @@ def mos(name, x0, y0):
     _, model, d, gate, s, w, l, nf, fingers = DEV[name]
     regions = ["up" if i % 2 == 0 else "down" for i in range(fingers + 1)]
     wd = fingers * l + (fingers + 1) * SD
-    xs = x0 + (mos_width(name) - wd) / 2
+    xs = snap(x0 + (mos_width(name) - wd) / 2)
     return strip(xs, y0, w / fingers, l, regions, ["down"] * fingers, model,
                  {"up": s, "down": d, "gdown": gate}, (x0, x0 + mos_width(name)))
 
@@ -505,7 +510,7 @@ def place_row(items, y0, pch):
     widths = [item_width(i) for i in items]
     gaps = [max(item_gap(a), item_gap(b)) for a, b in zip(items, items[1:])]
     total = sum(widths) + sum(gaps)
-    x = -total / 2
+    x = snap(-total / 2)
     top_y = y0
     for k, item in enumerate(items):
         if item.startswith("CC:"):
@@ -575,7 +580,7 @@ def place_res_row(items, ry0):
             r = [c for c in RES if c[0] == item][0]
             groups.append(("one", r, r[3], r[3] + 3.0))
     total = sum(gr[3] for gr in groups) + 2.0 * (len(groups) - 1)
-    x = -total / 2
+    x = snap(-total / 2)
     for kind, data, w, width in groups:
         if kind == "chain":
             # nodes along the chain, each resistor's ends put in chain order
