@@ -522,34 +522,40 @@ def place_row(items, y0, pch):
         POS[item] = (x, x + widths[k], y0)
         top_y = max(top_y, ty)
         x += widths[k] + (gaps[k] if k < len(gaps) else 0)
-    tap_row(-total / 2, total / 2, y0 - 3.45, pch)
     return -total / 2, total / 2, top_y
 
 
-# NMOS rows downwards from the channel, PMOS rows upwards
+def row_width(rows):
+    return max(sum(item_width(i) for i in r) + sum(max(item_gap(a), item_gap(b))
+                                                   for a, b in zip(r, r[1:])) for r in rows)
+
+
+# NMOS rows downwards from the channel, PMOS rows upwards. Every tap strip spans the widest row
+# of its kind, so that every diffusion lies within 15 um of one (LU.2, LU.3); the first NMOS row
+# has one on both sides.
 CH0 = 0.0
 ch_top = CH0 + len(TRACKS) * TPITCH + 1.5
 y = CH0 - 2.5
+nmos_half = row_width(NMOS_ROWS) / 2
+tap_row(-nmos_half, nmos_half, y + 0.5, False)
 nmos_box = []
 for items in NMOS_ROWS:
     base = y - max(sum(item_wf(i)) for i in items)
     nmos_box.append(place_row(items, base, False))
-    if len(nmos_box) == 1:
-        # a P tap strip above the first row too keeps every N diffusion within 15 um of one (LU.2)
-        tap_row(nmos_box[0][0], nmos_box[0][1], y + 0.5, False)
+    tap_row(-nmos_half, nmos_half, base - 3.45, False)
     y = base - 3.6 - 1.0
     if len(nmos_box) == len(NMOS_ROWS) - 1:
         low_split = y  # the last NMOS row wires to the lower channel
 nmos_bottom = y
 
 y = ch_top + 3.6
-pmos_x0, pmos_x1 = 0, 0
+pmos_x0 = -row_width(PMOS_ROWS) / 2
+pmos_x1 = -pmos_x0
 for items in PMOS_ROWS:
     x0, x1, ty = place_row(items, y, True)
-    pmos_x0, pmos_x1 = min(pmos_x0, x0), max(pmos_x1, x1)
+    tap_row(pmos_x0, pmos_x1, y - 3.45, True)
     y = ty + 1.0 + 3.6
 pmos_top = y - 3.6
-# a second tap strip above the last row keeps every P diffusion within 15 um of an N tap (LU.3)
 tap_row(pmos_x0, pmos_x1, pmos_top, True)
 box("nwell", pmos_x0 - 1.0, ch_top - 0.5, pmos_x1 + 1.0, pmos_top + 1.0)
 
