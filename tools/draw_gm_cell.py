@@ -134,6 +134,8 @@ CAP = [
 ]
 
 PORTS = "vdd vss vref inp inn out1p out1n out2p out2n snsp snsn cmfb_ctl cm1 cm2 itune ib".split()
+# inner nets that the loop benches probe, labelled so that they keep their names in any extraction
+PROBED = ["sp", "sn", "gp", "gn", "mid"]
 
 # ------------------------------------------------------------------
 # Floorplan
@@ -766,13 +768,15 @@ for ch, tracks in ((1, TRACKS), (2, TRACKS2)):
                         span[ch, n2][0] - 1.5 < span[ch, n1][1]:
                     sys.exit("nets %s and %s overlap on one track" % (n1, n2))
 
-# port labels on the tracks
-for net in PORTS:
+# labels on the tracks: ports with a pin, and the inner nets that benches probe
+for net in PORTS + PROBED:
     key = (1, net) if (1, net) in span else (2, net)
     a, b = span[key]
     yy = track_y[key]
-    box("m3pin", a - 0.35, yy - TRACK / 2, b + 0.35, yy + TRACK / 2)
-    top.shapes(ly.layer(*L_["m3label"])).insert(db.Text(net, db.Trans(db.Point(g((a + b) / 2), g(yy)))))
+    if net in PORTS:
+        box("m3pin", a - 0.35, yy - TRACK / 2, b + 0.35, yy + TRACK / 2)
+    text = db.Text(net, db.Trans(db.Point(g((a + b) / 2), g(yy))))
+    top.shapes(ly.layer(*L_["m3label"])).insert(text)
 
 # ------------------------------------------------------------------
 # Output
