@@ -18,102 +18,123 @@ OUT = "build/gds/gm_cell.gds"
 # W/nf (bins start at 3, 5 and 7 um), or the extracted cell simulates another device.
 MOS = [
     # bias from ib
-    ("MB0",     "nfet_01v8",     "ib",       "ib",       "vss",     6,    6,    1, 1),
-    ("MB1",     "nfet_01v8",     "vbp",      "ib",       "vss",     6,    6,    1, 1),
-    ("MB2",     "pfet_01v8_lvt", "vbp",      "vbp",      "vdd",    12,    2,    1, 1),
-    ("MB3",     "pfet_01v8_lvt", "vbnc",     "vbp",      "vdd",    12,    2,    1, 1),
-    ("MB4",     "nfet_01v8",     "vbnc",     "vbnc",     "vss",     1,    4,    1, 1),
-    ("MB5",     "nfet_01v8",     "vbpc",     "ib",       "vss",     6,    6,    1, 1),
-    ("MB6",     "pfet_01v8_lvt", "vbpc",     "vbpc",     "vdd",     2,    2,    1, 1),
-    ("MT0",     "nfet_01v8",     "itune",    "itune",    "vss",    40,    4,    1, 4),
+    ("MB0",     "nfet_01v8",     "ib",       "ib",       "vss",     16,    16,   1, 1),
+    ("MB1",     "nfet_01v8",     "vbr",      "ib",       "vss",     16,    16,   1, 1),
+    ("MB2",     "pfet_01v8",     "vbr",      "vbr",      "sb2",     68,    4,    2, 4),
+    ("MB7",     "pfet_01v8_lvt", "vbpc",     "vbpc",     "vdd",      2,    2,    1, 1),
+    ("MB8",     "nfet_01v8",     "vbpc",     "ib",       "vss",     16,    16,   1, 1),
+    ("MB3",     "nfet_01v8",     "vbnc",     "vbnc",     "vss",      2,    4,    1, 1),
+    ("MB4",     "pfet_01v8_lvt", "vbnc",     "vbpc",     "vdd",      2,    2,    1, 1),
+    ("MT0",     "nfet_01v8",     "itune",    "itune",    "vss",     60,    6,    1, 4),
+    ("MTR",     "nfet_01v8",     "vpo",      "itune",    "vss",     30,    6,    1, 2),
+    ("MPR",     "pfet_01v8",     "vpo",      "vpo",      "spr",     33.33, 3,    1, 2),
 
     # op-amp of the p half (vi_opamp)
-    ("OPP.MT",  "nfet_01v8",     "tailp",    "ib",       "vss",     6,    3,    1, 1),
-    ("OPP.MIN", "nfet_01v8_lvt", "xap",      "sp",       "tailp",  20,    0.5,  1, 2),
-    ("OPP.MIP", "nfet_01v8_lvt", "xp",       "inp",      "tailp",  20,    0.5,  1, 2),
-    ("OPP.ML1", "pfet_01v8_lvt", "xap",      "xap",      "vdd",     2,    0.5,  1, 1),
-    ("OPP.ML2", "pfet_01v8_lvt", "xp",       "xap",      "vdd",     2,    0.5,  1, 1),
-    ("OPP.M6",  "pfet_01v8_lvt", "gp",       "xp",       "vdd",     8,    0.5,  1, 1),
-    ("OPP.M7",  "nfet_01v8",     "gp",       "ib",       "vss",    12,    3,    1, 1),
+    ("OPP.MT",  "nfet_01v8",     "tailp",    "ib",       "vss",      6,    3,    1, 1),
+    ("OPP.MIN", "nfet_01v8_lvt", "xap",      "sp",       "tailp",   80,    0.5,  4, 8),
+    ("OPP.MIP", "nfet_01v8_lvt", "xp",       "inp",      "tailp",   80,    0.5,  4, 8),
+    ("OPP.ML1", "pfet_01v8_lvt", "xap",      "xap",      "vdd",     16,    1,    2, 2),
+    ("OPP.ML2", "pfet_01v8_lvt", "xp",       "xap",      "vdd",     16,    1,    2, 2),
+    ("OPP.M6",  "pfet_01v8_lvt", "gp",       "xp",       "vdd",     32,    0.5,  2, 2),
+    ("OPP.M7",  "nfet_01v8",     "gp",       "ib",       "vss",     12,    3,    1, 1),
 
     # op-amp of the n half
-    ("OPN.MT",  "nfet_01v8",     "tailn",    "ib",       "vss",     6,    3,    1, 1),
-    ("OPN.MIN", "nfet_01v8_lvt", "xan",      "sn",       "tailn",  20,    0.5,  1, 2),
-    ("OPN.MIP", "nfet_01v8_lvt", "xn",       "inn",      "tailn",  20,    0.5,  1, 2),
-    ("OPN.ML1", "pfet_01v8_lvt", "xan",      "xan",      "vdd",     2,    0.5,  1, 1),
-    ("OPN.ML2", "pfet_01v8_lvt", "xn",       "xan",      "vdd",     2,    0.5,  1, 1),
-    ("OPN.M6",  "pfet_01v8_lvt", "gn",       "xn",       "vdd",     8,    0.5,  1, 1),
-    ("OPN.M7",  "nfet_01v8",     "gn",       "ib",       "vss",    12,    3,    1, 1),
+    ("OPN.MT",  "nfet_01v8",     "tailn",    "ib",       "vss",      6,    3,    1, 1),
+    ("OPN.MIN", "nfet_01v8_lvt", "xan",      "sn",       "tailn",   80,    0.5,  4, 8),
+    ("OPN.MIP", "nfet_01v8_lvt", "xn",       "inn",      "tailn",   80,    0.5,  4, 8),
+    ("OPN.ML1", "pfet_01v8_lvt", "xan",      "xan",      "vdd",     16,    1,    2, 2),
+    ("OPN.ML2", "pfet_01v8_lvt", "xn",       "xan",      "vdd",     16,    1,    2, 2),
+    ("OPN.M6",  "pfet_01v8_lvt", "gn",       "xn",       "vdd",     32,    0.5,  2, 2),
+    ("OPN.M7",  "nfet_01v8",     "gn",       "ib",       "vss",     12,    3,    1, 1),
 
     # V-to-I halves
-    ("M1P",     "nfet_03v3_nvt", "dp",       "gp",       "sp",     10,    0.6,  1, 1),
-    ("M1N",     "nfet_03v3_nvt", "dn",       "gn",       "sn",     10,    0.6,  1, 1),
-    ("MS1P",    "nfet_01v8",     "sp1",      "ib",       "vss",    12,    6,    1, 1),
-    ("MC1P",    "nfet_01v8",     "sp",       "vbnc",     "sp1",     6,    0.5,  1, 1),
-    ("MS1N",    "nfet_01v8",     "sn1",      "ib",       "vss",    12,    6,    1, 1),
-    ("MC1N",    "nfet_01v8",     "sn",       "vbnc",     "sn1",     6,    0.5,  1, 1),
-    ("MFP",     "pfet_01v8_lvt", "dp",       "vbp",      "vdd",    48,    2,    1, 4),
-    ("MFN",     "pfet_01v8_lvt", "dn",       "vbp",      "vdd",    48,    2,    1, 4),
-    ("MFCP",    "pfet_01v8_lvt", "ga",       "vbpc",     "dp",     10,    0.5,  1, 1),
-    ("MFCN",    "pfet_01v8_lvt", "gb",       "vbpc",     "dn",     10,    0.5,  1, 1),
+    ("M1P",     "nfet_03v3_nvt", "dp",       "gp",       "sp",      10,    0.6,  1, 1),
+    ("M1N",     "nfet_03v3_nvt", "dn",       "gn",       "sn",      10,    0.6,  1, 1),
+    ("MS1P",    "nfet_01v8",     "sp1",      "ib",       "vss",     32,    16,   1, 2),
+    ("MC1P",    "nfet_01v8_lvt",     "sp",       "vbnc",     "sp1",     24,    0.5,  2, 2),
+    ("MS1N",    "nfet_01v8",     "sn1",      "ib",       "vss",     32,    16,   1, 2),
+    ("MC1N",    "nfet_01v8_lvt",     "sn",       "vbnc",     "sn1",     24,    0.5,  2, 2),
+    ("MFP",     "pfet_01v8",     "dp",       "vbr",      "sfp",    272,    4,    8, 16),
+    ("MFN",     "pfet_01v8",     "dn",       "vbr",      "sfn",    272,    4,    8, 16),
+    ("MFCP",    "pfet_01v8_lvt", "ga",       "vbpc",     "dp",      10,    0.5,  1, 1),
+    ("MFCN",    "pfet_01v8_lvt", "gb",       "vbpc",     "dn",      10,    0.5,  1, 1),
 
-    # gain cell: 20 fingers of 7 um a device (the W/nf = 20 um bin), so that each pair is an ABBA row
-    ("MDA",     "nfet_01v8",     "ga",       "ga",       "vx",    140,    0.35, 7, 20),
-    ("MDB",     "nfet_01v8",     "gb",       "gb",       "vx",    140,    0.35, 7, 20),
-    ("MQ3",     "nfet_01v8",     "a3",       "ga",       "vt",    140,    0.35, 7, 20),
-    ("MQ4",     "nfet_01v8",     "a4",       "gb",       "vt",    140,    0.35, 7, 20),
-    ("MTT",     "nfet_01v8",     "vt",       "itune",    "vss",    40,    4,    1, 4),
+    # gain cell and its two output pairs
+    ("MDA",     "nfet_01v8",     "ga",       "ga",       "vx",     160,    0.5,  8, 8),
+    ("MDB",     "nfet_01v8",     "gb",       "gb",       "vx",     160,    0.5,  8, 8),
+    ("MQ3A",    "nfet_01v8",     "a3",       "ga",       "vta",    160,    0.5,  8, 8),
+    ("MQ4A",    "nfet_01v8",     "a4",       "gb",       "vta",    160,    0.5,  8, 8),
+    ("MTA",     "nfet_01v8",     "vta",      "itune",    "vss",    120,    6,    1, 6),
+    ("MQ3B",    "nfet_01v8",     "b3",       "ga",       "vtb",    160,    0.5,  8, 8),
+    ("MQ4B",    "nfet_01v8",     "b4",       "gb",       "vtb",    160,    0.5,  8, 8),
+    ("MTB",     "nfet_01v8",     "vtb",      "itune",    "vss",    120,    6,    1, 6),
 
-    # output mirrors
-    ("MP3",     "pfet_01v8_lvt", "b3",       "a3",       "vdd",     4,    0.5,  1, 1),
-    ("MPC3",    "pfet_01v8_lvt", "a3",       "vbpc",     "b3",     20,    1,    1, 2),
-    ("MP4",     "pfet_01v8_lvt", "b4",       "a4",       "vdd",     4,    0.5,  1, 1),
-    ("MPC4",    "pfet_01v8_lvt", "a4",       "vbpc",     "b4",     20,    1,    1, 2),
-    ("MO1P",    "pfet_01v8_lvt", "c1p",      "a4",       "vdd",     8,    0.5,  2, 2),
-    ("MK1P",    "pfet_01v8_lvt", "out1p",    "vbpc",     "c1p",    40,    1,    2, 2),
-    ("MO2P",    "pfet_01v8_lvt", "c2p",      "a4",       "vdd",     8,    0.5,  2, 2),
-    ("MK2P",    "pfet_01v8_lvt", "out2p",    "vbpc",     "c2p",    40,    1,    2, 2),
-    ("MO1N",    "pfet_01v8_lvt", "c1n",      "a3",       "vdd",     8,    0.5,  2, 2),
-    ("MK1N",    "pfet_01v8_lvt", "out1n",    "vbpc",     "c1n",    40,    1,    2, 2),
-    ("MO2N",    "pfet_01v8_lvt", "c2n",      "a3",       "vdd",     8,    0.5,  2, 2),
-    ("MK2N",    "pfet_01v8_lvt", "out2n",    "vbpc",     "c2n",    40,    1,    2, 2),
+    # folded output sources and cascodes
+    ("MP1P",    "pfet_01v8",     "a3",       "vpo",      "sr1p",    100,    3,    2, 5),
+    ("MK1P",    "pfet_01v8_lvt", "out1p",    "vbpc",     "a3",      20,    1,    2, 2),
+    ("MP1N",    "pfet_01v8",     "a4",       "vpo",      "sr1n",    100,    3,    2, 5),
+    ("MK1N",    "pfet_01v8_lvt", "out1n",    "vbpc",     "a4",      20,    1,    2, 2),
+    ("MP2P",    "pfet_01v8",     "b3",       "vpo",      "sr2p",    100,    3,    2, 5),
+    ("MK2P",    "pfet_01v8_lvt", "out2p",    "vbpc",     "b3",      20,    1,    2, 2),
+    ("MP2N",    "pfet_01v8",     "b4",       "vpo",      "sr2n",    100,    3,    2, 5),
+    ("MK2N",    "pfet_01v8_lvt", "out2n",    "vbpc",     "b4",      20,    1,    2, 2),
 
     # CM sinks
-    ("MM1P",    "nfet_01v8",     "s1p",      "itune",    "vss",    32,    4,    1, 2),
-    ("MR1P",    "nfet_01v8",     "s1p",      "cm1",      "vss",     2,    2,    1, 1),
-    ("MN1P",    "nfet_01v8",     "out1p",    "vbnc",     "s1p",    10,    1,    1, 1),
-    ("MM1N",    "nfet_01v8",     "s1n",      "itune",    "vss",    32,    4,    1, 2),
-    ("MR1N",    "nfet_01v8",     "s1n",      "cm1",      "vss",     2,    2,    1, 1),
-    ("MN1N",    "nfet_01v8",     "out1n",    "vbnc",     "s1n",    10,    1,    1, 1),
-    ("MM2P",    "nfet_01v8",     "s2p",      "itune",    "vss",    32,    4,    1, 2),
-    ("MR2P",    "nfet_01v8",     "s2p",      "cm2",      "vss",     2,    2,    1, 1),
-    ("MN2P",    "nfet_01v8",     "out2p",    "vbnc",     "s2p",    10,    1,    1, 1),
-    ("MM2N",    "nfet_01v8",     "s2n",      "itune",    "vss",    32,    4,    1, 2),
-    ("MR2N",    "nfet_01v8",     "s2n",      "cm2",      "vss",     2,    2,    1, 1),
-    ("MN2N",    "nfet_01v8",     "out2n",    "vbnc",     "s2n",    10,    1,    1, 1),
+    ("MM1P",    "nfet_01v8",     "s1p",      "itune",    "vss",     18,    6,    1, 1),
+    ("MR1P",    "nfet_01v8",     "s1p",      "cm1",      "vss",      3,    3,    1, 1),
+    ("MN1P",    "nfet_01v8",     "out1p",    "vbnc",     "s1p",     10,    1,    1, 1),
+    ("MM1N",    "nfet_01v8",     "s1n",      "itune",    "vss",     18,    6,    1, 1),
+    ("MR1N",    "nfet_01v8",     "s1n",      "cm1",      "vss",      3,    3,    1, 1),
+    ("MN1N",    "nfet_01v8",     "out1n",    "vbnc",     "s1n",     10,    1,    1, 1),
+    ("MM2P",    "nfet_01v8",     "s2p",      "itune",    "vss",     18,    6,    1, 1),
+    ("MR2P",    "nfet_01v8",     "s2p",      "cm2",      "vss",      3,    3,    1, 1),
+    ("MN2P",    "nfet_01v8",     "out2p",    "vbnc",     "s2p",     10,    1,    1, 1),
+    ("MM2N",    "nfet_01v8",     "s2n",      "itune",    "vss",     18,    6,    1, 1),
+    ("MR2N",    "nfet_01v8",     "s2n",      "cm2",      "vss",      3,    3,    1, 1),
+    ("MN2N",    "nfet_01v8",     "out2n",    "vbnc",     "s2n",     10,    1,    1, 1),
 
-    # CMFB amplifier (cmfb_amp)
-    ("CMA.MT",  "nfet_01v8",     "cmtail",   "ib",       "vss",     1,    5,    1, 1),
-    ("CMA.MI1", "nfet_01v8_lvt", "ya",       "mid",      "cmtail",  1,    4,    1, 1),
-    ("CMA.MI2", "nfet_01v8_lvt", "z",        "vref",     "cmtail",  1,    4,    1, 1),
-    ("CMA.ML1", "pfet_01v8_lvt", "ya",       "ya",       "vdd",     1,    2,    1, 1),
-    ("CMA.ML2", "pfet_01v8_lvt", "z",        "ya",       "vdd",     1,    2,    1, 1),
-    ("CMA.MF",  "nfet_03v3_nvt", "vdd",      "z",        "cmfb_ctl", 8,   0.6,  1, 1),
-    ("CMA.MFB", "nfet_01v8",     "cmfb_ctl", "ib",       "vss",     6,    3,    1, 1),
+    # CMFB amplifier (cmfb_amp) and its power-down switches
+    ("CMA.MEI", "pfet_01v8",     "enb",      "cmen",     "vdd",      1,    0.15, 1, 1),
+    ("CMA.MEO", "nfet_01v8",     "enb",      "cmen",     "vss",      0.65, 0.15, 1, 1),
+    ("CMA.MEP", "nfet_01v8",     "ib",       "cmen",     "vbg",      1,    0.5,  1, 1),
+    ("CMA.MEG", "nfet_01v8",     "vbg",      "enb",      "vss",      1,    0.5,  1, 1),
+    ("CMA.MEZ", "pfet_01v8",     "z",        "cmen",     "vdd",      1,    0.5,  1, 1),
+    ("CMA.MES", "pfet_01v8",     "vf",       "enb",      "vdd",      4,    0.15, 1, 1),
+    ("CMA.MEC", "nfet_01v8",     "cmfb_ctl", "enb",      "vss",      1,    0.5,  1, 1),
+    ("CMA.MT",  "nfet_01v8",     "cmtail",   "vbg",      "vss",      1,    5,    1, 1),
+    ("CMA.MI1", "nfet_01v8_lvt", "ya",       "mid",      "cmtail",   2,    2,    1, 1),
+    ("CMA.MI2", "nfet_01v8_lvt", "z",        "vref",     "cmtail",   2,    2,    1, 1),
+    ("CMA.ML1", "pfet_01v8_lvt", "ya",       "ya",       "vdd",      1,    2,    1, 1),
+    ("CMA.ML2", "pfet_01v8_lvt", "z",        "ya",       "vdd",      1,    2,    1, 1),
+    ("CMA.MF",  "nfet_03v3_nvt", "vf",       "z",        "cmfb_ctl", 8,    0.6,  1, 1),
+    ("CMA.MFB", "nfet_01v8",     "cmfb_ctl", "vbg",      "vss",      6,    3,    1, 1),
 ]
 
 # res_high_po: name, end a, end b, W, L (total), drawn segments in series. A chain in the
 # resistor row lists its resistors in the order drawn.
-LR1 = 82.22
+LR1 = 81.09
 RES = [
+    ("RB2A",    "vdd",    "rb2a",  4,    24,     1),
+    ("RB2B",    "rb2a",   "rb2b",  4,    24,     1),
+    ("RB2C",    "rb2b",   "rb2c",  4,    24,     1),
+    ("RB2D",    "rb2c",   "sb2",   4,    24,     1),
+    ("RPRA",    "vdd",    "rpra",  4,    16,     1),
+    ("RPRB",    "rpra",   "rprb",  4,    16,     1),
+    ("RPRC",    "rprb",   "spr",   4,    16,     1),
+    ("RFP",     "vdd",    "sfp",   4,    24,     1),
+    ("RFN",     "vdd",    "sfn",   4,    24,     1),
+    ("RP1P",    "vdd",    "sr1p",  4,    16,     1),
+    ("RP1N",    "vdd",    "sr1n",  4,    16,     1),
+    ("RP2P",    "vdd",    "sr2p",  4,    16,     1),
+    ("RP2N",    "vdd",    "sr2n",  4,    16,     1),
     ("R1A",     "sp",     "r1a",   1.41, LR1,    1),
     ("R1B",     "r1a",    "sn",    1.41, LR1,    1),
     ("R1C",     "sp",     "r1c",   1.41, LR1,    1),
     ("R1D",     "r1c",    "sn",    1.41, LR1,    1),
-    ("RX",      "vx",     "vss",   2.85, 50,     1),
-    ("OPP.RZ",  "cczp",   "xp",    0.69, 7.4,    1),
-    ("OPN.RZ",  "cczn",   "xn",    0.69, 7.4,    1),
-    ("CMA.RZ",  "z",      "cz",    0.35, 80,     1),
+    ("RX",      "vx",     "vss",   2.85, 65,     1),
+    ("OPP.RZ",  "cczp",   "xp",    0.69, 15,     1),
+    ("OPN.RZ",  "cczn",   "xn",    0.69, 15,     1),
+    ("CMA.RZ",  "z",      "cz",    0.35, 60,     1),
     ("RSP1",    "snsp",   "rsp",   0.35, 1004,  12),
     ("RSP2",    "rsp",    "mid",   0.35, 1004,  12),
     ("RSN2",    "mid",    "rsn",   0.35, 1004,  12),
@@ -133,32 +154,36 @@ CAP = [
     ("CMA.CC",  "cz",     "vss",   50, 50),
 ]
 
-PORTS = "vdd vss vref inp inn out1p out1n out2p out2n snsp snsn cmfb_ctl cm1 cm2 itune ib".split()
+PORTS = ("vdd vss vref inp inn out1p out1n out2p out2n snsp snsn cmfb_ctl cm1 cm2 itune ib "
+         "cmen").split()
 # inner nets that the loop benches probe, labelled so that they keep their names in any extraction
 PROBED = ["sp", "sn", "gp", "gn", "mid"]
 
 # ------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------
-# Rows from the routing channel outwards; "CC:A,B" is a common-centroid pair, numbers are
-# extra gaps in um. Every row is centred on the cell's axis (x = 0).
+# Rows from the routing channel outwards; "CC:A,B" is a common-centroid pair, "RES:R" a short
+# resistor standing in a row. Every row is centred on the cell's axis (x = 0).
 PMOS_ROWS = [
-    ["MK1P", "MO1P", "MK2P", "MO2P", "MPC4", "MP4", "MP3", "MPC3", "MO2N", "MK2N", "MO1N", "MK1N"],
-    ["OPP.ML1", "OPP.ML2", "OPP.M6", "MFP", "MFCP", "MB2", "MB6", "CMA.ML1", "CMA.ML2", "MB3",
-     "MFCN", "MFN", "OPN.M6", "OPN.ML2", "OPN.ML1"],
+    ["MK1P", "MP1P", "MK2P", "MP2P", "MPR", "MP2N", "MK2N", "MP1N", "MK1N"],
+    ["MFP", "MFCP", "MFCN", "MFN"],
+    ["OPP.ML1", "OPP.ML2", "OPP.M6", "MB7", "MB4", "MB2", "CMA.ML1", "CMA.ML2", "CMA.MEI",
+     "CMA.MEZ", "CMA.MES", "OPN.M6", "OPN.ML2", "OPN.ML1"],
 ]
 NMOS_ROWS = [
-    ["OPP.MT", "OPP.MIN", "OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "MS1P",
-     "CC:MDA,MDB", "MS1N", "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "OPN.MIP", "OPN.MIN",
-     "OPN.MT"],
-    ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3,MQ4",
+    ["OPP.MT", "OPP.MIN", "OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "CC:MDA,MDB",
+     "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "OPN.MIP", "OPN.MIN", "OPN.MT"],
+    ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3A,MQ4A", "CC:MQ3B,MQ4B",
      "MN2N", "MR2N", "MM2N", "MN1N", "MR1N", "MM1N"],
-    ["MB0", "MB1", "MB5", "MB4", "MT0", "MTT", "CMA.MT", "CMA.MI1", "CMA.MI2", "CMA.MF",
-     "CMA.MFB"],
+    ["MTA", "MT0", "MTR", "MTB"],
+    ["MS1P", "MB0", "MB1", "MB3", "MB8", "MS1N"],
+    ["CMA.MEO", "CMA.MEP", "CMA.MEG", "CMA.MEC", "CMA.MT", "CMA.MI1", "CMA.MI2",
+     "CMA.MF", "CMA.MFB"],
 ]
 # resistor rows below the NMOS rows and above the PMOS rows; R1 in common centroid (A C D B)
 # between two dummies
-RES_ROW_TOP = []
+RES_ROW_TOP = ["CHAIN:RB2A,RB2B,RB2C,RB2D", "RFP", "RP1P", "RP2P", "CHAIN:RPRA,RPRB,RPRC",
+               "RP2N", "RP1N", "RFN"]
 RES_ROW = ["CHAIN:RSP1,RSP2,RSN2,RSN1", "R1:R1A,R1C,R1D,R1B", "RX", "CMA.RZ"]
 # MIMs over the resistor row: name, lower-left x, y above the row's bottom
 CAP_PLACE = {
@@ -179,17 +204,19 @@ CAP_OVER = {
 
 # channel tracks (met3) from the bottom up; nets on one track must not overlap in x
 TRACKS = [
-    "vss", "snsp", "snsn", "mid", "vx", "vt", "s1p", "s2n", "s2p", "s1n",
+    "vss", "snsp", "snsn", "mid", "vx", "vta", "vtb", "s1p", "s2n", "s2p", "s1n",
     "cm1", "cm2", "tailp", "tailn", "sp1", "sn1", "sp", "sn", "inp", "inn", "vref",
-    "itune", "ib", "cmfb_ctl", "ga", "gb", "a3", "a4", "gp", "gn", "dp", "dn", "xap", "xan",
-    "xp", "xn", "cczp", "cczn", "vbnc", "out1p", "out1n", "out2p", "out2n", "z", "ya", "vbp", "vbpc",
-    "b3", "b4", "c1p", "c1n", "c2p", "c2n", "vdd",
+    "itune", "ib", "cmen", "enb", "vbg", "vf", "cmtail", "cmfb_ctl", "ga", "gb", "a3", "a4", "b3", "b4",
+    "gp", "gn", "dp", "dn", "xap", "xan", "xp", "xn", "cczp", "cczn", "vbnc", "out1p", "out1n",
+    "out2p", "out2n", "z", "ya", "vpo", "vbr", "vbpc", "sb2", "sfp", "sfn", "spr", "sr1p", "sr1n",
+    "sr2p", "sr2n", "vdd",
 ]
 
 # lower channel, between the NMOS rows and the resistor row
 TRACKS2 = [
-    "vss", "vdd", "ib", "itune", "vbp", "vbpc", "vbnc", "vt", "cmtail", "ya", "vref",
-    "cmfb_ctl", "z", "mid", "sp", "sn", "vx", "cz", "snsp", "snsn",
+    "vss", "vdd", "ib", "itune", "vbr", "vpo", "vbpc", "vbnc", "vta", "vtb", "cmtail", "ya",
+    "vref", "cmen", "enb", "vbg", "vf", "cmfb_ctl", "z", "mid", "sp", "sn", "sp1", "sn1", "vx", "cz",
+    "snsp", "snsn",
 ]
 
 # ------------------------------------------------------------------

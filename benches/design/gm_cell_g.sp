@@ -12,7 +12,7 @@ En   gin vc vd 0 -0.5
 Vmg  vdd vddg 0
 Ib   vdd ib 10u
 It   vdd it 20u
-XG   vddg 0 vref gip gin g1p g1n g2p g2n vref vref ctl cmg cmg it ib gm_cell
+XG   vddg 0 vref gip gin g1p g1n g2p g2n vref vref ctl cmg cmg it ib vddg gm_cell
 
 * outputs held at the node CM; their currents are the cell's
 Vh1p g1p 0 0.9
