@@ -202,21 +202,19 @@ CAP_OVER = {
     "CNN":    ("M1N",     "right", -1.5),
 }
 
-# channel tracks (met3) from the bottom up; nets on one track must not overlap in x
+# channel tracks (met3) from the bottom up, one a net
 TRACKS = [
-    "vss", "snsp", "snsn", "mid", "vx", "vta", "vtb", "s1p", "s2n", "s2p", "s1n",
-    "cm1", "cm2", "tailp", "tailn", "sp1", "sn1", "sp", "sn", "inp", "inn", "vref",
-    "itune", "ib", "cmen", "enb", "vbg", "vf", "cmtail", "cmfb_ctl", "ga", "gb", "a3", "a4", "b3", "b4",
-    "gp", "gn", "dp", "dn", "xap", "xan", "xp", "xn", "cczp", "cczn", "vbnc", "out1p", "out1n",
-    "out2p", "out2n", "z", "ya", "vpo", "vbr", "vbpc", "sb2", "sfp", "sfn", "spr", "sr1p", "sr1n",
-    "sr2p", "sr2n", "vdd",
+    "vss", "vx", "vta", "vtb", "s1p", "s2n", "s2p", "s1n", "cm1", "cm2", "tailp", "tailn", "sp1",
+    "sn1", "sp", "sn", "inp", "inn", "itune", "ib", "cmen", "enb", "vf", "ga", "gb", "a3", "a4",
+    "b3", "b4", "gp", "gn", "dp", "dn", "xap", "xan", "xp", "xn", "cczp", "cczn", "vbnc", "out1p",
+    "out1n", "out2p", "out2n", "z", "ya", "vpo", "vbr", "vbpc", "sb2", "sfp", "sfn", "spr", "sr1p",
+    "sr1n", "sr2p", "sr2n", "vdd",
 ]
 
 # lower channel, between the NMOS rows and the resistor row
 TRACKS2 = [
-    "vss", "vdd", "ib", "itune", "vbr", "vpo", "vbpc", "vbnc", "vta", "vtb", "cmtail", "ya",
-    "vref", "cmen", "enb", "vbg", "vf", "cmfb_ctl", "z", "mid", "sp", "sn", "sp1", "sn1", "vx", "cz",
-    "snsp", "snsn",
+    "vss", "ib", "cmtail", "ya", "vref", "cmen", "enb", "vbg", "vf", "cmfb_ctl", "z", "mid", "sp",
+    "sn", "vx", "cz", "snsp", "snsn",
 ]
 
 # ------------------------------------------------------------------
@@ -444,7 +442,8 @@ def res_segment(x, y0, w, l, heads):
         cy0 = hy0 + 0.08 if hy0 < y0 else hy0
         for k in range(ns):
             box("licon", sx0 + k * 0.71 - 0.095, cy0, sx0 + k * 0.71 + 0.095, cy0 + 2.0)
-        box("li", x - w / 2, hy0 - (0 if hy0 < y0 else 0.08), x + w / 2, hy1 + (0.08 if hy0 < y0 else 0))
+        below = hy0 < y0
+        box("li", x - w / 2, hy0 - (0 if below else 0.08), x + w / 2, hy1 + (0.08 if below else 0))
         for k in range(nm):
             for j in range(5):
                 yy = cy0 + 0.1 + j * 0.36

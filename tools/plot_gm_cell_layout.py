@@ -8,7 +8,8 @@ import klayout.lay as lay
 
 GDS = "build/gds/gm_cell.gds"
 PNG = "doc/plots/gm_cell_layout.png"
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                   "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
