@@ -11,7 +11,7 @@ XMB0  ib   ib   vss  vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.8 as=4.8 pd=32.6
 * fold reference, 10 uA: I_g = I_F - I1 doubles an I_F error, so the sink is 256 um^2 and the PMOS
 * diode is a pfet_01v8 of 272 um^2 (W/L = 17) behind 4 resistor units (80 mV), like each fold source
 XMB1  vbr  ib   vss  vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.8 as=4.8 pd=32.6 ps=32.6
-XMB2  vbr  vbr  sb2  vdd sky130_fd_pr__pfet_01v8 w=68 l=4 nf=2 ad=10.2 as=10.2 pd=74 ps=74
+XMB2  vbr  vbr  sb2  vdd sky130_fd_pr__pfet_01v8 w=68 l=4 nf=4 ad=10.2 as=10.2 pd=74 ps=74
 XRB2A vdd  rb2a vss  sky130_fd_pr__res_high_po w=4 l=24
 XRB2B rb2a rb2b vss  sky130_fd_pr__res_high_po w=4 l=24
 XRB2C rb2b rb2c vss  sky130_fd_pr__res_high_po w=4 l=24
@@ -51,9 +51,11 @@ XMC1P sp  vbnc sp1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.6 as=3.6
 XMS1N sn1 ib   vss vss sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.6 as=9.6 pd=64.6 ps=64.6
 XMC1N sn  vbnc sn1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.6 as=3.6 pd=27.6 ps=27.6
 * fold sources I_F = 40 uA: four units of XMB2, each behind one resistor unit
-XMFP  dp vbr sfp vdd sky130_fd_pr__pfet_01v8 w=272 l=4 nf=8 ad=40.8 as=40.8 pd=312 ps=312
+* fingers as drawn (16 of 17 um here, 5 of 20 um in the output sources): Magic's latch-up rule
+* keeps P diffusion within 15 um of an N tap
+XMFP  dp vbr sfp vdd sky130_fd_pr__pfet_01v8 w=272 l=4 nf=16 ad=40.8 as=40.8 pd=312 ps=312
 XRFP  vdd sfp vss sky130_fd_pr__res_high_po w=4 l=24
-XMFN  dn vbr sfn vdd sky130_fd_pr__pfet_01v8 w=272 l=4 nf=8 ad=40.8 as=40.8 pd=312 ps=312
+XMFN  dn vbr sfn vdd sky130_fd_pr__pfet_01v8 w=272 l=4 nf=16 ad=40.8 as=40.8 pd=312 ps=312
 XRFN  vdd sfn vss sky130_fd_pr__res_high_po w=4 l=24
 * fold cascodes: carry I_g -/+ i down to the gain cell; W/L = 20 keeps dp low-impedance
 XMFCP ga vbpc dp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=3 as=3 pd=20.6 ps=20.6
@@ -77,16 +79,16 @@ XMTB  vtb itune vss vss sky130_fd_pr__nfet_01v8 w=120 l=6 ad=36 as=36 pd=240.6 p
 * out1p, out2p take 1.5*Itune - I3; out1n, out2n take 1.5*Itune - I4. The sources carry no signal,
 * so they are large and degenerated (offset) at no cost in phase. W/L = 33 keeps them 50 mV above
 * VDSsat at code 63 and ss_cold; cascodes L = 1 um for G*R_node >= 100.
-XMP1P a3 vpo sr1p vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=2 ad=15 as=15 pd=104 ps=104
+XMP1P a3 vpo sr1p vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=5 ad=15 as=15 pd=104 ps=104
 XRP1P vdd sr1p vss sky130_fd_pr__res_high_po w=4 l=16
 XMK1P out1p vbpc a3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
-XMP1N a4 vpo sr1n vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=2 ad=15 as=15 pd=104 ps=104
+XMP1N a4 vpo sr1n vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=5 ad=15 as=15 pd=104 ps=104
 XRP1N vdd sr1n vss sky130_fd_pr__res_high_po w=4 l=16
 XMK1N out1n vbpc a4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
-XMP2P b3 vpo sr2p vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=2 ad=15 as=15 pd=104 ps=104
+XMP2P b3 vpo sr2p vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=5 ad=15 as=15 pd=104 ps=104
 XRP2P vdd sr2p vss sky130_fd_pr__res_high_po w=4 l=16
 XMK2P out2p vbpc b3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
-XMP2N b4 vpo sr2n vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=2 ad=15 as=15 pd=104 ps=104
+XMP2N b4 vpo sr2n vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=5 ad=15 as=15 pd=104 ps=104
 XRP2N vdd sr2n vss sky130_fd_pr__res_high_po w=4 l=16
 XMK2N out2n vbpc b4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
 * CM sinks, cascoded: main sink 0.3*Itune from the itune diode; trim sink W/L = 1 on cm1/cm2,
@@ -117,21 +119,4 @@ XCGP  snsp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCGN  snsn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCMA  vdd vss mid vref cmfb_ctl ib cmen cmfb_amp
 
-*** estimated wire loads (2 fF per 10 um), removed once the cell is drawn
-CWSP  sp   vss 12f
-CWSN  sn   vss 12f
-CWDP  dp   vss 20f
-CWDN  dn   vss 20f
-CWGA  ga   vss 16f
-CWGB  gb   vss 16f
-CWGP  gp   vss 8f
-CWGN  gn   vss 8f
-CWA3  a3   vss 12f
-CWA4  a4   vss 12f
-CWB3  b3   vss 12f
-CWB4  b4   vss 12f
-CWVX  vx   vss 10f
-CWTA  vta  vss 8f
-CWTB  vtb  vss 8f
-CWMD  mid  vss 10f
 .ends gm_body

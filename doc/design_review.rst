@@ -1,0 +1,215 @@
+..  ------------------------------------------------------------------
+..  design_review.rst  findings of the design reviews and their handling
+..  ------------------------------------------------------------------
+
+=====================
+gmc_filter design review
+=====================
+
+1. Scope
+========
+
+This table holds every finding of the three reviews of the filter: the review of the plan
+(R1 to R12), the second review of the plan (S1 to S3) and the review of the first cut (F1 to F8).
+Each row gives the failing case, its severity, the fix and the run or test that shows it handled,
+or the row of ``signoff/pending`` that keeps it open. Severity is *high* where a binding row of
+the specification fails, *medium* where a budget or a bench's truth is at stake, and *low*
+otherwise.
+
+A figure names the run that made it. ``sim BENCH C`` stands for
+``signoff sim signoff/gmc_filter.toml BENCH --corner C --samples 0`` on the tree of the commit
+named, ``sim BENCH tt x30`` for the same with ``--samples 30``, and "the CI rehearsal" for
+``bash .ci/run`` on a clean clone of the commit named in the README's results. "Four corners"
+means tt, ss_cold, ss_hot and ff_cold.
+
+2. Review of the plan
+=====================
+
+The findings below were made on the plan before any circuit existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 30 30 16
+
+   * - Finding and failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - R1 Excess phase is never calibrated: f3db at every corner
+     - high
+     - A phase lead at the ladder, res_high_po in series with each floating integrating cap,
+       tau = 6.06 ns against the cell's 2.18 degrees at tt.
+     - vi_loop prints phase_1m_deg 2.18 (tt), 2.07 (ss_cold), 2.60 (ss_hot), 1.78 (ff_cold)
+       (sim vi_loop at the four corners, commit cddea4e); f3db 0.997 to 1.023 MHz at the four
+       corners after calibration (sim filter at the four corners, commit 8d4b213).
+     - f3db met; the 0.4 degree budget is not (design notes, "Budgets of the plan")
+   * - R2 The master measured a G with the replica's offset in it: spread, f3db at tt
+     - high
+     - v_cal = 50 mV, correlated double sampling over +-v_cal for every decision.
+     - chord_err_pct 0.008 (tt), 0.002 (ss_cold), 0.004 (ss_hot), 0.012 (ff_cold) % against 0.3
+       (sim gm_dc at the four corners, commit cddea4e); row spread.
+     - met for the chord; spread as in the README's results
+   * - R3 The SC node's value and settling were undefined: calibration at tt
+     - high
+     - v_out sampled at the fall of phi1 on the capacitor side; C_h about C_sc; the SC node
+       settles to 0.1% in 8 cycles, so HALF = 9 and done comes at 140 cycles.
+     - settle_cycles 8 at the four corners (master bench, commit 896fea0); done_cycles 140 at the
+       four corners; the frozen code against the exhaustive sweep in the README's results.
+     - met
+   * - R4 Cell B's CMFB ran open: the operating point at tt
+     - medium
+     - Common mode by node; cell B's CMFB amplifier is now powered down (pin cmen low).
+     - cm_n1_mv to cm_n3_mv -3.1 (tt), 2.7 (ss_cold), -1.3 (ss_hot), -4.4 (ff_cold) mV
+       (sim filter at the four corners, commit 8d4b213); node CM within 16.3 mV of vref over 30
+       samples (sim gm_dc tt x30, commit dc43514).
+     - met
+   * - R5 Transmission gates barely conduct at ss_cold: the SC resistor at ss_cold
+     - high
+     - Replica R1 four times larger, C_sc about 1.26 pF, native-n transmission gates.
+     - row sc_switch_err: 0.075 (tt), 0.005 (ss_cold), 0.002 (ss_hot), 0.153 (ff_cold) % against
+       +-0.2 (sim sc_res at the four corners, commit 896fea0).
+     - met
+   * - R6 .ac and .noise would run at code 0: the filter bench at every corner
+     - high
+     - Transistor-level override mux; the bench reloads with ovr_en high at the frozen code.
+     - code_op equals code at the four corners (29, 45, 52, 9; sim filter at the four corners,
+       commit 8d4b213).
+     - met
+   * - R7 The integrators were lossier than budgeted: node n1 at tt
+     - medium
+     - 2 Mohm sense resistors, cascoded folded outputs; only the SC resistors load the replica's
+       out1.
+     - gain_db -0.086 (tt) to -0.105 (ff_cold) dB (sim filter at the four corners, commit
+       8d4b213); gr_node4 130.5 (tt), 113.6 (ss_cold), 86.1 (ss_hot), 155.3 (ff_cold) (sim gm_dc,
+       commit cddea4e).
+     - G*R_node under 100 at ss_hot (design notes, "Budgets of the plan"); the f3db rows carry it
+   * - R8 M1's gate cannot rise high enough at ss_cold
+     - high
+     - M1 is the native nfet_03v3_nvt; the gain cell is folded.
+     - vgate_max 1.211 V at ss_cold against vdd - 0.2 V = 1.42 V (sim vi_loop ss_cold, commit
+       cddea4e).
+     - met
+   * - R9 The replica ran outside its cell's budgets
+     - medium
+     - v_cal = 50 mV; vi_loop checks both loops at the replica's point.
+     - pm_deg 59.6 to 78.4 degrees over the four corners (sim vi_loop, commit cddea4e); frozen
+       codes 9 to 52 (sim filter at the four corners, commit 8d4b213).
+     - met
+   * - R10 Stretch noise did not close: noise at tt
+     - low
+     - I1 sinks 512 um^2, gain-cell devices 80 um^2.
+     - vn_nv 217 to 239 nV/rtHz over the four corners (sim filter at the four corners, commit
+       8d4b213): noise_stretch met.
+     - met
+   * - R11 The noise bench could read 2x off
+     - medium
+     - One differential source vd split +-1/2.
+     - pytest tests/test_measure.py::test_noise_differential_referral.
+     - met
+   * - R12 The power row left the logic out
+     - medium
+     - The SAR's gate-level netlist at transistor level in the filter bench, once the flow
+       exists.
+     - power_mw 3.75 at tt with the SAR in d_cosim, which draws nothing (sim filter tt, commit
+       8d4b213).
+     - open: ``sar_flow`` in signoff/pending
+
+3. Second review of the plan
+============================
+
+Each case was checked with the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 30 30 16
+
+   * - Case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - S1 The SAR cannot round to the nearest code
+     - high
+     - The replica's DAC output is half an I_lsb below the filter outputs at every code.
+     - rows rounding_c0, rounding_c28, rounding_c63: 0.4995 to 0.5007 LSB at the four corners and
+       at the four crossings (sim itune_dac, commit c8142f3 and later).
+     - met
+   * - S2 The switch resistance gives a 3% calibration error
+     - high
+     - v_out sampled on the capacitor side of the phi1 switch.
+     - row sc_switch_err (as R5).
+     - met
+   * - S3 The double sampling does not cancel the StrongARM's offset
+     - high
+     - A two-stage preamplifier with output offset storage in front of the latch, auto-zeroed
+       while cds holds its islands at vref.
+     - row cmp_offset: 0.062 mV sigma against 0.144 (sim strongarm tt x30, commit 896fea0).
+     - met
+
+4. Review of the first cut
+==========================
+
+The first cut was reviewed on its landed netlists with short benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 30 30 16
+
+   * - Finding and failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - F1 The bench's integrator flipped the comparator: ss_cold froze on code 1
+     - high
+     - The preamplifier gives the latch 51 to 109 times its input, and the filter bench counts
+       every decision that disagrees with the sign of the comparator's input (cmp_wrong).
+     - row cmp_wrong 0 at the four corners, trapezoidal steps (sim filter at the four corners,
+       commit 8d4b213); ss_cold froze on code 45, 0.997 MHz.
+     - met
+   * - F2 Cell-to-cell G mismatch alone breaks the spread row
+     - high
+     - Degenerated pfet_01v8 fold reference and sources, 512 um^2 I1 sinks, no PMOS output
+       mirrors (fixed degenerated sources and cascodes in their place).
+     - row gm_sigma: 0.62% against 0.8% (sim gm_dc tt x30, commit dc43514); row spread.
+     - met for the cell; spread as in the README's results
+   * - F3 The offset came from the lvt PMOS output mirrors
+     - high
+     - The mirrors are gone; op-amp loads 16 um^2 and input pair 40 um^2.
+     - row gm_offset: 5.82 mV against 8 mV (sim gm_dc tt x30, commit dc43514); row offset.
+     - met for the cell; offset as in the README's results
+   * - F4 Tails lacked headroom at ss_hot
+     - medium
+     - vi_opamp and cmfb_amp tails resized; the mirror cascode XMPC3 is gone.
+     - vi_opamp tail 96 mV and cmfb_amp tail 70 mV above VDSsat at ss_hot, codes 0 and 63,
+       +-50 mV a side (operating-point decks of the transconductor's design runs, commit
+       d9d0196); block benches at the crossings (design notes, "Crossings").
+     - met
+   * - F5 The bias started too slowly for the SAR
+     - high
+     - A faster reference op-amp with a tail part that exists before the loop does, a second
+       sense on the NMOS bias node, and a kick lifted by the vdd ramp.
+     - row startup: 2.21 to 3.63 us at the four corners, measured to the +-1% band; row bias_pm:
+       51.9 to 64.2 degrees (sim bias at the four corners, commit c8142f3).
+     - met
+   * - F6 A spurious strobe before phi1
+     - medium
+     - The strobe window is plain logic with no stored state.
+     - row decisions: 6 strobes for 6 bits at the four corners (sim filter at the four corners,
+       commit 8d4b213).
+     - met
+   * - F7 The filter bench cost too much
+     - medium
+     - Clocked nfets out of the failing -40 C bin (L = 0.18 um or W = 0.65 um), HALF = 9,
+       tmax 10 ns, the sine right after the offset window, one settling and one FFT period.
+     - 15 to 17 minutes a run at the four corners with four runs in parallel beside other work
+       (sim filter at the four corners, commit 8d4b213); ff_cold no longer times out.
+     - open: ``filter_bench_run_time`` in signoff/pending
+   * - F8 Schematics and benches were idealised
+     - medium
+     - Junction areas on every device, estimated wire loads on every block not drawn, vref
+       through 1 kohm with 10 pF decoupling in the core, clk through 500 ohm with 2 ns edges,
+       rst_n through 1 kohm.
+     - the filter rows with those sources (sim filter at the four corners, commit 8d4b213).
+     - met
