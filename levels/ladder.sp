@@ -34,13 +34,13 @@ XC2d n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=43.69 l=43.69
 XC3a n3p_c n3n_c sky130_fd_pr__cap_mim_m3_1 w=39.77 l=39.77
 XC3b n3p_c n3n_c sky130_fd_pr__cap_mim_m3_1 w=39.77 l=39.77
 * Phase-lead resistors, res_high_po, half of R_lead on each side of each floating cap:
-* tau_lead = R_lead*C = 6.06 ns cancels the cells' excess phase at 1 MHz (2.18 deg at tt from the
-* vi_loop bench, tan(2.18 deg)/(2*pi*1 MHz) = 6.06 ns).
-* At w = 5.73 um a unit is 72.8 ohm + 56.6 ohm/um * l (tt): 415 ohm (C1), 199.5 ohm (C2), 480 ohm (C3).
-XRL1p n1p n1p_c vss sky130_fd_pr__res_high_po w=5.73 l=6.05
-XRL1n n1n n1n_c vss sky130_fd_pr__res_high_po w=5.73 l=6.05
-XRL2p n2p n2p_c vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-XRL2n n2n n2n_c vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-XRL3p outp n3p_c vss sky130_fd_pr__res_high_po w=5.73 l=7.19
-XRL3n outn n3n_c vss sky130_fd_pr__res_high_po w=5.73 l=7.19
+* tau_lead = R_lead*C = 7.62 ns cancels the drawn cell's excess phase at 1 MHz (2.74 deg at tt from
+* the vi_loop bench on its extraction, tan(2.74 deg)/(2*pi*1 MHz) = 7.62 ns).
+* At w = 5.73 um a unit is 72.8 ohm + 56.6 ohm/um * l (tt): 522 ohm (C1), 251 ohm (C2), 604 ohm (C3).
+XRL1p n1p n1p_c vss sky130_fd_pr__res_high_po w=5.73 l=7.94
+XRL1n n1n n1n_c vss sky130_fd_pr__res_high_po w=5.73 l=7.94
+XRL2p n2p n2p_c vss sky130_fd_pr__res_high_po w=5.73 l=3.15
+XRL2n n2n n2n_c vss sky130_fd_pr__res_high_po w=5.73 l=3.15
+XRL3p outp n3p_c vss sky130_fd_pr__res_high_po w=5.73 l=9.38
+XRL3n outn n3n_c vss sky130_fd_pr__res_high_po w=5.73 l=9.38
 .ends ladder
