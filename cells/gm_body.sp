@@ -119,4 +119,7 @@ XCGP  snsp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCGN  snsn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCMA  vdd vss mid vref cmfb_ctl ib cmen cmfb_amp
 
+*** wiring (estimated until drawn)
+XWIRE vss sp sn gp gn dp dn ga gb a3 a4 b3 b4 vx vta vtb mid gm_wires
+
 .ends gm_body

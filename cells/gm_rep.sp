@@ -11,11 +11,4 @@ XR1B  r1a r1b vss sky130_fd_pr__res_high_po w=1.41 l=81.09
 XR1C  r1b r1c vss sky130_fd_pr__res_high_po w=1.41 l=81.09
 XR1D  r1c sn  vss sky130_fd_pr__res_high_po w=1.41 l=81.09
 
-* estimated wire loads (not drawn): the drawn gm_cell's extracted wiring on the nets that the
-* replica brings out of its body
-CWSP  sp  vss 76f
-CWSN  sn  vss 63f
-CWGP  gp  vss 83f
-CWGN  gn  vss 82f
-CWMD  mid vss 42f
 .ends gm_rep

@@ -1,0 +1,239 @@
+..  ------------------------------------------------------------------
+..  design_notes.rst  design failures met, with cause and fix
+..  ------------------------------------------------------------------
+
+==================
+gmc_filter design notes
+==================
+
+Each failure met while designing is kept here with its cause and its fix. A figure names the run
+that made it. ``sim BENCH C`` stands for
+``signoff sim signoff/gmc_filter.toml BENCH --corner C --samples 0`` on the tree of the commit
+named. A figure with no run named comes from the block's own design runs (signoff sim of its
+design benches and scratch decks outside the repository, one corner at a time), made before the
+commit that added the block.
+
+1. Benches and logic
+====================
+
+**The SAR could not run a second analysis.** Icarus's libvvp, loaded by d_cosim, runs once per
+process, so the filter bench's .op, .ac and .noise after its transient failed. The SAR is loaded
+as Verilator's library built by ngspice's ``vlnggen`` (``make``), which runs again for every
+analysis.
+
+**A ``.if`` in the filter deck broke the kit's models.** With any ``.if`` block in the deck,
+ngspice 45 reported undefined parameters inside sky130's model files. The deck has no conditional
+netlist: the .op/.ac/.noise pass is the same circuit reloaded by ``alterparam`` and ``reset``.
+
+**d_cosim bit order.** A vector in an ``A`` instance connects its first node to the module's MSB;
+the deck lists the nodes so.
+
+**The planted fault stopped applying.** Comments inside a patch's context were tidied after the
+patch was made. tests/test_faults.py now checks that every fault patch applies.
+
+**The bench's integrator flipped the latch at ss_cold.** With trapezoidal steps, xtrtol 7 and a
+5 ns tmax, ngspice stepped through the bare StrongARM's regeneration and resolved inputs down to
+-19 mV to the wrong side, so ss_cold froze on code 1. Gear integration decided right at twice the
+time points (14,065 against 7,233 in the first 8 us of the filter deck at tt, scratch runs at
+commit 5fefe73), and with gear a second, spurious strobe appeared (12 strobes for 6 bits, filter
+at tt with gear, commit 5fefe73). The fix is in the comparator: a preamplifier gives the latch
+51 to 109 times its input, and the filter bench, back on trapezoidal steps, counts every decision
+that disagrees with the sign of the comparator's input (row cmp_wrong, 0 at the four corners,
+``sim filter`` at commit 8d4b213). Damping the trapezoidal rule (``xmu = 0.4``) was tried and
+decided a +1.9 mV input wrong.
+
+**The filter bench is slow.** Newton takes about 5.3 iterations a time point and the clock
+brings about 77 time points a cycle. Without the clock the same circuit needs 319 points in 3 us
+against 2,675 with it, and removing the SAR's d_cosim and bridges changed nothing (scratch runs
+of the filter deck at tt, commit 5fefe73). The cost therefore lies in the clocked analog blocks
+(clkgen, sc_res, cds), not in the logic. Three steps were taken: HALF = 9 (140 cycles to done
+instead of 152), the sine right after the offset window with one settling and one FFT period,
+and tmax 10 ns. A run still takes 15 to 17 minutes at each corner with four in parallel (``sim
+filter`` at the four corners, commit 8d4b213), against the 5 and 10 minutes asked. Listed in
+signoff/pending.
+
+**Loop gain without probes.** The ideal 0 V probes inside gm_cell were removed, because LVS
+refuses ideal elements. vi_loop now takes T = H/(1-H) with H = v(sp)/v(inp), and gm_dc the same
+from vref to the sense mid-point. On the schematic at tt the new method reads 6 to 7 degrees
+lower than the probes on the V-to-I loops (62.8 against 69.9 at the replica point) and 0.5
+degree lower on the common-mode loop (60.2 against 60.7), so it errs on the safe side.
+
+**gm_dc's operating point on the extraction at ss_cold.** Gmin and source stepping fail and
+ngspice falls back to a transient operating point, which takes 2 to 4 minutes each (scratch op
+decks from the gm_dc run folder at ss_cold, commit 21c2953). The schematic converges at once at
+the same corner. The filter bench's operating point converges at every corner on the same
+extraction. Not found yet. Listed in signoff/pending.
+
+2. Blocks
+=========
+
+**Transconductor matching (F2, F3).** The first cut gave sigma(G)/G of 3.2 to 3.7% and 18 mV of
+input offset. The lvt PMOS output mirrors went: each gain-cell drain now has a fixed,
+degenerated pfet_01v8 source of 1.5 Itune and the rest goes to the output through an lvt
+cascode, which needs two gain-cell output pairs. The fold reference and sources became pfet_01v8
+with 80 mV of degeneration, the I1 sinks 512 um^2. Result: 0.62% and 5.82 mV sigma over 30
+samples (``sim gm_dc`` with 30 samples at tt, commit dc43514). Failures met on the way:
+
+- The fold reference was drawn as two units, so 20 uA went into a 10 uA reference and G fell to
+  22 uS. One 16/16 unit.
+- The vbpc lvt diode at W = 1 um had Vsg = 1.28 V from its narrow-width threshold, which put M1
+  342 mV into triode at ss_hot. W = 2 um.
+- The larger op-amp input pair and loads dropped the loop margin to 51 degrees. Rz doubled.
+- Output cascodes at L = 0.5 um gave G*R_node = 67. W/L = 20/1 gives 130.
+- The wider CMFB input pair raised its loop gain (52.8 degrees with four pairs). Rz 80 to 60 kohm.
+- pfet_01v8 references ran out of headroom at 1.62 V. W/L 17, 80 mV degeneration and lvt
+  cascodes on the I1 sinks.
+- The powered-down CMFB amplifier drew more than the running one, because the grounded PI node
+  let its input pair conduct backwards and the native follower conducts at Vgs = 0. The PI node
+  goes to vdd and a PMOS switch opens the follower's drain.
+- Smaller gain-cell output pairs cut the excess phase by 0.5 degree but raised the noise to
+  175 nV/rtHz. They stay at 80 um^2.
+
+**Cell B's CMFB amplifier** rail-ed and drew about 22 uA. gm_cell has a pin cmen; cell B ties it
+low, which saves 19.6 uA.
+
+**The replica as a parameter of the drawn cell.** The drawn cell cannot take a parameter for
+R1, so the transconductor is split into gm_body and R1: gm_cell places four units in two series
+pairs in parallel, gm_rep the same four in series.
+
+**The drawn cell lost phase margin.** On the extraction the V-to-I margin fell to 50.0 degrees
+at tt (49.8 at the schematic replica with the extracted wire loads), because M1's gate wiring is
+about 80 fF against the 8 fF estimated. Cc went from 10 x 10 to 12 x 12 um: 60.8 to 75.2
+degrees over the four corners (``sim vi_loop`` at the four corners, commit 21c2953), at an excess
+phase of 2.74 degrees at tt, for which the ladder's phase lead was retuned.
+
+**The drawn finger counts moved G.** Fingers taller than about 25 um break Magic's latch-up
+rule, so the fold sources are drawn as 16 fingers, the output sources as 5 and the fold
+reference as 4. The schematic carries the drawn counts.
+
+**Comparator offset (S3).** A two-stage preamplifier with its offset stored on 200 fF coupling
+caps, auto-zeroed by cds's island reset, sits in front of the latch: 0.062 mV sigma over 30
+samples against 3.68 mV for the bare latch (``sim strongarm`` with 30 samples at tt, commit
+896fea0). Failures met on the way:
+
+- An offset bench with a fixed 3 ns strobe read between -0.17 and +0.25 mV as reltol changed,
+  because the latch had not decided within 3 ns at ss_cold. The bench strobes for the corner's
+  own phi1-phi2 gap.
+- ``{t_rel+100n}`` inside ``time - {...}`` in a behavioural source was substituted without
+  brackets, so the bench's island swings began 200 ns early. A ``t0`` parameter.
+- ``ln`` names a built-in function and cannot name a parameter.
+- Control-block vectors vanish after each ``tran``; the offset search keeps its state in the
+  const plot.
+
+**The spurious strobe (F6)** came from the NOR arm latch, which Newton flipped at a large time
+step just before phi1 while both its inputs were low. Arming from a later copy of phi1 did not
+help; the strobe window is now plain logic with no state (phi1 delayed by three stages, AND NOT
+phi1, AND NOT phi2).
+
+**The slow nfet bin (F7).** A clocked nfet_01v8 of W = 1.3 um at L = 0.15 um took 4,486 Newton
+iterations in the one-device deck, against 2,326 at L = 0.18 um. Splitting it into fingers did
+not help, because the model bin follows the total width. Every clocked nfet of clkgen, cds and
+the StrongARM wider than 0.65 um is at L = 0.18 um, and the DAC's mux logic at W = 0.65 um. The
+filter bench at ff_cold now finishes (about 16 minutes) where it timed out at 40 minutes.
+
+**Bias start-up (F5).** The first cut reached 1% in 6.03 us at ss_cold and 4.53 us at ff_cold,
+and at tt it overshot to 13.5 uA and stayed outside +-1% until 3.74 us, which the bench did not
+see because it looked only at the last crossing of 99%. The bench now takes the last exit from
+the +-1% band. Attempts (scratch decks at the four corners, commit c8142f3):
+
+1. Tail 2 uA with a strong-inversion 0.5/5 pair (the same gm, four times the slew), a faster
+   kick and an lvt sense on vcaln: 4.33 us at ss_cold, 32 uA peak at ff_cold.
+2. A second sense on the NMOS bias node nb: still 4.2 to 4.4 us, because the kick ended early and
+   the op-amp crept the rest.
+3. A common-gate kick from vg into a tap of the string: its own current lifted the tap and cut
+   it off early, 4.6 us at ss_cold.
+4. A fixed part of the op-amp's tail that exists before the loop does, the nb sense, and st
+   lifted by a 128 fF cap from vdd so that the kick starts during the ramp: 2.21 to 3.63 us and
+   51.9 to 64.2 degrees at the four corners (``sim bias``, commit c8142f3).
+
+Earlier failures of the first cut: the bias loop had 21 degrees of margin with the v_cal load
+inside it (tail and mirror resized, 2 pF on vg); start-up failed at ss_hot while it sensed the
+NMOS bias node alone (it senses the string too, and pulls the cascode gate down).
+
+First-cut failures kept from the earlier notes: mismatched mirror and cascode sizes lost 20% of
+G; L = 2 um output cascodes sat in triode; plain pfet_01v8 did not fit under 1.62 V in the
+first-cut cell; lvt switches were off at ss_cold, so the master's transmission gates use the
+native nfet_03v3_nvt; the SC node's common mode wandered with a floating hold cap, so each side
+has its own grounded caps; a slow island reset lagged sample A, so the reset opens after sc_res's
+phi1 gate; the DAC's units sat near triode until the unit finger was 1 um wide; I_lsb is 1.7% low
+at ss_cold, common to all outputs, so the calibration absorbs it.
+
+3. Crossings
+============
+
+Each block's shortest bench ran once, outside CI, at the crossings of the ranges that the four
+corners leave out, with ``tools/crossings.toml`` (the project's configuration with four more
+corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and MIM
+   * - x_ss_cold_nom
+     - ss
+     - 1.62 V
+     - -40 C
+     - typical
+   * - x_ff_hot_lowv
+     - ff
+     - 1.62 V
+     - 85 C
+     - typical
+   * - x_ss_rc_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - x_ff_rc_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+The results are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Commit
+     - Result at the four crossings
+   * - bias
+     - after c8142f3
+     - bias_pm 55.5 to 64.5 degrees, startup 1.88 to 2.92 us: met
+   * - itune_dac
+     - after c8142f3
+     - rounding 0.4996 to 0.5007 LSB, DNL at most 0.046 LSB: met
+
+4. Budgets of the plan
+======================
+
+The architecture's budgets that are still missed are listed with their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Plan
+     - Measured
+     - Run
+   * - excess phase of G at 1 MHz
+     - at most 0.4 degree
+     - 2.23 to 3.29 degrees on the extraction
+     - ``sim vi_loop`` at the four corners, commit 21c2953
+   * - G*R_node with four pairs
+     - at least 100
+     - 86.1 at ss_hot (113.6 to 155.3 elsewhere)
+     - ``sim gm_dc`` at the four corners, commit cddea4e (schematic)
+   * - CMFB loop margin
+     - at least 60 degrees
+     - 53.9 at ff_cold
+     - ``sim gm_dc`` at the four corners, commit cddea4e (schematic)
+   * - filter bench run time
+     - 5 minutes at tt, 10 elsewhere
+     - 15 to 17 minutes, four runs in parallel
+     - ``sim filter`` at the four corners, commit 8d4b213
