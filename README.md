@@ -8,9 +8,11 @@ a correlated double sampler, a StrongARM comparator and a successive-approximati
 SystemVerilog set the 6-bit current DAC that tunes every transconductor, so the -3 dB frequency
 absorbs process, supply and temperature.
 
-This is the first cut: every analog block is transistors on the kit, the SAR is RTL run through
-ngspice's d_cosim, and the whole circuit calibrates itself at the typical corner. Nothing is drawn
-yet. What is not met or not built is listed, with its reason, in `signoff/pending`.
+Every analog block is transistors on the kit and the SAR is RTL run through ngspice's d_cosim.
+The whole circuit calibrates itself at the four corners of the specification and under mismatch.
+The transconductor (gm_cell) is drawn by a klayout.db script and passes Magic DRC and netgen LVS;
+the filter configuration simulates its schematic with the drawn cell's extracted wiring as loads.
+What is not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Block diagram
 
@@ -58,6 +60,8 @@ thread (tt run).
   `signoff/pending`.
 - ngspice 45 with its XSPICE code models, Verilator (ngspice's `vlnggen` builds the SAR's d_cosim
   library from `rtl/`), the SKY130 kit under `$PDK_ROOT/sky130A`, make and a C++ compiler.
+- KLayout's Python module (`$PYTHON_EXE`), which draws gm_cell, and KLayout, Magic and Netgen, which
+  signoff's drawn checks run (`signoff run signoff/gm_cell.toml`).
 - Python 3 with numpy and scipy (the measurement package `gmcmeas`) and pytest.
 
 ## Commands
@@ -66,9 +70,11 @@ On a fresh machine of the project's kind, each of these does all the set-up it n
 (`tools/setup.sh`: Debian packages, a check for the EDA tools, the Python packages):
 
     make filter     # the main job: the filter bench at the typical corner, printing its figures
-    make check      # the tests: pytest, then the whole signoff run, then signoff/pending
+    make check      # the tests: pytest, then both signoff runs, then signoff/pending
+    make gds        # gm_cell's layout, build/gds/gm_cell.gds, from tools/draw_gm_cell.py
+    make plots      # the layout's picture, doc/plots/gm_cell_layout.png
 
-`bash .ci/run` runs `make check`. `make filter` runs reset, calibration, offset window and the
+`bash .ci/run` runs `make check` and prints its own run time. `make filter` runs reset, calibration, offset window and the
 200 kHz sine in one transient, then .op, .ac and .noise at the frozen code, and prints f3db_mhz,
 done_cycles, code, code_op, vos_mv, hd3_dbc, vn_nv, power_mw, gain_db and the node common modes.
 A single design bench runs with `signoff sim signoff/gmc_filter.toml BENCH --corner tt`.
@@ -77,11 +83,12 @@ A single design bench runs with `signoff sim signoff/gmc_filter.toml BENCH --cor
 
 | Path | What it holds |
 |---|---|
-| `cells/` | leaf blocks, one a file: gm_cell (with vi_opamp, cmfb_amp), itune_dac (with the override mux; written by `tools/itune_dac_netlist.py`), bias, sc_res, cds, clkgen, strongarm |
+| `cells/` | leaf blocks, one a file: gm_cell and the replica gm_rep (both gm_body with R1; gm_body holds vi_opamp, cmfb_amp and the wiring gm_wires), itune_dac (with the override mux; written by `tools/itune_dac_netlist.py`), bias, sc_res, cds, clkgen, strongarm |
 | `levels/` | the levels above, included by the decks: ladder, master, gmc_core (the analog top) |
 | `rtl/` | the SAR (`sar.sv`) and its d_cosim wrapper with one input and one output vector |
 | `benches/` | `filter.sp` (with `fixture.sp`), `vi_loop.sp`; `design/`: single-block benches and the code sweep |
 | `gmcmeas/` | reads ngspice raw files and measures -3 dB frequency, HD3 by FFT, offset, spread, noise; `python3 -m gmcmeas filter` is the filter bench's post step |
-| `tests/` | pytest cases; `faults/`: the planted fault that the sign-off's fault check applies to a copy |
-| `signoff/` | `gmc_filter.toml` (kind models), the locked `gmc_filter.limits.toml`, `pending` |
-| `docs/` | `review.md` (the design-review findings and how each is handled), `design-notes.md` (failures met, with cause and fix) |
+| `tests/` | pytest cases; `faults/`: the planted faults (a circuit one and a layout one) that the sign-off's fault check applies to a copy |
+| `signoff/` | `gmc_filter.toml` (kind models), `gm_cell.toml` (kind analog: the drawn cell), the locked `gmc_filter.limits.toml`, `pending` |
+| `tools/` | `draw_gm_cell.py` (the layout), `plot_gm_cell_layout.py` (its picture), the DAC's netlist writer, `crossings.toml` (block benches at the crossings of the ranges, outside CI), the set-up script |
+| `doc/` | `design_review.rst` (every review finding and how it is handled), `design_notes.rst` (failures met, with cause and fix), `plots/` |
