@@ -208,6 +208,28 @@ The results are in the table below.
    * - itune_dac
      - after c8142f3
      - rounding 0.4996 to 0.5007 LSB, DNL at most 0.046 LSB: met
+   * - sc_res
+     - 21c2953
+     - sc_switch_err 0.022 to 0.126%: met
+   * - strongarm
+     - 21c2953
+     - offset without mismatch -0.003 (x_ss_cold_nom), -0.202 (x_ff_hot_lowv), +0.002
+       (x_ss_rc_low) and -1.320 mV (x_ff_rc_high): listed in signoff/pending
+   * - master
+     - 21c2953
+     - 6 strobes, 0 wrong decisions, settling in 8 cycles, phi1-phi2 gap 5.1 to 11.5 ns: met
+   * - vi_loop
+     - ae56bce
+     - pm 63.8 to 76.1 degrees; excess phase 2.32 to 3.04 degrees at 1 MHz: met
+   * - gm_dc
+     - ae56bce
+     - cmfb_pm 49.77 degrees at x_ss_rc_low (50.0 needed) and up to 58.4 elsewhere, listed in
+       signoff/pending; chord error at most 0.012%; G*R_node 78.7 at x_ff_hot_lowv
+
+The comparator's offset at the hot fast crossings is not seen at the four corners (0.03 mV or
+less): it grows with leakage, which points at the auto-zero switches over the 0.9 us hold. The
+common-mode loop's margin at ss with low passives sits 0.23 degree under its row. Neither is
+mended yet; both are listed. The filter bench was not run at the crossings.
 
 4. Budgets of the plan
 ======================
@@ -227,7 +249,7 @@ The architecture's budgets that are still missed are listed with their figures.
      - ``sim vi_loop`` at the four corners, commit 21c2953
    * - G*R_node with four pairs
      - at least 100
-     - 86.1 at ss_hot (113.6 to 155.3 elsewhere)
+     - 86.1 at ss_hot (113.6 to 155.3 at the other corners), 78.7 at the crossing x_ff_hot_lowv
      - ``sim gm_dc`` at the four corners, commit cddea4e (schematic)
    * - CMFB loop margin
      - at least 60 degrees

@@ -208,8 +208,8 @@ The first cut was reviewed on its landed netlists with short benches.
      - open: ``filter_bench_run_time`` in signoff/pending
    * - F8 Schematics and benches were idealised
      - medium
-     - Junction areas on every device, estimated wire loads on every block not drawn, vref
-       through 1 kohm with 10 pF decoupling in the core, clk through 500 ohm with 2 ns edges,
-       rst_n through 1 kohm.
+     - Junction areas on every device, estimated wire loads on every block (gm_cell's taken
+       from its own extraction, cells/gm_wires.sp), vref through 1 kohm with 10 pF decoupling in
+       the core, clk through 500 ohm with 2 ns edges, rst_n through 1 kohm.
      - the filter rows with those sources (sim filter at the four corners, commit 8d4b213).
      - met
