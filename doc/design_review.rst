@@ -55,8 +55,10 @@ The findings below were made on the plan before any circuit existed.
      - v_out sampled at the fall of phi1 on the capacitor side; C_h about C_sc; the SC node
        settles to 0.1% in 8 cycles, so HALF = 9 and done comes at 140 cycles.
      - settle_cycles 8 at the four corners (master bench, commit 896fea0); done_cycles 140 at the
-       four corners; the frozen code against the exhaustive sweep in the README's results.
-     - met
+       four corners (CI rehearsal, commit ae56bce); at tt the frozen code is 29 and the
+       exhaustive sweep's best is 28 (code_sweep tt, commit ae56bce).
+     - settling met; the frozen code is one above the sweep's best at tt: ``frozen_code_vs_sweep``
+       in signoff/pending
    * - R4 Cell B's CMFB ran open: the operating point at tt
      - medium
      - Common mode by node; cell B's CMFB amplifier is now powered down (pin cmen low).
