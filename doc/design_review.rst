@@ -41,8 +41,9 @@ The findings below were made on the plan before any circuit existed.
      - A phase lead at the ladder, res_high_po in series with each floating integrating cap,
        tau = 6.06 ns against the cell's 2.18 degrees at tt.
      - vi_loop prints phase_1m_deg 2.18 (tt), 2.07 (ss_cold), 2.60 (ss_hot), 1.78 (ff_cold)
-       (sim vi_loop at the four corners, commit cddea4e); f3db 0.997 to 1.023 MHz at the four
-       corners after calibration (sim filter at the four corners, commit 8d4b213).
+       (sim vi_loop at the four corners, commit cddea4e; 2.09 to 3.10 with the drawn wiring, commit
+       30b7b45); f3db 0.989 to 1.021 MHz at the four corners after calibration (CI rehearsal,
+       commit ae56bce).
      - f3db met; the 0.4 degree budget is not (design notes, "Budgets of the plan")
    * - R2 The master measured a G with the replica's offset in it: spread, f3db at tt
      - high
@@ -62,8 +63,8 @@ The findings below were made on the plan before any circuit existed.
    * - R4 Cell B's CMFB ran open: the operating point at tt
      - medium
      - Common mode by node; cell B's CMFB amplifier is now powered down (pin cmen low).
-     - cm_n1_mv to cm_n3_mv -3.1 (tt), 2.7 (ss_cold), -1.3 (ss_hot), -4.4 (ff_cold) mV
-       (sim filter at the four corners, commit 8d4b213); node CM within 16.3 mV of vref over 30
+     - cm_n1_mv to cm_n3_mv -3.0 (tt), 2.8 (ss_cold), -1.2 (ss_hot), -4.3 (ff_cold) mV
+       (CI rehearsal, commit ae56bce); node CM within 16.3 mV of vref over 30
        samples (sim gm_dc tt x30, commit dc43514).
      - met
    * - R5 Transmission gates barely conduct at ss_cold: the SC resistor at ss_cold
@@ -75,15 +76,13 @@ The findings below were made on the plan before any circuit existed.
    * - R6 .ac and .noise would run at code 0: the filter bench at every corner
      - high
      - Transistor-level override mux; the bench reloads with ovr_en high at the frozen code.
-     - code_op equals code at the four corners (29, 45, 52, 9; sim filter at the four corners,
-       commit 8d4b213).
+     - code_op equals code at the four corners (29, 45, 52, 9; CI rehearsal, commit ae56bce).
      - met
    * - R7 The integrators were lossier than budgeted: node n1 at tt
      - medium
      - 2 Mohm sense resistors, cascoded folded outputs; only the SC resistors load the replica's
        out1.
-     - gain_db -0.086 (tt) to -0.105 (ff_cold) dB (sim filter at the four corners, commit
-       8d4b213); gr_node4 130.5 (tt), 113.6 (ss_cold), 86.1 (ss_hot), 155.3 (ff_cold) (sim gm_dc,
+     - gain_db -0.086 (tt) to -0.105 (ff_cold) dB (CI rehearsal, commit ae56bce); gr_node4 130.5 (tt), 113.6 (ss_cold), 86.1 (ss_hot), 155.3 (ff_cold) (sim gm_dc,
        commit cddea4e).
      - G*R_node under 100 at ss_hot (design notes, "Budgets of the plan"); the f3db rows carry it
    * - R8 M1's gate cannot rise high enough at ss_cold
@@ -95,14 +94,14 @@ The findings below were made on the plan before any circuit existed.
    * - R9 The replica ran outside its cell's budgets
      - medium
      - v_cal = 50 mV; vi_loop checks both loops at the replica's point.
-     - pm_deg 59.6 to 78.4 degrees over the four corners (sim vi_loop, commit cddea4e); frozen
-       codes 9 to 52 (sim filter at the four corners, commit 8d4b213).
+     - pm_deg 62.2 to 79.4 degrees over the four corners (sim vi_loop, commit 30b7b45); frozen
+       codes 9 to 52 (CI rehearsal, commit ae56bce).
      - met
    * - R10 Stretch noise did not close: noise at tt
      - low
      - I1 sinks 512 um^2, gain-cell devices 80 um^2.
-     - vn_nv 217 to 239 nV/rtHz over the four corners (sim filter at the four corners, commit
-       8d4b213): noise_stretch met.
+     - vn_nv 217 to 239 nV/rtHz over the four corners (CI rehearsal, commit ae56bce):
+       noise_stretch met.
      - met
    * - R11 The noise bench could read 2x off
      - medium
@@ -113,8 +112,8 @@ The findings below were made on the plan before any circuit existed.
      - medium
      - The SAR's gate-level netlist at transistor level in the filter bench, once the flow
        exists.
-     - power_mw 3.75 at tt with the SAR in d_cosim, which draws nothing (sim filter tt, commit
-       8d4b213).
+     - power_mw 3.76 at tt with the SAR in d_cosim, which draws nothing (CI rehearsal, commit
+       ae56bce).
      - open: ``sar_flow`` in signoff/pending
 
 3. Second review of the plan
@@ -167,8 +166,8 @@ The first cut was reviewed on its landed netlists with short benches.
      - high
      - The preamplifier gives the latch 51 to 109 times its input, and the filter bench counts
        every decision that disagrees with the sign of the comparator's input (cmp_wrong).
-     - row cmp_wrong 0 at the four corners, trapezoidal steps (sim filter at the four corners,
-       commit 8d4b213); ss_cold froze on code 45, 0.997 MHz.
+     - row cmp_wrong 0 at the four corners, trapezoidal steps (CI rehearsal, commit ae56bce);
+       ss_cold froze on code 45, 0.989 MHz.
      - met
    * - F2 Cell-to-cell G mismatch alone breaks the spread row
      - high
@@ -198,8 +197,7 @@ The first cut was reviewed on its landed netlists with short benches.
    * - F6 A spurious strobe before phi1
      - medium
      - The strobe window is plain logic with no stored state.
-     - row decisions: 6 strobes for 6 bits at the four corners (sim filter at the four corners,
-       commit 8d4b213).
+     - row decisions: 6 strobes for 6 bits at the four corners (CI rehearsal, commit ae56bce).
      - met
    * - F7 The filter bench cost too much
      - medium
@@ -210,8 +208,8 @@ The first cut was reviewed on its landed netlists with short benches.
      - open: ``filter_bench_run_time`` in signoff/pending
    * - F8 Schematics and benches were idealised
      - medium
-     - Junction areas on every device, estimated wire loads on every block (gm_cell's taken
-       from its own extraction, cells/gm_wires.sp), vref through 1 kohm with 10 pF decoupling in
-       the core, clk through 500 ohm with 2 ns edges, rst_n through 1 kohm.
-     - the filter rows with those sources (sim filter at the four corners, commit 8d4b213).
-     - met
+     - Junction areas on every device, estimated wire loads on every block but sc_res
+       (gm_cell's taken from its own extraction, cells/gm_wires.sp), vref through 1 kohm with
+       10 pF decoupling in the core, clk through 500 ohm with 2 ns edges, rst_n through 1 kohm.
+     - the filter rows with those sources (CI rehearsal, commit ae56bce).
+     - met but for sc_res's wire loads: ``sc_res_wire_loads`` in signoff/pending

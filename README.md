@@ -28,29 +28,43 @@ What is not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-Figures of the first cut, on schematics (nothing is drawn yet). "tt run": `signoff sim
-signoff/gmc_filter.toml filter --corner tt --samples 0` at commit 417a7d4. "CI rehearsal":
-`bash .ci/run` on a clean clone of commit 1b3300a (the same circuits and benches), 2026-12-20.
-"vi_loop run": `signoff sim signoff/gmc_filter.toml vi_loop gm_dc --corner tt,ss_cold,ss_hot,ff_cold
---samples 0` at commit 417a7d4.
+The figures below come from these runs, all on one thread an ngspice run:
+
+| Run | What was run |
+|---|---|
+| CI rehearsal | `bash .ci/run` on a clean clone of commit ae56bce, read from its run folders before it had finished (its four corners and the samples named) |
+| block runs | `signoff sim signoff/gmc_filter.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --samples 0` at the commit named |
+| sample runs | the same with `--corner tt --samples 30` at the commit named |
+| layout run | `signoff run signoff/gm_cell.toml` at commit ae56bce |
+
+Every filter figure is taken on the schematics, with gm_cell's wiring taken from its own extraction
+as estimated loads (see `extracted_cell_in_filter` in `signoff/pending`).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| f3db, MHz after calibration | 0.96 to 1.04 | 1.0053 (code 28) | 0.5445 (code 1) | 1.0233 (code 54) | not measured: time-out | tt run; CI rehearsal | met at tt; open (signoff/pending) |
-| done, cycles | <= 200 | 152 | 152 | 152 | not measured | CI rehearsal | met where measured |
-| spread, sigma/mean of f3db | <= 2% | 10.7% over 30 samples (codes 17 to 43) | | | | CI rehearsal | open |
-| offset, sigma of vos | <= 15 mV | 25.2 mV over 30 samples | | | | CI rehearsal | open |
-| hd3, dBc | <= -35 | -75.5 | -60.2 | -66.7 | not measured | CI rehearsal | met where measured |
-| noise at 100 kHz, nV/rtHz | <= 500 (stretch 250) | 300 | | | | tt run | met; stretch missed |
-| power, mW | <= 6 | 3.50 | | | | tt run | met |
-| pm, degrees | >= 50 | 66.4 | 77.4 | 69.9 | 63.7 | vi_loop run | met |
+| f3db, MHz after calibration (code) | 0.96 to 1.04 | 1.0158 (29) | 0.9889 (45) | 1.0211 (52) | 1.0075 (9) | CI rehearsal | met |
+| done, cycles | <= 200 | 140 | 140 | 140 | 140 | CI rehearsal | met |
+| hd3, dBc | <= -35 (stretch -40) | -70.2 | -69.7 | -68.2 | -69.5 | CI rehearsal | met, stretch met |
+| noise at 100 kHz, nV/rtHz | <= 500 (stretch 250) | 224.9 | | | | CI rehearsal | met, stretch met |
+| power, mW | <= 6 | 3.76 | | | | CI rehearsal | met |
+| cmp_wrong, decisions / strobes | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | CI rehearsal | met |
+SPREAD_ROWS
+| pm, degrees | >= 50 | 69.2 | 79.4 | 77.0 | 62.2 | block runs, commit 30b7b45 | met |
+| cmfb_pm, degrees | >= 50 | 58.8 | 60.9 | 59.9 | 51.3 | block runs, commit 30b7b45 | met |
+| bias_pm, degrees | >= 50 | 60.3 | 51.9 | 64.2 | 54.2 | block runs, commit c8142f3 | met |
+| startup, us | <= 4 | 2.73 | 3.63 | 2.77 | 2.21 | block runs, commit c8142f3 | met |
+| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.62% over 30 samples | | | | sample runs, commit dc43514 | met |
+| gm_offset, sigma a cell | <= 8 mV | 5.82 mV over 30 samples | | | | sample runs, commit dc43514 | met |
+| cmp_offset, sigma | <= 0.144 mV | 0.062 mV over 30 samples | | | | sample runs, commit 896fea0 | met |
+| sc_switch_err, % | within +-0.2 | 0.075 | 0.005 | 0.002 | 0.153 | block runs, commit 896fea0 | met |
+| gm_cell DRC, LVS | 0 errors, match | 0 and 0 errors (KLayout, Magic), LVS match, 54,850 um^2 | | | | layout run | met |
 | model, sar, flow_* | | not built | | | | | open |
 
-The frozen code at tt equals the best code of an exhaustive sweep of ovr_code (code 28: 1.0055 MHz,
-neighbours 0.992 and 1.018 MHz; `signoff sim signoff/gmc_filter.toml code_sweep --corner tt
---samples 0`, its deck as at commit 47df835 and the circuits as at 417a7d4), and the code read at the operating point
-before .ac equals it (code_op = 28, tt run). The filter bench takes 14.3 minutes a run at tt on one
-thread (tt run).
+On the extraction of the drawn cell (the filter configuration with gm_cell's layout, commit 21c2953)
+the V-to-I loops keep 60.8 to 75.2 degrees at the four corners. At tt the exhaustive ovr_code sweep
+puts code 28 nearest 1.00 MHz (1.0034 MHz, neighbours 0.9899 and 1.0161; code_sweep at tt, commit
+ae56bce), one below the frozen code (open item `frozen_code_vs_sweep`). The code read at the
+operating point before .ac equals the frozen code at every corner (CI rehearsal).
 
 ## Tools the project needs
 
