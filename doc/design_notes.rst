@@ -2,9 +2,9 @@
 ..  design_notes.rst  design failures met, with cause and fix
 ..  ------------------------------------------------------------------
 
-==================
+=======================
 gmc_filter design notes
-==================
+=======================
 
 Each failure met while designing is kept here with its cause and its fix. A figure names the run
 that made it. ``sim BENCH C`` stands for

@@ -2,9 +2,9 @@
 ..  design_review.rst  findings of the design reviews and their handling
 ..  ------------------------------------------------------------------
 
-=====================
+========================
 gmc_filter design review
-=====================
+========================
 
 1. Scope
 ========
