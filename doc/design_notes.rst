@@ -42,6 +42,13 @@ that disagrees with the sign of the comparator's input (row cmp_wrong, 0 at the 
 ``sim filter`` at commit 8d4b213). Damping the trapezoidal rule (``xmu = 0.4``) was tried and
 decided a +1.9 mV input wrong.
 
+**The latch still flipped once under mismatch.** In the CI rehearsal of commit ae56bce, mismatch
+sample 12 at tt decided its bit-3 trial high for -1.93 mV at the comparator's input and froze on
+code 23 (0.944 MHz), while the other 29 samples and the four corners decided every trial right.
+The same sample's deck, run up to that trial with gear integration, decides it low. So the
+preamplifier does not make the trapezoidal steps safe in every sample; gear integration costs
+twice the time points. Open, listed in signoff/pending.
+
 **The filter bench is slow.** Newton takes about 5.3 iterations a time point and the clock
 brings about 77 time points a cycle. Without the clock the same circuit needs 319 points in 3 us
 against 2,675 with it, and removing the SAR's d_cosim and bridges changed nothing (scratch runs

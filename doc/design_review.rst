@@ -167,8 +167,9 @@ The first cut was reviewed on its landed netlists with short benches.
      - The preamplifier gives the latch 51 to 109 times its input, and the filter bench counts
        every decision that disagrees with the sign of the comparator's input (cmp_wrong).
      - row cmp_wrong 0 at the four corners, trapezoidal steps (CI rehearsal, commit ae56bce);
-       ss_cold froze on code 45, 0.989 MHz.
-     - met
+       ss_cold froze on code 45, 0.989 MHz. Mismatch sample 12 at tt decided one trial wrong
+       (-1.93 mV), which gear integration decides right.
+     - met at the corners; the sample is open: ``latch_flip_under_mismatch`` in signoff/pending
    * - F2 Cell-to-cell G mismatch alone breaks the spread row
      - high
      - Degenerated pfet_01v8 fold reference and sources, 512 um^2 I1 sinks, no PMOS output

@@ -32,9 +32,7 @@ The figures below come from these runs, all on one thread an ngspice run:
 
 | Run | What was run |
 |---|---|
-| CI rehearsal | `bash .ci/run` on a clean clone of commit ae56bce, read from its run folders before it had finished (its four corners and the samples named) |
-| block runs | `signoff sim signoff/gmc_filter.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --samples 0` at the commit named |
-| sample runs | the same with `--corner tt --samples 30` at the commit named |
+| CI rehearsal | `bash .ci/run` on a clean clone of commit ae56bce (the same circuits and benches as this commit): SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter with only the five rows of the parts not built yet open, in 84 min 45 s on 8 cores; figures from its `spec/values.csv` and run folders |
 | layout run | `signoff run signoff/gm_cell.toml` at commit ae56bce |
 
 Every filter figure is taken on the schematics, with gm_cell's wiring taken from its own extraction
@@ -48,15 +46,16 @@ as estimated loads (see `extracted_cell_in_filter` in `signoff/pending`).
 | noise at 100 kHz, nV/rtHz | <= 500 (stretch 250) | 224.9 | | | | CI rehearsal | met, stretch met |
 | power, mW | <= 6 | 3.76 | | | | CI rehearsal | met |
 | cmp_wrong, decisions / strobes | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | CI rehearsal | met |
-SPREAD_ROWS
-| pm, degrees | >= 50 | 69.2 | 79.4 | 77.0 | 62.2 | block runs, commit 30b7b45 | met |
-| cmfb_pm, degrees | >= 50 | 58.8 | 60.9 | 59.9 | 51.3 | block runs, commit 30b7b45 | met |
-| bias_pm, degrees | >= 50 | 60.3 | 51.9 | 64.2 | 54.2 | block runs, commit c8142f3 | met |
-| startup, us | <= 4 | 2.73 | 3.63 | 2.77 | 2.21 | block runs, commit c8142f3 | met |
-| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.62% over 30 samples | | | | sample runs, commit dc43514 | met |
-| gm_offset, sigma a cell | <= 8 mV | 5.82 mV over 30 samples | | | | sample runs, commit dc43514 | met |
-| cmp_offset, sigma | <= 0.144 mV | 0.062 mV over 30 samples | | | | sample runs, commit 896fea0 | met |
-| sc_switch_err, % | within +-0.2 | 0.075 | 0.005 | 0.002 | 0.153 | block runs, commit 896fea0 | met |
+| spread, sigma/mean of f3db | <= 2% | 1.83% over 30 samples (f3db 0.9445 to 1.0471 MHz, codes 23 to 31; sample 12 froze on code 23 after a wrong decision, listed as latch_flip_under_mismatch) | | | | CI rehearsal | met |
+| offset, sigma of vos | <= 15 mV | 6.83 mV over 30 samples (-18.89 to 13.45 mV) | | | | CI rehearsal | met |
+| pm, degrees | >= 50 | 69.2 | 79.4 | 77.0 | 62.2 | CI rehearsal | met |
+| cmfb_pm, degrees | >= 50 | 58.8 | 60.9 | 59.9 | 51.3 | CI rehearsal | met |
+| bias_pm, degrees | >= 50 | 60.3 | 51.9 | 64.2 | 54.2 | CI rehearsal | met |
+| startup, us | <= 4 | 2.73 | 3.63 | 2.77 | 2.21 | CI rehearsal | met |
+| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.59% over 30 samples | | | | CI rehearsal | met |
+| gm_offset, sigma a cell | <= 8 mV | 5.01 mV over 30 samples | | | | CI rehearsal | met |
+| cmp_offset, sigma | <= 0.144 mV | 0.062 mV over 30 samples | | | | CI rehearsal | met |
+| sc_switch_err, % | within +-0.2 | 0.075 | 0.005 | 0.002 | 0.153 | CI rehearsal | met |
 | gm_cell DRC, LVS | 0 errors, match | 0 and 0 errors (KLayout, Magic), LVS match, 54,850 um^2 | | | | layout run | met |
 | model, sar, flow_* | | not built | | | | | open |
 
