@@ -8,12 +8,13 @@
 #   make signoff  the whole sign-off run (minutes; its last line is the verdict)
 #   make check    what CI runs: test, signoff, then the open items of signoff/pending
 #   make gds      the transconductor's layout (build/gds/gm_cell.gds) from tools/draw_gm_cell.py
+#   make extracted  its extraction (signoff extract) with the fingers merged, which the filter simulates
 #   make plots    the layout's picture (doc/plots/gm_cell_layout.png)
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RTL      := rtl/sar.sv rtl/sar_cosim.sv
 
-all: build/sar_cosim.so build/gds/gm_cell.gds
+all: build/sar_cosim.so build/gds/gm_cell.gds build/extracted/gm_cell_merged.spice
 
 # vlnggen names its library after a source ending in .v; with .sv sources it writes '.so'
 build/sar_cosim.so: $(RTL)
@@ -27,6 +28,12 @@ gds: build/gds/gm_cell.gds
 
 build/gds/gm_cell.gds: tools/draw_gm_cell.py
 	$(KLAYOUT_PYTHON) tools/draw_gm_cell.py
+
+extracted: build/extracted/gm_cell_merged.spice
+
+build/extracted/gm_cell_merged.spice: build/gds/gm_cell.gds tools/merge_fingers.py signoff/gm_cell.toml
+	signoff extract signoff/gm_cell.toml gm_cell
+	$(PYTHON) tools/merge_fingers.py build/extracted/gm_cell.spice $@
 
 plots: doc/plots/gm_cell_layout.png
 
@@ -52,4 +59,4 @@ check: setup test all
 	echo "== signoff/pending: the rows and parts not met or not built yet"; \
 	cat signoff/pending; exit $$status
 
-.PHONY: all gds plots setup test filter signoff check
+.PHONY: all gds extracted plots setup test filter signoff check

@@ -134,7 +134,7 @@ RES = [
     ("RX",      "vx",     "vss",   2.85, 65,     1),
     ("OPP.RZ",  "cczp",   "xp",    0.69, 15,     1),
     ("OPN.RZ",  "cczn",   "xn",    0.69, 15,     1),
-    ("CMA.RZ",  "z",      "cz",    0.35, 60,     1),
+    ("CMA.RZ",  "z",      "cz",    0.35, 44,     1),
     ("RSP1",    "snsp",   "rsp",   0.35, 1004,  12),
     ("RSP2",    "rsp",    "mid",   0.35, 1004,  12),
     ("RSN2",    "mid",    "rsn",   0.35, 1004,  12),
@@ -151,7 +151,7 @@ CAP = [
     ("CSN",     "snsn",   "mid",   11, 11),
     ("CGP",     "snsp",   "vss",   22, 22),
     ("CGN",     "snsn",   "vss",   22, 22),
-    ("CMA.CC",  "cz",     "vss",   50, 50),
+    ("CMA.CC",  "cz",     "vss",   80, 80),
 ]
 
 PORTS = ("vdd vss vref inp inn out1p out1n out2p out2n snsp snsn cmfb_ctl cm1 cm2 itune ib "
@@ -187,11 +187,11 @@ RES_ROW_TOP = ["CHAIN:RB2A,RB2B,RB2C,RB2D", "RFP", "RP1P", "RP2P", "CHAIN:RPRA,R
 RES_ROW = ["CHAIN:RSP1,RSP2,RSN2,RSN1", "R1:R1A,R1C,R1D,R1B", "RX", "CMA.RZ"]
 # MIMs over the resistor row: name, lower-left x, y above the row's bottom
 CAP_PLACE = {
-    "CMA.CC": (-44.0,  2.0),
-    "CSP":    (-44.0, 58.0),
-    "CSN":    (-30.5, 58.0),
-    "CGP":    ( 10.0,  2.0),
-    "CGN":    ( 10.0, 29.0),
+    "CMA.CC": (-47.0,  2.0),
+    "CGP":    ( 35.5,  2.0),
+    "CGN":    ( 35.5, 29.0),
+    "CSP":    ( 35.5, 56.0),
+    "CSN":    ( 35.5, 72.0),
 }
 
 # MIMs over a device row: name, the item they start over, its side, y above the row's base
