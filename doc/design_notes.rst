@@ -56,7 +56,22 @@ of the filter deck at tt, commit 5fefe73). The cost therefore lies in the clocke
 (clkgen, sc_res, cds), not in the logic. Three steps were taken: HALF = 9 (140 cycles to done
 instead of 152), the sine right after the offset window with one settling and one FFT period,
 and tmax 10 ns. A run still takes 15 to 17 minutes at each corner with four in parallel (``sim
-filter`` at the four corners, commit 8d4b213), against the 5 and 10 minutes asked. Listed in
+filter`` at the four corners, commit 8d4b213), against the 5 and 10 minutes asked.
+
+Two more attempts were made on the clock. A smooth source (half vdd times one minus the tanh of a
+cosine, edges about 3 ns) puts no breakpoints in the run and gave 384 time points in the first
+1.3 us against 998 with the pulse (scratch cuts of the filter deck at tt, commit 969c0d3). The
+saving was false: ngspice then stepped over the edges, one step of 6 ns taking clk from high to
+low and phi2 from low to high at once, so cds's strobe window came out as a runt in most cycles.
+The calibration froze on code 15 with an adc_bridge on clk for the SAR and on code 1 with an
+exact digital clock (``sim filter tt`` with each source, commit 969c0d3). Along the way d_cosim
+reported "XSPICE time is behind vtime": a step that held the SAR's clock event was rejected after
+the co-simulation had run past it. A digital clock driving clk through a dac_bridge, with no pulse
+breakpoints, gave clkgen alone 994 accepted time points in 1.3 us against 1,045 with the pulse
+(scratch deck of clkgen at tt). The time points come from the transitions themselves. At each
+clock edge about fifteen stages switch one after another (clkgen's gates and delay lines, then
+cds's), and each takes two to three points. Reaching 5 minutes at tt would take about half of
+those stages out of clkgen and cds. That redesign is not done, and the row stays in
 signoff/pending.
 
 **Loop gain without probes.** The ideal 0 V probes inside gm_cell were removed, because LVS
@@ -69,7 +84,10 @@ degree lower on the common-mode loop (60.2 against 60.7), so it errs on the safe
 ngspice falls back to a transient operating point, which takes 2 to 4 minutes each (scratch op
 decks from the gm_dc run folder at ss_cold, commit 21c2953). The schematic converges at once at
 the same corner. The filter bench's operating point converges at every corner on the same
-extraction. Not found yet. Listed in signoff/pending.
+extraction. On the extraction with its fingers merged (tools/merge_fingers.py) the operating
+point converges at every corner and crossing, and no run falls back to a transient one (``sim
+gm_dc`` at the four corners and through tools/crossings.toml with the extraction, commit
+fc58ea1). The cause in the unmerged netlist was not found.
 
 2. Blocks
 =========
@@ -108,6 +126,39 @@ at tt (49.8 at the schematic replica with the extracted wire loads), because M1'
 about 80 fF against the 8 fF estimated. Cc went from 10 x 10 to 12 x 12 um: 60.8 to 75.2
 degrees over the four corners (``sim vi_loop`` at the four corners, commit 21c2953), at an excess
 phase of 2.74 degrees at tt, for which the ladder's phase lead was retuned.
+
+**The common-mode loop lost its margin on the extraction.** With every gm_cell instance on its
+extraction, cmfb_pm fell to 39.0 to 49.4 degrees at the four corners, against 57 to 63 on the
+schematic (``sim gm_dc`` at the four corners on the extraction of commit 969c0d3's layout). The
+four-pair loop crosses at about 10 MHz, and the wiring of the amplifier's mirror node ya (56 fF)
+and PI node z (71 fF), which the schematic's estimated loads leave out, moves its parasitic poles
+close to that. The PI's mid-band gain sets that crossover, and its zero sets the margin of the
+one-pair loop, which crosses at 0.6 to 1 MHz. Attempts, each run on the extraction at the four
+corners or at the crossings (scratch copies of the gm_dc run folders with Rz and Cc edited):
+
+- Rz 60 to 40 kohm, Cc 5 pF: four pairs 51.1 to 61.0 degrees, but one pair 39.9 to 46.0.
+- Rz 40 kohm, Cc 7.4 pF: one pair 47.7 to 53.8.
+- Rz 45 kohm, Cc 8.7 pF: four pairs 49.8 at ff_cold.
+- Rz 40 kohm, Cc 10 pF: 53.7 to 63.8 at the corners. On the schematic, the one-pair loop had
+  47.6 degrees at the crossing with low passives, ss and -40 C.
+- Rz 44 kohm, Cc 12.8 pF (80 x 80 um, the sense capacitors moved beside it): on the extraction,
+  51.97 to 62.31 degrees at the four corners and 52.72 to 58.70 at the crossings. On the
+  schematic, 61.31 to 69.81 and 56.13 to 67.36 (``sim gm_dc`` with and without the extraction,
+  and the same through tools/crossings.toml, commit fc58ea1). The drawn cell's area is unchanged.
+
+**The filter on the extraction.** Magic writes each finger as its own transistor, which tripled
+the devices of a cell (224 in place of 76). Each transistor has three body nodes, because the
+kit's models use rbodymod 1. tools/merge_fingers.py joins fingers that share model, finger width,
+length and nets into one device of nf fingers. This is how the schematic writes them, and the
+kit's mismatch term scales with the total area. Every capacitance, resistor segment and shorted
+dummy stays. signoff matches the result against the schematic before it simulates it. On it, the
+first 1.3 us of the filter deck took 88 s against 63 s on the schematic (5,392 equations against
+4,912; scratch cuts of the two tt decks run side by side). The 34 filter runs of a CI would then
+take about two hours. The CI therefore keeps the schematic with estimated loads, and the extraction
+runs through the -D set named in signoff/gmc_filter.toml. With that set the filter at tt froze on
+code 29 and gave 1.0126 MHz, -69.66 dBc of HD3, 225.07 nV/rtHz and no wrong decision, and
+vi_loop gave 60.67 to 75.04 degrees at the four corners (``sim filter tt`` and ``sim vi_loop``
+with the set, commit fc58ea1).
 
 **The drawn finger counts moved G.** Fingers taller than about 25 um break Magic's latch-up
 rule, so the fold sources are drawn as 16 fingers, the output sources as 5 and the fold
@@ -230,13 +281,18 @@ The results are in the table below.
      - pm 63.8 to 76.1 degrees; excess phase 2.32 to 3.04 degrees at 1 MHz: met
    * - gm_dc
      - ae56bce
-     - cmfb_pm 49.77 degrees at x_ss_rc_low (50.0 needed) and up to 58.4 elsewhere, listed in
-       signoff/pending; chord error at most 0.012%; G*R_node 78.7 at x_ff_hot_lowv
+     - cmfb_pm 49.77 degrees at x_ss_rc_low (50.0 needed) and up to 58.4 elsewhere; chord error
+       at most 0.012%; G*R_node 78.7 at x_ff_hot_lowv
+   * - gm_dc
+     - fc58ea1
+     - cmfb_pm 56.13 to 67.36 degrees on the schematic and 52.72 to 58.70 on the extraction,
+       after the new PI compensation: met
 
 The comparator's offset at the hot fast crossings is not seen at the four corners (0.03 mV or
-less): it grows with leakage, which points at the auto-zero switches over the 0.9 us hold. The
-common-mode loop's margin at ss with low passives sits 0.23 degree under its row. Neither is
-mended yet; both are listed. The filter bench was not run at the crossings.
+less): it grows with leakage, which points at the auto-zero switches over the 0.9 us hold. It is
+not mended yet, and it is listed. The common-mode loop's margin at ss with low passives, 0.23
+degree under its row at first, was mended with the compensation for the drawn cell (section 2).
+The filter bench was not run at the crossings.
 
 4. Budgets of the plan
 ======================
@@ -260,8 +316,8 @@ The architecture's budgets that are still missed are listed with their figures.
      - ``sim gm_dc`` at the four corners, commit cddea4e (schematic)
    * - CMFB loop margin
      - at least 60 degrees
-     - 53.9 at ff_cold
-     - ``sim gm_dc`` at the four corners, commit cddea4e (schematic)
+     - 51.97 at ff_cold on the extraction (61.31 on the schematic)
+     - ``sim gm_dc`` at the four corners, commit fc58ea1
    * - filter bench run time
      - 5 minutes at tt, 10 elsewhere
      - 15 to 17 minutes, four runs in parallel

@@ -204,6 +204,9 @@ The first cut was reviewed on its landed netlists with short benches.
      - medium
      - Clocked nfets out of the failing -40 C bin (L = 0.18 um or W = 0.65 um), HALF = 9,
        tmax 10 ns, the sine right after the offset window, one settling and one FFT period.
+       A smooth clock and a digital clock through a dac_bridge were tried and kept out: the
+       first stepped over the clock edges, the second saved 5% (design notes, "Benches and
+       logic").
      - 15 to 17 minutes a run at the four corners with four runs in parallel beside other work
        (sim filter at the four corners, commit 8d4b213); ff_cold no longer times out.
      - open: ``filter_bench_run_time`` in signoff/pending

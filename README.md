@@ -10,8 +10,9 @@ absorbs process, supply and temperature.
 
 Every analog block is transistors on the kit and the SAR is RTL run through ngspice's d_cosim.
 The whole circuit calibrates itself at the four corners of the specification and under mismatch.
-The transconductor (gm_cell) is drawn by a klayout.db script and passes Magic DRC and netgen LVS;
-the filter configuration simulates its schematic with the drawn cell's extracted wiring as loads.
+The transconductor (gm_cell) is drawn by a klayout.db script and passes Magic DRC and netgen LVS.
+The CI simulates its schematic with the drawn cell's extracted wiring as loads; its extraction, with
+the fingers merged, goes into every instance through a -D set named in `signoff/gmc_filter.toml`.
 What is not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Block diagram
@@ -85,6 +86,7 @@ On a fresh machine of the project's kind, each of these does all the set-up it n
     make filter     # the main job: the filter bench at the typical corner, printing its figures
     make check      # the tests: pytest, then both signoff runs, then signoff/pending
     make gds        # gm_cell's layout, build/gds/gm_cell.gds, from tools/draw_gm_cell.py
+    make extracted  # its extraction (signoff extract) with the fingers merged by tools/merge_fingers.py
     make plots      # the layout's picture, doc/plots/gm_cell_layout.png
 
 `bash .ci/run` runs `make check` and prints its own run time. `make filter` runs reset, calibration, offset window and the
@@ -103,5 +105,5 @@ A single design bench runs with `signoff sim signoff/gmc_filter.toml BENCH --cor
 | `gmcmeas/` | reads ngspice raw files and measures -3 dB frequency, HD3 by FFT, offset, spread, noise; `python3 -m gmcmeas filter` is the filter bench's post step |
 | `tests/` | pytest cases; `faults/`: the planted faults (a circuit one and a layout one) that the sign-off's fault check applies to a copy |
 | `signoff/` | `gmc_filter.toml` (kind models), `gm_cell.toml` (kind analog: the drawn cell), the locked `gmc_filter.limits.toml`, `pending` |
-| `tools/` | `draw_gm_cell.py` (the layout), `plot_gm_cell_layout.py` (its picture), the DAC's netlist writer, `crossings.toml` (block benches at the crossings of the ranges, outside CI), the set-up script |
+| `tools/` | `draw_gm_cell.py` (the layout), `plot_gm_cell_layout.py` (its picture), `merge_fingers.py` (the extraction that the filter can simulate), the DAC's netlist writer, `crossings.toml` (block benches at the crossings of the ranges, outside CI), the set-up script |
 | `doc/` | `design_review.rst` (every review finding and how it is handled), `design_notes.rst` (failures met, with cause and fix), `plots/` |
