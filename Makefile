@@ -8,7 +8,8 @@
 #   make signoff  the whole sign-off run (minutes; its last line is the verdict)
 #   make check    what CI runs: test, signoff, then the open items of signoff/pending
 #   make gds      the transconductor's layout (build/gds/gm_cell.gds) from tools/draw_gm_cell.py
-#   make extracted  its extraction (signoff extract) with the fingers merged, which the filter simulates
+#   make extracted  its extraction (signoff extract) with the fingers merged, for the -D set of
+#                 signoff/gmc_filter.toml
 #   make plots    the layout's picture (doc/plots/gm_cell_layout.png)
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

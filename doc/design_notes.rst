@@ -47,7 +47,9 @@ sample 12 at tt decided its bit-3 trial high for -1.93 mV at the comparator's in
 code 23 (0.944 MHz), while the other 29 samples and the four corners decided every trial right.
 The same sample's deck, run up to that trial with gear integration, decides it low. So the
 preamplifier does not make the trapezoidal steps safe in every sample; gear integration costs
-twice the time points. Open, listed in signoff/pending.
+twice the time points. In the CI of commit 4ada175, after the common-mode loop's compensation
+changed, all 30 samples decided every trial right, sample 12 included (code 28, 1.0102 MHz). The
+case no longer shows, but it is not ruled out, so it stays listed in signoff/pending.
 
 **The filter bench is slow.** Newton takes about 5.3 iterations a time point and the clock
 brings about 77 time points a cycle. Without the clock the same circuit needs 319 points in 3 us

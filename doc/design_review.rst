@@ -18,9 +18,9 @@ otherwise.
 
 A figure names the run that made it. ``sim BENCH C`` stands for
 ``signoff sim signoff/gmc_filter.toml BENCH --corner C --samples 0`` on the tree of the commit
-named, ``sim BENCH tt x30`` for the same with ``--samples 30``, and "the CI rehearsal" for
-``bash .ci/run`` on a clean clone of the commit named in the README's results. "Four corners"
-means tt, ss_cold, ss_hot and ff_cold.
+named, ``sim BENCH tt x30`` for the same with ``--samples 30``, and "the CI rehearsal" or "the
+CI" for ``bash .ci/run`` on a clean clone of the commit named. "Four corners" means tt, ss_cold,
+ss_hot and ff_cold.
 
 2. Review of the plan
 =====================
@@ -168,8 +168,10 @@ The first cut was reviewed on its landed netlists with short benches.
        every decision that disagrees with the sign of the comparator's input (cmp_wrong).
      - row cmp_wrong 0 at the four corners, trapezoidal steps (CI rehearsal, commit ae56bce);
        ss_cold froze on code 45, 0.989 MHz. Mismatch sample 12 at tt decided one trial wrong
-       (-1.93 mV), which gear integration decides right.
-     - met at the corners; the sample is open: ``latch_flip_under_mismatch`` in signoff/pending
+       (-1.93 mV), which gear integration decides right. In the CI of commit 4ada175 all 30
+       samples decided every trial right.
+     - met at the corners; the risk under mismatch stays open: ``latch_flip_under_mismatch`` in
+       signoff/pending
    * - F2 Cell-to-cell G mismatch alone breaks the spread row
      - high
      - Degenerated pfet_01v8 fold reference and sources, 512 um^2 I1 sinks, no PMOS output

@@ -33,38 +33,41 @@ The figures below come from these runs, all on one thread an ngspice run:
 
 | Run | What was run |
 |---|---|
-| CI rehearsal | `bash .ci/run` on a clean clone of commit ae56bce (the same circuits and benches as this commit): SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter with only the five rows of the parts not built yet open, in 84 min 45 s on 8 cores; figures from its `spec/values.csv` and run folders |
-| layout run | `signoff run signoff/gm_cell.toml` at commit ae56bce |
+| CI run | `bash .ci/run` on a clean clone of commit 4ada175 (the same circuits and benches as this commit), with HOME empty: SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter with only the five rows of the parts not built yet open, in 79 min 59 s on 8 cores; figures from its `spec/values.csv` and run folders |
+| extraction runs | `signoff sim signoff/gmc_filter.toml BENCH` with the -D set of `signoff/gmc_filter.toml`, which puts gm_cell's extraction (fingers merged) into every instance, at commit fc58ea1 |
 
-Every filter figure is taken on the schematics, with gm_cell's wiring taken from its own extraction
-as estimated loads (see `extracted_cell_in_filter` in `signoff/pending`).
+The CI takes every filter figure on the schematics, with gm_cell's wiring from its own extraction as
+estimated loads (see `extracted_cell_in_filter` in `signoff/pending`). The extraction runs give
+the drawn cell's figures in the column "extracted".
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run | Status |
-|---|---|---|---|---|---|---|---|
-| f3db, MHz after calibration (code) | 0.96 to 1.04 | 1.0158 (29) | 0.9889 (45) | 1.0211 (52) | 1.0075 (9) | CI rehearsal | met |
-| done, cycles | <= 200 | 140 | 140 | 140 | 140 | CI rehearsal | met |
-| hd3, dBc | <= -35 (stretch -40) | -70.2 | -69.7 | -68.2 | -69.5 | CI rehearsal | met, stretch met |
-| noise at 100 kHz, nV/rtHz | <= 500 (stretch 250) | 224.9 | | | | CI rehearsal | met, stretch met |
-| power, mW | <= 6 | 3.76 | | | | CI rehearsal | met |
-| cmp_wrong, decisions / strobes | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | CI rehearsal | met |
-| spread, sigma/mean of f3db | <= 2% | 1.83% over 30 samples (f3db 0.9445 to 1.0471 MHz, codes 23 to 31; sample 12 froze on code 23 after a wrong decision, listed as latch_flip_under_mismatch) | | | | CI rehearsal | met |
-| offset, sigma of vos | <= 15 mV | 6.83 mV over 30 samples (-18.89 to 13.45 mV) | | | | CI rehearsal | met |
-| pm, degrees | >= 50 | 69.2 | 79.4 | 77.0 | 62.2 | CI rehearsal | met |
-| cmfb_pm, degrees | >= 50 | 58.8 | 60.9 | 59.9 | 51.3 | CI rehearsal | met |
-| bias_pm, degrees | >= 50 | 60.3 | 51.9 | 64.2 | 54.2 | CI rehearsal | met |
-| startup, us | <= 4 | 2.73 | 3.63 | 2.77 | 2.21 | CI rehearsal | met |
-| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.59% over 30 samples | | | | CI rehearsal | met |
-| gm_offset, sigma a cell | <= 8 mV | 5.01 mV over 30 samples | | | | CI rehearsal | met |
-| cmp_offset, sigma | <= 0.144 mV | 0.062 mV over 30 samples | | | | CI rehearsal | met |
-| sc_switch_err, % | within +-0.2 | 0.075 | 0.005 | 0.002 | 0.153 | CI rehearsal | met |
-| gm_cell DRC, LVS | 0 errors, match | 0 and 0 errors (KLayout, Magic), LVS match, 54,850 um^2 | | | | layout run | met |
-| model, sar, flow_* | | not built | | | | | open |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run | Extracted (extraction runs) | Status |
+|---|---|---|---|---|---|---|---|---|
+| f3db, MHz after calibration (code) | 0.96 to 1.04 | 1.0158 (29) | 0.9889 (45) | 1.0211 (52) | 1.0075 (9) | CI run | 1.0126 (29) at tt | met |
+| done, cycles | <= 200 | 140 | 140 | 140 | 140 | CI run | 140 at tt | met |
+| hd3, dBc | <= -35 (stretch -40) | -70.1 | -69.7 | -68.1 | -69.5 | CI run | -69.7 at tt | met, stretch met |
+| noise at 100 kHz, nV/rtHz | <= 500 (stretch 250) | 224.9 | | | | CI run | 225.1 | met, stretch met |
+| power, mW | <= 6 | 3.76 | | | | CI run | 3.75 | met |
+| cmp_wrong, decisions / strobes | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | CI run | 0 / 6 at tt | met |
+| spread, sigma/mean of f3db | <= 2% | 1.28% over 30 samples (f3db 0.9887 to 1.0471 MHz, codes 27 to 31, every sample 0 wrong decisions) | | | | CI run | not run | met |
+| offset, sigma of vos | <= 15 mV | 6.82 mV over 30 samples (-18.89 to 13.45 mV) | | | | CI run | not run | met |
+| pm, degrees | >= 50 | 69.2 | 79.4 | 77.0 | 62.2 | CI run | 60.7 to 75.0 | met |
+| cmfb_pm, degrees | >= 50 | 65.1 | 69.8 | 65.3 | 61.3 | CI run | 52.0 to 62.3 | met |
+| bias_pm, degrees | >= 50 | 60.3 | 51.9 | 64.2 | 54.2 | CI run | | met |
+| startup, us | <= 4 | 2.73 | 3.63 | 2.77 | 2.21 | CI run | | met |
+| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.59% over 30 samples | | | | CI run | not run | met |
+| gm_offset, sigma a cell | <= 8 mV | 5.01 mV over 30 samples | | | | CI run | not run | met |
+| cmp_offset, sigma | <= 0.144 mV | 0.062 mV over 30 samples | | | | CI run | | met |
+| rounding at codes 0, 28, 63, LSB | 0.45 to 0.55 | 0.5000 | 0.5007 | 0.5004 | 0.4995 | CI run | | met |
+| sc_switch_err, % | within +-0.2 | 0.075 | 0.005 | 0.002 | 0.153 | CI run | | met |
+| gm_cell DRC, LVS | 0 errors, match | 0 and 0 errors (KLayout, Magic), LVS match, 54,850 um^2 | | | | CI run | | met |
+| model, sar, flow_* | | not built | | | | | | open |
 
-On the extraction of the drawn cell (the filter configuration with gm_cell's layout, commit 21c2953)
-the V-to-I loops keep 60.8 to 75.2 degrees at the four corners. At tt the exhaustive ovr_code sweep
-puts code 28 nearest 1.00 MHz (1.0034 MHz, neighbours 0.9899 and 1.0161; code_sweep at tt, commit
-ae56bce), one below the frozen code (open item `frozen_code_vs_sweep`). The code read at the
-operating point before .ac equals the frozen code at every corner (CI rehearsal).
+The ranges in the column "extracted" span the four corners. The exhaustive ovr_code sweep takes about
+3.5 minutes a code. .ac at the frozen code and its neighbours finds the code nearest 1.00 MHz at
+ff_cold only. The master is one code high at tt (28 gives 1.0034 MHz), one low at ss_cold (46 gives
+0.9995) and two high at ss_hot (50 gives 1.0021), which is the open item `frozen_code_vs_sweep`
+(scratch cuts of the code_sweep deck, commit fc58ea1). The code read at the operating point before
+.ac equals the frozen code at every corner (CI run).
 
 ## Tools the project needs
 
