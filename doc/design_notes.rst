@@ -166,6 +166,17 @@ with the set, commit fc58ea1).
 rule, so the fold sources are drawn as 16 fingers, the output sources as 5 and the fold
 reference as 4. The schematic carries the drawn counts.
 
+**The master sits off the filter by -1 to +2 codes.** .ac at each frozen code and its
+neighbours puts the code nearest 1.00 MHz one below the frozen code at tt, one above at ss_cold
+and two below at ss_hot; ff_cold agrees (scratch cuts of the code_sweep deck at the four corners,
+commit fc58ea1). Two causes are ruled out or sized. First, the replica's ratio: G_cell/G_rep is
+3.996 to 3.998 at the four corners, at Itune = 20 uA and ib = 10 uA (scratch deck of gm_cell and
+gm_rep from the netlists of the CI of commit 4ada175). Second, the kit's MIM model adds dw =
+0.15 um to each side of a plate (0.245 um with high caps, 0.055 um with low). The switched caps
+Cg (32.66 um) and the ladder caps (39.77 to 43.69 um) were sized without it, so Cg reads 0.93%
+above its design and the ladder caps 0.69 to 0.76%. That puts the master's target about 0.2%
+above the filter's need, far short of the 1 to 2% seen. The cause is not found yet.
+
 **Comparator offset (S3).** A two-stage preamplifier with its offset stored on 200 fF coupling
 caps, auto-zeroed by cds's island reset, sits in front of the latch: 0.062 mV sigma over 30
 samples against 3.68 mV for the bare latch (``sim strongarm`` with 30 samples at tt, commit
