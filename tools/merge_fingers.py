@@ -17,7 +17,7 @@ def merge(lines):
     out = []
     for line in lines:
         fields = line.split()
-        fet = line.startswith("X") and any("fet_" in f for f in fields)
+        fet = line.startswith("X") and len(fields) > 5 and "fet_" in fields[5]
         if not fet:
             out.append(line.rstrip("\n"))
             continue
