@@ -1,8 +1,9 @@
 filter: calibration from reset, offset, HD3 and power in one transient; .ac and .noise at the frozen code
-* The specification's "How each figure is taken"; the post step (python3 -m gmcmeas filter) reads
-* the raw files written here. After the transient the deck is reloaded with lin_run = 1 and
-* frozen_code = the code frozen at done (alterparam and reset); d_cosim holds the SAR's outputs
-* low at an operating point, so the DAC takes ovr_code (R6).
+*-------------------------------------------------------------------
+* filter.sp  whole filter from reset to frozen code
+*-------------------------------------------------------------------
+* d_cosim holds the SAR's outputs low at an operating point, so .ac and .noise reach the frozen code
+* through ovr_en and ovr_code after a reset with lin_run = 1 (R6).
 .include levels/ladder.sp
 .include levels/master.sp
 .include levels/gmc_core.sp

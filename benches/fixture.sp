@@ -1,8 +1,8 @@
-* fixture: the specification's set-up around gmc_core, shared by the filter bench and the code
-* sweep: 2 kohm source in each input leg, 2 pF on each output, one differential source vd split
-* +-1/2 (R11) that serves the sine, .ac and .noise. ovr_en and ovr_code come from DC sources:
-* low while lin_run = 0; with lin_run = 1, ovr_en is high and ovr_code = frozen_code, through the
-* transistor-level override mux (R6).
+*-------------------------------------------------------------------
+* fixture.sp  sources and loads around gmc_core
+*-------------------------------------------------------------------
+* One differential source vd, split +-1/2 into the 2 kohm legs, serves the sine, .ac and .noise
+* (R11). With lin_run = 1 the override mux takes frozen_code from DC sources (R6).
 .param lin_run = 0 frozen_code = 0
 .func codebit(cc, kk) {floor(cc/2**kk) - 2*floor(cc/2**(kk+1))}
 Vdd vdd 0 {vdd}

@@ -1,9 +1,9 @@
 vi_loop: phase margin of both V-to-I loops of gm_cell at codes 0 and 63 and at the replica point
-* Each half is a unity-feedback follower from its input to M1's source, so its loop gain comes from
-* labelled nets: H = v(sp)/v(inp) with one input driven by AC and the other AC-grounded, and
-* T = H/(1 - H). Instances: X0 (code 0, Itune 12.1 uA), X63 (code 63, 30.1 uA), XR0/XR63 (replica,
-* rk = 4, v_d = +50 mV DC, codes 0 and 63), XT (rk = 1, Itune 20 uA: G and its excess phase at 1 MHz).
-* ib: ideal 10 uA; outputs held at 0.9 V by 0 V sources; CM trim gates held at a fixed 0.7 V.
+*-------------------------------------------------------------------
+* vi_loop.sp  phase margin of the V-to-I loops
+*-------------------------------------------------------------------
+* Each half is a unity-feedback follower from its input to M1's source, so the loop gain comes from
+* labelled nets that survive extraction: T = H/(1 - H) with H = v(sp)/v(inp).
 Vdd vdd 0 {vdd}
 Vref vref 0 0.9
 Vcm  vc 0 0.9

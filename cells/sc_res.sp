@@ -1,8 +1,7 @@
-* sc_res: switched-capacitor resistor loading the replica's out1 pair, R_sc = 1/G_rep.
-* Ports: vdd vss vref outp outn capp capn phi1 phi1b phi2 phi2b
-*   outp, outn: the SC node (replica out1p/out1n), carries the hold cap
-*   capp, capn: capacitor side of the phi1 switches, where cds samples v_out (review case 2)
-*   phi1/phi1b, phi2/phi2b: non-overlapping phases from clkgen
+*-------------------------------------------------------------------
+* sc_res.sp  switched-capacitor resistor of the calibration master
+*-------------------------------------------------------------------
+* cds samples v_out on capp and capn, the capacitor side of the phi1 switches (review case 2).
 * Each side is its own SC resistor to vref: Cg (top plate) goes to the node in phi1 and to
 * vref in phi2, so R_se = 1/(f Cg) per side and R_sc = 2/(f Cg) differential. With
 * Cg + C1 (mean) = 2 C_sc = 2.513 pF, R_sc = 1/(f C_sc) = 79.6 kohm at 10 MHz (C_sc = 1.2566 pF = C_d1/6.366).

@@ -1,20 +1,7 @@
-"""Post step of the filter bench: reads the raw files the deck wrote and prints its figures.
-
-Files in the run folder (written by benches/filter.sp):
-  filter_tran.raw   reset, calibration, offset window and the 200 kHz sine, in one transient
-  filter_ac.raw     .ac at the frozen code (ovr_en and ovr_code from DC sources), source vd ac = 1
-  filter_noise.raw  .noise at the frozen code, one differential source vd (its noise1 plot)
-Figures (the specification's "How each figure is taken"):
-  done_cycles  rising clock edges from the release of reset to the rise of done
-  vos_mv       mean differential output over 2 us after done, inputs at 0.9 V through their sources
-  hd3_dbc      HD3 of the differential output, 200 mVpp differential at 200 kHz, whole periods
-  power_mw     mean supply power over the HD3 window (after done, signal applied)
-  decisions    comparator strobes from the release of reset to done
-  cmp_wrong    of those, decisions that disagree with the sign of v(cmpp)-v(cmpn) by more than 1 mV
-  f3db_mhz     -3.01 dB frequency below |H| at 10 kHz
-  gain_db      |H| at 10 kHz (the ladder's DC gain is 1: R7)
-  vn_nv        input-referred noise density at 100 kHz
-"""
+# -------------------------------------------------------------------
+# filter.py  post step of the filter bench
+# -------------------------------------------------------------------
+# Reads filter_tran.raw, filter_ac.raw and filter_noise.raw from the run folder.
 from __future__ import annotations
 
 import os

@@ -1,13 +1,6 @@
-"""The specification's figures, from arrays (section "How each figure is taken").
-
-f3db        frequency where |H| is 3.01 dB below |H| at 10 kHz (log-frequency interpolation)
-hd3_dbc     third harmonic against the fundamental, by FFT over whole periods
-window_mean time-weighted mean over a window (offset, power)
-rising_edges rising crossings of a threshold in a window (done_cycles)
-spread      sigma over mean of a set of figures
-wrong_decisions  latch decisions that disagree with the sign of the latch's input
-input_referred_noise  output noise density over |H| from the one differential source, at a frequency
-"""
+# -------------------------------------------------------------------
+# measure.py  the specification's figures from arrays
+# -------------------------------------------------------------------
 from __future__ import annotations
 
 import numpy as np

@@ -1,11 +1,7 @@
-"""Reader of ngspice raw files.
-
-A raw file holds one or more plots. Each plot has a header (Title, Date, Plotname, Flags,
-No. Variables, No. Points, Variables) and then either 'Binary:' (little-endian doubles, point by
-point, two per value when the plot is complex) or 'Values:' (ASCII, one value a line, the point
-index before the first). Anything else is an error that names the file: a garbled, truncated or
-empty file never yields numbers.
-"""
+# -------------------------------------------------------------------
+# raw.py  reader of ngspice raw files
+# -------------------------------------------------------------------
+# A garbled, truncated or empty file raises RawFileError naming the file, never numbers.
 from __future__ import annotations
 
 from dataclasses import dataclass, field

@@ -1,8 +1,7 @@
-* gmc_core: the analog top of the IP (architecture, "Block diagram" and "Pins of the IP").
-* The SAR is logic outside this subcircuit (rtl/sar.sv); its pins here are sar0..5, pol, smp
-* (from the SAR) and cmp (to it); done (from the SAR) stops the master's clock once the code is
-* frozen. code0..5 is the code the DAC is using (the override mux output).
-* Ports: vdd vss vref inp inn outp outn clk ovr_en ovr0..5 sar0..5 pol smp done cmp code0..5
+*-------------------------------------------------------------------
+* gmc_core.sp  analog top of the filter IP
+*-------------------------------------------------------------------
+* The SAR (rtl/sar.sv) is outside; done stops the master's clock once the code is frozen.
 .subckt gmc_core vdd vss vref inp inn outp outn clk ovr_en
 + ovr0 ovr1 ovr2 ovr3 ovr4 ovr5 sar0 sar1 sar2 sar3 sar4 sar5 pol smp done cmp
 + code0 code1 code2 code3 code4 code5

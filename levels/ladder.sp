@@ -1,5 +1,7 @@
-* ladder: the third-order Butterworth leapfrog of four identical transconductors (architecture,
-* "The ladder"). Doubly terminated prototype C1 = 1, L2 = 2, C3 = 1:
+*-------------------------------------------------------------------
+* ladder.sp  third-order Butterworth leapfrog of four transconductors
+*-------------------------------------------------------------------
+* Doubly terminated prototype C1 = 1, L2 = 2, C3 = 1:
 *   cell  input  output 1            output 2
 *   D     vin    +G vin  -> n1       +G vin  -> n1   (D feeds n1 twice: DC gain 1)
 *   A     n1     +G v1   -> n2       -G v1   -> n1   (termination)
@@ -12,7 +14,6 @@
 * C_d1 = 8 pF, C_d2 = 16 pF, C_d3 = 8 pF of which 1 pF is the 2 pF-per-side load outside the IP,
 * so G = 2*pi*1 MHz*C_d1 = 50.3 uS. Each floating cap has its phase-lead resistors in series, half
 * each side (R1); the load's 1 pF has none.
-* Ports: vdd vss vref inp inn outp outn it1..it4 (Itune of D A B C) ib1..ib4 (10 uA biases)
 .subckt ladder vdd vss vref inp inn outp outn it1 it2 it3 it4 ib1 ib2 ib3 ib4
 XD vdd vss vref inp inn n1p n1n n1p n1n n1p n1n ctl1 ctl1 ctl1 it1 ib1 vdd gm_cell
 XA vdd vss vref n1p n1n n2p n2n n1n n1p n2p n2n ctl2 ctl2 ctl1 it2 ib2 vdd gm_cell

@@ -1,5 +1,6 @@
-* master: the calibration master, a level above the cells (never includes a listed cell).
-* Ports: vdd vss vref vcalp vcaln phi1 phi1b phi2 phi2b pol smp itune ib cmp
+*-------------------------------------------------------------------
+* master.sp  calibration master: replica, SC resistor, CDS, comparator
+*-------------------------------------------------------------------
 * The replica gm_rep (R1 four times larger, G_rep = G/4 = 12.57 uS at the
 * calibrated code) drives sc_res from out1; out2p, out2n and its sense pins are one node,
 * which its own CMFB holds at vref, so out1's sinks (cm1 = cmfb_ctl) track by matching and

@@ -1,11 +1,8 @@
-// sar: successive-approximation search of the 6-bit tuning code (architecture, "Tuning and calibration").
-// After reset it waits N_START cycles with the MSB trial applied, then tries each bit MSB first for
-// 2*HALF cycles: HALF with pol = 1 (+v_cal), HALF with pol = 0 (-v_cal); smp is high in the last cycle of
-// each half, when the master samples. At the edge that ends a bit the comparator's decision is read:
-// cmp = 1 means G_rep*R_sc > 1 (G too high), so the bit is cleared. Rounding to the nearest code comes
-// from the DAC: the replica's output is half an I_lsb below the filter's at every code, so this plain
-// search ends on the code nearest the target. After bit 0 the code freezes and done rises.
-// Reset is asynchronous: !rst_n or ovr_en (an override holds the search; its release calibrates again).
+// -------------------------------------------------------------------
+// sar.sv  successive-approximation search of the tuning code
+// -------------------------------------------------------------------
+// No rounding step: the replica's DAC output sits half an I_lsb below the filter's, so the plain
+// search already ends on the nearest code.
 `timescale 1ns/1ps
 module sar #(
     parameter int N_START = 32,  // cycles for bias, DAC and replica to settle after reset
@@ -26,6 +23,7 @@ module sar #(
     logic [2:0] bit_i;   // the bit under trial, 5 down to 0
     logic [5:0] res;     // bits decided so far
 
+    // an override holds the search; its release calibrates again
     assign arst_n = rst_n & ~ovr_en;
 
     always_ff @(posedge clk or negedge arst_n) begin
@@ -55,6 +53,7 @@ module sar #(
     end
 
     assign sar_code = done ? res : (res | (6'b000001 << bit_i));
+    // +v_cal in the first half of a trial, smp in the last cycle of each half
     assign pol      = waiting | done | (cnt < 8'(HALF));
     assign smp      = ~waiting & ~done & ((cnt == 8'(HALF - 1)) | (cnt == 8'(2 * HALF - 1)));
 endmodule

@@ -1,6 +1,7 @@
-// sar_cosim: the SAR as ngspice's d_cosim sees it, one input vector and one output vector.
-// din  = {cmp, ovr_en, rst_n, clk}
-// dout = {done, smp, pol, sar_code[5:0]}
+// -------------------------------------------------------------------
+// sar_cosim.sv  the SAR wrapped for ngspice's d_cosim
+// -------------------------------------------------------------------
+// d_cosim wants one input vector and one output vector.
 `timescale 1ns/1ps
 module sar_cosim (
     input  logic [3:0] din,

@@ -1,3 +1,6 @@
+# -------------------------------------------------------------------
+# conftest.py  shared pytest fixtures
+# -------------------------------------------------------------------
 import shutil
 import subprocess
 from pathlib import Path

@@ -1,5 +1,7 @@
-"""The planted-fault patches still apply to the product as it is now (the sign-off's fault check
-plants them in a copy; a patch that no longer applies would only show there, after a whole run)."""
+# -------------------------------------------------------------------
+# test_faults.py  planted-fault patches still apply
+# -------------------------------------------------------------------
+# A patch that no longer applies would otherwise show only after a whole sign-off run.
 import shutil
 import subprocess
 from pathlib import Path

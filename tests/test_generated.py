@@ -1,4 +1,6 @@
-"""Generated files equal what their generators write now."""
+# -------------------------------------------------------------------
+# test_generated.py  generated files match their generators
+# -------------------------------------------------------------------
 import subprocess
 import sys
 

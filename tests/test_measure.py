@@ -1,5 +1,6 @@
-"""Cases of the measurement package: a known RC response, a known tone pair, garbled raw files,
-and the noise bench's differential input referral (design review R11)."""
+# -------------------------------------------------------------------
+# test_measure.py  cases of the measurement package
+# -------------------------------------------------------------------
 import math
 import subprocess
 import sys

@@ -1,4 +1,6 @@
-"""Finger merging of an extracted netlist (tools/merge_fingers.py)."""
+# -------------------------------------------------------------------
+# test_merge_fingers.py  finger merging of an extracted netlist
+# -------------------------------------------------------------------
 import sys
 
 from conftest import ROOT

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# Set-up on a fresh machine of the project's kind: Debian packages that building the SAR's
-# d_cosim library needs, a check for the image's EDA tools, and the Python packages.
+# -------------------------------------------------------------------
+# setup.sh  packages that the build and the benches need
+# -------------------------------------------------------------------
 set -euo pipefail
 cd "$(dirname "$0")/.."
 missing=()

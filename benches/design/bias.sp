@@ -1,4 +1,7 @@
-* bias design bench: I_ref, output currents and compliance, v_cal taps, supply current, loop peaking, start-up
+bias design bench: reference current, loop margin and start-up
+*-------------------------------------------------------------------
+* bias.sp  reference current, loop margin and start-up
+*-------------------------------------------------------------------
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vref vref 0 dc 0.9 pwl(0 0 1u 0.9) ac 1
 * outputs into 0 V ammeters held at 0.7 V (gm_cell ib pins, DAC ibd pin sit around there)

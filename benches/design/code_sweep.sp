@@ -1,8 +1,7 @@
 code_sweep: the whole filter's -3 dB frequency at every ovr_code, and the code nearest 1.00 MHz (R3)
-* The exhaustive sweep that the filter bench's frozen code is held to: ovr_en high and ovr_code from
-* DC sources (lin_run = 1), the SAR's pins low, .ac at each of the 64 codes. Prints the code whose
-* f3db lies nearest 1.00 MHz (best_code), its f3db and its neighbours', and the ends of the range;
-* and the node common modes and CMFB controls at codes 0 and 63 (R4).
+*-------------------------------------------------------------------
+* code_sweep.sp  f3db of the whole filter at every code
+*-------------------------------------------------------------------
 .include levels/ladder.sp
 .include levels/master.sp
 .include levels/gmc_core.sp

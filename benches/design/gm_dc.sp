@@ -1,8 +1,8 @@
 gm_dc: gm_cell G, chord error at +/-50 mV, offset, supply current, noise, output conductance, node CM
-* XG: rk = 1, Itune = 20 uA, ib ideal 10 uA, inputs vref +/- v_d/2 from one source, outputs held at
-* 0.9 V by 0 V sources (output current measured there), CM trim gates at a fixed 0.75 V.
-* K1, K2, K4, K4S: the cell's own CMFB closing a node (outputs into a node pair that also drives
-* the cells' own inputs crossed, i.e. self-terminated integrators), with floating and grounded caps:
+*-------------------------------------------------------------------
+* gm_dc.sp  transconductor DC, noise and common-mode loop
+*-------------------------------------------------------------------
+* The K instances close the cell's own CMFB on a node of self-terminated integrators:
 *   K1  1 pair  (out1; out2 held), code 0,  16 pF floating + 2 pF grounded a side (slowest CM loop)
 *   K2  2 pairs (out1, out2),      code 63,  8 pF floating
 *   K4  4 pairs (two cells),       code 63,  8 pF floating (fastest CM loop)

@@ -1,4 +1,7 @@
-* itune_dac design bench: code sweep, half-LSB offset of orep, override mux, compliance, settling, matching
+itune_dac design bench: codes, replica offset, mux, compliance and settling
+*-------------------------------------------------------------------
+* itune_dac.sp  tuning DAC codes, replica offset and mux
+*-------------------------------------------------------------------
 Vdd vdd 0 {vdd}
 * ideal 10 uA into ibd (what bias sources)
 Iibd vdd ibd 10u

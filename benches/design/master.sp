@@ -2,16 +2,8 @@ master design bench: SC-node settling, strobes and decisions against the latch i
 *-------------------------------------------------------------------
 * master.sp  settling, strobe count and decision check
 *-------------------------------------------------------------------
-* Run 1 holds pol = 1 for 26 cycles with an Itune step of one MSB (32 I_lsb) at cycle 10,
-* then pol = 0 for 16 cycles. The SC node's capacitor side is read just after each phi1
-* falls; settle_cycles is the count of phi1 samples after a change until every later one
-* stays within 0.1% of the half's last sample, the worse of the code step and the polarity
-* change. The last samples of both halves give G_rep*R_sc and so the balance Itune.
-* Run 2 tries six bits with the SAR's timing (10 cycles a polarity) at Itune = the balance
-* times 1.3, 0.7, 1.06, 0.94, 1.025 and 0.975 (inputs of about +-14, +-2.9 and +-1.2 mV).
-* cmp_wrong counts bits where cmp, read 1 ns before the SAR's edge, disagrees with the sign
-* of v(cmpp)-v(cmpn) at the strobe by more than 1 mV. strobes counts every rise of strobe
-* through vdd/4 in run 2 (exactly one a bit is right).
+* settle_cycles counts phi1 samples after a one-MSB Itune step or a polarity change until every
+* later one stays within 0.1% of the half's last sample.
 .include levels/master.sp
 .param mode=0 i_a=16.57u i_b=25.71u i_bal=20u
 Vdd   vdd   0 {vdd}

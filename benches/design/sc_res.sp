@@ -1,4 +1,7 @@
-* sc_res design bench: R_sc against 1/(f*C_sc) with a DC current into the SC node.
+sc_res design bench: R_sc against 1/(f*C_sc)
+*-------------------------------------------------------------------
+* sc_res.sp  SC resistance against 1/(f*C_sc)
+*-------------------------------------------------------------------
 * i = 0.628 uA differential (G_rep * v_cal = 12.57 uS * 50 mV) out of the replica's out1p
 * and into out1n, 10 MHz from clkgen, cds on the cap nodes as in the master (its C1 is
 * part of the switched capacitance: whole with its island held, pol = 1, in series with C2
