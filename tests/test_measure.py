@@ -23,6 +23,12 @@ def test_rc_analytic():
     assert f3db(f, h) == pytest.approx(1 / (2 * math.pi * R * C), rel=2e-3)
 
 
+def test_rc_case_file():
+    ac = read_raw(CASES / "rc_ac.raw")[0]
+    fc = f3db(ac["frequency"].real, ac["v(out)"])
+    assert fc == pytest.approx(1 / (2 * math.pi * 10e3 * 16e-12), rel=5e-3)
+
+
 def test_rc_through_ngspice_raw(ngspice):
     d = ngspice(f"""rc low-pass
 V1 in 0 dc 0 ac 1
@@ -68,39 +74,15 @@ def test_window_mean_and_edges():
     assert rising_edges(t, clk, 0.9, 0, 1e-6) == 10
 
 
+CASES = ROOT / "tests/cases"
+
+
 @pytest.mark.parametrize("damage", ["empty", "truncated", "garbled_header", "garbled_values",
                                     "not_a_number"])
-def test_garbled_raw(ngspice, damage):
-    d = ngspice("""rc for damage
-V1 in 0 dc 0 ac 1
-R1 in out 10k
-C1 out 0 16p
-.control
-set filetype=binary
-ac dec 10 1k 10Meg
-write good.raw v(out)
-set filetype=ascii
-write good_ascii.raw v(out)
-.endc
-.end
-""")
-    good = (d / "good.raw").read_bytes()
-    bad = d / "bad.raw"
-    if damage == "empty":
-        bad.write_bytes(b"")
-    elif damage == "truncated":
-        bad.write_bytes(good[: len(good) - 100])
-    elif damage == "garbled_header":
-        bad.write_bytes(good.replace(b"No. Points:", b"No. Pxints:"))
-    elif damage == "garbled_values":
-        txt = (d / "good_ascii.raw").read_bytes()
-        bad.write_bytes(txt.replace(b"\t1\t", b"\t1\tx", 1).replace(b"\n1\t", b"\n1\tzz", 1))
-    else:
-        txt = (d / "good_ascii.raw").read_text()
-        head, _, vals = txt.partition("Values:\n")
-        lines = vals.splitlines()
-        lines[1] = "\tnan,nan"
-        bad.write_text(head + "Values:\n" + "\n".join(lines) + "\n")
+def test_garbled_raw(tmp_path, damage):
+    d = tmp_path
+    bad = CASES / f"{damage}.raw"
+    assert bad.is_file(), f"missing case {bad}"
     with pytest.raises(RawFileError) as e:
         read_raw(bad)
     assert str(bad) in str(e.value)
