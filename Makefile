@@ -10,7 +10,8 @@
 #   make gds      the transconductor's layout (build/gds/gm_cell.gds) from tools/draw_gm_cell.py
 #   make extracted  its extraction (signoff extract) with the fingers merged, for the -D set of
 #                 signoff/gmc_filter.toml
-#   make plots    the layout's picture (doc/plots/gm_cell_layout.png)
+#   make plots    the datasheet's plots in doc/plots: the layout, and the filter's curves from a
+#                 filter run at tt (FILTER_RUN)
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RTL      := rtl/sar.sv rtl/sar_cosim.sv
@@ -36,10 +37,18 @@ build/extracted/gm_cell_merged.spice: build/gds/gm_cell.gds tools/merge_fingers.
 	signoff extract signoff/gm_cell.toml gm_cell
 	$(PYTHON) tools/merge_fingers.py build/extracted/gm_cell.spice $@
 
-plots: doc/plots/gm_cell_layout.png
+# The filter's plots come from a filter run at tt: by default the one that `make signoff` or CI
+# leaves; PLOT_SOURCE names that run in each plot's footer.
+FILTER_RUN  ?= build/signoff/gmc_filter/spec/filter/tt
+PLOT_SOURCE ?= filter bench, tt, schematic ($(FILTER_RUN))
+
+plots: doc/plots/gm_cell_layout.png filter-plots
 
 doc/plots/gm_cell_layout.png: build/gds/gm_cell.gds tools/plot_gm_cell_layout.py
 	$(KLAYOUT_PYTHON) tools/plot_gm_cell_layout.py
+
+filter-plots:
+	$(PYTHON) tools/plot_filter.py $(FILTER_RUN) doc/plots "$(PLOT_SOURCE)"
 
 setup:
 	bash tools/setup.sh
@@ -60,4 +69,4 @@ check: setup test all
 	echo "== signoff/pending: the rows and parts not met or not built yet"; \
 	cat signoff/pending; exit $$status
 
-.PHONY: all gds extracted plots setup test filter signoff check
+.PHONY: all gds extracted plots filter-plots setup test filter signoff check
