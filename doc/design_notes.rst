@@ -286,6 +286,10 @@ The results are in the table below.
      - 21c2953
      - offset without mismatch -0.003 (x_ss_cold_nom), -0.202 (x_ff_hot_lowv), +0.002
        (x_ss_rc_low) and -1.320 mV (x_ff_rc_high): listed in signoff/pending
+   * - strongarm
+     - after 2e41dd0
+     - with lvt n switches in stage 2's auto-zero: offset without mismatch 0.002, 0.0002, 0.002
+       and -0.044 mV; at the four corners -0.006 to 0.002 mV: met
    * - master
      - 21c2953
      - 6 strobes, 0 wrong decisions, settling in 8 cycles, phi1-phi2 gap 5.1 to 11.5 ns: met
@@ -301,9 +305,17 @@ The results are in the table below.
      - cmfb_pm 56.13 to 67.36 degrees on the schematic and 52.72 to 58.70 on the extraction,
        after the new PI compensation: met
 
-The comparator's offset at the hot fast crossings is not seen at the four corners (0.03 mV or
-less): it grows with leakage, which points at the auto-zero switches over the 0.9 us hold. It is
-not mended yet, and it is listed. The common-mode loop's margin at ss with low passives, 0.23
+**The comparator's offset at the hot fast crossings** was not seen at the four corners (0.03 mV
+or less). Without the bench's 30 mV island drops (phi2 resetting the cap nodes) the offset at
+x_ff_rc_high fell to 0.04 mV, so the drops were the cause, not the hold. Each drop drove the
+second stage's coupling node b2p 0.53 V below vref, where the native n switch of the auto-zero,
+its gate at 0 V, conducted at ff and 85 C. b2p ended 108 mV above b2n at zero input, 1.32 mV at
+the comparator's inputs (scratch copies of the strongarm bench's deck at x_ff_rc_high). Stage 2's
+n switches are now nfet_01v8_lvt, which stays off there, and the lvt p switch still closes the
+auto-zero at ss_cold. The offset is now -0.044 mV at x_ff_rc_high (``sim strongarm`` through
+tools/crossings.toml at the four crossings and at the four corners, tree after commit 2e41dd0),
+and its sigma over 30 samples at tt fell from 0.062 to 0.047 mV (``sim strongarm tt x30``, the
+same tree). The common-mode loop's margin at ss with low passives, 0.23
 degree under its row at first, was mended with the compensation for the drawn cell (section 2).
 The filter bench was not run at the crossings.
 
