@@ -2,6 +2,7 @@
 #   make          the SAR for ngspice's d_cosim (build/sar_cosim.so, named by decks through $ROOT):
 #                 Verilator's library, built by ngspice's vlnggen script. Icarus's libvvp can't run
 #                 a second analysis in one deck (the filter bench's .op/.ac/.noise after its transient).
+#                 Also the Verilog-A models (build/gmc_cell.osdi, build/gmc_master.osdi) by OpenVAF.
 #   make setup    Debian and Python packages (tools/setup.sh); filter and check run it first
 #   make filter   the main job: the filter bench at the typical corner, printing its figures
 #   make test     the measurement package's pytest cases
@@ -15,7 +16,13 @@ PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RTL      := rtl/sar.sv rtl/sar_cosim.sv
 
-all: build/sar_cosim.so build/gds/gm_cell.gds build/extracted/gm_cell_merged.spice
+OSDI     := build/gmc_cell.osdi build/gmc_master.osdi
+
+all: build/sar_cosim.so build/gds/gm_cell.gds build/extracted/gm_cell_merged.spice $(OSDI)
+
+build/%.osdi: models/%.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # vlnggen names its library after a source ending in .v; with .sv sources it writes '.so'
 build/sar_cosim.so: $(RTL)
