@@ -12,6 +12,8 @@
 #   make extracted  its extraction (signoff extract) with the fingers merged, for the -D set of
 #                 signoff/gmc_filter.toml
 #   make plots    the layout's picture (doc/plots/gm_cell_layout.png)
+#   make sweeps   the model's f3db at all 64 codes and the master model's code against f_clk
+#                 (9 to 11 MHz), fitted at each corner: build/model_sweep/*.csv (not in CI)
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RTL      := rtl/sar.sv rtl/sar_cosim.sv
@@ -48,6 +50,16 @@ plots: doc/plots/gm_cell_layout.png
 doc/plots/gm_cell_layout.png: build/gds/gm_cell.gds tools/plot_gm_cell_layout.py
 	$(KLAYOUT_PYTHON) tools/plot_gm_cell_layout.py
 
+CORNERS := tt ss_cold ss_hot ff_cold
+
+sweeps: all
+	rm -rf build/model_sweep
+	for c in $(CORNERS); do \
+	  signoff sim signoff/gmc_filter.toml model_sweep --corner $$c --samples 0 \
+	    --out build/signoff/model_sweep_$$c || exit 1; \
+	done
+	head -n 100 build/model_sweep/*.csv
+
 setup:
 	bash tools/setup.sh
 
@@ -67,4 +79,4 @@ check: setup test all
 	echo "== signoff/pending: the rows and parts not met or not built yet"; \
 	cat signoff/pending; exit $$status
 
-.PHONY: all gds extracted plots setup test filter signoff check
+.PHONY: all gds extracted plots sweeps setup test filter signoff check

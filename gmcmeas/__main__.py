@@ -1,14 +1,18 @@
-"""Command line: python3 -m gmcmeas filter [RUN_FOLDER]  (default: $SIGNOFF_DIR)."""
+"""Command line: python3 -m gmcmeas filter [RUN_FOLDER]  (default: $SIGNOFF_DIR)
+              python3 -m gmcmeas model [--sweep FOLDER]  (signoff's command bench)"""
 import sys
 
 from . import filter as filter_post
+from . import model as model_bench
 
 
 def main() -> int:
-    if len(sys.argv) < 2 or sys.argv[1] != "filter":
-        print("usage: python3 -m gmcmeas filter [RUN_FOLDER]", file=sys.stderr)
-        return 2
-    return filter_post.main(sys.argv[2:])
+    if len(sys.argv) >= 2 and sys.argv[1] == "filter":
+        return filter_post.main(sys.argv[2:])
+    if len(sys.argv) >= 2 and sys.argv[1] == "model":
+        return model_bench.main(sys.argv[2:])
+    print("usage: python3 -m gmcmeas filter [RUN_FOLDER] | model [--sweep FOLDER]", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

@@ -7,12 +7,13 @@ pre_osdi $ROOT/build/gmc_cell.osdi
 .endc
 
 .subckt filter_model vdd vss vref inp inn outp outn code0 code1 code2 code3 code4 code5
-+ i_lsb=0.2857e-6 i_g=20e-6 r1=19.9e3 f_p0=20e6 f_p1=0 i_ref=20e-6
++ i_lsb=0.2857e-6 i_g=20e-6 r1=19.9e3 i_k=1 tau_x0=7e-9 tau_x1=0 i_ref=20e-6
 + g_o0=30e-9 g_o1=0 c_o=50e-15 c_in=20e-15 g_sns=0.25e-6 c_sns=0.625e-12
 + c_scale=1 r_scale=1
 
-.model gmc_cell_va gmc_cell i_lsb={i_lsb} i_base=42.5 i_g={i_g} r1={r1} f_p0={f_p0} f_p1={f_p1}
-+ i_ref={i_ref} g_o0={g_o0} g_o1={g_o1} c_o={c_o} c_in={c_in} g_sns={g_sns} c_sns={c_sns}
+.model gmc_cell_va gmc_cell i_lsb={i_lsb} i_base=42.5 i_g={i_g} r1={r1} i_k={i_k} i_ref={i_ref}
++ tau_x0={tau_x0} tau_x1={tau_x1} g_o0={g_o0} g_o1={g_o1} c_o={c_o} c_in={c_in}
++ g_sns={g_sns} c_sns={c_sns}
 
 * cells D A B C
 ND vdd vss vref inp  inn  n1p  n1n  n1p  n1n  n1p  n1n  code0 code1 code2 code3 code4 code5 gmc_cell_va

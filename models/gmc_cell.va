@@ -1,7 +1,6 @@
 //-------------------------------------------------------------------
 // gmc_cell.va  tunable transconductor model, dual outputs
 //-------------------------------------------------------------------
-`include "constants.vams"
 `include "disciplines.vams"
 
 module gmc_cell(vdd, vss, vref, inp, inn, out1p, out1n, out2p, out2n, snsp, snsn,
@@ -17,9 +16,10 @@ module gmc_cell(vdd, vss, vref, inp, inn, out1p, out1n, out2p, out2n, snsp, snsn
   parameter real i_base  = 42.5;                     // Itune at code 0, in I_lsb
   parameter real i_g     = 20e-6     from (0:inf);   // A, gain-cell input bias
   parameter real r1      = 19.9e3    from (0:inf);   // ohm
-  // excess phase: a real pole whose frequency follows Itune
-  parameter real f_p0    = 20e6      from (0:inf);   // Hz at Itune = i_ref
-  parameter real f_p1    = 0;                        // Hz per unit of Itune/i_ref - 1
+  parameter real i_k     = 1         exclude 0;      // A, gain-cell compression
+  // excess phase: a real pole of time constant tau_x0 + tau_x1*i_ref/Itune
+  parameter real tau_x0  = 7e-9      from [0:inf);   // s
+  parameter real tau_x1  = 0;                        // s
   parameter real i_ref   = 20e-6     from (0:inf);   // A
   // output pair, input pair and CMFB sense string, differential admittances
   parameter real g_o0    = 30e-9     from [0:inf);   // S at Itune = i_ref
@@ -32,7 +32,7 @@ module gmc_cell(vdd, vss, vref, inp, inn, out1p, out1n, out2p, out2n, snsp, snsn
   parameter real g_cm    = 1e-3      from (0:inf);   // S
   parameter real v_logic = 20e-3     from (0:inf);   // V, width of a code pin's threshold
 
-  real vth, code, itune, g, f_p, g_o, vcm1, vcm2;
+  real vth, code, itune, g, tau_x, g_o, vcm1, vcm2;
 
   analog begin
     // code pins, read continuously about vdd/2
@@ -45,13 +45,13 @@ module gmc_cell(vdd, vss, vref, inp, inn, out1p, out1n, out2p, out2n, snsp, snsn
          + 32 * 0.5*(1 + tanh((V(code5, vss) - vth)/v_logic));
 
     itune = (i_base + code)*i_lsb;
-    g     = itune/(i_g*r1);
-    f_p   = f_p0 + f_p1*(itune/i_ref - 1);
+    g     = itune/(i_g*r1)/(1 + itune/i_k);
+    tau_x = tau_x0 + tau_x1*i_ref/itune;
     g_o   = g_o0 + g_o1*(itune/i_ref - 1);
 
     // excess phase pole on v_d (vph in volts, through a 1 ohm node)
     I(vph) <+ V(vph) - V(inp, inn);
-    I(vph) <+ ddt(V(vph))/(2*`M_PI*f_p);
+    I(vph) <+ tau_x*ddt(V(vph));
 
     // outputs: G*v_d sourced into outXp, sunk from outXn
     I(out1n, out1p) <+ g*V(vph);

@@ -13,6 +13,7 @@ module gmc_master(vdd, vss, code0, code1, code2, code3, code4, code5, cmp);
   parameter real i_base  = 42.0;                     // replica's Itune at code 0, in I_lsb
   parameter real i_g     = 20e-6     from (0:inf);   // A
   parameter real r1      = 19.9e3    from (0:inf);   // ohm, the cell's R1
+  parameter real i_k     = 1         exclude 0;      // A, gain-cell compression
   parameter real v_cal   = 50e-3     from (0:inf);   // V
   parameter real v_os    = 0;                        // V at the decision
   parameter real v_slope = 0.1e-3    from (0:inf);   // V, width of the comparator's decision
@@ -31,7 +32,7 @@ module gmc_master(vdd, vss, code0, code1, code2, code3, code4, code5, cmp);
 
     // replica: R1 four times, Itune half an I_lsb below the cells'
     itune = (i_base + code)*i_lsb;
-    g_rep = itune/(i_g*4*r1);
+    g_rep = itune/(i_g*4*r1)/(1 + itune/i_k);
     r_sc  = 1/(f_clk*c_sc);
 
     // both polarities of v_cal, difference of the two samples: 2*v_cal*(G_rep*R_sc - 1)

@@ -74,11 +74,12 @@ echo "cmp19 = $&v(cmp)"
 
 
 def test_cell_g_and_excess_phase(osdi_root):
-    # Itune = (42.5 + 18)*1 uA, G = Itune/(10 uA*25 kohm) = 242 uS; pole at 10 MHz: 5.71 deg at 1 MHz
+    # Itune = (42.5 + 18)*1 uA, G = Itune/(10 uA*25 kohm) = 242 uS; a pole at 10 MHz (tau_x1, with
+    # i_ref = Itune) gives 5.71 deg at 1 MHz
     deck = f"""cell
 .include {ROOT}/models/filter_model.sp
 .param code = 18
-.model cellva gmc_cell i_lsb=1e-6 i_g=10e-6 r1=25e3 f_p0=10e6 i_ref=60.5e-6 g_o0=0 c_o=0
+.model cellva gmc_cell i_lsb=1e-6 i_g=10e-6 r1=25e3 tau_x0=0 tau_x1=15.915e-9 i_ref=60.5e-6 g_o0=0 c_o=0
 + c_in=0 g_sns=0 c_sns=0
 Vdd vdd 0 1.8
 Vref vref 0 0.9
@@ -124,7 +125,7 @@ Rsn sn inn 2k
 Clp outp 0 2p
 Cln outn 0 2p
 XF vdd 0 vref inp inn outp outn c0 c1 c2 c3 c4 c5 filter_model i_lsb={i_lsb} i_g=10e-6
-+ r1=100e3 f_p0=1e15 g_o0=0 c_o=0 c_in=0 g_sns=0 c_sns=0.625e-12 r_scale=1e-9
++ r1=100e3 tau_x0=0 g_o0=0 c_o=0 c_in=0 g_sns=0 c_sns=0.625e-12 r_scale=1e-9
 .control
 ac dec 100 10k 10Meg
 let h = v(outp) - v(outn)
