@@ -1,12 +1,5 @@
-"""The model bench: fits the Verilog-A filter model to gm_cell, itune_dac and bias at one corner,
-then compares its -3 dB frequency with the transistor filter's at the same codes.
-
-Decks (benches/model/): blocks.sp (G, excess phase and admittances against code, passives),
-filter_ac.sp (the transistor filter path), model_ac.sp (filter_model with the fitted parameters).
-Figures: f3db_model_mhz_cN, f3db_transistor_mhz_cN and err_pct, the largest
-|f3db_model - f3db_transistor|/f3db_transistor over the codes, in percent.
-With --sweep FOLDER it writes the model's f3db at all 64 codes and the master model's calibrated
-code against f_clk to CSV files in FOLDER, and runs no transistor filter.
+"""The model bench: the Verilog-A filter model, fitted to gm_cell, itune_dac and bias at the
+corner, against the transistor filter's -3 dB frequency at the same codes (err_pct, in percent).
 """
 from __future__ import annotations
 

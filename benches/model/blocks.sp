@@ -1,4 +1,7 @@
 model_blocks: gm_cell's G, excess phase and admittances against code, from bias and itune_dac
+*-------------------------------------------------------------------
+* blocks.sp  gm_cell fit figures against code
+*-------------------------------------------------------------------
 * Itune from itune_dac's o1 at ovr_code, ib from bias's ibg1, as in the filter. Inputs about vref
 * from two sources in antiphase (ac 0.5 each), outputs and sense pins held at 0.9 V by sources that
 * drive the output and sense admittances in turn. @CODES@ is the list of codes.

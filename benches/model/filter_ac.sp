@@ -1,4 +1,7 @@
 model_filter_ac: the transistor filter's -3 dB response at ovr_code, filter path only
+*-------------------------------------------------------------------
+* filter_ac.sp  transistor filter path, .ac at codes
+*-------------------------------------------------------------------
 * The ladder with bias and itune_dac (override mux) as gmc_core wires them, without clkgen and
 * the master; the specification's source (2 kohm a leg) and load (2 pF a side). @CODES@ is the
 * list of codes; each code's .ac is written to filter_ac_cCODE.raw.
