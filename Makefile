@@ -2,6 +2,7 @@
 #   make          the SAR for ngspice's d_cosim (build/sar_cosim.so, named by decks through $ROOT):
 #                 Verilator's library, built by ngspice's vlnggen script. Icarus's libvvp can't run
 #                 a second analysis in one deck (the filter bench's .op/.ac/.noise after its transient).
+#                 Also the Verilog-A models (build/gmc_cell.osdi, build/gmc_master.osdi) by OpenVAF.
 #   make setup    Debian and Python packages (tools/setup.sh); filter and check run it first
 #   make filter   the main job: the filter bench at the typical corner, printing its figures
 #   make test     the measurement package's pytest cases
@@ -12,11 +13,19 @@
 #                 signoff/gmc_filter.toml
 #   make plots    the datasheet's plots in doc/plots: the layout, and the filter's curves from a
 #                 filter run at tt (FILTER_RUN)
+#   make sweeps   the model's f3db at all 64 codes and the master model's code against f_clk
+#                 (9 to 11 MHz), fitted at each corner: build/model_sweep/*.csv (not in CI)
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RTL      := rtl/sar.sv rtl/sar_cosim.sv
 
-all: build/sar_cosim.so build/gds/gm_cell.gds build/extracted/gm_cell_merged.spice
+OSDI     := build/gmc_cell.osdi build/gmc_master.osdi
+
+all: build/sar_cosim.so build/gds/gm_cell.gds build/extracted/gm_cell_merged.spice $(OSDI)
+
+build/%.osdi: models/%.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # vlnggen names its library after a source ending in .v; with .sv sources it writes '.so'
 build/sar_cosim.so: $(RTL)
@@ -50,6 +59,16 @@ doc/plots/gm_cell_layout.png: build/gds/gm_cell.gds tools/plot_gm_cell_layout.py
 filter-plots:
 	$(PYTHON) tools/plot_filter.py $(FILTER_RUN) doc/plots "$(PLOT_SOURCE)"
 
+CORNERS := tt ss_cold ss_hot ff_cold
+
+sweeps: all
+	rm -rf build/model_sweep
+	for c in $(CORNERS); do \
+	  signoff sim signoff/gmc_filter.toml model_sweep --corner $$c --samples 0 \
+	    --out build/signoff/model_sweep_$$c || exit 1; \
+	done
+	head -n 100 build/model_sweep/*.csv
+
 setup:
 	bash tools/setup.sh
 
@@ -69,4 +88,4 @@ check: setup test all
 	echo "== signoff/pending: the rows and parts not met or not built yet"; \
 	cat signoff/pending; exit $$status
 
-.PHONY: all gds extracted plots filter-plots setup test filter signoff check
+.PHONY: all gds extracted plots filter-plots sweeps setup test filter signoff check
