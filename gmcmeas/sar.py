@@ -1,0 +1,119 @@
+"""Checks of the SAR bench: every search against the code nearest the master's target.
+
+A search starts at a release of the SAR's reset (rst_n high with ovr_en low) and ends at the rise
+of done. It passes when done rises once, within DONE_CYCLES_MAX rising clock edges of the release,
+stays high, and the code from then on is the expected one. While reset or ovr_en holds the SAR,
+done must be low and the code must not move.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .measure import MeasureError, crossings, rising_edges
+
+N_CODES = 64
+ITUNE_BASE = 42.5      # filter Itune at code 0, in I_lsb
+REPLICA_RATIO = 4      # the replica's R1 is four of the cell's, so G_rep = G/4
+DONE_CYCLES_MAX = 200
+SETTLE = 10e-9         # s: the bridges' delays and edges after a change of the SAR's inputs
+
+
+def nearest_code(f_clk: float, c_sc: float, i_lsb: float, i_g: float, r1: float) -> int:
+    """The code whose filter G = (42.5 + code)*i_lsb/(i_g*r1) lies nearest 4/R_sc = 4*f_clk*c_sc,
+    the balance of the replica (G/4) against the SC resistor."""
+    for name, value in (("f_clk", f_clk), ("c_sc", c_sc), ("i_lsb", i_lsb), ("i_g", i_g),
+                        ("r1", r1)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise MeasureError(f"the master's {name} must be a positive number, not {value!r}")
+    g_target = REPLICA_RATIO * f_clk * c_sc
+    g = (ITUNE_BASE + np.arange(N_CODES)) * i_lsb / (i_g * r1)
+    return int(np.argmin(np.abs(g - g_target)))
+
+
+def codes(bits, level: float) -> np.ndarray:
+    """The code at each point from its bit waveforms, bits[0] the LSB."""
+    if len(bits) != 6:
+        raise MeasureError(f"a code has 6 bits, {len(bits)} waveforms were given")
+    out = np.zeros(len(bits[0]), dtype=int)
+    for k, b in enumerate(bits):
+        out += (np.asarray(b, float) > level).astype(int) << k
+    return out
+
+
+@dataclass
+class RunCheck:
+    searches: int = 0
+    failures: list[str] = field(default_factory=list)
+    cycles: list[int] = field(default_factory=list)
+
+
+def check_run(t, clk, rst_n, ovr_en, done, bits, expected: int, level: float) -> RunCheck:
+    """Judges one transient; bits[0] is the LSB of the SAR's code."""
+    t = np.asarray(t, float)
+    waves = [np.asarray(w, float) for w in (clk, rst_n, ovr_en, done, *bits)]
+    if len(bits) != 6 or any(w.shape != t.shape for w in waves):
+        raise MeasureError("the time vector and the waveforms differ in length")
+    if not 0 <= expected < N_CODES:
+        raise MeasureError(f"expected code {expected} lies outside 0..{N_CODES - 1}")
+    clk, rst_n, ovr_en, done = waves[:4]
+    code = codes(waves[4:], level)
+    run = np.minimum(rst_n, 2 * level - ovr_en)
+    releases = crossings(t, run, level, rising=True)
+    holds = crossings(t, run, level, rising=False)
+    if len(releases) == 0:
+        raise MeasureError("the SAR's reset is never released")
+    check = RunCheck()
+
+    # held: from the first clock edge, or each assertion, to the next release. Until its first
+    # clock edge the RTL holds its power-up state: a reset low from time 0 makes no edge for
+    # its asynchronous reset.
+    clock = crossings(t, clk, level, rising=True)
+    first = clock[0] if len(clock) and clock[0] < releases[0] else t[0]
+    starts = np.concatenate(([first], holds[holds < releases[-1]]))
+    for start in starts:
+        stop = releases[releases > start][0]
+        inside = (t >= start + SETTLE) & (t <= stop)
+        if np.any(done[inside] > level):
+            check.failures.append(f"done high while the SAR was held ({start:.3g} to {stop:.3g} s)")
+        elif len(np.unique(code[inside])) > 1:
+            check.failures.append(f"the code moved while the SAR was held ({start:.3g} to "
+                                  f"{stop:.3g} s)")
+
+    # searches: from each release to the next assertion or the end of the run
+    done_rise = crossings(t, done, level, rising=True)
+    done_fall = crossings(t, done, level, rising=False)
+    for k, start in enumerate(releases):
+        later = holds[holds > start]
+        stop = later[0] if len(later) else t[-1]
+        final = len(later) == 0
+        rises = done_rise[(done_rise > start) & (done_rise <= stop)]
+        edges = rising_edges(t, clk, level, start, stop)
+        if len(rises) == 0:
+            if final and edges < DONE_CYCLES_MAX:
+                raise MeasureError(f"the run ends {edges} clock cycles after the release at "
+                                   f"{start:.3g} s, before done was due")
+            if edges >= DONE_CYCLES_MAX:
+                check.failures.append(f"no done within {DONE_CYCLES_MAX} cycles of the release "
+                                      f"at {start:.3g} s")
+            continue
+        check.searches += 1
+        cycles = rising_edges(t, clk, level, start, rises[0])
+        check.cycles.append(cycles)
+        after = (t >= rises[0] + SETTLE) & (t < stop)
+        if not np.any(after):
+            raise MeasureError(f"no point after done at {rises[0]:.3g} s to read the code")
+        found = np.unique(code[after])
+        if len(rises) > 1 or np.any((done_fall > rises[0]) & (done_fall < stop)):
+            check.failures.append(f"done fell again after its rise at {rises[0]:.3g} s")
+        elif cycles > DONE_CYCLES_MAX:
+            check.failures.append(f"done {cycles} cycles after the release at {start:.3g} s")
+        elif len(found) > 1:
+            check.failures.append(f"the code moved after done at {rises[0]:.3g} s "
+                                  f"({', '.join(map(str, found))})")
+        elif found[0] != expected:
+            check.failures.append(f"code {found[0]} after the release at {start:.3g} s, "
+                                  f"{expected} expected")
+    return check
