@@ -3,7 +3,7 @@
 A search starts at a release of the SAR's reset (rst_n high with ovr_en low) and ends at the rise
 of done. It passes when done rises once, within DONE_CYCLES_MAX rising clock edges of the release,
 stays high, and the code from then on is the expected one. While reset or ovr_en holds the SAR,
-done must be low and the code must not move.
+done must be low and the code must be the MSB trial alone, from which the search starts again.
 """
 from __future__ import annotations
 
@@ -18,6 +18,7 @@ N_CODES = 64
 ITUNE_BASE = 42.5      # filter Itune at code 0, in I_lsb
 REPLICA_RATIO = 4      # the replica's R1 is four of the cell's, so G_rep = G/4
 DONE_CYCLES_MAX = 200
+HELD_CODE = 32         # the MSB trial alone: the search starts again from it
 SETTLE = 10e-9         # s: the bridges' delays and edges after a change of the SAR's inputs
 
 
@@ -78,9 +79,10 @@ def check_run(t, clk, rst_n, ovr_en, done, bits, expected: int, level: float) ->
         inside = (t >= start + SETTLE) & (t <= stop)
         if np.any(done[inside] > level):
             check.failures.append(f"done high while the SAR was held ({start:.3g} to {stop:.3g} s)")
-        elif len(np.unique(code[inside])) > 1:
-            check.failures.append(f"the code moved while the SAR was held ({start:.3g} to "
-                                  f"{stop:.3g} s)")
+        elif np.any(code[inside] != HELD_CODE):
+            found = ", ".join(map(str, np.unique(code[inside])))
+            check.failures.append(f"code {found} while the SAR was held ({start:.3g} to "
+                                  f"{stop:.3g} s), {HELD_CODE} expected")
 
     # searches: from each release to the next assertion or the end of the run
     done_rise = crossings(t, done, level, rising=True)

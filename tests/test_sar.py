@@ -136,7 +136,16 @@ def test_code_moving_during_override_fails():
                                                   holds=[(16e-6, 18e-6)])
     bits[0][(t > 16.5e-6) & (t < 17e-6)] = 1.8
     check = judge((t, clk, rst_n, ovr_en, done, bits), 44)
-    assert len(check.failures) == 1 and "moved" in check.failures[0]
+    assert len(check.failures) == 1 and "code 32, 33 while" in check.failures[0]
+
+
+def test_search_not_restarted_by_override_fails():
+    # the code held during ovr_en must be the MSB trial alone, not a later trial
+    t, clk, rst_n, ovr_en, done, bits = transient([(0.32e-6, 140, 44), (18e-6, 140, 44)], 40e-6,
+                                                  holds=[(16e-6, 18e-6)])
+    bits[3][(t > 15e-6) & (t < 18.5e-6)] = 1.8
+    check = judge((t, clk, rst_n, ovr_en, done, bits), 44)
+    assert len(check.failures) == 1 and "code 40 while" in check.failures[0]
 
 
 def test_done_glitch_fails():
