@@ -117,35 +117,29 @@ def test_run_ends_before_done_is_due():
         judge(transient([(0.32e-6, None, 37)], 15e-6), 37)
 
 
+def override_run():
+    """A search to code 44, ovr_en high from 16 to 18 us, and the search again."""
+    return transient([(0.32e-6, 140, 44), (18e-6, 140, 44)], 40e-6, holds=[(16e-6, 18e-6)])
+
+
 def test_override_after_done_passes():
-    waves = transient([(0.32e-6, 140, 44), (18e-6, 140, 44)], 40e-6, holds=[(16e-6, 18e-6)])
-    check = judge(waves, 44)
+    check = judge(override_run(), 44)
     assert (check.searches, check.failures, check.cycles) == (2, [], [140, 140])
 
 
-def test_done_high_during_override_fails():
-    t, clk, rst_n, ovr_en, done, bits = transient([(0.32e-6, 140, 44), (18e-6, 140, 44)], 40e-6,
-                                                  holds=[(16e-6, 18e-6)])
-    done[(t > 16.5e-6) & (t < 17e-6)] = 1.8
+# done (bit None) or a code bit forced high from t0 to t1, and the failure it must give
+@pytest.mark.parametrize("bit, t0, t1, why", [
+    (None, 16.5e-6, 17e-6, "done high while the SAR was held"),
+    (0, 16.5e-6, 17e-6, "code 32, 33 while"),
+    # a search that ovr_en does not restart: the held code is a later trial, not the MSB's
+    (3, 15e-6, 18.5e-6, "code 40 while"),
+])
+def test_override_damaged_fails(bit, t0, t1, why):
+    t, clk, rst_n, ovr_en, done, bits = override_run()
+    target = done if bit is None else bits[bit]
+    target[(t > t0) & (t < t1)] = 1.8
     check = judge((t, clk, rst_n, ovr_en, done, bits), 44)
-    assert any("held" in why for why in check.failures)
-
-
-def test_code_moving_during_override_fails():
-    t, clk, rst_n, ovr_en, done, bits = transient([(0.32e-6, 140, 44), (18e-6, 140, 44)], 40e-6,
-                                                  holds=[(16e-6, 18e-6)])
-    bits[0][(t > 16.5e-6) & (t < 17e-6)] = 1.8
-    check = judge((t, clk, rst_n, ovr_en, done, bits), 44)
-    assert len(check.failures) == 1 and "code 32, 33 while" in check.failures[0]
-
-
-def test_search_not_restarted_by_override_fails():
-    # the code held during ovr_en must be the MSB trial alone, not a later trial
-    t, clk, rst_n, ovr_en, done, bits = transient([(0.32e-6, 140, 44), (18e-6, 140, 44)], 40e-6,
-                                                  holds=[(16e-6, 18e-6)])
-    bits[3][(t > 15e-6) & (t < 18.5e-6)] = 1.8
-    check = judge((t, clk, rst_n, ovr_en, done, bits), 44)
-    assert len(check.failures) == 1 and "code 40 while" in check.failures[0]
+    assert len(check.failures) == 1 and why in check.failures[0]
 
 
 def test_done_glitch_fails():
