@@ -30,6 +30,7 @@ F_CLK = 10e6
 I_LSB = 0.2857e-6
 I_G   = 20e-6
 R1    = 19.9e3
+I_K   = 1.0            # A: no compression to speak of
 
 T_CLK = 100e-9
 T_REL = 0.32e-6        # first release of rst_n, between clock edges
@@ -54,8 +55,9 @@ def cases():
 
 
 def c_sc_for(x: float) -> float:
-    """The master's C_sc that puts 1/R_sc at the filter G of code x (in LSB)."""
-    return (ITUNE_BASE + x) * I_LSB / (I_G * R1 * REPLICA_RATIO * F_CLK)
+    """The master's C_sc that puts 4/R_sc at the filter G of code x (in LSB)."""
+    itune = (ITUNE_BASE + x) * I_LSB
+    return itune / (I_G * R1) / (1 + itune / I_K) / (REPLICA_RATIO * F_CLK)
 
 
 def window(start, stop) -> tuple[float, float]:
@@ -72,7 +74,7 @@ def case_lines(x, rst0, rst1, ovr0, ovr1) -> str:
     last = max([T_REL] + [end for end in (rst[1], ovr[1]) if end < NEVER])
     t_stop = last + (DONE_CYCLES_MAX + 5) * T_CLK
     return (f".param f_clk={F_CLK:.6g} c_sc={c_sc_for(x):.9g} i_lsb={I_LSB:.6g} i_g={I_G:.6g}"
-            f" r1={R1:.6g}\n"
+            f" r1={R1:.6g} i_k={I_K:.6g}\n"
             f".param t_rel={T_REL:.6g} t_rst0={rst[0]:.6g} t_rst1={rst[1]:.6g}"
             f" t_ovr0={ovr[0]:.6g} t_ovr1={ovr[1]:.6g}\n"
             f".csparam t_stop={t_stop:.6g}\n")
@@ -129,7 +131,7 @@ def main(argv: list[str]) -> int:
     for name, x, rst0, rst1, ovr0, ovr1 in cases():
         raw = simulate(work, name, x, rst0, rst1, ovr0, ovr1)
         try:
-            expected = nearest_code(F_CLK, c_sc_for(x), I_LSB, I_G, R1)
+            expected = nearest_code(F_CLK, c_sc_for(x), I_LSB, I_G, R1, I_K)
             plot = read_raw(raw)[0]
             bits = [plot[f"v(code{k})"] for k in range(6)]
             check = check_run(plot["time"], plot["v(clk)"], plot["v(rst_n)"], plot["v(ovr_en)"],

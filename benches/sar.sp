@@ -28,7 +28,7 @@ Aout [d_done d_smp d_pol d_s5 d_s4 d_s3 d_s2 d_s1 d_s0]
 
 * master: the target moves with c_sc, the SAR's clock stays at 10 MHz
 Xmaster vdd 0 code0 code1 code2 code3 code4 code5 cmp master_model
-+ f_clk={f_clk} c_sc={c_sc} i_lsb={i_lsb} i_g={i_g} r1={r1} v_os=0
++ f_clk={f_clk} c_sc={c_sc} i_lsb={i_lsb} i_g={i_g} r1={r1} i_k={i_k} v_os=0
 
 .control
 set num_threads=1

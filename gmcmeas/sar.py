@@ -22,15 +22,20 @@ HELD_CODE = 32         # the MSB trial alone: the search starts again from it
 SETTLE = 10e-9         # s: the bridges' delays and edges after a change of the SAR's inputs
 
 
-def nearest_code(f_clk: float, c_sc: float, i_lsb: float, i_g: float, r1: float) -> int:
-    """The code whose filter G = (42.5 + code)*i_lsb/(i_g*r1) lies nearest 4/R_sc = 4*f_clk*c_sc,
-    the balance of the replica (G/4) against the SC resistor."""
+def nearest_code(f_clk: float, c_sc: float, i_lsb: float, i_g: float, r1: float,
+                 i_k: float = math.inf) -> int:
+    """The code whose filter G lies nearest 4/R_sc = 4*f_clk*c_sc, the balance of the replica
+    (G/4) against the SC resistor. G = Itune/(i_g*r1)/(1 + Itune/i_k), Itune = (42.5 + code)*i_lsb,
+    i_k being the gain cell's compression."""
     for name, value in (("f_clk", f_clk), ("c_sc", c_sc), ("i_lsb", i_lsb), ("i_g", i_g),
                         ("r1", r1)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise MeasureError(f"the master's {name} must be a positive number, not {value!r}")
+    if not (isinstance(i_k, (int, float)) and not math.isnan(i_k) and i_k != 0):
+        raise MeasureError(f"the master's i_k must be a number other than 0, not {i_k!r}")
     g_target = REPLICA_RATIO * f_clk * c_sc
-    g = (ITUNE_BASE + np.arange(N_CODES)) * i_lsb / (i_g * r1)
+    itune = (ITUNE_BASE + np.arange(N_CODES)) * i_lsb
+    g = itune / (i_g * r1) / (1 + itune / i_k)
     return int(np.argmin(np.abs(g - g_target)))
 
 

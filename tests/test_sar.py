@@ -38,13 +38,21 @@ def test_nearest_code_both_sides_of_a_boundary(x, code):
     assert nearest_code(**dict(TYPICAL, c_sc=c_sc_at(x))) == code
 
 
+@pytest.mark.parametrize("i_k, code", [(1e-3, 29), (-1e-3, 26), (1.0, 28)])
+def test_nearest_code_with_compression(i_k, code):
+    # Itune at the balance is 20.01 uA, so 2% compression asks for 20.42 uA (code 28.97) and 2%
+    # expansion for 19.62 uA (code 26.17)
+    assert nearest_code(**TYPICAL, i_k=i_k) == code
+
+
 def test_nearest_code_moves_with_f_clk():
     # twice the clock halves R_sc: the same G target needs half the capacitor
     assert nearest_code(**dict(TYPICAL, f_clk=20e6, c_sc=c_sc_at(20.3) / 2)) == 20
 
 
 @pytest.mark.parametrize("name, value", [("c_sc", 0.0), ("c_sc", -1.257e-12), ("r1", float("nan")),
-                                         ("i_lsb", None), ("f_clk", "10e6")])
+                                         ("i_lsb", None), ("f_clk", "10e6"), ("i_k", 0.0),
+                                         ("i_k", float("nan"))])
 def test_nearest_code_garbled_parameter(name, value):
     with pytest.raises(MeasureError):
         nearest_code(**dict(TYPICAL, **{name: value}))
@@ -169,14 +177,15 @@ def test_codes_lsb_first():
 
 def test_cases_cover_the_boundaries_from_both_sides():
     expected = [nearest_code(bench.F_CLK, bench.c_sc_for(case[1]), bench.I_LSB, bench.I_G,
-                             bench.R1) for case in bench.cases()]
+                             bench.R1, bench.I_K) for case in bench.cases()]
     for boundary in [1, 2, 4, *range(8, 64, 8), 62, 63]:
         assert boundary - 1 in expected and boundary in expected, boundary
 
 
 def test_case_targets_sit_off_the_boundaries():
     for _, x, *_ in bench.cases():
-        code = nearest_code(bench.F_CLK, bench.c_sc_for(x), bench.I_LSB, bench.I_G, bench.R1)
+        code = nearest_code(bench.F_CLK, bench.c_sc_for(x), bench.I_LSB, bench.I_G, bench.R1,
+                            bench.I_K)
         assert code == min(63, max(0, round(x)))
         assert abs(x - np.floor(x) - 0.5) > 0.199
 
