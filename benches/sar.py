@@ -2,10 +2,7 @@
 # -------------------------------------------------------------------
 # sar.py  self-checking SAR bench against the master model
 # -------------------------------------------------------------------
-"""Usage: python3 benches/sar.py [RUN_FOLDER]  (default: $SIGNOFF_DIR).
-
-The SAR's d_cosim library is built from rtl/ in the run folder; the master model is the one that
-make compiles (build/gmc_master.osdi)."""
+# python3 benches/sar.py [RUN_FOLDER]  (default: $SIGNOFF_DIR)
 from __future__ import annotations
 
 import os

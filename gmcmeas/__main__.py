@@ -1,5 +1,7 @@
-"""Command line: python3 -m gmcmeas filter [RUN_FOLDER]  (default: $SIGNOFF_DIR)
-              python3 -m gmcmeas model [--sweep FOLDER]  (signoff's command bench)"""
+# -------------------------------------------------------------------
+# __main__.py  command line of the measurement package
+# -------------------------------------------------------------------
+# python3 -m gmcmeas filter [RUN_FOLDER] | model [--sweep FOLDER]
 import sys
 
 from . import filter as filter_post

@@ -1,6 +1,6 @@
-"""The model bench: the Verilog-A filter model, fitted to gm_cell, itune_dac and bias at the
-corner, against the transistor filter's -3 dB frequency at the same codes (err_pct, in percent).
-"""
+# -------------------------------------------------------------------
+# model.py  model bench: Verilog-A filter against transistors
+# -------------------------------------------------------------------
 from __future__ import annotations
 
 import argparse

@@ -1,10 +1,6 @@
-"""Checks of the SAR bench: every search against the code nearest the master's target.
-
-A search starts at a release of the SAR's reset (rst_n high with ovr_en low) and ends at the rise
-of done. It passes when done rises once, within DONE_CYCLES_MAX rising clock edges of the release,
-stays high, and the code from then on is the expected one. While reset or ovr_en holds the SAR,
-done must be low and the code must be the MSB trial alone, from which the search starts again.
-"""
+# -------------------------------------------------------------------
+# sar.py  checks of the SAR bench's searches
+# -------------------------------------------------------------------
 from __future__ import annotations
 
 import math

@@ -1,5 +1,6 @@
-"""Cases of the model bench's measurement code: the fit from known block figures, the error
-figure, the SAR search on a decision table, and failing input."""
+# -------------------------------------------------------------------
+# test_model_bench.py  cases of the model bench's measurement code
+# -------------------------------------------------------------------
 import math
 
 import numpy as np

@@ -1,5 +1,6 @@
-"""Known answers of the Verilog-A models: the master's decision code, one cell's G and excess
-phase, and the model filter as an exact Butterworth once every parasitic is set to zero."""
+# -------------------------------------------------------------------
+# test_models.py  known answers of the Verilog-A models
+# -------------------------------------------------------------------
 import math
 import shutil
 import subprocess

@@ -1,5 +1,6 @@
-"""Cases of the SAR bench's checks: the expected code from the master's parameters, the judging of
-one transient, the bench's cases, and the reset test in Icarus."""
+# -------------------------------------------------------------------
+# test_sar.py  cases of the SAR bench and its reset test
+# -------------------------------------------------------------------
 import shutil
 import subprocess
 import sys

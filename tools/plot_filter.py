@@ -129,7 +129,7 @@ def noise_density(run: Path, out: Path, source: str):
 
 def main(argv) -> int:
     if len(argv) != 3:
-        print(__doc__ or "usage: plot_filter.py RUN_FOLDER OUT_FOLDER SOURCE", file=sys.stderr)
+        print("usage: plot_filter.py RUN_FOLDER OUT_FOLDER SOURCE", file=sys.stderr)
         return 2
     run, out, source = Path(argv[0]), Path(argv[1]), argv[2]
     for name in ("filter_tran.raw", "filter_ac.raw", "filter_noise.raw"):

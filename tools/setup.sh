@@ -11,7 +11,7 @@ if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -q && apt-get install -y -q "${missing[@]}"
 fi
 # The machine's image carries these; no registry serves them, so a missing one stops here.
-for tool in ngspice verilator signoff magic netgen klayout; do
+for tool in ngspice verilator openvaf iverilog vvp signoff magic netgen klayout; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under PDK_ROOT" >&2; exit 1; }
