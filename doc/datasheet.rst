@@ -335,7 +335,107 @@ The stability of every feedback loop and the start-up of the bias are listed bel
 5. Model
 ========
 
-MODEL_SECTION
+The behavioural model (models/) is Verilog-A compiled by OpenVAF. Each cell reads its code
+from six pins and gives
+
+- Itune = (42.5 + code)·I_lsb, the replica's half an I_lsb lower;
+- G = Itune/(I_g·R1)/(1 + Itune/I_k), where I_k describes the gain cell's compression;
+- the excess phase as a real pole of time constant tau_x0 + tau_x1·I_ref/Itune;
+- the output pairs' conductance and capacitance, the input capacitance and the sense string.
+
+The model filter wires four such cells as the transistor ladder is wired, with the ladder's
+capacitors and phase-lead resistors as design values. The master model compares G_rep with
+1/R_sc = f_clk·C_sc. The ``model`` bench fits every parameter to runs of bias, itune_dac and
+gm_cell at codes 0, 16, 32, 48 and 63 at the same corner, then compares the model filter's -3 dB
+frequency with the transistor filter's at codes 0, 32 and 63.
+
+The model's agreement with the transistors is listed below (``signoff sim`` of the bench
+``model`` at each corner, commit 00fe898).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f3db model / transistors at code 0, MHz
+     - at code 32
+     - at code 63
+     - err_pct (limit 3)
+   * - tt
+     - 0.6249 / 0.6256
+     - 1.0567 / 1.0558
+     - 1.4442 / 1.4492
+     - 0.35
+   * - ss_cold
+     - 0.5158 / 0.5164
+     - 0.8586 / 0.8575
+     - 1.1587 / 1.1621
+     - 0.29
+   * - ss_hot
+     - 0.4807 / 0.4812
+     - 0.8179 / 0.8180
+     - 1.1269 / 1.1294
+     - 0.22
+   * - ff_cold
+     - 0.8446 / 0.8459
+     - 1.4090 / 1.4055
+     - 1.9042 / 1.9133
+     - 0.48
+
+The model carries the sweeps that are too long for the transistors (``make sweeps``, not in CI).
+Every corner reaches 1.00 MHz inside the code range, and no step between neighbouring codes
+exceeds 2.29%.
+
+.. figure:: plots/f3db_vs_code.png
+
+   -3 dB frequency against code at the four corners (model, ``make sweeps``, tree of commit
+   7c11bab).
+
+The table below gives the code nearest 1.00 MHz and the code that the master model calibrates to
+at three clock frequencies. The SAR's six trials are applied to the master model's decision at
+each code. The calibrated f3db follows the clock, between 0.977 and 1.002 times f_clk/10 from 9
+to 11 MHz at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f3db at code 0 / 63, MHz
+     - code nearest 1.00 MHz
+     - calibrated code (f3db, MHz) at 9 MHz
+     - at 10 MHz
+     - at 11 MHz
+   * - tt
+     - 0.625 / 1.444
+     - 28 (1.004)
+     - 20 (0.898)
+     - 27 (0.991)
+     - 35 (1.094)
+   * - ss_cold
+     - 0.516 / 1.159
+     - 46 (0.999)
+     - 35 (0.890)
+     - 44 (0.978)
+     - 54 (1.075)
+   * - ss_hot
+     - 0.481 / 1.127
+     - 50 (1.000)
+     - 40 (0.900)
+     - 50 (1.000)
+     - 60 (1.097)
+   * - ff_cold
+     - 0.845 / 1.904
+     - 9 (1.009)
+     - 3 (0.900)
+     - 8 (0.991)
+     - 13 (1.080)
+
+The transistor master freezes one to two codes above the master model (29, 45, 52 and 9 at 10
+MHz), which is listed in ``signoff/pending`` as frozen_code_vs_sweep.
+
+.. figure:: plots/code_vs_fclk.png
+
+   Calibrated code against the clock frequency (master model, ``make sweeps``, tree of commit
+   7c11bab).
 
 6. Calibration logic
 ====================
