@@ -12,7 +12,7 @@
 #   make extracted  its extraction (signoff extract) with the fingers merged, for the -D set of
 #                 signoff/gmc_filter.toml
 #   make plots    the datasheet's plots in doc/plots: the layout, and the filter's curves from a
-#                 filter run at tt (FILTER_RUN)
+#                 filter run at tt (FILTER_RUN) and the model's sweeps (make sweeps first)
 #   make sweeps   the model's f3db at all 64 codes and the master model's code against f_clk
 #                 (9 to 11 MHz), fitted at each corner: build/model_sweep/*.csv (not in CI)
 PYTHON   ?= python3
@@ -51,13 +51,19 @@ build/extracted/gm_cell_merged.spice: build/gds/gm_cell.gds tools/merge_fingers.
 FILTER_RUN  ?= build/signoff/gmc_filter/spec/filter/tt
 PLOT_SOURCE ?= filter bench, tt, schematic ($(FILTER_RUN))
 
-plots: doc/plots/gm_cell_layout.png filter-plots
+SWEEP_SOURCE ?= model, make sweeps at the four corners
+
+plots: doc/plots/gm_cell_layout.png filter-plots model-plots
 
 doc/plots/gm_cell_layout.png: build/gds/gm_cell.gds tools/plot_gm_cell_layout.py
 	$(KLAYOUT_PYTHON) tools/plot_gm_cell_layout.py
 
 filter-plots:
 	$(PYTHON) tools/plot_filter.py $(FILTER_RUN) doc/plots "$(PLOT_SOURCE)"
+
+# from the CSV files of make sweeps
+model-plots:
+	$(PYTHON) tools/plot_model.py build/model_sweep doc/plots "$(SWEEP_SOURCE)"
 
 CORNERS := tt ss_cold ss_hot ff_cold
 
@@ -88,4 +94,4 @@ check: setup test all
 	echo "== signoff/pending: the rows and parts not met or not built yet"; \
 	cat signoff/pending; exit $$status
 
-.PHONY: all gds extracted plots filter-plots sweeps setup test filter signoff check
+.PHONY: all gds extracted plots filter-plots model-plots sweeps setup test filter signoff check
