@@ -91,6 +91,32 @@ point converges at every corner and crossing, and no run falls back to a transie
 gm_dc`` at the four corners and through tools/crossings.toml with the extraction, commit
 fc58ea1). The cause in the unmerged netlist was not found.
 
+**The SAR bench and its reset test.** Four failures were met while the SAR's self-checking bench
+was built (``signoff sim signoff/gmc_filter.toml sar``, commit 8e5e153):
+
+- Icarus 13 takes the true branch of ``if ($isunknown(x))`` even where ``$display`` shows 0. The
+  reset test compares the reduction ``^{...} === 1'bx`` instead.
+- Verilator's model does not apply the asynchronous reset at time 0: with rst_n low from the
+  start there is no falling edge, so the SAR keeps its power-up state (code 1) until the first
+  clock edge, about 50 ns later. A synthesised flip-flop resets on the level, so the RTL is
+  right. The bench judges the first hold from the first clock edge, and the Icarus test asserts
+  reset after time 0, so that the reset itself is checked.
+- The first hold check missed an ovr_en that did not reset the SAR when it came in the middle of
+  a search. While reset or ovr_en holds the SAR, the code must now be the MSB trial alone (32).
+- The architecture gives 2 × 10 cycles a bit, the RTL uses HALF = 9 (the master's settling in 8
+  cycles allows it): every search ends 140 cycles after the release of reset.
+
+**The model's first fit.** G is not proportional to Itune: Itune/G rises from 0.385 to 0.412 V
+between codes 0 and 63 at tt, so a fixed I_g·R1 erred by about ±3.5%. The gain cell's
+compression enters as 1/G = I_g·R1/Itune + I_g·R1/I_k, with I_k of 163 to 246 uA, and the fit's
+residual is at most 0.36%. The excess phase falls from 2.78 to 2.51 degrees at 1 MHz between
+codes 0 and 63, so the pole's time constant is tau_x0 + tau_x1·I_ref/Itune (``sim model`` at the
+four corners, commit 00fe898). Three traps of ngspice 45 were met on the way: it has no ``.osdi``
+dot command, so the model files load their library with ``pre_osdi`` in a ``.control`` block;
+``write name_c$c.raw`` reads ``$c.raw`` as one variable (``{$c}`` is needed); and an invalid
+instance line is only a warning with exit status 0, so the bench fails on any line that starts
+with "Error" and on any missing figure.
+
 2. Blocks
 =========
 
