@@ -9,6 +9,10 @@ SystemVerilog set the 6-bit current DAC that tunes every transconductor, so the 
 absorbs process, supply and temperature.
 
 Every analog block is transistors on the kit and the SAR is RTL run through ngspice's d_cosim.
+A Verilog-A model, fitted at each corner to runs of the blocks, follows the transistor filter
+within 0.5% and carries the sweeps over all 64 codes and over the clock frequency. The SAR has a
+self-checking bench against the model's master and goes through the stock OpenROAD flow on
+sky130_fd_sc_hd. The datasheet is `doc/datasheet.rst`.
 The whole circuit calibrates itself at the four corners of the specification and under mismatch.
 The transconductor (gm_cell) is drawn by a klayout.db script and passes Magic DRC and netgen LVS.
 The CI simulates its schematic with the drawn cell's extracted wiring as loads; its extraction, with
@@ -79,7 +83,10 @@ ff_cold only. The master is one code high at tt (28 gives 1.0034 MHz), one low a
   library from `rtl/`), the SKY130 kit under `$PDK_ROOT/sky130A`, make and a C++ compiler.
 - KLayout's Python module (`$PYTHON_EXE`), which draws gm_cell, and KLayout, Magic and Netgen, which
   signoff's drawn checks run (`signoff run signoff/gm_cell.toml`).
-- Python 3 with numpy and scipy (the measurement package `gmcmeas`) and pytest.
+- OpenVAF, which compiles the Verilog-A model (`models/`) for ngspice, and Icarus Verilog
+  (iverilog, vvp), which runs the SAR's reset test in pytest.
+- Python 3 with numpy and scipy (the measurement package `gmcmeas`), pytest and matplotlib (the
+  datasheet's plots).
 
 ## Commands
 
@@ -90,7 +97,8 @@ On a fresh machine of the project's kind, each of these does all the set-up it n
     make check      # the tests: pytest, then both signoff runs, then signoff/pending
     make gds        # gm_cell's layout, build/gds/gm_cell.gds, from tools/draw_gm_cell.py
     make extracted  # its extraction (signoff extract) with the fingers merged by tools/merge_fingers.py
-    make plots      # the layout's picture, doc/plots/gm_cell_layout.png
+    make sweeps     # the model's f3db at all 64 codes and its calibration against f_clk (not in CI)
+    make plots      # the datasheet's plots in doc/plots (after make signoff and make sweeps)
 
 `bash .ci/run` runs `make check` and prints its own run time. `make filter` runs reset, calibration, offset window and the
 200 kHz sine in one transient, then .op, .ac and .noise at the frozen code, and prints f3db_mhz,
@@ -104,9 +112,10 @@ A single design bench runs with `signoff sim signoff/gmc_filter.toml BENCH --cor
 | `cells/` | leaf blocks, one a file: gm_cell and the replica gm_rep (both gm_body with R1; gm_body holds vi_opamp, cmfb_amp and the wiring gm_wires), itune_dac (with the override mux; written by `tools/itune_dac_netlist.py`), bias, sc_res, cds, clkgen, strongarm |
 | `levels/` | the levels above, included by the decks: ladder, master, gmc_core (the analog top) |
 | `rtl/` | the SAR (`sar.sv`) and its d_cosim wrapper with one input and one output vector |
-| `benches/` | `filter.sp` (with `fixture.sp`), `vi_loop.sp`; `design/`: single-block benches and the code sweep |
-| `gmcmeas/` | reads ngspice raw files and measures -3 dB frequency, HD3 by FFT, offset, spread, noise; `python3 -m gmcmeas filter` is the filter bench's post step |
-| `tests/` | pytest cases; `faults/`: the planted faults (a circuit one and a layout one) that the sign-off's fault check applies to a copy |
+| `models/` | the Verilog-A model: the cell (`gmc_cell.va`), the master (`gmc_master.va`, `master_model.sp`) and the model filter (`filter_model.sp`) |
+| `benches/` | `filter.sp` (with `fixture.sp`), `vi_loop.sp`, the SAR bench (`sar.sp`, run by `sar.py`); `model/`: the model bench's decks; `design/`: single-block benches and the code sweep |
+| `gmcmeas/` | reads ngspice raw files and measures -3 dB frequency, HD3 by FFT, offset, spread, noise; `python3 -m gmcmeas filter` is the filter bench's post step, `python3 -m gmcmeas model` the model bench |
+| `tests/` | pytest cases, the SAR's reset test in Icarus (`sar_reset_tb.sv`); `cases/`: test inputs written here, with their generator; `faults/`: the planted faults (two in circuits, one in the layout, one in the logic) that the sign-off's fault check applies to a copy |
 | `signoff/` | `gmc_filter.toml` (kind models), `gm_cell.toml` (kind analog: the drawn cell), the locked `gmc_filter.limits.toml`, `pending` |
-| `tools/` | `draw_gm_cell.py` (the layout), `plot_gm_cell_layout.py` (its picture), `merge_fingers.py` (the extraction that the filter can simulate), the DAC's netlist writer, `crossings.toml` (block benches at the crossings of the ranges, outside CI), the set-up script |
-| `doc/` | `design_review.rst` (every review finding and how it is handled), `design_notes.rst` (failures met, with cause and fix), `plots/` |
+| `tools/` | `draw_gm_cell.py` (the layout), `plot_gm_cell_layout.py` (its picture), `plot_filter.py` and `plot_model.py` (the datasheet's curves), `merge_fingers.py` (the extraction that the filter can simulate), the DAC's netlist writer, `crossings.toml` (block benches at the crossings of the ranges, outside CI), the set-up script |
+| `doc/` | `datasheet.rst`, `design_review.rst` (every review finding and how it is handled), `design_notes.rst` (failures met, with cause and fix), `plots/` |
