@@ -7,9 +7,10 @@
 * Every gate switches at a clk edge except one slow node, so the simulator meets two clusters
 * of transitions a cycle instead of a dozen staggered ones. The phi1-fall to phi2-rise gap, in
 * which cds closes its sampling and strobes the comparator, is the rise of that node to the
-* phi2 NAND's threshold: 3.9 ns at ff_cold, 6.5 ns at tt, 14 ns at ss_cold (scratch deck of
-* clkgen with sc_res, cds and strongarm). The phi2-fall to phi1-rise edge only has to keep the
-* switches apart: phi1 starts once phi2 has fallen at its own pin, 0.34 ns later at ff_cold.
+* phi2 NAND's threshold: 3.9 ns at ff_cold, 6.5 ns at tt, 13.8 ns at ss_cold (``sim master``,
+* commit e308e66). The phi2-fall to phi1-rise edge only has to keep the switches apart: phi1
+* starts once phi2 has fallen at its own pin, 0.34 ns later at ff_cold (scratch deck of clkgen
+* with sc_res, cds and strongarm, commit e308e66).
 .subckt clkgen vdd vss clk stop phi1 phi1b phi2 phi2b
 
 * input gate: ckb = NAND(clk, NOT stop) restores slow edges and stops the clock
