@@ -4,8 +4,8 @@
 * stop high (the SAR's done) holds the phases as with clk low: phi1 low, phi2 high, so the
 * master's switches rest with C_sc reset to vref and the calibration clock no longer toggles
 * anything near the filter once the code is frozen.
-* Every gate switches at a clk edge except one slow node, so the simulator meets two clusters
-* of transitions a cycle instead of a dozen staggered ones. The phi1-fall to phi2-rise gap, in
+* Every gate switches at a clk edge except one slow node and phi2's rise after it, so the
+* simulator meets three clusters of transitions a cycle instead of a dozen staggered ones. The phi1-fall to phi2-rise gap, in
 * which cds closes its sampling and strobes the comparator, is the rise of that node to the
 * phi2 NAND's threshold: 3.9 ns at ff_cold, 6.5 ns at tt, 13.8 ns at ss_cold (``sim master``,
 * commit e308e66). The phi2-fall to phi1-rise edge only has to keep the switches apart: phi1
