@@ -76,6 +76,25 @@ cds's), and each takes two to three points. Reaching 5 minutes at tt would take 
 those stages out of clkgen and cds. That redesign is not done, and the row stays in
 signoff/pending.
 
+**clkgen redesigned for fewer time points.** Scratch decks of clkgen driving sc_res, cds and the
+comparator at tt (1.3 us, pol 1) showed that the time points follow the number of separate
+switching moments after each clk edge, not the number of stages. A lean clkgen with one slow
+node a side and equal gaps gave 1,032 accepted points against 971 for the old one, because cds's
+strobe chain put the small steps back. The phi1-to-phi2 gap, where cds samples and the
+comparator is strobed, is now one slow node (a 0.84/1 pfet charging 128 fF of MIM) feeding
+phi2b = NAND(ckb, dly): 3.9, 6.5, 10.7 and 13.8 ns at ff_cold, tt, ss_hot and ss_cold, close to
+the old gaps. The other edge only has to keep the switches apart, so phi1b = NAND(ck, NOT phi2)
+senses phi2 at its own pin. Enabling phi1 from phi2b, one stage away, let phi1 cross 0.9 V 24 ps
+before phi2 had fallen through it at ff_cold. An inverter with a low threshold and a slow rise
+(pfet 0.42/0.5) now separates them by 0.34 ns at ff_cold and 0.70 ns at tt. The deck's points
+fell from 971 to 872, and the filter bench at tt from 15 min 08 s (14,604 points) to 12 min 29 s
+(13,428 points) with the same figures: code 29, 1.01575 MHz, -70.14 dBc, 0 wrong decisions
+(``sim filter tt`` on the trees of commits 7c11bab and e308e66, each beside one other
+simulation). With cds's three strobe-window stages cut out in scratch, the deck needs 738 points;
+with clkgen stopped, 363 remain from the clock source's breakpoints. The master bench keeps
+settle_cycles 8 (9 at ss_hot, as before), 6 strobes and 0 wrong decisions at the four corners
+(``sim master`` at the four corners, commit e308e66).
+
 **Loop gain without probes.** The ideal 0 V probes inside gm_cell were removed, because LVS
 refuses ideal elements. vi_loop now takes T = H/(1-H) with H = v(sp)/v(inp), and gm_dc the same
 from vref to the sense mid-point. On the schematic at tt the new method reads 6 to 7 degrees
