@@ -11,6 +11,10 @@
 #   make extracted  its extraction (signoff extract) with the fingers merged, for the -D set of
 #                 signoff/gmc_filter.toml
 #   make plots    the layout's picture (doc/plots/gm_cell_layout.png)
+#   make flow     the SAR through the stock OpenROAD flow (flow/config.mk, sky130hd) into build/flow,
+#                 with its KLayout DRC; sar_flow prints its slack and DRC figures
+#   make sar-spice  the routed SAR as a SPICE netlist of kit cells (build/sar/sar.spice), for the
+#                 design bench sar_power
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RTL      := rtl/sar.sv rtl/sar_cosim.sv
@@ -41,6 +45,29 @@ plots: doc/plots/gm_cell_layout.png
 doc/plots/gm_cell_layout.png: build/gds/gm_cell.gds tools/plot_gm_cell_layout.py
 	$(KLAYOUT_PYTHON) tools/plot_gm_cell_layout.py
 
+# The SAR's flow, always from a clean work folder because the flow's own Makefile does not remake
+# synthesis after a change of the SDC or config.mk; the bench sar_flow runs it in its own folder.
+# LVS is left out: the flow's make lvs stops in KLayout's netlist reader, which takes the CDL
+# separator ' / ' in the platform CDL's spare-cell macro for a seventh pin of conb_1 (six pins).
+FLOW_WORK  ?= build/flow
+FLOW_CORES ?= 2
+FLOW_MAKE   = $(MAKE) -s --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
+              WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES)
+FLOW_OUT    = $(abspath $(FLOW_WORK))/results/sky130hd/sar/base
+
+flow:
+	test -n "$(FLOW_HOME)" || { echo "flow: FLOW_HOME is not set" >&2; exit 1; }
+	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	$(FLOW_MAKE) finish drc > $(FLOW_WORK)/flow.log 2>&1 || { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
+
+sar-spice: build/sar/sar.spice
+
+build/sar/sar.spice: rtl/sar.sv flow/config.mk flow/sar.sdc tools/sar_spice.py
+	$(MAKE) flow
+	$(FLOW_MAKE) $(FLOW_OUT)/6_final.cdl >> $(FLOW_WORK)/flow.log 2>&1 || { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
+	mkdir -p build/sar
+	$(PYTHON) tools/sar_spice.py $(FLOW_OUT)/6_final.cdl $@
+
 setup:
 	bash tools/setup.sh
 
@@ -60,4 +87,4 @@ check: setup test all
 	echo "== signoff/pending: the rows and parts not met or not built yet"; \
 	cat signoff/pending; exit $$status
 
-.PHONY: all gds extracted plots setup test filter signoff check
+.PHONY: all gds extracted plots setup test filter signoff check flow sar-spice
