@@ -1,37 +1,26 @@
-# gmc_filter: builds what the benches need before signoff runs them.
-#   make          the SAR for ngspice's d_cosim (build/sar_cosim.so, named by decks through $ROOT):
-#                 Verilator's library, built by ngspice's vlnggen script. Icarus's libvvp can't run
-#                 a second analysis in one deck (the filter bench's .op/.ac/.noise after its transient).
-#                 Also the Verilog-A models (build/gmc_cell.osdi, build/gmc_master.osdi) by OpenVAF.
-#   make setup    Debian and Python packages (tools/setup.sh); filter and check run it first
-#   make filter   the main job: the filter bench at the typical corner, printing its figures
-#   make test     the measurement package's pytest cases
-#   make signoff  the whole sign-off run (minutes; its last line is the verdict)
-#   make check    what CI runs: test, signoff, then the open items of signoff/pending
-#   make gds      the transconductor's layout (build/gds/gm_cell.gds) from tools/draw_gm_cell.py
-#   make extracted  its extraction (signoff extract) with the fingers merged, for the -D set of
-#                 signoff/gmc_filter.toml
-#   make plots    the datasheet's plots in doc/plots: the layout, and the filter's curves from a
-#                 filter run at tt (FILTER_RUN) and the model's sweeps (make sweeps first)
-#   make sweeps   the model's f3db at all 64 codes and the master model's code against f_clk
-#                 (9 to 11 MHz), fitted at each corner: build/model_sweep/*.csv (not in CI)
-#   make flow     the SAR through the stock OpenROAD flow (flow/config.mk, sky130hd) into build/flow,
-#                 with its KLayout DRC; sar_flow prints its slack and DRC figures
-#   make sar-spice  the routed SAR as a SPICE netlist of kit cells (build/sar/sar.spice), for the
-#                 design bench sar_power
+# -------------------------------------------------------------------
+# Makefile  build, sign-off and datasheet targets of gmc_filter
+# -------------------------------------------------------------------
+# make check is what CI runs; make filter runs the filter bench at tt.
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RTL      := rtl/sar.sv rtl/sar_cosim.sv
 
 OSDI     := build/gmc_cell.osdi build/gmc_master.osdi
 
+# -------------------------------------------------------------------
+# Build
+# -------------------------------------------------------------------
+# SAR for d_cosim, Verilog-A models, gm_cell's layout and merged extraction
 all: build/sar_cosim.so build/gds/gm_cell.gds build/extracted/gm_cell_merged.spice $(OSDI)
 
 build/%.osdi: models/%.va
 	mkdir -p build
 	openvaf $< -o $@
 
-# vlnggen names its library after a source ending in .v; with .sv sources it writes '.so'
+# Verilator through ngspice's vlnggen: Icarus's libvvp can't run a second analysis in one deck
+# (the filter bench's .op/.ac/.noise after its transient). vlnggen names its library after a
+# source ending in .v; with .sv sources it writes '.so'.
 build/sar_cosim.so: $(RTL)
 	rm -rf build/vlnggen && mkdir -p build/vlnggen
 	cd build/vlnggen && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
@@ -44,12 +33,16 @@ gds: build/gds/gm_cell.gds
 build/gds/gm_cell.gds: tools/draw_gm_cell.py
 	$(KLAYOUT_PYTHON) tools/draw_gm_cell.py
 
+# the extraction for the -D set of signoff/gmc_filter.toml
 extracted: build/extracted/gm_cell_merged.spice
 
 build/extracted/gm_cell_merged.spice: build/gds/gm_cell.gds tools/merge_fingers.py signoff/gm_cell.toml
 	signoff extract signoff/gm_cell.toml gm_cell
 	$(PYTHON) tools/merge_fingers.py build/extracted/gm_cell.spice $@
 
+# -------------------------------------------------------------------
+# Datasheet
+# -------------------------------------------------------------------
 # The filter's plots come from a filter run at tt: by default the one that `make signoff` or CI
 # leaves; PLOT_SOURCE names that run in each plot's footer.
 FILTER_RUN  ?= build/signoff/gmc_filter/spec/filter/tt
@@ -69,6 +62,7 @@ filter-plots:
 model-plots:
 	$(PYTHON) tools/plot_model.py build/model_sweep doc/plots "$(SWEEP_SOURCE)"
 
+# model sweeps over all 64 codes and f_clk 9 to 11 MHz, outside CI
 CORNERS := tt ss_cold ss_hot ff_cold
 
 sweeps: all
@@ -79,6 +73,9 @@ sweeps: all
 	done
 	head -n 100 build/model_sweep/*.csv
 
+# -------------------------------------------------------------------
+# SAR through the stock flow
+# -------------------------------------------------------------------
 # The SAR's flow, always from a clean work folder because the flow's own Makefile does not remake
 # synthesis after a change of the SDC or config.mk; the bench sar_flow runs it in its own folder.
 # LVS is left out: the flow's make lvs stops in KLayout's netlist reader, which takes the CDL
@@ -94,6 +91,7 @@ flow:
 	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
 	$(FLOW_MAKE) finish drc > $(FLOW_WORK)/flow.log 2>&1 || { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
 
+# the routed SAR as kit-cell SPICE, for the design bench sar_power
 sar-spice: build/sar/sar.spice
 
 build/sar/sar.spice: rtl/sar.sv flow/config.mk flow/sar.sdc tools/sar_spice.py
@@ -102,6 +100,9 @@ build/sar/sar.spice: rtl/sar.sv flow/config.mk flow/sar.sdc tools/sar_spice.py
 	mkdir -p build/sar
 	$(PYTHON) tools/sar_spice.py $(FLOW_OUT)/6_final.cdl $@
 
+# -------------------------------------------------------------------
+# Set-up, tests and sign-off
+# -------------------------------------------------------------------
 setup:
 	bash tools/setup.sh
 
@@ -115,6 +116,7 @@ signoff: all
 	signoff run signoff/gm_cell.toml
 	signoff run signoff/gmc_filter.toml
 
+# CI: both sign-off runs, then the open items
 check: setup test all
 	status=0; signoff run signoff/gm_cell.toml || status=$$?; \
 	signoff run signoff/gmc_filter.toml || status=$$?; \
