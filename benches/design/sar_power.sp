@@ -54,12 +54,13 @@ Csmp  smp  0 5f
 Cdone done 0 5f
 
 * At ngspice's default trtol of 7, trapezoidal steps let the flip-flops race through at clock
-* edges and the counter skipped codes (scratch cuts of this deck); trtol = 1 counts right.
+* edges and the counter wrapped at 8; with trtol = 1 and a 2 ns step limit done still rose three
+* edges early. trtol = 1 with a 1 ns limit counts right (done at edge 140, scratch cut of this deck).
 .options trtol=1
 
 .control
 save v(vdd) i(Vdd) v(clk) v(done) v(sar5) v(sar4) v(sar3) v(sar2) v(sar1) v(sar0)
-tran 0.5n $&t_stop 0 2n
+tran 0.5n $&t_stop 0 1n
 let p_sar = -v(vdd)*i(Vdd)
 
 * calibration and after done
