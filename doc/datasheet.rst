@@ -440,7 +440,69 @@ MHz), which is listed in ``signoff/pending`` as frozen_code_vs_sweep.
 6. Calibration logic
 ====================
 
-LOGIC_SECTION
+The search is synthesisable SystemVerilog (rtl/sar.sv). Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 10 MHz clock
+   * - rst_n, ovr_en
+     - input
+     - asynchronous reset while rst_n is low or ovr_en is high
+   * - cmp
+     - input
+     - the comparator's decision, 1 when G_rep·R_sc > 1
+   * - sar_code[5:0]
+     - output
+     - the code under trial, frozen once done is high
+   * - pol, smp
+     - output
+     - polarity of v_cal at the replica, and the sampling cycle of each half
+   * - done
+     - output
+     - high once the code is frozen
+
+The SAR's self-checking bench runs the RTL through d_cosim against the master model at 32
+targets, 0.2 to 0.25 LSB from a code boundary on both sides of the boundaries at 1, 2, 4, every
+multiple of 8, 60, 62 and 63, and below and above the range. It also pulses reset in the middle
+of a search and after done, and raises ovr_en in the middle of a search and after done. Every
+search ended on the code nearest its target with done 140 cycles after the release, and while
+the SAR was held done was low and the code was the MSB trial (``sar``: 34 searches, 0 failures,
+``signoff sim`` at commit 7c11bab). An Icarus test checks that no output is unknown after reset
+(pytest).
+
+The SAR was taken through the stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) with the
+constraints and results below (``sar_flow``, ``signoff sim`` at commit 2939eca).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - clock
+     - 100 ns, 5% derate early and late on cells and nets
+   * - corners
+     - ss, 100 C, 1.60 V and ff, -40 C, 1.95 V in one run
+   * - die, core
+     - 60 × 60 um, 48.8 × 49.0 um, 138 instances (19 flip-flops, 30 tap cells)
+   * - setup slack, hold slack
+     - 75.94 ns, 0.23 ns
+   * - DRC errors
+     - 0
+   * - LVS
+     - not run: the flow's ``make lvs`` fails as installed (KLayout's netlist reader takes
+       the separator " / " in the platform CDL's spare-cell macro for a seventh pin of conb_1)
+
+On transistors, the routed SAR draws 9.03 uW over a calibration and 6.99 uW after done (kit
+cells from the flow's netlist, no extracted wiring, tt, 10 MHz; a scratch copy of the
+``sar_power`` deck at commit 7eff237). With the filter's 3.76 mW the total at tt is 3.77 mW
+against the 6 mW limit. The filter bench co-simulates the RTL, which draws nothing.
 
 7. Layout
 =========
