@@ -125,6 +125,22 @@ was built (``signoff sim signoff/gmc_filter.toml sar``, commit 8e5e153):
 - The architecture gives 2 × 10 cycles a bit, the RTL uses HALF = 9 (the master's settling in 8
   cycles allows it): every search ends 140 cycles after the release of reset.
 
+**The SAR through the stock flow.** Four failures were met (``signoff sim`` of ``sar_flow`` and
+``sar_power``, commits d75d791 to 7eff237):
+
+- The flow's ``make lvs`` fails as installed: KLayout's netlist reader takes the CDL separator
+  " / " in the platform CDL's spare-cell macro for a seventh pin of conb_1, which has six. LVS
+  of the SAR is left out, as the Makefile and signoff/gmc_filter.toml say.
+- On an 80 × 80 um die the placer warned that a density of 0.35 is too low (GPL-0302). The die
+  is now 60 × 60 um at a density of 0.6.
+- The flow's own Makefile does not redo synthesis after a change of the SDC or of config.mk, so
+  ``make flow`` starts from an empty work folder.
+- On transistors at ngspice's default trtol of 7, trapezoidal steps let the SAR's flip-flops race
+  through at clock edges: the counter wrapped at 8 after the start wait and done never rose.
+  Gear integration alone also miscounted, and trtol 1 with a 2 ns step limit raised done three
+  edges early. trtol 1 with a 1 ns step limit counts right (done at 140 cycles, code 29), and
+  Gear and trapezoidal integration then differ by about 6% on the SAR's power.
+
 **The model's first fit.** G is not proportional to Itune: Itune/G rises from 0.385 to 0.412 V
 between codes 0 and 63 at tt, so a fixed I_g·R1 erred by about ±3.5%. The gain cell's
 compression enters as 1/G = I_g·R1/Itune + I_g·R1/I_k, with I_k of 163 to 246 uA, and the fit's
