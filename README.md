@@ -64,7 +64,9 @@ the drawn cell's figures in the column "extracted".
 | rounding at codes 0, 28, 63, LSB | 0.45 to 0.55 | 0.5000 | 0.5007 | 0.5004 | 0.4995 | CI run | | met |
 | sc_switch_err, % | within +-0.2 | 0.075 | 0.005 | 0.002 | 0.153 | CI run | | met |
 | gm_cell DRC, LVS | 0 errors, match | 0 and 0 errors (KLayout, Magic), LVS match, 54,850 um^2 | | | | CI run | | met |
-| model, sar, flow_* | | not built | | | | | | open |
+| model, err_pct (Verilog-A against transistors) | <= 3% | 0.35 | 0.29 | 0.22 | 0.48 | sim model, commit 00fe898 | | met |
+| sar, failures (34 searches) | 0 | 0 | | | | sim sar, commit 7c11bab | | met |
+| flow_setup, flow_hold (ns), flow_drc | >= 0, >= 0, 0 | 75.94, 0.23, 0 | | | | sim sar_flow, commit 2939eca | | met |
 
 The ranges in the column "extracted" span the four corners. The exhaustive ovr_code sweep takes about
 3.5 minutes a code. .ac at the frozen code and its neighbours finds the code nearest 1.00 MHz at
