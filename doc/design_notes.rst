@@ -236,7 +236,36 @@ gm_rep from the netlists of the CI of commit 4ada175). Second, the kit's MIM mod
 0.15 um to each side of a plate (0.245 um with high caps, 0.055 um with low). The switched caps
 Cg (32.66 um) and the ladder caps (39.77 to 43.69 um) were sized without it, so Cg reads 0.93%
 above its design and the ladder caps 0.69 to 0.76%. That puts the master's target about 0.2%
-above the filter's need, far short of the 1 to 2% seen. The cause is not found yet.
+above the filter's need, far short of the 1 to 2% seen.
+
+**The master's balance split.** At tt the ideal balance (replica with its outputs held at 0.9 V
+against f·C_sc) lies at Itune = 20.17 uA. In the master's own conditions the replica's out1
+conductance takes 0.37% of G (0.86% at ss_hot), the effective R_sc is 0.02% low and the
+islands follow the cap samples exactly. The comparator read the cap node on a ramp: the strobe
+came 0.8 ns after phi1's fall, while the cap node still moved with the replica current, and the
+preamp lagged it by 0.47 mV input-referred, about 1% of G. The island release (smp AND NOT phi1)
+was also true between smp's rise and phi1's rise, so the auto-zero stored 0.3 to 0.38 mV of
+phi1's charge-sharing step, pulling the other way (scratch cuts of the master bench at tt, commit
+7c11bab). The master bench's itune_bal_ua scales G_rep·R_sc as if G were proportional to Itune
+and reads about 2% high because the gain cell compresses, so the bench now also prints
+itune_cds_ua, where the comparator's input crosses zero.
+
+A fix in cds (commits 96aa0d1 and 8e6b563) skips sc_res's reset in the decision cycle, strobes
+six long delay stages after phi2 rises on a still cap node, releases the islands only after
+phi1 or phi2 has been seen in the smp cycle, and times each delay chain on the delay stage's slow
+edge (6.7 ns falling against 2 ns rising at ss_cold; the first chain timed the fast edge, so at
+ss_cold sample A came after phi2 had reset the cap nodes). The comparator then decides 0.20%
+(tt), 0.42% (ss_cold), 0.66% (ss_hot) and 0.30% (ff_cold) above the ideal balance. With the
+clkgen of that time the filter froze on 28 (1.0033 MHz) at tt, 45 (0.9889) at ss_cold, 52
+(1.0211) at ss_hot and 8 (0.9894) at ff_cold, with no wrong decision (``sim filter`` at the four
+corners, commit 8e6b563). Merged with the redesigned clkgen it froze on 28, 46 (0.9995), 52 and
+10 (1.0246), but at ff_cold two trials were decided low for +1.33 and +2.94 mV at the comparator
+(cmp_wrong 2, ``sim filter`` at the four corners on the merge of commits 8e6b563 and 4f1f0b5).
+The fix is therefore kept out of the product until the combination decides right at every
+corner. The leftover error past the master is on the filter's side: Cg's MIM edge term (+0.93% at
+tt) exceeds the ladder caps' (0.69 to 1.15%), and an ideal master lands the model filter at
+0.978 MHz at ss_cold and 1.000 MHz at ss_hot, so no master that balances G alone reaches the
+nearest code at every corner.
 
 **Comparator offset (S3).** A two-stage preamplifier with its offset stored on 200 fF coupling
 caps, auto-zeroed by cds's island reset, sits in front of the latch: 0.062 mV sigma over 30
