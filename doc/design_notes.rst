@@ -93,7 +93,12 @@ fell from 971 to 872, and the filter bench at tt from 15 min 08 s (14,604 points
 simulation). With cds's three strobe-window stages cut out in scratch, the deck needs 738 points;
 with clkgen stopped, 363 remain from the clock source's breakpoints. The master bench keeps
 settle_cycles 8 (9 at ss_hot, as before), 6 strobes and 0 wrong decisions at the four corners
-(``sim master`` at the four corners, commit e308e66).
+(``sim master`` at the four corners, commit e308e66). The filter bench at ff_cold, however, froze on
+code 11 (1.0427 MHz, above the f3db row's 1.04) with three trials decided against the sign of the
+comparator's input (cmp_wrong 3, ``sim filter ff_cold`` on the tree of commit e4889be), where the
+old clkgen decides every trial right. The redesign was therefore taken out again, and clkgen is
+the one of commit 7c11bab. The filter bench was run at tt and ff_cold only with it, so the cause
+at ff_cold (the phi2-to-phi1 separation of 0.34 ns there is the first suspect) is not known.
 
 **Loop gain without probes.** The ideal 0 V probes inside gm_cell were removed, because LVS
 refuses ideal elements. vi_loop now takes T = H/(1-H) with H = v(sp)/v(inp), and gm_dc the same
@@ -261,8 +266,9 @@ clkgen of that time the filter froze on 28 (1.0033 MHz) at tt, 45 (0.9889) at ss
 corners, commit 8e6b563). Merged with the redesigned clkgen it froze on 28, 46 (0.9995), 52 and
 10 (1.0246), but at ff_cold two trials were decided low for +1.33 and +2.94 mV at the comparator
 (cmp_wrong 2, ``sim filter`` at the four corners on the merge of commits 8e6b563 and 4f1f0b5).
-The fix is therefore kept out of the product until the combination decides right at every
-corner. The leftover error past the master is on the filter's side: Cg's MIM edge term (+0.93% at
+That clkgen alone also decided wrong at ff_cold (see "clkgen redesigned for fewer time points")
+and was taken out. The cds fix was not run again with the old clkgen under mismatch in the time
+left, so it is kept out of the product for now. The leftover error past the master is on the filter's side: Cg's MIM edge term (+0.93% at
 tt) exceeds the ladder caps' (0.69 to 1.15%), and an ideal master lands the model filter at
 0.978 MHz at ss_cold and 1.000 MHz at ss_hot, so no master that balances G alone reaches the
 nearest code at every corner.
