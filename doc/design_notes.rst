@@ -95,8 +95,9 @@ with clkgen stopped, 363 remain from the clock source's breakpoints. The master 
 settle_cycles 8 (9 at ss_hot, as before), 6 strobes and 0 wrong decisions at the four corners
 (``sim master`` at the four corners, commit e308e66). The filter bench at ff_cold, however, froze on
 code 11 (1.0427 MHz, above the f3db row's 1.04) with three trials decided against the sign of the
-comparator's input (cmp_wrong 3, ``sim filter ff_cold`` on the tree of commit e4889be), where the
-old clkgen decides every trial right. The redesign was therefore taken out again, and clkgen is
+comparator's input (cmp_wrong 3, ``sim filter ff_cold`` on the tree of commit e4889be). With the
+old clkgen and everything else the same, the bench froze on code 9 (1.0075 MHz) and decided every
+trial right (``sim filter ff_cold``, commit 01313d4). The redesign was therefore taken out again, and clkgen is
 the one of commit 7c11bab. The filter bench was run at tt and ff_cold only with it, so the cause
 at ff_cold (the phi2-to-phi1 separation of 0.34 ns there is the first suspect) is not known.
 
