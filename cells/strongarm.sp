@@ -41,11 +41,9 @@ XZ1pn b1p az   vref vss sky130_fd_pr__nfet_03v3_nvt  w=1   l=0.5  ad=0.29 as=0.2
 XZ1pp b1p azb  vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XZ1nn b1n az   vref vss sky130_fd_pr__nfet_03v3_nvt  w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XZ1np b1n azb  vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* Stage 2's n switches are lvt, not native: b2 swings 0.55 V below vref while phi2 resets the
-* islands, and a native device with its gate at 0 V conducts there at ff and 85 C (1.3 mV offset)
-XZ2pn b2p az   vref vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZ2pn b2p az   vref vss sky130_fd_pr__nfet_03v3_nvt  w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XZ2pp b2p azb  vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XZ2nn b2n az   vref vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZ2nn b2n az   vref vss sky130_fd_pr__nfet_03v3_nvt  w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XZ2np b2n azb  vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * latch tail: L = 0.18 keeps nfet_01v8 out of the bin that stalls Newton at -40 C

@@ -386,7 +386,8 @@ The results are in the table below.
    * - strongarm
      - after 2e41dd0
      - with lvt n switches in stage 2's auto-zero: offset without mismatch 0.002, 0.0002, 0.002
-       and -0.044 mV; at the four corners -0.006 to 0.002 mV: met
+       and -0.044 mV; at the four corners -0.006 to 0.002 mV; taken out again (wrong decision
+       in the filter at ss_cold), see below
    * - master
      - 21c2953
      - 6 strobes, 0 wrong decisions, settling in 8 cycles, phi1-phi2 gap 5.1 to 11.5 ns: met
@@ -412,7 +413,14 @@ n switches are now nfet_01v8_lvt, which stays off there, and the lvt p switch st
 auto-zero at ss_cold. The offset is now -0.044 mV at x_ff_rc_high (``sim strongarm`` through
 tools/crossings.toml at the four crossings and at the four corners, tree after commit 2e41dd0),
 and its sigma over 30 samples at tt fell from 0.062 to 0.047 mV (``sim strongarm tt x30``, the
-same tree). The common-mode loop's margin at ss with low passives, 0.23
+same tree). The filter bench, however, decided a trial wrong with that
+comparator at ss_cold (-1.05 mV at the comparator decided high, code 43, 0.9685 MHz) and in
+mismatch sample 1 at tt, where the native switches decided every trial right (CI of commit
+01313d4 against the CI of commit 4ada175). The lvt n switch is weak at ss_cold (1.62 V on its
+gate, 0.9 V at its source), which is the first suspect. The native switches are back: the filter at ss_cold
+then froze on code 45 (0.98887 MHz) with every trial decided right (``sim filter ss_cold``, the
+tree of commit 01313d4 with the native switches). The offset at the hot fast crossing stays
+listed. The common-mode loop's margin at ss with low passives, 0.23
 degree under its row at first, was mended with the compensation for the drawn cell (section 2).
 The filter bench was not run at the crossings.
 

@@ -37,7 +37,7 @@ The figures below come from these runs, all on one thread an ngspice run:
 
 | Run | What was run |
 |---|---|
-| CI run | `bash .ci/run` on a clean clone of commit 4ada175 (the same circuits and benches as this commit), with HOME empty: SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter with only the five rows of the parts not built yet open, in 79 min 59 s on 8 cores; figures from its `spec/values.csv` and run folders |
+| CI run | `bash .ci/run` on a clean clone of commit 4ada175 (the same analog circuits as this commit; the model, the SAR bench and the flow came later and have their own runs), with HOME empty: SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter with only the five rows of the parts not built yet open, in 79 min 59 s on 8 cores; figures from its `spec/values.csv` and run folders |
 | extraction runs | `signoff sim signoff/gmc_filter.toml BENCH` with the -D set of `signoff/gmc_filter.toml`, which puts gm_cell's extraction (fingers merged) into every instance, at commit fc58ea1 |
 
 The CI takes every filter figure on the schematics, with gm_cell's wiring from its own extraction as
