@@ -85,6 +85,8 @@ ff_cold only. The master is one code high at tt (28 gives 1.0034 MHz), one low a
   library from `rtl/`), the SKY130 kit under `$PDK_ROOT/sky130A`, make and a C++ compiler.
 - KLayout's Python module (`$PYTHON_EXE`), which draws gm_cell, and KLayout, Magic and Netgen, which
   signoff's drawn checks run (`signoff run signoff/gm_cell.toml`).
+- Yosys, OpenROAD and the OpenROAD flow scripts at `$FLOW_HOME` (platform sky130hd), which take the
+  SAR from RTL to a routed layout (`make flow`, bench `sar_flow`).
 - OpenVAF, which compiles the Verilog-A model (`models/`) for ngspice, and Icarus Verilog
   (iverilog, vvp), which runs the SAR's reset test in pytest.
 - Python 3 with numpy and scipy (the measurement package `gmcmeas`), pytest and matplotlib (the
@@ -100,6 +102,8 @@ On a fresh machine of the project's kind, each of these does all the set-up it n
     make gds        # gm_cell's layout, build/gds/gm_cell.gds, from tools/draw_gm_cell.py
     make extracted  # its extraction (signoff extract) with the fingers merged by tools/merge_fingers.py
     make sweeps     # the model's f3db at all 64 codes and its calibration against f_clk (not in CI)
+    make flow       # the SAR through the stock OpenROAD flow (flow/config.mk, sky130hd) into build/flow
+    make sar-spice  # the routed SAR as kit-cell SPICE, for the design bench sar_power
     make plots      # the datasheet's plots in doc/plots (after make signoff and make sweeps)
 
 `bash .ci/run` runs `make check` and prints its own run time. `make filter` runs reset, calibration, offset window and the
@@ -118,6 +122,7 @@ A single design bench runs with `signoff sim signoff/gmc_filter.toml BENCH --cor
 | `benches/` | `filter.sp` (with `fixture.sp`), `vi_loop.sp`, the SAR bench (`sar.sp`, run by `sar.py`); `model/`: the model bench's decks; `design/`: single-block benches and the code sweep |
 | `gmcmeas/` | reads ngspice raw files and measures -3 dB frequency, HD3 by FFT, offset, spread, noise; `python3 -m gmcmeas filter` is the filter bench's post step, `python3 -m gmcmeas model` the model bench |
 | `tests/` | pytest cases, the SAR's reset test in Icarus (`sar_reset_tb.sv`); `cases/`: test inputs written here, with their generator; `faults/`: the planted faults (two in circuits, one in the layout, one in the logic) that the sign-off's fault check applies to a copy |
+| `flow/` | the SAR's flow configuration (`config.mk`) and constraints (`sar.sdc`) |
 | `signoff/` | `gmc_filter.toml` (kind models), `gm_cell.toml` (kind analog: the drawn cell), the locked `gmc_filter.limits.toml`, `pending` |
 | `tools/` | `draw_gm_cell.py` (the layout), `plot_gm_cell_layout.py` (its picture), `plot_filter.py` and `plot_model.py` (the datasheet's curves), `merge_fingers.py` (the extraction that the filter can simulate), the DAC's netlist writer, `crossings.toml` (block benches at the crossings of the ranges, outside CI), the set-up script |
 | `doc/` | `datasheet.rst`, `design_review.rst` (every review finding and how it is handled), `design_notes.rst` (failures met, with cause and fix), `plots/` |
