@@ -33,7 +33,8 @@ What is not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-The figures below come from these runs, all on one thread an ngspice run:
+The datasheet, `doc/datasheet.rst`, gives these figures with their conditions and plots. The
+figures below come from these runs, all on one thread an ngspice run:
 
 | Run | What was run |
 |---|---|
