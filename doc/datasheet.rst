@@ -500,8 +500,8 @@ constraints and results below (``sar_flow``, ``signoff sim`` at commit 2939eca).
        the separator " / " in the platform CDL's spare-cell macro for a seventh pin of conb_1)
 
 On transistors, the routed SAR draws 9.03 uW over a calibration and 6.99 uW after done (kit
-cells from the flow's netlist, no extracted wiring, tt, 10 MHz; a scratch copy of the
-``sar_power`` deck at commit 7eff237). With the filter's 3.76 mW the total at tt is 3.77 mW
+cells from the flow's netlist, no extracted wiring, tt, 10 MHz; ``signoff sim`` of the
+``sar_power`` bench at commit 4284de7, 34 minutes on one thread). With the filter's 3.76 mW the total at tt is 3.77 mW
 against the 6 mW limit. The filter bench co-simulates the RTL, which draws nothing.
 
 7. Layout

@@ -114,7 +114,7 @@ The findings below were made on the plan before any circuit existed.
        exists.
      - power_mw 3.76 at tt with the SAR in d_cosim, which draws nothing (CI rehearsal, commit
        ae56bce); the routed SAR in kit cells draws 9.03 uW over a calibration in its own bench
-       (a scratch copy of the ``sar_power`` deck, commit 7eff237), which the datasheet adds.
+       (``signoff sim`` of ``sar_power``, commit 4284de7), which the datasheet adds.
      - in part: the SAR's netlist is not in the filter bench: ``sar_netlist_in_filter`` in
        signoff/pending
 
