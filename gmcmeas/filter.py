@@ -35,6 +35,15 @@ def _vec(plot, path, *names):
     raise RawFileError(path, f"no vector {' or '.join(names)}")
 
 
+def sine_start(t, vind) -> float:
+    """The last time point before the 200 kHz input leaves zero."""
+    amp = np.max(np.abs(vind))
+    started = np.nonzero(np.abs(vind) > 0.01 * amp)[0] if amp > 0 else []
+    if len(started) == 0:
+        raise MeasureError("the 200 kHz input never starts")
+    return t[max(started[0] - 1, 0)]
+
+
 def measure_tran(path: Path) -> dict[str, float]:
     p = _plot(path, "transient")
     t = _vec(p, path, "time")
@@ -53,11 +62,7 @@ def measure_tran(path: Path) -> dict[str, float]:
     if len(t_done) == 0:
         raise MeasureError("done never rises")
     t_rel, t_done = t_rel[0], t_done[0]
-    amp = np.max(np.abs(vind))
-    started = np.nonzero(np.abs(vind) > 0.01 * amp)[0] if amp > 0 else []
-    if len(started) == 0:
-        raise MeasureError("the 200 kHz input never starts")
-    t_sig = t[max(started[0] - 1, 0)]      # the last point before the sine leaves zero
+    t_sig = sine_start(t, vind)
     if t_done + VOS_WINDOW > t_sig:
         raise MeasureError(f"the offset window ends at {t_done + VOS_WINDOW:g} s, after the sine "
                            f"starts at {t_sig:g} s")

@@ -17,19 +17,14 @@ import numpy as np  # noqa: E402
 from scipy import signal  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from gmcmeas import read_raw  # noqa: E402
-from gmcmeas.filter import F_NOISE, F_SIG, FFT_PERIODS, SETTLE_PERIODS  # noqa: E402
-from gmcmeas.measure import crossings, f3db  # noqa: E402
+from gmcmeas import MeasureError, RawFileError  # noqa: E402
+from gmcmeas.filter import (F_NOISE, F_SIG, FFT_PERIODS, SETTLE_PERIODS, _plot,  # noqa: E402
+                            sine_start)
+from gmcmeas.measure import _interp_logf, _uniform, crossings, f3db  # noqa: E402
+from gmcmeas.sar import codes  # noqa: E402
 
 F0 = 1.00e6          # Hz, the specified -3 dB frequency
 SIZE = (6.0, 3.6)    # inches, at 100 dpi
-
-
-def plot_named(path: Path, want: str):
-    for p in read_raw(path):
-        if want in p.name.lower():
-            return p
-    raise SystemExit(f"plot_filter: {path}: no plot named like '{want}'")
 
 
 def finish(fig, ax, out: Path, source: str):
@@ -42,7 +37,7 @@ def finish(fig, ax, out: Path, source: str):
 
 
 def ac_response(run: Path, out: Path, source: str):
-    p = plot_named(run / "filter_ac.raw", "ac")
+    p = _plot(run / "filter_ac.raw", "ac")
     f = p["frequency"].real
     h = p["v(outp)"] - p["v(outn)"]
     fm = f3db(f, h)
@@ -61,15 +56,14 @@ def ac_response(run: Path, out: Path, source: str):
     finish(fig, ax, out / "ac_response.png", source)
 
 
-def calibration_code(run: Path, out: Path, source: str):
-    p = plot_named(run / "filter_tran.raw", "transient")
+def calibration_code(p, out: Path, source: str):
     t = p["time"].real
     half = float(np.median(p["v(vdd)"].real)) / 2
-    code = sum((p[f"v(code{k})"].real > half).astype(int) << k for k in range(6))
+    code = codes([p[f"v(code{k})"].real for k in range(6)], half)
     rst = crossings(t, p["v(rst_n)"].real, half)
     done = crossings(t, p["v(done)"].real, half)
     if len(rst) == 0 or len(done) == 0:
-        raise SystemExit(f"plot_filter: {run}: reset release or done missing")
+        raise MeasureError("reset release or done missing")
     shown = t <= done[0] + 1e-6
 
     fig, ax = plt.subplots(figsize=SIZE)
@@ -84,17 +78,11 @@ def calibration_code(run: Path, out: Path, source: str):
     finish(fig, ax, out / "calibration_code.png", source)
 
 
-def hd3_spectrum(run: Path, out: Path, source: str):
-    p = plot_named(run / "filter_tran.raw", "transient")
+def hd3_spectrum(p, out: Path, source: str):
     t = p["time"].real
-    vind = p["v(vd)"].real
-    started = np.nonzero(np.abs(vind) > 0.01 * np.max(np.abs(vind)))[0]
-    if len(started) == 0:
-        raise SystemExit(f"plot_filter: {run}: the 200 kHz input never starts")
-    t0 = t[max(started[0] - 1, 0)] + SETTLE_PERIODS / F_SIG
-    n = FFT_PERIODS * 256
-    tu = t0 + (FFT_PERIODS / F_SIG) * np.arange(n) / n
-    x = np.interp(tu, t, p["v(outp)"].real - p["v(outn)"].real)
+    t0 = sine_start(t, p["v(vd)"].real) + SETTLE_PERIODS / F_SIG
+    x = _uniform(t, p["v(outp)"].real - p["v(outn)"].real, t0, t0 + FFT_PERIODS / F_SIG,
+                 FFT_PERIODS * 256)
     spec = np.abs(np.fft.rfft(x - np.mean(x)))
     harm = np.arange(1, 11)
     dbc = 20 * np.log10(np.maximum(spec[harm * FFT_PERIODS], 1e-30) / spec[FFT_PERIODS])
@@ -112,14 +100,14 @@ def hd3_spectrum(run: Path, out: Path, source: str):
 
 
 def noise_density(run: Path, out: Path, source: str):
-    p = plot_named(run / "filter_noise.raw", "noise spectral density")
+    p = _plot(run / "filter_noise.raw", "noise spectral density")
     f = p["frequency"].real
     vn = 1e9 * p["inoise_spectrum"].real
 
     fig, ax = plt.subplots(figsize=SIZE)
     ax.loglog(f, vn)
-    at = np.interp(np.log10(F_NOISE), np.log10(f), np.log10(vn))
-    ax.plot([F_NOISE], [10 ** at], "o", label=f"{10 ** at:.0f} nV/rtHz at 100 kHz")
+    at = 10 ** _interp_logf(f, np.log10(vn), F_NOISE)
+    ax.plot([F_NOISE], [at], "o", label=f"{at:.0f} nV/rtHz at 100 kHz")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input-referred noise (nV/rtHz)")
     ax.set_title("Input-referred noise density (.noise at the frozen code)")
@@ -137,10 +125,15 @@ def main(argv) -> int:
             print(f"plot_filter: {run / name} is missing: run the filter bench first", file=sys.stderr)
             return 1
     out.mkdir(parents=True, exist_ok=True)
-    ac_response(run, out, source)
-    calibration_code(run, out, source)
-    hd3_spectrum(run, out, source)
-    noise_density(run, out, source)
+    try:
+        ac_response(run, out, source)
+        tran = _plot(run / "filter_tran.raw", "transient")
+        calibration_code(tran, out, source)
+        hd3_spectrum(tran, out, source)
+        noise_density(run, out, source)
+    except (RawFileError, MeasureError, KeyError) as e:
+        print(f"plot_filter: {run}: {e}", file=sys.stderr)
+        return 1
     return 0
 
 
