@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from gmcmeas.measure import MeasureError  # noqa: E402
 from gmcmeas.raw import RawFileError, read_raw  # noqa: E402
-from gmcmeas.sar import (DONE_CYCLES_MAX, ITUNE_BASE, REPLICA_RATIO, check_run,  # noqa: E402
+from gmcmeas.sar import (DONE_CYCLES_MAX, REPLICA_RATIO, check_run, filter_g,  # noqa: E402
                          nearest_code)
 
 RTL = ["rtl/sar.sv", "rtl/sar_cosim.sv"]
@@ -53,8 +53,7 @@ def cases():
 
 def c_sc_for(x: float) -> float:
     """The master's C_sc that puts 4/R_sc at the filter G of code x (in LSB)."""
-    itune = (ITUNE_BASE + x) * I_LSB
-    return itune / (I_G * R1) / (1 + itune / I_K) / (REPLICA_RATIO * F_CLK)
+    return float(filter_g(x, I_LSB, I_G, R1, I_K)) / (REPLICA_RATIO * F_CLK)
 
 
 def window(start, stop) -> tuple[float, float]:

@@ -18,6 +18,13 @@ HELD_CODE = 32         # the MSB trial alone: the search starts again from it
 SETTLE = 10e-9         # s: the bridges' delays and edges after a change of the SAR's inputs
 
 
+def filter_g(code, i_lsb: float, i_g: float, r1: float, i_k: float = math.inf):
+    """The filter cell's G at a code (fractional codes too): G = Itune/(i_g*r1)/(1 + Itune/i_k),
+    Itune = (42.5 + code)*i_lsb."""
+    itune = (ITUNE_BASE + np.asarray(code, float)) * i_lsb
+    return itune / (i_g * r1) / (1 + itune / i_k)
+
+
 def nearest_code(f_clk: float, c_sc: float, i_lsb: float, i_g: float, r1: float,
                  i_k: float = math.inf) -> int:
     """The code whose filter G lies nearest 4/R_sc = 4*f_clk*c_sc, the balance of the replica
@@ -30,8 +37,7 @@ def nearest_code(f_clk: float, c_sc: float, i_lsb: float, i_g: float, r1: float,
     if not (isinstance(i_k, (int, float)) and not math.isnan(i_k) and i_k != 0):
         raise MeasureError(f"the master's i_k must be a number other than 0, not {i_k!r}")
     g_target = REPLICA_RATIO * f_clk * c_sc
-    itune = (ITUNE_BASE + np.arange(N_CODES)) * i_lsb
-    g = itune / (i_g * r1) / (1 + itune / i_k)
+    g = filter_g(np.arange(N_CODES), i_lsb, i_g, r1, i_k)
     return int(np.argmin(np.abs(g - g_target)))
 
 
