@@ -8,10 +8,12 @@ filter: calibration from reset, offset, HD3 and power in one transient; .ac and 
 .include levels/master.sp
 .include levels/gmc_core.sp
 .include benches/fixture.sp
-* timeline: reset released at t_rel, done after n_start + 12*half clock cycles (the SAR's timing in
-* rtl/sar.sv), the 2 us offset window, then the sine at t_sig: one period to settle and one for the FFT
-.param t_rel = 0.3u n_start = 32 half = 9
-.param t_sig = {t_rel + (n_start + 12*half + 1)*100n + 2.2u}
+* timeline: vdd and vref ramp over 0 to 1 us, reset is released at t_rel, the shortest hold that the
+* datasheet allows (3 us after the supply is valid), done comes n_start + 6*(2*half + 1) clock cycles
+* later (the SAR's timing in rtl/sar.sv), then the 2 us offset window, then the sine at t_sig: one
+* period to settle and one for the FFT
+.param t_rel = 4u n_start = 8 half = 5
+.param t_sig = {t_rel + (n_start + 6*(2*half + 1) + 1)*100n + 2.2u}
 .csparam t_stop = {t_sig + 10.2u}
 Vrsts rsts 0 pwl(0 0 {t_rel} 0 {t_rel + 2n} {vdd})
 Rrst  rsts rst_n 1k
@@ -21,21 +23,24 @@ Rrst  rsts rst_n 1k
 .model to_d adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model to_a dac_bridge out_low=0 out_high={vdd}
 Ain [cmp ovr_en rst_n clk] [d_cmp d_ovr d_rst d_clk] to_d
-Asar [d_cmp d_ovr d_rst d_clk] [d_done d_smp d_pol d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] sar_lib
-Aout [d_done d_smp d_pol d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] [done smp pol sar5 sar4 sar3 sar2 sar1 sar0] to_a
+Asar [d_cmp d_ovr d_rst d_clk] [d_dec d_pre d_done d_smp d_pol d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] sar_lib
+Aout [d_dec d_pre d_done d_smp d_pol d_s5 d_s4 d_s3 d_s2 d_s1 d_s0]
++ [dec pre done smp pol sar5 sar4 sar3 sar2 sar1 sar0] to_a
 .control
 set filetype=binary
 save v(vdd) i(vdd) v(clk) v(rst_n) v(done) v(vd) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-save v(cmp) v(xcore.xmas.cmpp) v(xcore.xmas.cmpn) v(xcore.xmas.strobe)
+save v(cmp) v(xcore.xmas.cmpp) v(xcore.xmas.cmpn) v(xcore.xmas.strobe) v(pre) i(v.xcore.xbias.vsns)
 * XSPICE sets trtol to 1 whenever 'A' devices are present, which triples the time points of this
 * clocked deck; the blocks were designed at ngspice's default trtol of 7, which xtrtol restores
 set xtrtol=7
 * Trapezoidal steps through a bare latch's regeneration resolved it to the wrong side; the preamp
-* in front now gives the latch 50 to 109 times its input. cmp_wrong counts every decision that
-* disagrees with the sign of the comparator's input, at every corner and sample.
+* in front now gives the latch 50 to 109 times its input, settled by the strobe. The post step
+* prints the comparator's input at every decision, and cmp_wrong counts those that disagree with
+* its sign by more than 0.2 mV, at every corner and sample.
 tran 2n $&t_stop 0 10n
 write filter_tran.raw
-let vh = v(vdd)[0]/2
+* the code against the final supply, not the ramp's first point
+let vh = v(vdd)[length(v(vdd))-1]/2
 let code_tran = 0
 let w = 1
 * the code at the end of the run, frozen since done

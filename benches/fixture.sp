@@ -5,9 +5,11 @@
 * (R11). With lin_run = 1 the override mux takes frozen_code from DC sources (R6).
 .param lin_run = 0 frozen_code = 0
 .func codebit(cc, kk) {floor(cc/2**kk) - 2*floor(cc/2**(kk+1))}
-Vdd vdd 0 {vdd}
+* power-up: vdd and vref ramp from 0 V over 1 us in the transient; .op, .ac and .noise take the
+* dc values
+Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 * vref and clk from outside the IP through real source impedances, clk with 2 ns edges
-Vrefs vrefs 0 0.9
+Vrefs vrefs 0 dc 0.9 pwl(0 0 1u 0.9)
 Rref  vrefs vref 1k
 Vclks clks 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
 Rclk  clks clk 500
@@ -28,5 +30,5 @@ Rsp sp inp 2k
 Rsn sn inn 2k
 Clp outp 0 2p
 Cln outn 0 2p
-Xcore vdd 0 vref inp inn outp outn clk ovr_en ovr0 ovr1 ovr2 ovr3 ovr4 ovr5
-+ sar0 sar1 sar2 sar3 sar4 sar5 pol smp done cmp code0 code1 code2 code3 code4 code5 gmc_core
+Xcore vdd 0 vref inp inn outp outn clk rst_n ovr_en ovr0 ovr1 ovr2 ovr3 ovr4 ovr5
++ sar0 sar1 sar2 sar3 sar4 sar5 pol smp pre dec done cmp code0 code1 code2 code3 code4 code5 gmc_core

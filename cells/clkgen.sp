@@ -1,18 +1,18 @@
 *-------------------------------------------------------------------
 * clkgen.sp  two-phase non-overlapping clock from the 10 MHz clk
 *-------------------------------------------------------------------
-* stop high (the SAR's done) holds the phases as with clk low: phi1 low, phi2 high, so the
-* master's switches rest with C_sc reset to vref and the calibration clock no longer toggles
-* anything near the filter once the code is frozen.
+* stop high (the SAR's done) or run low (rst_n) holds the phases as with clk low: phi1 low,
+* phi2 high, so the master's switches rest with C_sc reset to vref, nothing toggles near the
+* filter once the code is frozen, and nothing is clocked while the bias starts under reset.
 * phi1 lies inside clk high and phi2 inside clk low (each ends one buffer delay after its
 * clk edge). A cross-coupled NOR pair starts each phase only after the other has fallen at
 * its own output pin; the gap is a feedback delay line of two loaded stages plus a NOR:
 * 3.7 ns at ff_cold, 6.3 ns at tt, 13 ns at ss_cold. cds closes its sampling in this gap.
-.subckt clkgen vdd vss clk stop phi1 phi1b phi2 phi2b
+.subckt clkgen vdd vss clk stop run phi1 phi1b phi2 phi2b
 
-* input gate: ckb = NAND(clk, NOT stop) restores slow edges and stops the clock
+* input gate: ckb = NAND(clk, NOT stop, run) restores slow edges and stops the clock
 Xs0   stop stopb vdd vss clkgen_inv
-Xb0   clk  stopb ckb vdd vss clkgen_nand2
+Xb0   clk  stopb run ckb vdd vss clkgen_nand3
 Xb1   ckb  ck    vdd vss clkgen_inv
 
 * phi1 side: a1 = NOR(ckb, phi2 delayed), high only with clk high and phi2 fallen D ago.
@@ -60,6 +60,16 @@ XMnb  x b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.18 ad=0.2  as=0.38 pd=1.6  p
 XMpa  y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XMpb  y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 .ends clkgen_nand2
+
+* NAND3: series nfets three times the single-gate width, at L = 0.18
+.subckt clkgen_nand3 a b c y vdd vss
+XMna  y a x1  vss sky130_fd_pr__nfet_01v8 w=2   l=0.18 ad=0.58 as=0.3  pd=4.58 ps=2.3
+XMnb  x1 b x2 vss sky130_fd_pr__nfet_01v8 w=2   l=0.18 ad=0.3  as=0.3  pd=2.3  ps=2.3
+XMnc  x2 c vss vss sky130_fd_pr__nfet_01v8 w=2  l=0.18 ad=0.3  as=0.58 pd=2.3  ps=4.58
+XMpa  y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMpb  y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMpc  y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+.ends clkgen_nand3
 
 * NOR: series pfets 4x the nfets
 .subckt clkgen_nor2 a b y vdd vss

@@ -13,7 +13,7 @@
 * The charge that leaves the node per clock is exactly (Cg + C1)*(v(cap) at phi1's fall - vref) if
 * the phi2 reset settles: cds samples the cap side after the phi1 switch has opened, so the
 * replica current through R_on (node above cap by i*R_on) is no error.
-.subckt sc_res vdd vss vref outp outn capp capn phi1 phi1b phi2 phi2b
+.subckt sc_res vdd vss vref outp outn capp capn s1 s1b rs rsb prs prsb
 * switched caps: 2 C_sc = 2.513 pF a side in all, of which cds's sampling cap C1 on this
 * node supplies 0.38 pF on average (see cells/cds.sp): Cg = 2.133 pF (2 fF/um2,
 * w = l = 32.66 um), bottom plate on vss
@@ -30,19 +30,27 @@ XChn outn vss sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1
 * R_on = 540 kohm per um: it is off. The native gives 2.5 kohm per um at tt and ss_cold,
 * 4.1 at ss_hot, 1.5 at ff_cold, and 1 pA off at Vgs = -0.9 V. The p side is the lvt pfet
 * (16..26 kohm per um at L = 0.35), which completes the transmission gate near vdd/2.
-* phi1 gates, node to cap. Small on purpose: their junctions and the signal-dependent part
+* phi1 gates (s1: phi1 except in cds's decision cycle), node to cap. Small on purpose: their junctions and the signal-dependent part
 * of their channel charge are switched with Cg and read as extra C_sc. nvt 1/0.5 with
 * plvt 1/0.35: R_on 2.3 kohm (ss_cold) to 3.3 kohm (ss_hot), so Cg settles with
 * tau = R_on*Cg*C_node/(Cg+C_node) <= 3.8 ns, 10 tau inside phi1 (37 ns at ss_cold).
-XS1pn outp phi1 capp vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1pp outp phi1b capp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XS1nn outn phi1 capn vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1np outn phi1b capn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.27 as=0.27 pd=2.54 ps=2.54
-* phi2 reset gates, cap to vref: nvt 4/0.5 with plvt 2/0.35, R_on 0.6 kohm (ss_cold) to
+XS1pn outp s1   capp vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1pp outp s1b  capp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XS1nn outn s1   capn vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1np outn s1b  capn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.27 as=0.27 pd=2.54 ps=2.54
+* phi2 reset gates (rs: phi2 except in the smp and decision cycles), cap to vref: nvt 4/0.5 with plvt 2/0.35, R_on 0.6 kohm (ss_cold) to
 * 1 kohm (ss_hot): R_on*Cg <= 2.5 ns against 37 ns of phi2, residual exp(-15) of the sample.
 * The reset always opens at vref, so its charge injection is the same every clock and sign.
-XS2pn capp phi2 vref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2pp capp phi2b vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XS2nn capn phi2 vref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2np capn phi2b vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XS2pn capp rs   vref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2pp capp rsb  vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XS2nn capn rs   vref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2np capn rsb  vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
+* preset: in phi1 of each half's first cycle (prs) both sides are shorted, node and cap, so each
+* half starts from zero and its sample after n more clocks is v_out*(1 - a^n), a = 0.33: the same
+* scale in both halves, which the double sampling keeps and Cg absorbs. The charge stays inside
+* the SC resistor, so v_cal's taps carry none of it. nvt 4/0.5 with plvt 2/0.35 as the reset.
+XPon  outp prs  outn vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPop  outp prsb outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XPcn  capp prs  capn vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPcp  capp prsb capn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
 .ends sc_res

@@ -35,15 +35,18 @@ XRl2n vdd a2n  vss sky130_fd_pr__res_high_po w=0.35 l=150
 XC2p  a2p b2p  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC2n  a2n b2n  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* auto-zero switches to vref: native n and lvt p as cds's island reset. Both sides alike, so
-* their charge is common mode, and what is left after the first stage's gain is a few uV.
-XZ1pn b1p az   vref vss sky130_fd_pr__nfet_03v3_nvt  w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* auto-zero switches to vref: regular-VT n with lvt p. Both sides alike, so their charge is
+* common mode, and what is left after the first stage's gain is a few uV. The coupling nodes
+* swing up to 0.5 V below vref while the - half's islands drop each phi2, where a native n
+* switch with its gate at 0 V conducts at ff and 85 C; the regular n stays off there, and the
+* lvt p carries the on state at ss_cold.
+XZ1pn b1p az   vref vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XZ1pp b1p azb  vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XZ1nn b1n az   vref vss sky130_fd_pr__nfet_03v3_nvt  w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZ1nn b1n az   vref vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XZ1np b1n azb  vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XZ2pn b2p az   vref vss sky130_fd_pr__nfet_03v3_nvt  w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZ2pn b2p az   vref vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XZ2pp b2p azb  vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XZ2nn b2n az   vref vss sky130_fd_pr__nfet_03v3_nvt  w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZ2nn b2n az   vref vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XZ2np b2n azb  vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * latch tail: L = 0.18 keeps nfet_01v8 out of the bin that stalls Newton at -40 C

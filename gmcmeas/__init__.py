@@ -3,7 +3,9 @@
 # -------------------------------------------------------------------
 from .raw import RawFileError, Plot, read_raw
 from .measure import (f3db, hd3_dbc, window_mean, spread, input_referred_noise,
-                      rising_edges, wrong_decisions, MeasureError)
+                      rising_edges, read_decisions, wrong_decisions, settle_time,
+                      MeasureError)
 
 __all__ = ["RawFileError", "Plot", "read_raw", "f3db", "hd3_dbc", "window_mean", "spread",
-           "input_referred_noise", "rising_edges", "wrong_decisions", "MeasureError"]
+           "input_referred_noise", "rising_edges", "read_decisions", "wrong_decisions", "settle_time",
+           "MeasureError"]

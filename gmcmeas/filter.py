@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, crossings, f3db, hd3_dbc, rising_edges, window_mean,
-                      wrong_decisions, _interp_logf)
+from .measure import (MeasureError, crossings, f3db, hd3_dbc, read_decisions, rising_edges,
+                      settle_time, count_wrong, window_mean, _interp_logf)
 from .raw import RawFileError, read_raw
 
 F_SIG = 200e3          # Hz, the HD3 tone
@@ -19,6 +19,8 @@ SETTLE_PERIODS = 1     # periods of the tone left out after it starts
 FFT_PERIODS = 1        # whole periods in the FFT
 VOS_WINDOW = 2e-6      # s after done
 F_NOISE = 100e3        # Hz
+CMP_MARGIN = 0.2e-3    # V: about 3 sigma of the comparator's offset
+BIAS_TOL = 0.01        # the start-up row's band
 
 
 def _plot(path: Path, want: str):
@@ -70,18 +72,35 @@ def measure_tran(path: Path) -> dict[str, float]:
     strobe = _vec(p, path, "v(xcore.xmas.strobe)")
     cmp = _vec(p, path, "v(cmp)", "cmp")
     upto = t <= t_done
-    decisions, wrong = wrong_decisions(t[upto], strobe[upto], cmp_in[upto], cmp[upto], clk[upto],
-                                       half)
+    found = read_decisions(t[upto], strobe[upto], cmp_in[upto], cmp[upto], clk[upto], half)
+
+    # bias start-up against the first trial (pre's first rise after reset)
+    i_ref = _vec(p, path, "i(v.xcore.xbias.vsns)", "v.xcore.xbias.vsns#branch")
+    t_pre = crossings(t, _vec(p, path, "v(pre)", "pre"), half)
+    t_pre = t_pre[t_pre > t_rel]
+    if len(t_pre) == 0:
+        raise MeasureError("pre never rises after reset: no trial starts")
+    i_final = window_mean(t, i_ref, t_done, t_done + VOS_WINDOW)
+    t_bias = settle_time(t, i_ref, i_final, BIAS_TOL, t_pre[0])
+
     t0 = t_sig + SETTLE_PERIODS / F_SIG
     t1 = t0 + FFT_PERIODS / F_SIG
-    return {
+    figs = {
         "done_cycles": rising_edges(t, clk, half, t_rel, t_done),
         "vos_mv": 1e3 * window_mean(t, out_d, t_done, t_done + VOS_WINDOW),
         "hd3_dbc": hd3_dbc(t, out_d, F_SIG, t0, FFT_PERIODS),
         "power_mw": 1e3 * window_mean(t, -vdd * i_vdd, t0, t1),
-        "decisions": decisions,
-        "cmp_wrong": wrong,
+        "decisions": len(found),
+        "cmp_wrong": count_wrong(found, CMP_MARGIN),
+        "cmp_in_min_mv": 1e3 * min(abs(v) for _, v, _ in found),
+        "bias_start_us": 1e6 * t_bias,
+        "first_trial_us": 1e6 * t_pre[0],
+        "start_margin_us": 1e6 * (t_pre[0] - t_bias),
     }
+    for k, (_, v, high) in enumerate(found, 1):
+        figs[f"cmp_in_mv_{k}"] = 1e3 * v
+        figs[f"cmp_out_{k}"] = int(high)
+    return figs
 
 
 def measure_ac(path: Path) -> dict[str, float]:

@@ -90,6 +90,25 @@ def rising_edges(t, v, level: float, t0: float, t1: float) -> int:
     return int(np.count_nonzero((c > t0) & (c <= t1)))
 
 
+def settle_time(t, v, final: float, tol: float, t_end: float) -> float:
+    """The last time before t_end at which v leaves final +- tol*|final| (a fraction)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if final == 0 or tol <= 0:
+        raise MeasureError("a settling band needs a non-zero final value and a positive tolerance")
+    if not t[0] < t_end <= t[-1] + 1e-15:
+        raise MeasureError(f"{t_end:g} s lies outside the run {t[0]:g}..{t[-1]:g} s")
+    upto = t <= t_end
+    err = np.abs(v[upto] - final) - tol * abs(final)
+    if err[-1] > 0:
+        raise MeasureError(f"the waveform is still outside its band at {t_end:g} s")
+    out = np.nonzero(err > 0)[0]
+    if len(out) == 0:
+        return float(t[0])
+    i = out[-1]
+    return float(t[i] - err[i] * (t[i + 1] - t[i]) / (err[i + 1] - err[i]))
+
+
 def spread(values) -> float:
     """Sigma (n - 1) over mean."""
     x = np.asarray(values, float)
@@ -104,12 +123,9 @@ def input_referred_noise(freq, onoise, h, f: float) -> float:
     return 10 ** _interp_logf(freq, np.log10(dens), f)
 
 
-def wrong_decisions(t, strobe, v_in, out, clk, level: float, margin: float = 1e-3) -> tuple[int, int]:
-    """Strobes, and those whose decision disagrees with the input's sign by more than margin.
-
-    v_in is sampled at each rising crossing of strobe; the decision is out at the next rising
-    clock edge, where the SAR reads it (out high means v_in > 0).
-    """
+def read_decisions(t, strobe, v_in, out, clk, level: float) -> list[tuple[float, float, bool]]:
+    """Each strobe as (time, input, decision): v_in at the strobe's rising crossing, the decision
+    out at the next rising clock edge, where the SAR reads it (out high means v_in > 0)."""
     t = np.asarray(t, float)
     arrays = [np.asarray(a, float) for a in (strobe, v_in, out, clk)]
     if any(a.shape != t.shape for a in arrays):
@@ -119,13 +135,23 @@ def wrong_decisions(t, strobe, v_in, out, clk, level: float, margin: float = 1e-
     if len(fires) == 0:
         raise MeasureError("the comparator is never strobed")
     edges = crossings(t, clk, level)
-    wrong = 0
+    found = []
     for ts in fires:
         later = edges[edges > ts]
         if len(later) == 0:
             raise MeasureError(f"no clock edge reads the decision strobed at {ts:g} s")
-        v = float(np.interp(ts, t, v_in))
-        high = float(np.interp(later[0], t, out)) > level
-        if abs(v) > margin and (v > 0) != high:
-            wrong += 1
-    return len(fires), wrong
+        found.append((float(ts), float(np.interp(ts, t, v_in)),
+                      float(np.interp(later[0], t, out)) > level))
+    return found
+
+
+def count_wrong(found, margin: float = 0.2e-3) -> int:
+    """Decisions of read_decisions that disagree with their input's sign by more than margin."""
+    return sum(1 for _, v, high in found if abs(v) > margin and (v > 0) != high)
+
+
+def wrong_decisions(t, strobe, v_in, out, clk, level: float,
+                    margin: float = 0.2e-3) -> tuple[int, int]:
+    """Strobes, and those whose decision disagrees with the input's sign by more than margin."""
+    found = read_decisions(t, strobe, v_in, out, clk, level)
+    return len(found), count_wrong(found, margin)

@@ -1,9 +1,10 @@
 *-------------------------------------------------------------------
 * gmc_core.sp  analog top of the filter IP
 *-------------------------------------------------------------------
-* The SAR (rtl/sar.sv) is outside; done stops the master's clock once the code is frozen.
-.subckt gmc_core vdd vss vref inp inn outp outn clk ovr_en
-+ ovr0 ovr1 ovr2 ovr3 ovr4 ovr5 sar0 sar1 sar2 sar3 sar4 sar5 pol smp done cmp
+* The SAR (rtl/sar.sv) is outside; done stops the master's clock once the code is frozen, and
+* rst_n low holds it stopped while the bias starts.
+.subckt gmc_core vdd vss vref inp inn outp outn clk rst_n ovr_en
++ ovr0 ovr1 ovr2 ovr3 ovr4 ovr5 sar0 sar1 sar2 sar3 sar4 sar5 pol smp pre dec done cmp
 + code0 code1 code2 code3 code4 code5
 * I_ref = vref/R_ref: 10 uA to each transconductor, 10 uA to the DAC, v_cal taps about vref
 * vref decoupling: 10 pF against the charge that sc_res and cds return to vref at every phi2,
@@ -14,7 +15,7 @@ Xbias vdd vss vref ibg1 ibg2 ibg3 ibg4 ibg5 ibd vcalp vcaln bias
 * Itune for the four filter cells and the replica (replica half an I_lsb lower: rounding)
 Xdac vdd vss ibd sar0 sar1 sar2 sar3 sar4 sar5 ovr0 ovr1 ovr2 ovr3 ovr4 ovr5 ovr_en
 + code0 code1 code2 code3 code4 code5 it1 it2 it3 it4 itrep itune_dac
-Xclk vdd vss clk done phi1 phi1b phi2 phi2b clkgen
+Xclk vdd vss clk done rst_n phi1 phi1b phi2 phi2b clkgen
 Xlad vdd vss vref inp inn outp outn it1 it2 it3 it4 ibg1 ibg2 ibg3 ibg4 ladder
-Xmas vdd vss vref vcalp vcaln phi1 phi1b phi2 phi2b pol smp itrep ibg5 cmp master
+Xmas vdd vss vref vcalp vcaln phi1 phi2 pol smp pre dec itrep ibg5 cmp master
 .ends gmc_core

@@ -10,7 +10,7 @@ import pytest
 from scipy import signal
 
 from gmcmeas import (MeasureError, RawFileError, f3db, hd3_dbc, input_referred_noise, read_raw,
-                     window_mean, rising_edges, wrong_decisions)
+                     window_mean, rising_edges, read_decisions, settle_time, wrong_decisions)
 
 from conftest import ROOT
 
@@ -166,9 +166,40 @@ def test_decisions_wrong_in_both_directions():
 
 
 def test_decisions_within_margin_not_counted():
-    t, s, v, o, c = _latch_run([0.5e-3, -0.5e-3], [0, 1])
+    t, s, v, o, c = _latch_run([0.15e-3, -0.15e-3], [0, 1])
     assert wrong_decisions(t, s, v, o, c, 0.9) == (2, 0)
     assert wrong_decisions(t, s, v, o, c, 0.9, margin=0.1e-3) == (2, 2)
+
+
+def test_decisions_past_the_margin_counted():
+    # 0.3 mV is past the 0.2 mV default: the last trials of a search sit there
+    t, s, v, o, c = _latch_run([0.3e-3, -0.3e-3, 0.25e-3], [0, 1, 1])
+    assert wrong_decisions(t, s, v, o, c, 0.9) == (3, 2)
+
+
+def test_decisions_read_each_input():
+    t, s, v, o, c = _latch_run([0.7e-3, -2e-3, 0.3e-3], [1, 0, 0])
+    found = read_decisions(t, s, v, o, c, 0.9)
+    assert [f[1] for f in found] == pytest.approx([0.7e-3, -2e-3, 0.3e-3])
+    assert [f[2] for f in found] == [True, False, False]
+    assert [f[0] for f in found] == pytest.approx([20e-9, 120e-9, 220e-9], abs=1e-9)
+
+
+def test_settle_time_exponential():
+    t = np.linspace(0, 10e-6, 20001)
+    v = 1e-5 * (1 - np.exp(-t / 1e-6))
+    # 1% band: exp(-t/tau) = 0.01 at t = tau*ln(100)
+    assert settle_time(t, v, 1e-5, 0.01, 9e-6) == pytest.approx(1e-6 * math.log(100), rel=1e-3)
+    # an overshoot from above counts too
+    assert settle_time(t, 2e-5 - v, 1e-5, 0.01, 9e-6) == pytest.approx(1e-6 * math.log(100), rel=1e-3)
+
+
+def test_settle_time_not_settled():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        settle_time(t, t, 2e-6, 0.01, 1e-6)
+    with pytest.raises(MeasureError):
+        settle_time(t, t, 0.0, 0.01, 1e-6)
 
 
 def test_decisions_never_strobed():

@@ -17,6 +17,8 @@ Rs4 sar4 sar_lo 1
 Rs5 sar5 sar_lo 1
 Rpol pol sar_lo 1
 Rsmp smp sar_lo 1
+Rpre pre sar_lo 1
+Rdec dec sar_lo 1
 Rdone done sar_lo 1
 .control
 * alterparam holds through every reset below

@@ -1,121 +1,123 @@
-master design bench: SC-node settling, strobes and decisions against the latch input
+master design bench: balance, preset settling, preamp settling at the strobe and decisions
 *-------------------------------------------------------------------
-* master.sp  settling, strobe count and decision check
+* master.sp  balance, settling and decisions of the master
 *-------------------------------------------------------------------
-* settle_cycles counts phi1 samples after a one-MSB Itune step or a polarity change until every
-* later one stays within 0.1% of the half's last sample.
-.include levels/master.sp
-.param mode=0 i_a=16.57u i_b=25.71u i_bal=20u
+* The master's blocks as levels/master.sp ties them, with the strobe into strongarm switchable
+* (strobe_on) so that the preamp's output can be read without the latch's kickback. pol, smp,
+* pre and dec follow rtl/sar.sv from 1.5 ns after each clk rise, trials of 2*half + 1 cycles.
+.param half=5 n_wait=8 t_clk=100n strobe_on=1 itune_set=20u step_pct=0 clk_hold=0
+.param o1p_dc=0 o1n_dc=0
+.param t_s = {10n + 1.5n + n_wait*t_clk}
+.param t_trial = {(2*half + 1)*t_clk}
+.csparam t_s = {t_s}
+.csparam t_dec = {t_s + 2*half*t_clk}
+.csparam t_two = {t_s + 2*t_trial + 50n}
+.csparam t_six = {t_s + 6*t_trial + 50n}
+.csparam t_a = {t_s + (half - 3)*t_clk}
+.csparam t_b = {t_s + half*t_clk}
+.csparam t_c = {t_s + t_trial}
+.csparam t_d = {t_s + 2*t_trial}
 Vdd   vdd   0 {vdd}
 Vss   vss   0 0
 Vref  vref  0 0.9
 Vcp   vcalp 0 0.925
 Vcn   vcaln 0 0.875
-Vclk  clk   0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
+Iib   vdd   ib 10u
 
-* pol and smp: run 1 (mode 0) and the SAR's pattern (mode 1)
-Vpol1 pol1  0 PWL(0 {vdd} 2.6105u {vdd} 2.6115u 0)
-Vpol2 pol2  0 PULSE(0 {vdd} 10.5n 1n 1n 999n 2000n)
-Vsmp2 smp2  0 PULSE(0 {vdd} 910.5n 1n 1n 99n 1000n)
-Bpol  pol   0 V = {mode} < 0.5 ? v(pol1) : v(pol2)
-Bsmp  smp   0 V = {mode} < 0.5 ? 0 : v(smp2)
+* clk: with clk_hold = 1 it stops low in the first trial's dec cycle, so phi2 and dec stay high
+Vclk  clkf  0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
+Bclk  clk   0 V = v(clkf)*(1 - {clk_hold}*u(time - ({t_s} + {2*half*t_clk} + 60n)))
 
-* Itune: one MSB step in run 1; the six trial values in run 2, each set at its bit's start
-Iit1  vdd itune PWL(0 {(1-mode)*i_a} 1.01u {(1-mode)*i_a} 1.011u {(1-mode)*i_b})
-Iit2  vdd itune PWL(0 {mode*i_bal*1.3} 2.01u {mode*i_bal*1.3} 2.011u {mode*i_bal*0.7}
-+ 4.01u {mode*i_bal*0.7} 4.011u {mode*i_bal*1.06} 6.01u {mode*i_bal*1.06} 6.011u {mode*i_bal*0.94}
-+ 8.01u {mode*i_bal*0.94} 8.011u {mode*i_bal*1.025} 10.01u {mode*i_bal*1.025} 10.011u {mode*i_bal*0.975})
-Iib   vdd ib 10u
+* SAR pattern: pol, pre, smp, dec (sums of pulses, one period a trial)
+Vpol  pol   0 PULSE({vdd} 0 {t_s + half*t_clk} 1n 1n {(half + 1)*t_clk - 1n} {t_trial})
+Vpr1  pre   pr1 PULSE(0 {vdd} {t_s} 1n 1n {t_clk - 1n} {t_trial})
+Vpr2  pr1   0 PULSE(0 {vdd} {t_s + half*t_clk} 1n 1n {t_clk - 1n} {t_trial})
+Vsm1  smp   sm1 PULSE(0 {vdd} {t_s + (half - 1)*t_clk} 1n 1n {t_clk - 1n} {t_trial})
+Vsm2  sm1   0 PULSE(0 {vdd} {t_s + (2*half - 1)*t_clk} 1n 1n {2*t_clk - 1n} {t_trial})
+Vdec  decs  0 PULSE(0 {vdd} {t_s + 2*half*t_clk} 1n 1n {t_clk - 1n} {t_trial})
+Bdec  dec   0 V = {clk_hold} > 0.5 ? {vdd}*u(time - ({t_s} + {2*half*t_clk})) : v(decs)
 
-Xcg   vdd vss clk 0 phi1 phi1b phi2 phi2b clkgen
-Xm    vdd vss vref vcalp vcaln phi1 phi1b phi2 phi2b pol smp itune ib cmp master
+* Itune: itune_set, stepped by +-step_pct in alternate trials (+, -, +, ...) from each trial's start
+Bit   vdd   itune I = {itune_set}*(1 + 0.01*{step_pct}*(1 - 2*(floor(max(time - {t_s}, 0)/{t_trial}) - 2*floor(max(time - {t_s}, 0)/{t_trial}/2))))
+Rit   itune vdd 1g
+
+Xcg   vdd vss clk 0 vdd phi1 phi1b phi2 phi2b clkgen
+Xrep  vdd vss vref inp inn o1p o1n o2 o2 o2 o2 ctl ctl ctl itune ib vdd gm_rep
+Xsc   vdd vss vref o1p o1n capp capn s1 s1b rs rsb prs prsb sc_res
+Xcds  vdd vss vref vcalp vcaln pol smp pre dec phi1 phi2 inp inn capp capn cmpp cmpn strobe az azb
++ s1 s1b rs rsb prs prsb cds
+Bstb  stb   0 V = {strobe_on}*v(strobe)
+Xsa   vdd vss vref cmpp cmpn stb az azb cmp strongarm
+
+* a second replica at +v_cal with out1 held by sources, for out1's conductance at its swing
+Xro   vdd vss vref vcalp vcaln r1p r1n r2 r2 r2 r2 rctl rctl rctl itro ibro vdd gm_rep
+Vr1p  r1p   0 {0.9 + o1p_dc}
+Vr1n  r1n   0 {0.9 + o1n_dc}
+Biro  vdd   itro I = {itune_set}
+Ribro vdd   ibro 1g
+Iibro vdd   ibro 10u
 
 * Gear integration: trapezoidal steps through the latch's regeneration can flip its decision
 .options method=gear
-.save v(xm.cmpp) v(xm.cmpn) v(xm.strobe) v(cmp) v(xm.capp) v(xm.capn) v(phi1) v(phi2)
-.tran 0.1n 4.25u 0 5n
+.save v(cmpp) v(cmpn) v(strobe) v(cmp) v(capp) v(capn) v(phi1) v(phi2) v(o1p) v(o1n)
+.save v(xsa.b2p) v(xsa.b2n) v(dec) v(clk)
 
 .control
-run
-
-* gap between phi1's fall and phi2's rise, cycle 20
-meas tran tg1 when v(phi1)=0.9 fall=20
-meas tran tg2 when v(phi2)=0.9 rise=20
-let gap_ns = (tg2 - tg1)*1e9
-
-* capacitor-side samples, 1.5 ns after each phi1 fall
-let vc = v(xm.capp) - v(xm.capn)
-let s = vector(42)
-let m = 0
-while m < 42
-  let mm = m + 1
-  meas tran tf when v(phi1)=0.9 fall=$&mm
-  let tc = tf + 1.5e-9
-  meas tran sv find vc at=$&tc
-  let s[m] = sv
-  let m = m + 1
+set num_threads=1
+* balance: two trials at +-10% about 20 uA, then two at +-3% about the first estimate; each
+* reads the island difference at its strobe
+setplot const
+let ibal = 20e-6
+let pct = 10
+let it = 0
+while it < 2
+  set ibs = $&ibal
+  set pcts = $&pct
+  alterparam itune_set = $ibs
+  alterparam step_pct = $pcts
+  reset
+  tran 0.1n $&t_two 0 5n
+  let vd = v(cmpp) - v(cmpn)
+  meas tran ts1 when v(strobe)=0.9 rise=1
+  meas tran ts2 when v(strobe)=0.9 rise=2
+  meas tran va find vd at=ts1
+  meas tran vb find vd at=ts2
+  set vas = $&va
+  set vbs = $&vb
+  setplot const
+  let slope = ($vas - $vbs)/(0.02*pct*ibal)
+  let ibal = ibal - ($vas + $vbs)/2/slope
+  let pct = 3
+  let it = it + 1
 end
+let ibal_ua = ibal*1e6
+let mv_per_pct = slope*0.01*ibal*1e3
+echo "itune_bal_ua = $&ibal_ua"
+echo "mv_per_pct_g = $&mv_per_pct"
 
-* settling after the code step (cycle 10) and after the polarity change (cycle 26)
-let f1 = s[25]
-let f2 = s[41]
-let last1 = 9
-let last2 = 25
-let m = 10
-while m < 26
-  if abs(s[m] - f1) > 1e-3*abs(f1)
-    let last1 = m
-  end
-  let m = m + 1
-end
-let m = 26
-while m < 42
-  if abs(s[m] - f2) > 1e-3*abs(f2)
-    let last2 = m
-  end
-  let m = m + 1
-end
-let settle_code = last1 - 10 + 2
-let settle_pol = last2 - 26 + 2
-let settle_cycles = max(settle_code, settle_pol)
-let gr = abs(f1 - f2)/0.1
-let itune_bal_ua = 25.71/gr
-set gaps = $&gap_ns
-set scs = $&settle_code
-set sps = $&settle_pol
-set ss = $&settle_cycles
-set grs = $&gr
-set ibs = $&itune_bal_ua
-
-* run 2: six decisions about the balance
-alterparam mode = 1
-let i_bal_a = itune_bal_ua*1e-6
-alterparam i_bal = $&i_bal_a
+* decisions at +-0.5% of G about the balance (a third of an LSB at code 28): each strobe's input
+* against the latch's output at the next clk rise
+set ibs = $&ibal
+alterparam itune_set = $ibs
+alterparam step_pct = 0.5
 reset
-tran 0.1n 12.05u 0 5n
-
-let st = v(xm.strobe) gt 0.45
-let n = length(st)
-let sa = st[0,n-2]
-let sb = st[1,n-1]
-let r = (sb - sa) gt 0.5
-let strobes = mean(r)*length(r)
-
+tran 0.1n $&t_six 0 5n
+let vd = v(cmpp) - v(cmpn)
 let wrong = 0
-let vmin = 1
 let k = 0
-let vdiff = v(xm.cmpp) - v(xm.cmpn)
+let vmin = 1
 while k < 6
-  let ta = 10e-9 + 2e-6*k + 1.9e-6
-  let tb = ta + 0.1e-6
-  meas tran ts when v(xm.strobe)=0.9 rise=1 from=$&ta to=$&tb
-  meas tran vdk find vdiff at=$&ts
-  let tr = tb - 1e-9
-  meas tran ck find v(cmp) at=$&tr
-  if (vdk > 1e-3) & (ck < 0.9)
+  let kk = k + 1
+  meas tran ts when v(strobe)=0.9 rise=$&kk
+  meas tran vdk find vd at=ts
+  let tr = ts + 30e-9
+  meas tran ck find v(cmp) at=tr
+  let vdk_mv = vdk*1e3
+  echo "decision_$&kk: cmp_in_mv = $&vdk_mv, cmp = $&ck"
+  if (vdk > 0) & (ck < 0.9)
     let wrong = wrong + 1
   end
-  if (vdk < -1e-3) & (ck > 0.9)
+  if (vdk < 0) & (ck > 0.9)
     let wrong = wrong + 1
   end
   if abs(vdk) < vmin
@@ -124,14 +126,60 @@ while k < 6
   let k = k + 1
 end
 let vmin_mv = vmin*1e3
-echo "gap_ns = $gaps"
-echo "settle_code_cycles = $scs"
-echo "settle_pol_cycles = $sps"
-echo "settle_cycles = $ss"
-echo "gr_at_i_b = $grs"
-echo "itune_bal_ua = $ibs"
-echo "strobes = $&strobes"
+let expect_mv = 0.5*mv_per_pct
+
+* out1's swing over the second trial, dec cycle included
+meas tran o1max max v(o1p) from=$&t_c to=$&t_d
+meas tran o1min min v(o1p) from=$&t_c to=$&t_d
+let swing_mv = (o1max - o1min)*1e3
 echo "cmp_wrong = $&wrong"
 echo "vd_min_mv = $&vmin_mv"
+echo "vd_expect_mv = $&expect_mv"
+echo "out1p_swing_mv = $&swing_mv"
+
+* preamp settling: the first trial at +0.5% with the clock held low in dec, so the islands and
+* the preamp stay still; the latch input at the strobe against 1 us later, referred to the input
+alterparam strobe_on = 0
+alterparam clk_hold = 1
+reset
+let t_end = t_dec + 1.2e-6
+tran 0.1n $&t_end 0 5n
+let vl = v(xsa.b2p) - v(xsa.b2n)
+let vd = v(cmpp) - v(cmpn)
+meas tran ts when v(strobe)=0.9 rise=1
+let tf = t_dec + 1.2e-6 - 1e-9
+meas tran vls find vl at=ts
+meas tran vlf find vl at=tf
+meas tran vdf find vd at=tf
+meas tran vds find vd at=ts
+let gain = vlf/vdf
+let settle_uv = abs(vls - vlf)/abs(gain)*1e6
+let island_uv = abs(vds - vdf)*1e6
+echo "preamp_gain = $&gain"
+echo "preamp_settle_uv = $&settle_uv"
+echo "island_drift_uv = $&island_uv"
+
+* out1 over the + half's last three cycles: its mean a side gives the replica's conductance loss
+meas tran o1pm avg v(o1p) from=$&t_a to=$&t_b
+meas tran o1nm avg v(o1n) from=$&t_a to=$&t_b
+let dp = o1pm - 0.9
+let dn = o1nm - 0.9
+set dpv = $&dp
+set dnv = $&dn
+
+* the second replica at the balance: out1 at vref, then at those means
+op
+let i_zero = i(vr1p) - i(vr1n)
+set izs = $&i_zero
+alterparam o1p_dc = $dpv
+alterparam o1n_dc = $dnv
+reset
+op
+let loss_pct = 100*(1 - (i(vr1p) - i(vr1n))/$izs)
+let dpm = $dpv*1e3
+let dnm = $dnv*1e3
+echo "out1p_mean_mv = $&dpm"
+echo "out1n_mean_mv = $&dnm"
+echo "out1_loss_pct = $&loss_pct"
 .endc
 .end

@@ -19,9 +19,11 @@ Vcn vcaln 0 0.875
 Vpol pol 0 {polv*vdd}
 Vsmp smp 0 0
 Vclk clk 0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
-Xcg vdd vss clk 0 phi1 phi1b phi2 phi2b clkgen
-Xsc vdd vss vref outp outn capp capn phi1 phi1b phi2 phi2b sc_res
-Xcds vdd vss vref vcalp vcaln pol smp phi1 phi2 inp inn capp capn cmpp cmpn strobe rst rstb cds
+Xcg vdd vss clk 0 vdd phi1 phi1b phi2 phi2b clkgen
+* sc_res on clkgen's phases directly: no preset, no skipped reset
+Xsc vdd vss vref outp outn capp capn phi1 phi1b phi2 phi2b 0 vdd sc_res
+Xcds vdd vss vref vcalp vcaln pol smp 0 0 phi1 phi2 inp inn capp capn cmpp cmpn strobe rst rstb
++ s1 s1b rs rsb prs prsb cds
 Iip 0 outp 0.628u
 Iin outn 0 0.628u
 * copy of Cg charged with 1 pC
