@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from gmcmeas.measure import MeasureError  # noqa: E402
 from gmcmeas.raw import RawFileError, read_raw  # noqa: E402
 from gmcmeas.sar import (DONE_CYCLES_MAX, REPLICA_RATIO, check_run, filter_g,  # noqa: E402
-                         nearest_code)
+                         nearest_code, rtl_timing)
 
 RTL = ["rtl/sar.sv", "rtl/sar_cosim.sv"]
 MODEL = "build/gmc_master.osdi"
@@ -39,11 +39,13 @@ BOUNDARIES = [1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 60, 62, 63]
 PLAIN = [b + side for b in BOUNDARIES for side in (-0.75, -0.25)] + [-3.0, 66.0]
 
 # (name, target, rst_n low from, to, ovr_en high from, to), times in cycles after the release
+# The first clock edge comes 0.3 cycles after the release, so reset_in_bit3 asserts rst_n in the
+# first (pre) cycle of bit 3's - half and ovr_in_bit1 raises ovr_en in bit 1's + half.
 EVENTS = [
-    ("reset_in_bit3",     37.3,  75,  78, None, None),
-    ("reset_after_done",  10.8, 150, 152, None, None),
-    ("ovr_in_bit1",       20.7, None, None, 106, 116),
-    ("ovr_after_done",    44.3, None, None, 160, 180),
+    ("reset_in_bit3",     37.3,   33,   36, None, None),
+    ("reset_after_done",  10.8,   75,   77, None, None),
+    ("ovr_in_bit1",       20.7, None, None,   50,   56),
+    ("ovr_after_done",    44.3, None, None,   74,   84),
 ]
 
 
@@ -64,11 +66,11 @@ def window(start, stop) -> tuple[float, float]:
     return T_REL + start * T_CLK, T_REL + stop * T_CLK
 
 
-def case_lines(x, rst0, rst1, ovr0, ovr1) -> str:
+def case_lines(x, rst0, rst1, ovr0, ovr1, done_cycles: int) -> str:
     rst = window(rst0, rst1)
     ovr = window(ovr0, ovr1)
     last = max([T_REL] + [end for end in (rst[1], ovr[1]) if end < NEVER])
-    t_stop = last + (DONE_CYCLES_MAX + 5) * T_CLK
+    t_stop = last + (max(done_cycles, DONE_CYCLES_MAX) + 5) * T_CLK
     return (f".param f_clk={F_CLK:.6g} c_sc={c_sc_for(x):.9g} i_lsb={I_LSB:.6g} i_g={I_G:.6g}"
             f" r1={R1:.6g} i_k={I_K:.6g}\n"
             f".param t_rel={T_REL:.6g} t_rst0={rst[0]:.6g} t_rst1={rst[1]:.6g}"
@@ -103,8 +105,8 @@ def build(work: Path) -> None:
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
 
 
-def simulate(work: Path, name: str, x, rst0, rst1, ovr0, ovr1):
-    (work / "sar_case.sp").write_text(case_lines(x, rst0, rst1, ovr0, ovr1))
+def simulate(work: Path, name: str, x, rst0, rst1, ovr0, ovr1, done_cycles: int):
+    (work / "sar_case.sp").write_text(case_lines(x, rst0, rst1, ovr0, ovr1, done_cycles))
     raw = work / "sar.raw"
     raw.unlink(missing_ok=True)
     log = work / f"sar_{name}.log"
@@ -122,16 +124,24 @@ def main(argv: list[str]) -> int:
         print("sar: no run folder (argument or $SIGNOFF_DIR)", file=sys.stderr)
         return 2
     work = work.resolve()
+    try:
+        timing = rtl_timing(ROOT / RTL[0])
+    except MeasureError as e:
+        print(f"sar: {e}", file=sys.stderr)
+        return 2
+    print(f"RTL timing: N_START {timing.n_start}, HALF {timing.half}, done due at edge "
+          f"{timing.done_cycles}")
     build(work)
     searches, failures = 0, 0
     for name, x, rst0, rst1, ovr0, ovr1 in cases():
-        raw = simulate(work, name, x, rst0, rst1, ovr0, ovr1)
+        raw = simulate(work, name, x, rst0, rst1, ovr0, ovr1, timing.done_cycles)
         try:
             expected = nearest_code(F_CLK, c_sc_for(x), I_LSB, I_G, R1, I_K)
             plot = read_raw(raw)[0]
             bits = [plot[f"v(code{k})"] for k in range(6)]
             check = check_run(plot["time"], plot["v(clk)"], plot["v(rst_n)"], plot["v(ovr_en)"],
-                              plot["v(done)"], bits, expected, VDD / 2)
+                              plot["v(done)"], plot["v(pol)"], plot["v(smp)"], plot["v(pre)"],
+                              bits, expected, VDD / 2, timing)
         except (KeyError, MeasureError, RawFileError) as e:
             print(f"sar: case {name}: {e}", file=sys.stderr)
             return 2

@@ -4,7 +4,9 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -13,7 +15,7 @@ from .measure import MeasureError, crossings, rising_edges
 N_CODES = 64
 ITUNE_BASE = 42.5      # filter Itune at code 0, in I_lsb
 REPLICA_RATIO = 4      # the replica's R1 is four of the cell's, so G_rep = G/4
-DONE_CYCLES_MAX = 200
+DONE_CYCLES_MAX = 80   # clock cycles from the release of reset to done
 HELD_CODE = 32         # the MSB trial alone: the search starts again from it
 SETTLE = 10e-9         # s: the bridges' delays and edges after a change of the SAR's inputs
 
@@ -51,6 +53,40 @@ def codes(bits, level: float) -> np.ndarray:
     return out
 
 
+@dataclass(frozen=True)
+class Timing:
+    n_start: int
+    half: int
+
+    @property
+    def done_cycles(self) -> int:
+        return self.n_start + 12 * self.half
+
+    def outputs(self, edge: int) -> tuple[bool, bool, bool]:
+        """pol, smp and pre after a search's rising clock edge (1 the first after the release)."""
+        trial = edge - self.n_start
+        if trial < 0 or trial >= 12 * self.half:
+            return True, False, False
+        cycle = trial % (2 * self.half)
+        return (cycle < self.half, cycle in (self.half - 1, 2 * self.half - 1),
+                cycle in (0, self.half))
+
+
+def rtl_timing(path) -> Timing:
+    """N_START and HALF as the RTL's parameter defaults give them."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise MeasureError(f"cannot read the SAR's RTL: {e}") from None
+    values = {}
+    for name in ("N_START", "HALF"):
+        found = re.findall(rf"\bparameter\s+(?:int\s+)?{name}\s*=\s*(\d+)\s*[,)/]", text)
+        if len(found) != 1 or int(found[0]) < 1:
+            raise MeasureError(f"{path} gives no single positive parameter {name}")
+        values[name] = int(found[0])
+    return Timing(values["N_START"], values["HALF"])
+
+
 @dataclass
 class RunCheck:
     searches: int = 0
@@ -58,28 +94,33 @@ class RunCheck:
     cycles: list[int] = field(default_factory=list)
 
 
-def check_run(t, clk, rst_n, ovr_en, done, bits, expected: int, level: float) -> RunCheck:
+def check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre, bits, expected: int, level: float,
+              timing: Timing) -> RunCheck:
     """Judges one transient; bits[0] is the LSB of the SAR's code."""
     t = np.asarray(t, float)
-    waves = [np.asarray(w, float) for w in (clk, rst_n, ovr_en, done, *bits)]
+    waves = [np.asarray(w, float) for w in (clk, rst_n, ovr_en, done, pol, smp, pre, *bits)]
     if len(bits) != 6 or any(w.shape != t.shape for w in waves):
         raise MeasureError("the time vector and the waveforms differ in length")
     if not 0 <= expected < N_CODES:
         raise MeasureError(f"expected code {expected} lies outside 0..{N_CODES - 1}")
     clk, rst_n, ovr_en, done = waves[:4]
-    code = codes(waves[4:], level)
+    controls = dict(zip(("pol", "smp", "pre"), waves[4:7]))
+    code = codes(waves[7:], level)
     run = np.minimum(rst_n, 2 * level - ovr_en)
     releases = crossings(t, run, level, rising=True)
     holds = crossings(t, run, level, rising=False)
     if len(releases) == 0:
         raise MeasureError("the SAR's reset is never released")
+    clock = crossings(t, clk, level, rising=True)
+    if len(clock) < 2:
+        raise MeasureError("the clock has fewer than two rising edges")
+    period = float(np.median(np.diff(clock)))
     check = RunCheck()
 
     # held: from the first clock edge, or each assertion, to the next release. Until its first
     # clock edge the RTL holds its power-up state: a reset low from time 0 makes no edge for
     # its asynchronous reset.
-    clock = crossings(t, clk, level, rising=True)
-    first = clock[0] if len(clock) and clock[0] < releases[0] else t[0]
+    first = clock[0] if clock[0] < releases[0] else t[0]
     starts = np.concatenate(([first], holds[holds < releases[-1]]))
     for start in starts:
         stop = releases[releases > start][0]
@@ -90,23 +131,30 @@ def check_run(t, clk, rst_n, ovr_en, done, bits, expected: int, level: float) ->
             found = ", ".join(map(str, np.unique(code[inside])))
             check.failures.append(f"code {found} while the SAR was held ({start:.3g} to "
                                   f"{stop:.3g} s), {HELD_CODE} expected")
+        held = {"pol": True, "smp": False, "pre": False}
+        for name, wave in controls.items():
+            if np.any((wave[inside] > level) != held[name]):
+                check.failures.append(f"{name} {'low' if held[name] else 'high'} while the SAR "
+                                      f"was held ({start:.3g} to {stop:.3g} s)")
 
     # searches: from each release to the next assertion or the end of the run
+    due = timing.done_cycles
     done_rise = crossings(t, done, level, rising=True)
     done_fall = crossings(t, done, level, rising=False)
-    for k, start in enumerate(releases):
+    for start in releases:
         later = holds[holds > start]
         stop = later[0] if len(later) else t[-1]
         final = len(later) == 0
+        check.failures += pattern_failures(t, controls, clock, period, start, stop, level, timing)
         rises = done_rise[(done_rise > start) & (done_rise <= stop)]
         edges = rising_edges(t, clk, level, start, stop)
         if len(rises) == 0:
-            if final and edges < DONE_CYCLES_MAX:
+            if final and edges <= due:
                 raise MeasureError(f"the run ends {edges} clock cycles after the release at "
                                    f"{start:.3g} s, before done was due")
-            if edges >= DONE_CYCLES_MAX:
-                check.failures.append(f"no done within {DONE_CYCLES_MAX} cycles of the release "
-                                      f"at {start:.3g} s")
+            if edges > due:
+                check.failures.append(f"no done within {due} cycles of the release at "
+                                      f"{start:.3g} s")
             continue
         check.searches += 1
         cycles = rising_edges(t, clk, level, start, rises[0])
@@ -118,7 +166,11 @@ def check_run(t, clk, rst_n, ovr_en, done, bits, expected: int, level: float) ->
         if len(rises) > 1 or np.any((done_fall > rises[0]) & (done_fall < stop)):
             check.failures.append(f"done fell again after its rise at {rises[0]:.3g} s")
         elif cycles > DONE_CYCLES_MAX:
-            check.failures.append(f"done {cycles} cycles after the release at {start:.3g} s")
+            check.failures.append(f"done {cycles} cycles after the release at {start:.3g} s, "
+                                  f"more than {DONE_CYCLES_MAX}")
+        elif cycles != due:
+            check.failures.append(f"done {cycles} cycles after the release at {start:.3g} s, "
+                                  f"{due} expected")
         elif len(found) > 1:
             check.failures.append(f"the code moved after done at {rises[0]:.3g} s "
                                   f"({', '.join(map(str, found))})")
@@ -126,3 +178,21 @@ def check_run(t, clk, rst_n, ovr_en, done, bits, expected: int, level: float) ->
             check.failures.append(f"code {found[0]} after the release at {start:.3g} s, "
                                   f"{expected} expected")
     return check
+
+
+def pattern_failures(t, controls, clock, period, start, stop, level, timing: Timing) -> list[str]:
+    """pol, smp and pre against the RTL's timing, read half a clock period after every rising
+    edge of one search; each signal that differs in any cycle is one failure."""
+    reads = clock[(clock > start) & (clock < stop)] + period / 2
+    reads = reads[reads < stop]
+    if len(reads) == 0:
+        return []
+    wanted = np.array([timing.outputs(k) for k in range(1, len(reads) + 1)], dtype=bool)
+    failures = []
+    for column, (name, wave) in enumerate(controls.items()):
+        seen = np.interp(reads, t, wave) > level
+        wrong = np.nonzero(seen != wanted[:, column])[0]
+        if len(wrong):
+            failures.append(f"{name} wrong in {len(wrong)} cycles of the search released at "
+                            f"{start:.3g} s, first after edge {wrong[0] + 1}")
+    return failures

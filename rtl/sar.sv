@@ -5,8 +5,8 @@
 // search already ends on the nearest code.
 `timescale 1ns/1ps
 module sar #(
-    parameter int N_START = 32,  // cycles for bias, DAC and replica to settle after reset
-    parameter int HALF    = 9    // cycles in each polarity: the SC node settles to 0.1% in 8 (master bench)
+    parameter int N_START = 8,  // cycles for bias, DAC and replica to settle after reset
+    parameter int HALF    = 5   // cycles in each polarity, the first presetting the SC node
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,13 +15,17 @@ module sar #(
     output logic [5:0] sar_code,
     output logic       pol,
     output logic       smp,
-    output logic       done
+    output logic       done,
+    output logic       pre
 );
-    logic       arst_n;
-    logic       waiting;
-    logic [7:0] cnt;     // cycles within the start wait or within one bit trial
-    logic [2:0] bit_i;   // the bit under trial, 5 down to 0
-    logic [5:0] res;     // bits decided so far
+    localparam int CW = $clog2(N_START > 2 * HALF ? N_START : 2 * HALF);
+
+    logic          arst_n;
+    logic          waiting;
+    logic [CW-1:0] cnt;     // cycles within the start wait or within one bit trial
+    logic [2:0]    bit_i;   // the bit under trial, 5 down to 0
+    logic [5:0]    res;     // bits decided so far
+    logic          search;
 
     // an override holds the search; its release calibrates again
     assign arst_n = rst_n & ~ovr_en;
@@ -34,26 +38,29 @@ module sar #(
             res     <= '0;
             done    <= 1'b0;
         end else if (waiting) begin
-            if (cnt == 8'(N_START - 1)) begin
+            if (cnt == CW'(N_START - 1)) begin
                 waiting <= 1'b0;
                 cnt     <= '0;
             end else begin
-                cnt <= cnt + 8'd1;
+                cnt <= cnt + 1'b1;
             end
         end else if (!done) begin
-            if (cnt == 8'(2 * HALF - 1)) begin
+            if (cnt == CW'(2 * HALF - 1)) begin
                 cnt <= '0;
                 if (!cmp) res[bit_i] <= 1'b1;  // G still low with this bit set: keep it
                 if (bit_i == 3'd0) done <= 1'b1;
                 else bit_i <= bit_i - 3'd1;
             end else begin
-                cnt <= cnt + 8'd1;
+                cnt <= cnt + 1'b1;
             end
         end
     end
 
+    assign search   = ~waiting & ~done;
     assign sar_code = done ? res : (res | (6'b000001 << bit_i));
-    // +v_cal in the first half of a trial, smp in the last cycle of each half
-    assign pol      = waiting | done | (cnt < 8'(HALF));
-    assign smp      = ~waiting & ~done & ((cnt == 8'(HALF - 1)) | (cnt == 8'(2 * HALF - 1)));
+
+    // +v_cal in the first half of a trial; pre in the first and smp in the last cycle of each half
+    assign pol      = ~search | (cnt < CW'(HALF));
+    assign pre      = search & ((cnt == '0) | (cnt == CW'(HALF)));
+    assign smp      = search & ((cnt == CW'(HALF - 1)) | (cnt == CW'(2 * HALF - 1)));
 endmodule

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 module sar_cosim (
     input  logic [3:0] din,
-    output logic [8:0] dout
+    output logic [9:0] dout
 );
     sar u_sar (
         .clk     (din[0]),
@@ -15,6 +15,7 @@ module sar_cosim (
         .sar_code(dout[5:0]),
         .pol     (dout[6]),
         .smp     (dout[7]),
-        .done    (dout[8])
+        .done    (dout[8]),
+        .pre     (dout[9])
     );
 endmodule

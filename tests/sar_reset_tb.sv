@@ -13,12 +13,13 @@ module sar_reset_tb;
     logic       pol;
     logic       smp;
     logic       done;
+    logic       pre;
     logic       checking = 1'b0;
     int         unknowns = 0;
     int         checks = 0;
 
     sar dut (.clk(clk), .rst_n(rst_n), .ovr_en(ovr_en), .cmp(cmp), .sar_code(sar_code), .pol(pol),
-             .smp(smp), .done(done));
+             .smp(smp), .done(done), .pre(pre));
 
     always #50 clk = ~clk;
 
@@ -29,15 +30,15 @@ module sar_reset_tb;
     // XOR is unknown exactly when a bit is X or Z.
     task automatic check(input string where);
         checks++;
-        if (^{sar_code, pol, smp, done} === 1'bx) begin
+        if (^{sar_code, pol, smp, done, pre} === 1'bx) begin
             unknowns++;
-            $display("unknown output %s at %t: sar_code=%b pol=%b smp=%b done=%b", where, $time,
-                     sar_code, pol, smp, done);
+            $display("unknown output %s at %t: sar_code=%b pol=%b smp=%b done=%b pre=%b", where,
+                     $time, sar_code, pol, smp, done, pre);
         end
     endtask
 
     // every output change and every falling clock edge once reset has been asserted
-    always @(sar_code or pol or smp or done) if (checking) #0 check("on a change");
+    always @(sar_code or pol or smp or done or pre) if (checking) #0 check("on a change");
     always @(negedge clk) if (checking) check("at a falling clock edge");
 
     // stimulus steps
@@ -74,14 +75,14 @@ module sar_reset_tb;
 
         // override after a search and during one
         override(10);
-        cycles(80);
+        cycles(40);
         override(3);
         wait (done);
 
         // reset after a search, then a 7 ns pulse in the middle of one
         cycles(5);
         reset_pulse(2);
-        cycles(60);
+        cycles(30);
         rst_n = 1'b0;
         #7 rst_n = 1'b1;
         wait (done);

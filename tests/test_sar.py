@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from gmcmeas import MeasureError
-from gmcmeas.sar import check_run, codes, nearest_code
+from gmcmeas.sar import Timing, check_run, codes, nearest_code, rtl_timing
 
 from conftest import ROOT
 
@@ -63,115 +63,199 @@ def test_nearest_code_garbled_parameter(name, value):
 
 T_CLK = 100e-9
 LEVEL = 0.9
+TIMING = Timing(n_start=8, half=5)
+
+# pol, smp and pre in the ten cycles of one bit trial at HALF = 5
+TRIAL = {"pol": "1111100000", "smp": "0000100001", "pre": "1000010000"}
 
 
 def bits_of(code_wave):
     return [1.8 * ((code_wave >> k) & 1) for k in range(6)]
 
 
+def edge_time(release, k):
+    """The k-th rising clock edge after a release (clock edges at 50 ns + n*T_CLK)."""
+    return 50e-9 + T_CLK * np.ceil((release - 50e-9) / T_CLK) + (k - 1) * T_CLK
+
+
 def transient(searches, t_end, holds=(), dt=1e-9):
     """Waveforms of a run: rst_n rises at the first release; each search is (release, cycles to
-    done or None, final code); holds are (start, stop) windows of ovr_en."""
+    done or None, final code); holds are (start, stop) windows of ovr_en. pol, smp and pre
+    follow N_START = 8 and HALF = 5, each change 1 ns after its clock edge."""
     t = np.arange(0.0, t_end, dt)
     clk = np.where((t >= 50e-9) & ((t - 50e-9) % T_CLK < T_CLK / 2), 1.8, 0.0)
     rst_n = np.where(t >= searches[0][0], 1.8, 0.0)
     ovr_en = np.zeros_like(t)
     done = np.zeros_like(t)
     code = np.full(t.shape, 32)
+    controls = {"pol": np.full_like(t, 1.8), "smp": np.zeros_like(t), "pre": np.zeros_like(t)}
     for start, stop in holds:
         ovr_en[(t >= start) & (t < stop)] = 1.8
     for k, (release, cycles, final) in enumerate(searches):
         end = searches[k + 1][0] if k + 1 < len(searches) else t_end
         held = [s for s, _ in holds if release < s < end]
         end = held[0] if held else end
+        for n in range(6):
+            edge = edge_time(release, 8 + 10 * n)
+            for name, pattern in TRIAL.items():
+                for c, level in enumerate(pattern):
+                    window = (t >= edge + c * T_CLK + 1e-9) & (t < edge + (c + 1) * T_CLK + 1e-9)
+                    controls[name][window & (t < end)] = 1.8 * int(level)
         if cycles is None:
             continue
-        edge = 50e-9 + T_CLK * np.ceil((release - 50e-9) / T_CLK) + (cycles - 1) * T_CLK
-        after = (t >= edge + 1e-9) & (t < end)
+        after = (t >= edge_time(release, cycles) + 1e-9) & (t < end)
         done[after] = 1.8
         code[after] = final
-    return t, clk, rst_n, ovr_en, done, bits_of(code)
+    return t, clk, rst_n, ovr_en, done, controls["pol"], controls["smp"], controls["pre"], \
+        bits_of(code)
 
 
-def judge(waves, expected):
-    t, clk, rst_n, ovr_en, done, bits = waves
-    return check_run(t, clk, rst_n, ovr_en, done, bits, expected, LEVEL)
+def judge(waves, expected, timing=TIMING):
+    return check_run(*waves, expected, LEVEL, timing)
 
 
 def test_search_passes():
-    check = judge(transient([(0.32e-6, 140, 37)], 21e-6), 37)
-    assert (check.searches, check.failures, check.cycles) == (1, [], [140])
+    check = judge(transient([(0.32e-6, 68, 37)], 9e-6), 37)
+    assert (check.searches, check.failures, check.cycles) == (1, [], [68])
 
 
 @pytest.mark.parametrize("found", [36, 38])
 def test_search_one_code_off_fails(found):
-    check = judge(transient([(0.32e-6, 140, found)], 21e-6), 37)
+    check = judge(transient([(0.32e-6, 68, found)], 9e-6), 37)
     assert check.searches == 1 and len(check.failures) == 1
     assert f"code {found}" in check.failures[0]
 
 
-@pytest.mark.parametrize("cycles, failures", [(200, 0), (201, 1)])
-def test_done_within_200_cycles(cycles, failures):
-    check = judge(transient([(0.32e-6, cycles, 37)], 21e-6), 37)
+@pytest.mark.parametrize("cycles, failures", [(67, 1), (68, 0), (69, 1)])
+def test_done_exactly_at_n_start_plus_12_half(cycles, failures):
+    check = judge(transient([(0.32e-6, cycles, 37)], 9e-6), 37)
     assert check.cycles == [cycles] and len(check.failures) == failures
 
 
+def test_done_later_than_80_cycles_fails():
+    # an RTL whose own parameters ask for 84 cycles still breaks the calibration's limit
+    check = judge(transient([(0.32e-6, 84, 37)], 10e-6), 37, Timing(n_start=24, half=5))
+    assert any("more than 80" in why for why in check.failures)
+
+
 def test_done_never_rises_fails():
-    check = judge(transient([(0.32e-6, None, 37)], 21e-6), 37)
+    check = judge(transient([(0.32e-6, None, 37)], 9e-6), 37)
     assert check.searches == 0 and len(check.failures) == 1
 
 
 def test_run_ends_before_done_is_due():
     with pytest.raises(MeasureError):
-        judge(transient([(0.32e-6, None, 37)], 15e-6), 37)
+        judge(transient([(0.32e-6, None, 37)], 6e-6), 37)
+
+
+# a control forced to a level from t0 to t1; the search's edge k comes at 0.25 + 0.1*k us
+@pytest.mark.parametrize("name, t0, t1, level", [
+    ("pre", 1.051e-6, 1.151e-6, 0.0),     # pre missing at the start of bit 5
+    ("pre", 1.151e-6, 1.251e-6, 1.8),     # pre two cycles long
+    ("smp", 1.451e-6, 1.551e-6, 0.0),     # smp missing at the end of bit 5's + half
+    ("pol", 1.451e-6, 1.551e-6, 0.0),     # pol low one cycle early
+    ("pre", 7.451e-6, 7.551e-6, 1.8),     # pre after done
+])
+def test_control_pattern_damaged_fails(name, t0, t1, level):
+    waves = list(transient([(0.32e-6, 68, 37)], 9e-6))
+    index = {"pol": 5, "smp": 6, "pre": 7}[name]
+    t = waves[0]
+    waves[index][(t > t0) & (t < t1)] = level
+    check = judge(tuple(waves), 37)
+    assert len(check.failures) == 1 and check.failures[0].startswith(f"{name} wrong in 1 cycles")
+
+
+def test_control_pattern_of_other_parameters_fails():
+    # the waveforms follow HALF = 5; an RTL with HALF = 4 expects other cycles
+    check = judge(transient([(0.32e-6, 68, 37)], 9e-6), 37, Timing(n_start=8, half=4))
+    assert {why.split()[0] for why in check.failures} >= {"pol", "smp", "pre"}
 
 
 def override_run():
     """A search to code 44, ovr_en high from 16 to 18 us, and the search again."""
-    return transient([(0.32e-6, 140, 44), (18e-6, 140, 44)], 40e-6, holds=[(16e-6, 18e-6)])
+    return transient([(0.32e-6, 68, 44), (18e-6, 68, 44)], 26e-6, holds=[(16e-6, 18e-6)])
 
 
 def test_override_after_done_passes():
     check = judge(override_run(), 44)
-    assert (check.searches, check.failures, check.cycles) == (2, [], [140, 140])
+    assert (check.searches, check.failures, check.cycles) == (2, [], [68, 68])
 
 
-# done (bit None) or a code bit forced high from t0 to t1, and the failure it must give
-@pytest.mark.parametrize("bit, t0, t1, why", [
-    (None, 16.5e-6, 17e-6, "done high while the SAR was held"),
+def test_override_in_a_search_passes():
+    waves = transient([(0.32e-6, None, 44), (5.5e-6, 68, 44)], 13e-6, holds=[(5e-6, 5.5e-6)])
+    check = judge(waves, 44)
+    assert (check.searches, check.failures, check.cycles) == (1, [], [68])
+
+
+# done, a control or a code bit forced high from t0 to t1, and the failure it must give
+@pytest.mark.parametrize("name, t0, t1, why", [
+    ("done", 16.5e-6, 17e-6, "done high while the SAR was held"),
+    ("pre", 16.5e-6, 17e-6, "pre high while the SAR was held"),
+    ("smp", 16.5e-6, 17e-6, "smp high while the SAR was held"),
     (0, 16.5e-6, 17e-6, "code 32, 33 while"),
     # a search that ovr_en does not restart: the held code is a later trial, not the MSB's
     (3, 15e-6, 18.5e-6, "code 40 while"),
 ])
-def test_override_damaged_fails(bit, t0, t1, why):
-    t, clk, rst_n, ovr_en, done, bits = override_run()
-    target = done if bit is None else bits[bit]
+def test_override_damaged_fails(name, t0, t1, why):
+    waves = list(override_run())
+    t = waves[0]
+    index = {"done": 4, "pre": 7, "smp": 6}.get(name)
+    target = waves[index] if index else waves[8][name]
     target[(t > t0) & (t < t1)] = 1.8
-    check = judge((t, clk, rst_n, ovr_en, done, bits), 44)
+    check = judge(tuple(waves), 44)
     assert len(check.failures) == 1 and why in check.failures[0]
 
 
+def test_pol_low_while_held_fails():
+    waves = list(override_run())
+    t = waves[0]
+    waves[5][(t > 16.5e-6) & (t < 17e-6)] = 0.0
+    check = judge(tuple(waves), 44)
+    assert check.failures == ["pol low while the SAR was held (1.6e-05 to 1.8e-05 s)"]
+
+
 def test_done_glitch_fails():
-    t, clk, rst_n, ovr_en, done, bits = transient([(0.32e-6, 140, 37)], 21e-6)
-    done[(t > 16e-6) & (t < 16.1e-6)] = 0.0
-    check = judge((t, clk, rst_n, ovr_en, done, bits), 37)
+    waves = transient([(0.32e-6, 68, 37)], 9e-6)
+    t, done = waves[0], waves[4]
+    done[(t > 8e-6) & (t < 8.1e-6)] = 0.0
+    check = judge(waves, 37)
     assert len(check.failures) == 1 and "fell" in check.failures[0]
 
 
 def test_garbled_transient():
-    t, clk, rst_n, ovr_en, done, bits = transient([(0.32e-6, 140, 37)], 21e-6)
+    t, clk, rst_n, ovr_en, done, pol, smp, pre, bits = transient([(0.32e-6, 68, 37)], 9e-6)
     with pytest.raises(MeasureError):
-        check_run(t, clk[:-1], rst_n, ovr_en, done, bits, 37, LEVEL)
+        check_run(t, clk[:-1], rst_n, ovr_en, done, pol, smp, pre, bits, 37, LEVEL, TIMING)
     with pytest.raises(MeasureError):
-        check_run(t, clk, rst_n, ovr_en, done, bits[:5], 37, LEVEL)
+        check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre[:-1], bits, 37, LEVEL, TIMING)
     with pytest.raises(MeasureError):
-        check_run(t, clk, np.zeros_like(t), ovr_en, done, bits, 37, LEVEL)
+        check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre, bits[:5], 37, LEVEL, TIMING)
     with pytest.raises(MeasureError):
-        check_run(t, clk, rst_n, ovr_en, done, bits, 64, LEVEL)
+        check_run(t, clk, np.zeros_like(t), ovr_en, done, pol, smp, pre, bits, 37, LEVEL, TIMING)
+    with pytest.raises(MeasureError):
+        check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre, bits, 64, LEVEL, TIMING)
 
 
 def test_codes_lsb_first():
     assert list(codes(bits_of(np.array([0, 1, 32, 37, 63])), LEVEL)) == [0, 1, 32, 37, 63]
+
+
+# the RTL's timing
+
+def test_rtl_timing_of_the_sar():
+    timing = rtl_timing(ROOT / "rtl/sar.sv")
+    assert (timing.n_start, timing.half, timing.done_cycles) == (8, 5, 68)
+
+
+@pytest.mark.parametrize("old, new", [("HALF    = 5", "HALF    = HALF_DEFAULT"),
+                                      ("N_START = 8", "N_START = 0"),
+                                      ("parameter int HALF", "localparam int HALF")])
+def test_rtl_timing_unreadable_fails(tmp_path, old, new):
+    text = (ROOT / "rtl/sar.sv").read_text()
+    assert old in text
+    (tmp_path / "sar.sv").write_text(text.replace(old, new))
+    with pytest.raises(MeasureError):
+        rtl_timing(tmp_path / "sar.sv")
 
 
 # the bench's cases
@@ -191,11 +275,12 @@ def test_case_targets_sit_off_the_boundaries():
         assert abs(x - np.floor(x) - 0.5) > 0.199
 
 
-def test_case_lines_leave_room_for_done():
-    lines = bench.case_lines(37.3, 75, 78, None, None)
+@pytest.mark.parametrize("done_cycles", [68, 100])
+def test_case_lines_leave_room_for_done(done_cycles):
+    lines = bench.case_lines(37.3, 33, 36, None, None, done_cycles)
     params = dict(kv.split("=") for line in lines.splitlines() for kv in line.split()[1:])
-    assert float(params["t_rst0"]) == pytest.approx(bench.T_REL + 75 * T_CLK)
-    assert float(params["t_stop"]) >= float(params["t_rst1"]) + 200 * T_CLK
+    assert float(params["t_rst0"]) == pytest.approx(bench.T_REL + 33 * T_CLK)
+    assert float(params["t_stop"]) >= float(params["t_rst1"]) + max(done_cycles, 80) * T_CLK
     assert float(params["t_ovr0"]) > float(params["t_stop"])
 
 
@@ -223,6 +308,16 @@ def test_sar_reset_in_icarus(tmp_path):
     r = icarus(tmp_path, ROOT / "rtl/sar.sv")
     assert r.returncode == 0, r.stdout + r.stderr
     assert "unknowns = 0" in r.stdout and "sar reset test passed" in r.stdout
+
+
+def test_reset_test_catches_an_unknown_pre(tmp_path):
+    text = (ROOT / "rtl/sar.sv").read_text()
+    unknown = text.replace("assign pre      = search &", "assign pre      = 1'bz | search &")
+    assert unknown != text
+    (tmp_path / "sar.sv").write_text(unknown)
+    r = icarus(tmp_path, tmp_path / "sar.sv")
+    assert r.returncode != 0
+    assert "unknown output" in r.stdout
 
 
 def test_reset_test_catches_a_synchronous_reset(tmp_path):

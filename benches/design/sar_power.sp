@@ -9,7 +9,7 @@ sar_power design bench: the routed SAR's supply power over one calibration, on t
 * timeline
 * Reset is released at t_rel; the SAR decides bit j (5 down to 0) at the clock edge
 * n_start + (6 - j)*2*half after the release and raises done at edge n_start + 12*half (rtl/sar.sv).
-.param t_rel = 300n n_start = 32 half = 9 t_clk = 100n t_edge = 50n
+.param t_rel = 300n n_start = 8 half = 5 t_clk = 100n t_edge = 50n
 .param t_done = {t_rel + (n_start + 12*half)*t_clk}
 .csparam t_stop = {t_done + 1.5u}
 .csparam t_from = {t_rel}
@@ -42,7 +42,7 @@ Rcmp   cmps  cmp 1k
 
 * the SAR and its loads
 * Loads are estimated: 5 fF of gates and wiring on each output (DAC mux, master, clkgen).
-Xsar vdd vss clk rst_n ovr_en cmp sar5 sar4 sar3 sar2 sar1 sar0 pol smp done sar
+Xsar vdd vss clk rst_n ovr_en cmp sar5 sar4 sar3 sar2 sar1 sar0 pol smp done pre sar
 C5    sar5 0 5f
 C4    sar4 0 5f
 C3    sar3 0 5f
@@ -52,6 +52,7 @@ C0    sar0 0 5f
 Cpol  pol  0 5f
 Csmp  smp  0 5f
 Cdone done 0 5f
+Cpre  pre  0 5f
 
 * At ngspice's default trtol of 7, trapezoidal steps let the flip-flops race through at clock
 * edges and the counter wrapped at 8; with trtol = 1 and a 2 ns step limit done still rose three
