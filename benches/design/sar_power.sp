@@ -56,7 +56,7 @@ Cpre  pre  0 5f
 
 * At ngspice's default trtol of 7, trapezoidal steps let the flip-flops race through at clock
 * edges and the counter wrapped at 8; with trtol = 1 and a 2 ns step limit done still rose three
-* edges early. trtol = 1 with a 1 ns limit counts right (done at edge 140, scratch cut of this deck).
+* edges early. trtol = 1 with a 1 ns limit counts right (done at edge 68, code 29, signoff sim sar_power).
 .options trtol=1
 
 .control
