@@ -42,10 +42,10 @@ PLAIN = [b + side for b in BOUNDARIES for side in (-0.75, -0.25)] + [-3.0, 66.0]
 # The first clock edge comes 0.3 cycles after the release, so reset_in_bit3 asserts rst_n in the
 # first (pre) cycle of bit 3's - half and ovr_in_bit1 raises ovr_en in bit 1's + half.
 EVENTS = [
-    ("reset_in_bit3",     37.3,   33,   36, None, None),
-    ("reset_after_done",  10.8,   75,   77, None, None),
-    ("ovr_in_bit1",       20.7, None, None,   50,   56),
-    ("ovr_after_done",    44.3, None, None,   74,   84),
+    ("reset_in_bit3",     37.3,   35,   38, None, None),
+    ("reset_after_done",  10.8,   77,   79, None, None),
+    ("ovr_in_bit1",       20.7, None, None,   54,   60),
+    ("ovr_after_done",    44.3, None, None,   76,   86),
 ]
 
 
@@ -141,6 +141,7 @@ def main(argv: list[str]) -> int:
             bits = [plot[f"v(code{k})"] for k in range(6)]
             check = check_run(plot["time"], plot["v(clk)"], plot["v(rst_n)"], plot["v(ovr_en)"],
                               plot["v(done)"], plot["v(pol)"], plot["v(smp)"], plot["v(pre)"],
+                              plot["v(dec)"],
                               bits, expected, VDD / 2, timing)
         except (KeyError, MeasureError, RawFileError) as e:
             print(f"sar: case {name}: {e}", file=sys.stderr)

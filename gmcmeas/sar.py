@@ -59,17 +59,23 @@ class Timing:
     half: int
 
     @property
-    def done_cycles(self) -> int:
-        return self.n_start + 12 * self.half
+    def trial(self) -> int:
+        """Cycles a bit: the + half, the - half and the decision cycle."""
+        return 2 * self.half + 1
 
-    def outputs(self, edge: int) -> tuple[bool, bool, bool]:
-        """pol, smp and pre after a search's rising clock edge (1 the first after the release)."""
-        trial = edge - self.n_start
-        if trial < 0 or trial >= 12 * self.half:
-            return True, False, False
-        cycle = trial % (2 * self.half)
-        return (cycle < self.half, cycle in (self.half - 1, 2 * self.half - 1),
-                cycle in (0, self.half))
+    @property
+    def done_cycles(self) -> int:
+        return self.n_start + 6 * self.trial
+
+    def outputs(self, edge: int) -> tuple[bool, bool, bool, bool]:
+        """pol, smp, pre and dec after a search's rising clock edge (1 the first after the
+        release)."""
+        k = edge - self.n_start
+        if k < 0 or k >= 6 * self.trial:
+            return True, False, False, False
+        cycle = k % self.trial
+        h = self.half
+        return (cycle < h, cycle in (h - 1, 2 * h - 1, 2 * h), cycle in (0, h), cycle == 2 * h)
 
 
 def rtl_timing(path) -> Timing:
@@ -94,18 +100,18 @@ class RunCheck:
     cycles: list[int] = field(default_factory=list)
 
 
-def check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre, bits, expected: int, level: float,
+def check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre, dec, bits, expected: int, level: float,
               timing: Timing) -> RunCheck:
     """Judges one transient; bits[0] is the LSB of the SAR's code."""
     t = np.asarray(t, float)
-    waves = [np.asarray(w, float) for w in (clk, rst_n, ovr_en, done, pol, smp, pre, *bits)]
+    waves = [np.asarray(w, float) for w in (clk, rst_n, ovr_en, done, pol, smp, pre, dec, *bits)]
     if len(bits) != 6 or any(w.shape != t.shape for w in waves):
         raise MeasureError("the time vector and the waveforms differ in length")
     if not 0 <= expected < N_CODES:
         raise MeasureError(f"expected code {expected} lies outside 0..{N_CODES - 1}")
     clk, rst_n, ovr_en, done = waves[:4]
-    controls = dict(zip(("pol", "smp", "pre"), waves[4:7]))
-    code = codes(waves[7:], level)
+    controls = dict(zip(("pol", "smp", "pre", "dec"), waves[4:8]))
+    code = codes(waves[8:], level)
     run = np.minimum(rst_n, 2 * level - ovr_en)
     releases = crossings(t, run, level, rising=True)
     holds = crossings(t, run, level, rising=False)
@@ -131,7 +137,7 @@ def check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre, bits, expected: int, l
             found = ", ".join(map(str, np.unique(code[inside])))
             check.failures.append(f"code {found} while the SAR was held ({start:.3g} to "
                                   f"{stop:.3g} s), {HELD_CODE} expected")
-        held = {"pol": True, "smp": False, "pre": False}
+        held = {"pol": True, "smp": False, "pre": False, "dec": False}
         for name, wave in controls.items():
             if np.any((wave[inside] > level) != held[name]):
                 check.failures.append(f"{name} {'low' if held[name] else 'high'} while the SAR "
@@ -181,7 +187,7 @@ def check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre, bits, expected: int, l
 
 
 def pattern_failures(t, controls, clock, period, start, stop, level, timing: Timing) -> list[str]:
-    """pol, smp and pre against the RTL's timing, read half a clock period after every rising
+    """pol, smp, pre and dec against the RTL's timing, read half a clock period after every rising
     edge of one search; each signal that differs in any cycle is one failure."""
     reads = clock[(clock > start) & (clock < stop)] + period / 2
     reads = reads[reads < stop]

@@ -16,9 +16,11 @@ module sar #(
     output logic       pol,
     output logic       smp,
     output logic       done,
-    output logic       pre
+    output logic       pre,
+    output logic       dec
 );
-    localparam int CW = $clog2(N_START > 2 * HALF ? N_START : 2 * HALF);
+    localparam int TRIAL = 2 * HALF + 1;  // + half, - half, decision cycle
+    localparam int CW    = $clog2(N_START > TRIAL ? N_START : TRIAL);
 
     logic          arst_n;
     logic          waiting;
@@ -45,7 +47,7 @@ module sar #(
                 cnt <= cnt + 1'b1;
             end
         end else if (!done) begin
-            if (cnt == CW'(2 * HALF - 1)) begin
+            if (cnt == CW'(TRIAL - 1)) begin
                 cnt <= '0;
                 if (!cmp) res[bit_i] <= 1'b1;  // G still low with this bit set: keep it
                 if (bit_i == 3'd0) done <= 1'b1;
@@ -59,8 +61,11 @@ module sar #(
     assign search   = ~waiting & ~done;
     assign sar_code = done ? res : (res | (6'b000001 << bit_i));
 
-    // +v_cal in the first half of a trial; pre in the first and smp in the last cycle of each half
+    // +v_cal in the first half of a trial; pre in the first and smp in the last cycle of each
+    // half. smp stays high through the decision cycle, so the master's reset skip holds across
+    // it without a gap between two outputs.
     assign pol      = ~search | (cnt < CW'(HALF));
     assign pre      = search & ((cnt == '0) | (cnt == CW'(HALF)));
-    assign smp      = search & ((cnt == CW'(HALF - 1)) | (cnt == CW'(2 * HALF - 1)));
+    assign smp      = search & ((cnt == CW'(HALF - 1)) | (cnt >= CW'(2 * HALF - 1)));
+    assign dec      = search & (cnt == CW'(2 * HALF));
 endmodule

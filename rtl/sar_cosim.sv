@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 module sar_cosim (
     input  logic [3:0] din,
-    output logic [9:0] dout
+    output logic [10:0] dout
 );
     sar u_sar (
         .clk     (din[0]),
@@ -16,6 +16,7 @@ module sar_cosim (
         .pol     (dout[6]),
         .smp     (dout[7]),
         .done    (dout[8]),
-        .pre     (dout[9])
+        .pre     (dout[9]),
+        .dec     (dout[10])
     );
 endmodule
