@@ -9,10 +9,11 @@ filter: calibration from reset, offset, HD3 and power in one transient; .ac and 
 .include levels/gmc_core.sp
 .include benches/fixture.sp
 * timeline: vdd and vref ramp over 0 to 1 us, reset is released at t_rel, the shortest hold that the
-* datasheet allows (3 us after the supply is valid), done comes n_start + 6*(2*half + 1) clock cycles
-* later (the SAR's timing in rtl/sar.sv), then the 2 us offset window, then the sine at t_sig: one
-* period to settle and one for the FFT
-.param t_rel = 4u n_start = 8 half = 5
+* datasheet allows (24 us from the ramp's start: the DAC's output and the CMFB integrators need up
+* to 18 us at ss_cold), done comes n_start + 6*(2*half + 1) clock cycles later (the SAR's timing in
+* rtl/sar.sv), then the 2 us offset window, then the sine at t_sig: one period to settle and one for
+* the FFT
+.param t_rel = 24u n_start = 8 half = 5
 .param t_sig = {t_rel + (n_start + 6*(2*half + 1) + 1)*100n + 2.2u}
 .csparam t_stop = {t_sig + 10.2u}
 Vrsts rsts 0 pwl(0 0 {t_rel} 0 {t_rel + 2n} {vdd})

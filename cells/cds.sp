@@ -18,7 +18,7 @@
 * pre shorts the two sides of the SC node in phi1 (sc_res), so each half starts from zero and
 * settles as v_out*(1 - a^n), a = 0.33: a scale common to both halves, so a half needs only a
 * few clocks.
-.subckt cds vdd vss vref vcalp vcaln pol smp pre dec phi1 phi2 inp inn capp capn cmpp cmpn strobe rst rstb
+.subckt cds vdd vss vref vcalp vcaln pol smp pre dec phi1 phi2 idle inp inn capp capn cmpp cmpn strobe rst rstb
 + s1 s1b rs rsb prs prsb
 
 * polarity switches: native n with lvt p (the lvt nfet is off at vref at ss_cold). nvt 2/0.5
@@ -68,8 +68,12 @@ Xl7   rst   rstb  vdd vss cds_inv wn=1 wp=2 lgn=0.18
 
 * sc_res phases: phi1 gate kept off in dec, phi2 reset skipped in smp and dec. The pfet
 * gate (s1b, rsb) switches one inverter ahead of the nfet gate, as clkgen's phases do.
+* While clkgen is idle the phi1 gate is on as well as the reset, which ties out1 to vref: a
+* floating out1 rails in a few us and takes the replica's CMFB with it.
 Xl8   dec   decb  vdd vss cds_inv
-Xl9   phi1  decb  s1b   vdd vss cds_nand2
+Xl9a  phi1  idle  p1i   vdd vss cds_nor2
+Xl9b  p1i   p1o   vdd vss cds_inv
+Xl9   p1o   decb  s1b   vdd vss cds_nand2
 Xl10  s1b   s1    vdd vss cds_inv wn=1 wp=2 lgn=0.18
 Xl11  smp   smpb  vdd vss cds_inv
 Xl12  phi2  smpb  rsb   vdd vss cds_nand2
@@ -104,6 +108,24 @@ Cw11  rs     vss 8f
 Cw12  rsb    vss 8f
 Cw13  prs    vss 8f
 Cw14  prsb   vss 8f
+
+* C1 compensation
+* With the islands floating (pol low) C1 loads its cap node only in series with C2 and the
+* island's own C_in, C1*(C2+C_in)/(C1+C2+C_in). C_x joins each cap node for the - half, so
+* both halves switch Cg + C1 and the replica's offset cancels in S+ - S-. C_x rests at vref
+* through the + half. Its switches follow pold, after the islands' release and before phi1;
+* any charge they share with a cap node is cleared by the next preset. Switches as sc_res's
+* phi1 gates (R_on*C_x under 1 ns).
+XCxp  cxp  vss  sky130_fd_pr__cap_mim_m3_1 w=10.82 l=10.82  $ 0.241 pF: R_sc of the halves within 0.06%
+XCxn  cxn  vss  sky130_fd_pr__cap_mim_m3_1 w=10.82 l=10.82
+XQ1   capp polbd cxp  vss sky130_fd_pr__nfet_03v3_nvt  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2   capp pold  cxp  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ3   cxp  pold  vref vss sky130_fd_pr__nfet_03v3_nvt  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ4   cxp  polbd vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ5   capn polbd cxn  vss sky130_fd_pr__nfet_03v3_nvt  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ6   capn pold  cxn  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ7   cxn  pold  vref vss sky130_fd_pr__nfet_03v3_nvt  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ8   cxn  polbd vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cds
 
 * inverter: nfets wider than 0.65 um take L = 0.18, out of the bin that stalls Newton at -40 C

@@ -4,16 +4,18 @@
 * stop high (the SAR's done) or run low (rst_n) holds the phases as with clk low: phi1 low,
 * phi2 high, so the master's switches rest with C_sc reset to vref, nothing toggles near the
 * filter once the code is frozen, and nothing is clocked while the bias starts under reset.
+* idle marks that state for the master, which then ties the replica's out1 to vref.
 * phi1 lies inside clk high and phi2 inside clk low (each ends one buffer delay after its
 * clk edge). A cross-coupled NOR pair starts each phase only after the other has fallen at
 * its own output pin; the gap is a feedback delay line of two loaded stages plus a NOR:
 * 3.7 ns at ff_cold, 6.3 ns at tt, 13 ns at ss_cold. cds closes its sampling in this gap.
-.subckt clkgen vdd vss clk stop run phi1 phi1b phi2 phi2b
+.subckt clkgen vdd vss clk stop run phi1 phi1b phi2 phi2b idle
 
 * input gate: ckb = NAND(clk, NOT stop, run) restores slow edges and stops the clock
 Xs0   stop stopb vdd vss clkgen_inv
 Xb0   clk  stopb run ckb vdd vss clkgen_nand3
 Xb1   ckb  ck    vdd vss clkgen_inv
+Xb2   stopb run  idle vdd vss clkgen_nand2
 
 * phi1 side: a1 = NOR(ckb, phi2 delayed), high only with clk high and phi2 fallen D ago.
 * phi1b one stage, phi1 two stages from a1, so the TG's pfet turns off just before its nfet
@@ -44,6 +46,7 @@ Cw5   ckb   vss 2f
 Cw6   ck    vss 2f
 Cw7   a1    vss 3f
 Cw8   a2    vss 3f
+Cw9   idle  vss 5f
 .ends clkgen
 
 * inverter: pfet twice the nfet for about equal edges. nfets wider than 0.65 um take L = 0.18,

@@ -314,6 +314,43 @@ the +-1% band. Attempts (scratch decks at the four corners, commit c8142f3):
    lifted by a 128 fF cap from vdd so that the kick starts during the ramp: 2.21 to 3.63 us and
    51.9 to 64.2 degrees at the four corners (``sim bias``, commit c8142f3).
 
+**The master's decision on still nodes.** The master now holds the cap nodes from each sample
+to the next phi1 (sc_res's reset is skipped in the smp and decision cycles), stores sample A at
+pol's fall, strobes in phi2 of a decision cycle after the - half and presets the SC node at the
+start of each half, so a trial takes 11 clocks and done comes 74 clocks after the release. The
+review of the change (design review, section 6) and the first runs met these failures:
+
+- The strobe of the plan, six delay stages after phi2's rise, tracked gate delay while the
+  preamplifier's time constant follows its resistors and caps. At ff_cold it came 8.2 ns after
+  phi1's fall with 0.179 mV still to settle, referred to the input (finding H1). The strobe is
+  now in phi2 of a decision cycle of its own, over 100 ns after sample B.
+- The plan's preset tied the SC node to the replica's inputs. The v_cal taps then carried the
+  node's charge, and the bias loop, which crosses over near 0.3 MHz, let x move by 6.4 mV for
+  about five clocks, a -0.39% (tt) to -0.80% (ss_hot) bias of the decision (finding H2). The
+  preset now shorts the two sides of the node and of the cap nodes, so each half settles from
+  zero as v_out*(1 - a^4), a = 0.337, a scale that both halves share. Cg is 1.7% smaller for it.
+- Sample A was first released by a set-reset latch 3 ns after phi1's fall. The held island still
+  lagged vref by 0.10 mV from the cap node's ramp, and the preamplifier's first stage had not
+  followed it back (1.85 mV at its output), so the auto-zero stored 0.22 mV. Every -0.22 mV trial
+  was decided high (3 of 6 wrong, scratch runs of the master bench at tt on the tree before commit
+  cc3e568). Native n auto-zero switches were ruled out as the cause: regular-VT ones gave the
+  same offset. The islands are now released at pol's fall, about 50 ns after the cap nodes
+  stop, which leaves no state in cds, and the master bench decides +-0.22 mV right (``sim
+  master tt``, commit cc3e568).
+- With clkgen stopped under reset, the replica's out1 had no load and railed, and the filter
+  bench froze on code 32 (1.0558 MHz): its first trial read -0.82 mV where the later ones
+  extrapolate to about +1.4 mV (``sim filter tt`` on commit 4fc63dc). While clkgen is idle, cds
+  now keeps sc_res's phi1 gate on beside its reset, which ties out1 to vref.
+- A supply ramp showed that the filter itself starts slowly. The DAC's output arrives 3 to 5 us
+  after the ramp, the cells' and the replica's common-mode loops then start with their PI
+  capacitors empty and slew them up at about 0.1 V/us, and the output common modes overshoot
+  to the rail on the way. They settle within 10 mV of vref by 12 us at tt, 10 us at ff_cold and
+  17 us at ss_cold (scratch cuts of the filter deck with rst_n held, run to 16 us). A release at
+  4 us calibrated a replica that was not working yet. rst_n must therefore stay low for 24 us
+  from the start of the supply ramp, the filter bench releases it at exactly that time, and it
+  prints the margin between the last start-up and the first trial (start_margin_us). A faster
+  start-up would need the common-mode loops' integrators preset, which changes the drawn cell.
+
 Earlier failures of the first cut: the bias loop had 21 degrees of margin with the v_cal load
 inside it (tail and mirror resized, 2 pF on vg); start-up failed at ss_hot while it sensed the
 NMOS bias node alone (it senses the string too, and pulls the cascode gate down).

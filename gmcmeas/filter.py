@@ -21,6 +21,8 @@ VOS_WINDOW = 2e-6      # s after done
 F_NOISE = 100e3        # Hz
 CMP_MARGIN = 0.2e-3    # V: about 3 sigma of the comparator's offset
 BIAS_TOL = 0.01        # the start-up row's band
+CM_TOL = 10e-3         # V: the output common mode's band
+START_WINDOW = 0.5e-6  # s before the release that gives the final values
 
 
 def _plot(path: Path, want: str):
@@ -74,14 +76,20 @@ def measure_tran(path: Path) -> dict[str, float]:
     upto = t <= t_done
     found = read_decisions(t[upto], strobe[upto], cmp_in[upto], cmp[upto], clk[upto], half)
 
-    # bias start-up against the first trial (pre's first rise after reset)
+    # start-up under reset, with the clock held: the bias (the R_ref string's current) and the
+    # ladder's output common mode, each against its value just before the release, then the
+    # first trial (pre's first rise after the release)
     i_ref = _vec(p, path, "i(v.xcore.xbias.vsns)", "v.xcore.xbias.vsns#branch")
+    out_cm = (_vec(p, path, "v(outp)", "outp") + _vec(p, path, "v(outn)", "outn")) / 2
+    before = t_rel - START_WINDOW
+    i_final = window_mean(t, i_ref, before, t_rel)
+    cm_final = window_mean(t, out_cm, before, t_rel)
+    t_bias = settle_time(t, i_ref, i_final, BIAS_TOL, t_rel)
+    t_cm = settle_time(t, out_cm, cm_final, CM_TOL / abs(cm_final), t_rel)
     t_pre = crossings(t, _vec(p, path, "v(pre)", "pre"), half)
     t_pre = t_pre[t_pre > t_rel]
     if len(t_pre) == 0:
         raise MeasureError("pre never rises after reset: no trial starts")
-    i_final = window_mean(t, i_ref, t_done, t_done + VOS_WINDOW)
-    t_bias = settle_time(t, i_ref, i_final, BIAS_TOL, t_pre[0])
 
     t0 = t_sig + SETTLE_PERIODS / F_SIG
     t1 = t0 + FFT_PERIODS / F_SIG
@@ -94,8 +102,9 @@ def measure_tran(path: Path) -> dict[str, float]:
         "cmp_wrong": count_wrong(found, CMP_MARGIN),
         "cmp_in_min_mv": 1e3 * min(abs(v) for _, v, _ in found),
         "bias_start_us": 1e6 * t_bias,
+        "cm_start_us": 1e6 * t_cm,
         "first_trial_us": 1e6 * t_pre[0],
-        "start_margin_us": 1e6 * (t_pre[0] - t_bias),
+        "start_margin_us": 1e6 * (t_pre[0] - max(t_bias, t_cm)),
     }
     for k, (_, v, high) in enumerate(found, 1):
         figs[f"cmp_in_mv_{k}"] = 1e3 * v

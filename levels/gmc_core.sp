@@ -15,7 +15,7 @@ Xbias vdd vss vref ibg1 ibg2 ibg3 ibg4 ibg5 ibd vcalp vcaln bias
 * Itune for the four filter cells and the replica (replica half an I_lsb lower: rounding)
 Xdac vdd vss ibd sar0 sar1 sar2 sar3 sar4 sar5 ovr0 ovr1 ovr2 ovr3 ovr4 ovr5 ovr_en
 + code0 code1 code2 code3 code4 code5 it1 it2 it3 it4 itrep itune_dac
-Xclk vdd vss clk done rst_n phi1 phi1b phi2 phi2b clkgen
+Xclk vdd vss clk done rst_n phi1 phi1b phi2 phi2b idle clkgen
 Xlad vdd vss vref inp inn outp outn it1 it2 it3 it4 ibg1 ibg2 ibg3 ibg4 ladder
-Xmas vdd vss vref vcalp vcaln phi1 phi2 pol smp pre dec itrep ibg5 cmp master
+Xmas vdd vss vref vcalp vcaln phi1 phi2 idle pol smp pre dec itrep ibg5 cmp master
 .ends gmc_core

@@ -9,10 +9,12 @@
 * preamp in the + half, and the comparator decides in phi2 of the decision cycle (dec) after the
 * - half, on cap nodes that have been still since sample B; cmp = 1 means G_rep*R_sc > 1 (G too
 * high), held until the next decision, so the SAR reads it at the rising clk edge that ends dec.
-.subckt master vdd vss vref vcalp vcaln phi1 phi2 pol smp pre dec itune ib cmp
+* While clkgen is idle (reset or done) out1 is tied to vref, so it never rails and the replica's
+* CMFB stays in control.
+.subckt master vdd vss vref vcalp vcaln phi1 phi2 idle pol smp pre dec itune ib cmp
 Xrep vdd vss vref inp inn o1p o1n o2 o2 o2 o2 ctl ctl ctl itune ib vdd gm_rep
 Xsc vdd vss vref o1p o1n capp capn s1 s1b rs rsb prs prsb sc_res
-Xcds vdd vss vref vcalp vcaln pol smp pre dec phi1 phi2 inp inn capp capn cmpp cmpn strobe az azb
+Xcds vdd vss vref vcalp vcaln pol smp pre dec phi1 phi2 idle inp inn capp capn cmpp cmpn strobe az azb
 + s1 s1b rs rsb prs prsb cds
 Xsa vdd vss vref cmpp cmpn strobe az azb cmp strongarm
 .ends master

@@ -28,23 +28,27 @@ Iib   vdd   ib 10u
 Vclk  clkf  0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
 Bclk  clk   0 V = v(clkf)*(1 - {clk_hold}*u(time - ({t_s} + {2*half*t_clk} + 60n)))
 
-* SAR pattern: pol, pre, smp, dec (sums of pulses, one period a trial)
-Vpol  pol   0 PULSE({vdd} 0 {t_s + half*t_clk} 1n 1n {(half + 1)*t_clk - 1n} {t_trial})
-Vpr1  pre   pr1 PULSE(0 {vdd} {t_s} 1n 1n {t_clk - 1n} {t_trial})
+* SAR pattern: pol, pre, smp, dec (sums of pulses, one period a trial). With clk_hold = 1 the
+* pattern freezes in the first trial's dec cycle: pol low, smp and dec high, pre low.
+Vpol  pols  0 PULSE({vdd} 0 {t_s + half*t_clk} 1n 1n {(half + 1)*t_clk - 1n} {t_trial})
+Vpr1  pres  pr1 PULSE(0 {vdd} {t_s} 1n 1n {t_clk - 1n} {t_trial})
 Vpr2  pr1   0 PULSE(0 {vdd} {t_s + half*t_clk} 1n 1n {t_clk - 1n} {t_trial})
-Vsm1  smp   sm1 PULSE(0 {vdd} {t_s + (half - 1)*t_clk} 1n 1n {t_clk - 1n} {t_trial})
+Vsm1  smps  sm1 PULSE(0 {vdd} {t_s + (half - 1)*t_clk} 1n 1n {t_clk - 1n} {t_trial})
 Vsm2  sm1   0 PULSE(0 {vdd} {t_s + (2*half - 1)*t_clk} 1n 1n {2*t_clk - 1n} {t_trial})
 Vdec  decs  0 PULSE(0 {vdd} {t_s + 2*half*t_clk} 1n 1n {t_clk - 1n} {t_trial})
-Bdec  dec   0 V = {clk_hold} > 0.5 ? {vdd}*u(time - ({t_s} + {2*half*t_clk})) : v(decs)
+Bpol  pol   0 V = {clk_hold} > 0.5 && time > {t_s + 2*half*t_clk} ? 0 : v(pols)
+Bpre  pre   0 V = {clk_hold} > 0.5 && time > {t_s + 2*half*t_clk} ? 0 : v(pres)
+Bsmp  smp   0 V = {clk_hold} > 0.5 && time > {t_s + 2*half*t_clk} ? {vdd} : v(smps)
+Bdec  dec   0 V = {clk_hold} > 0.5 && time > {t_s + 2*half*t_clk} ? {vdd} : v(decs)
 
 * Itune: itune_set, stepped by +-step_pct in alternate trials (+, -, +, ...) from each trial's start
 Bit   vdd   itune I = {itune_set}*(1 + 0.01*{step_pct}*(1 - 2*(floor(max(time - {t_s}, 0)/{t_trial}) - 2*floor(max(time - {t_s}, 0)/{t_trial}/2))))
 Rit   itune vdd 1g
 
-Xcg   vdd vss clk 0 vdd phi1 phi1b phi2 phi2b clkgen
+Xcg   vdd vss clk 0 vdd phi1 phi1b phi2 phi2b idle clkgen
 Xrep  vdd vss vref inp inn o1p o1n o2 o2 o2 o2 ctl ctl ctl itune ib vdd gm_rep
 Xsc   vdd vss vref o1p o1n capp capn s1 s1b rs rsb prs prsb sc_res
-Xcds  vdd vss vref vcalp vcaln pol smp pre dec phi1 phi2 inp inn capp capn cmpp cmpn strobe az azb
+Xcds  vdd vss vref vcalp vcaln pol smp pre dec phi1 phi2 idle inp inn capp capn cmpp cmpn strobe az azb
 + s1 s1b rs rsb prs prsb cds
 Bstb  stb   0 V = {strobe_on}*v(strobe)
 Xsa   vdd vss vref cmpp cmpn stb az azb cmp strongarm
@@ -60,7 +64,7 @@ Iibro vdd   ibro 10u
 * Gear integration: trapezoidal steps through the latch's regeneration can flip its decision
 .options method=gear
 .save v(cmpp) v(cmpn) v(strobe) v(cmp) v(capp) v(capn) v(phi1) v(phi2) v(o1p) v(o1n)
-.save v(xsa.b2p) v(xsa.b2n) v(dec) v(clk)
+.save v(xsa.b2p) v(xsa.b2n) v(dec) v(clk) i(vr1p) i(vr1n)
 
 .control
 set num_threads=1
@@ -138,16 +142,17 @@ echo "vd_expect_mv = $&expect_mv"
 echo "out1p_swing_mv = $&swing_mv"
 
 * preamp settling: the first trial at +0.5% with the clock held low in dec, so the islands and
-* the preamp stay still; the latch input at the strobe against 1 us later, referred to the input
+* the preamp stay still; the latch input at the strobe against 150 ns later, referred to the
+* input. Held longer, the unloaded out1 drifts far enough for its off phi1 gate to leak.
 alterparam strobe_on = 0
 alterparam clk_hold = 1
 reset
-let t_end = t_dec + 1.2e-6
+let t_end = t_dec + 0.25e-6
 tran 0.1n $&t_end 0 5n
 let vl = v(xsa.b2p) - v(xsa.b2n)
 let vd = v(cmpp) - v(cmpn)
 meas tran ts when v(strobe)=0.9 rise=1
-let tf = t_dec + 1.2e-6 - 1e-9
+let tf = ts + 150e-9
 meas tran vls find vl at=ts
 meas tran vlf find vl at=tf
 meas tran vdf find vd at=tf
