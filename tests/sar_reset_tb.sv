@@ -14,12 +14,13 @@ module sar_reset_tb;
     logic       smp;
     logic       done;
     logic       pre;
+    logic       dec;
     logic       checking = 1'b0;
     int         unknowns = 0;
     int         checks = 0;
 
     sar dut (.clk(clk), .rst_n(rst_n), .ovr_en(ovr_en), .cmp(cmp), .sar_code(sar_code), .pol(pol),
-             .smp(smp), .done(done), .pre(pre));
+             .smp(smp), .done(done), .pre(pre), .dec(dec));
 
     always #50 clk = ~clk;
 
@@ -30,15 +31,15 @@ module sar_reset_tb;
     // XOR is unknown exactly when a bit is X or Z.
     task automatic check(input string where);
         checks++;
-        if (^{sar_code, pol, smp, done, pre} === 1'bx) begin
+        if (^{sar_code, pol, smp, done, pre, dec} === 1'bx) begin
             unknowns++;
-            $display("unknown output %s at %t: sar_code=%b pol=%b smp=%b done=%b pre=%b", where,
-                     $time, sar_code, pol, smp, done, pre);
+            $display("unknown output %s at %t: sar_code=%b pol=%b smp=%b done=%b pre=%b dec=%b",
+                     where, $time, sar_code, pol, smp, done, pre, dec);
         end
     endtask
 
     // every output change and every falling clock edge once reset has been asserted
-    always @(sar_code or pol or smp or done or pre) if (checking) #0 check("on a change");
+    always @(sar_code or pol or smp or done or pre or dec) if (checking) #0 check("on a change");
     always @(negedge clk) if (checking) check("at a falling clock edge");
 
     // stimulus steps

@@ -65,8 +65,8 @@ T_CLK = 100e-9
 LEVEL = 0.9
 TIMING = Timing(n_start=8, half=5)
 
-# pol, smp and pre in the ten cycles of one bit trial at HALF = 5
-TRIAL = {"pol": "1111100000", "smp": "0000100001", "pre": "1000010000"}
+# pol, smp, pre and dec in the eleven cycles of one bit trial at HALF = 5
+TRIAL = {"pol": "11111000000", "smp": "00001000011", "pre": "10000100000", "dec": "00000000001"}
 
 
 def bits_of(code_wave):
@@ -80,7 +80,7 @@ def edge_time(release, k):
 
 def transient(searches, t_end, holds=(), dt=1e-9):
     """Waveforms of a run: rst_n rises at the first release; each search is (release, cycles to
-    done or None, final code); holds are (start, stop) windows of ovr_en. pol, smp and pre
+    done or None, final code); holds are (start, stop) windows of ovr_en. pol, smp, pre and dec
     follow N_START = 8 and HALF = 5, each change 1 ns after its clock edge."""
     t = np.arange(0.0, t_end, dt)
     clk = np.where((t >= 50e-9) & ((t - 50e-9) % T_CLK < T_CLK / 2), 1.8, 0.0)
@@ -88,7 +88,8 @@ def transient(searches, t_end, holds=(), dt=1e-9):
     ovr_en = np.zeros_like(t)
     done = np.zeros_like(t)
     code = np.full(t.shape, 32)
-    controls = {"pol": np.full_like(t, 1.8), "smp": np.zeros_like(t), "pre": np.zeros_like(t)}
+    controls = {"pol": np.full_like(t, 1.8), "smp": np.zeros_like(t), "pre": np.zeros_like(t),
+                "dec": np.zeros_like(t)}
     for start, stop in holds:
         ovr_en[(t >= start) & (t < stop)] = 1.8
     for k, (release, cycles, final) in enumerate(searches):
@@ -96,7 +97,7 @@ def transient(searches, t_end, holds=(), dt=1e-9):
         held = [s for s, _ in holds if release < s < end]
         end = held[0] if held else end
         for n in range(6):
-            edge = edge_time(release, 8 + 10 * n)
+            edge = edge_time(release, 8 + 11 * n)
             for name, pattern in TRIAL.items():
                 for c, level in enumerate(pattern):
                     window = (t >= edge + c * T_CLK + 1e-9) & (t < edge + (c + 1) * T_CLK + 1e-9)
@@ -107,7 +108,7 @@ def transient(searches, t_end, holds=(), dt=1e-9):
         done[after] = 1.8
         code[after] = final
     return t, clk, rst_n, ovr_en, done, controls["pol"], controls["smp"], controls["pre"], \
-        bits_of(code)
+        controls["dec"], bits_of(code)
 
 
 def judge(waves, expected, timing=TIMING):
@@ -115,26 +116,26 @@ def judge(waves, expected, timing=TIMING):
 
 
 def test_search_passes():
-    check = judge(transient([(0.32e-6, 68, 37)], 9e-6), 37)
-    assert (check.searches, check.failures, check.cycles) == (1, [], [68])
+    check = judge(transient([(0.32e-6, 74, 37)], 9e-6), 37)
+    assert (check.searches, check.failures, check.cycles) == (1, [], [74])
 
 
 @pytest.mark.parametrize("found", [36, 38])
 def test_search_one_code_off_fails(found):
-    check = judge(transient([(0.32e-6, 68, found)], 9e-6), 37)
+    check = judge(transient([(0.32e-6, 74, found)], 9e-6), 37)
     assert check.searches == 1 and len(check.failures) == 1
     assert f"code {found}" in check.failures[0]
 
 
-@pytest.mark.parametrize("cycles, failures", [(67, 1), (68, 0), (69, 1)])
-def test_done_exactly_at_n_start_plus_12_half(cycles, failures):
+@pytest.mark.parametrize("cycles, failures", [(73, 1), (74, 0), (75, 1)])
+def test_done_exactly_at_n_start_plus_six_trials(cycles, failures):
     check = judge(transient([(0.32e-6, cycles, 37)], 9e-6), 37)
     assert check.cycles == [cycles] and len(check.failures) == failures
 
 
 def test_done_later_than_80_cycles_fails():
     # an RTL whose own parameters ask for 84 cycles still breaks the calibration's limit
-    check = judge(transient([(0.32e-6, 84, 37)], 10e-6), 37, Timing(n_start=24, half=5))
+    check = judge(transient([(0.32e-6, 84, 37)], 10e-6), 37, Timing(n_start=18, half=5))
     assert any("more than 80" in why for why in check.failures)
 
 
@@ -154,11 +155,16 @@ def test_run_ends_before_done_is_due():
     ("pre", 1.151e-6, 1.251e-6, 1.8),     # pre two cycles long
     ("smp", 1.451e-6, 1.551e-6, 0.0),     # smp missing at the end of bit 5's + half
     ("pol", 1.451e-6, 1.551e-6, 0.0),     # pol low one cycle early
-    ("pre", 7.451e-6, 7.551e-6, 1.8),     # pre after done
+    ("smp", 2.051e-6, 2.151e-6, 0.0),     # smp missing in bit 5's decision cycle
+    ("dec", 2.051e-6, 2.151e-6, 0.0),     # dec missing in bit 5's decision cycle
+    ("dec", 1.951e-6, 2.051e-6, 1.8),     # dec one cycle early, in the last cycle of the - half
+    ("pre", 2.151e-6, 2.251e-6, 0.0),     # pre missing at the start of bit 4, after the decision
+    ("pre", 8.051e-6, 8.151e-6, 1.8),     # pre after done
+    ("dec", 8.051e-6, 8.151e-6, 1.8),     # dec after done
 ])
 def test_control_pattern_damaged_fails(name, t0, t1, level):
-    waves = list(transient([(0.32e-6, 68, 37)], 9e-6))
-    index = {"pol": 5, "smp": 6, "pre": 7}[name]
+    waves = list(transient([(0.32e-6, 74, 37)], 9e-6))
+    index = {"pol": 5, "smp": 6, "pre": 7, "dec": 8}[name]
     t = waves[0]
     waves[index][(t > t0) & (t < t1)] = level
     check = judge(tuple(waves), 37)
@@ -167,24 +173,24 @@ def test_control_pattern_damaged_fails(name, t0, t1, level):
 
 def test_control_pattern_of_other_parameters_fails():
     # the waveforms follow HALF = 5; an RTL with HALF = 4 expects other cycles
-    check = judge(transient([(0.32e-6, 68, 37)], 9e-6), 37, Timing(n_start=8, half=4))
-    assert {why.split()[0] for why in check.failures} >= {"pol", "smp", "pre"}
+    check = judge(transient([(0.32e-6, 74, 37)], 9e-6), 37, Timing(n_start=8, half=4))
+    assert {why.split()[0] for why in check.failures} >= {"pol", "smp", "pre", "dec"}
 
 
 def override_run():
     """A search to code 44, ovr_en high from 16 to 18 us, and the search again."""
-    return transient([(0.32e-6, 68, 44), (18e-6, 68, 44)], 26e-6, holds=[(16e-6, 18e-6)])
+    return transient([(0.32e-6, 74, 44), (18e-6, 74, 44)], 26e-6, holds=[(16e-6, 18e-6)])
 
 
 def test_override_after_done_passes():
     check = judge(override_run(), 44)
-    assert (check.searches, check.failures, check.cycles) == (2, [], [68, 68])
+    assert (check.searches, check.failures, check.cycles) == (2, [], [74, 74])
 
 
 def test_override_in_a_search_passes():
-    waves = transient([(0.32e-6, None, 44), (5.5e-6, 68, 44)], 13e-6, holds=[(5e-6, 5.5e-6)])
+    waves = transient([(0.32e-6, None, 44), (5.5e-6, 74, 44)], 14e-6, holds=[(5e-6, 5.5e-6)])
     check = judge(waves, 44)
-    assert (check.searches, check.failures, check.cycles) == (1, [], [68])
+    assert (check.searches, check.failures, check.cycles) == (1, [], [74])
 
 
 # done, a control or a code bit forced high from t0 to t1, and the failure it must give
@@ -192,6 +198,7 @@ def test_override_in_a_search_passes():
     ("done", 16.5e-6, 17e-6, "done high while the SAR was held"),
     ("pre", 16.5e-6, 17e-6, "pre high while the SAR was held"),
     ("smp", 16.5e-6, 17e-6, "smp high while the SAR was held"),
+    ("dec", 16.5e-6, 17e-6, "dec high while the SAR was held"),
     (0, 16.5e-6, 17e-6, "code 32, 33 while"),
     # a search that ovr_en does not restart: the held code is a later trial, not the MSB's
     (3, 15e-6, 18.5e-6, "code 40 while"),
@@ -199,8 +206,8 @@ def test_override_in_a_search_passes():
 def test_override_damaged_fails(name, t0, t1, why):
     waves = list(override_run())
     t = waves[0]
-    index = {"done": 4, "pre": 7, "smp": 6}.get(name)
-    target = waves[index] if index else waves[8][name]
+    index = {"done": 4, "pre": 7, "smp": 6, "dec": 8}.get(name)
+    target = waves[index] if index else waves[9][name]
     target[(t > t0) & (t < t1)] = 1.8
     check = judge(tuple(waves), 44)
     assert len(check.failures) == 1 and why in check.failures[0]
@@ -215,7 +222,7 @@ def test_pol_low_while_held_fails():
 
 
 def test_done_glitch_fails():
-    waves = transient([(0.32e-6, 68, 37)], 9e-6)
+    waves = transient([(0.32e-6, 74, 37)], 9e-6)
     t, done = waves[0], waves[4]
     done[(t > 8e-6) & (t < 8.1e-6)] = 0.0
     check = judge(waves, 37)
@@ -223,17 +230,20 @@ def test_done_glitch_fails():
 
 
 def test_garbled_transient():
-    t, clk, rst_n, ovr_en, done, pol, smp, pre, bits = transient([(0.32e-6, 68, 37)], 9e-6)
+    t, clk, rst_n, ovr_en, done, pol, smp, pre, dec, bits = transient([(0.32e-6, 74, 37)], 9e-6)
     with pytest.raises(MeasureError):
-        check_run(t, clk[:-1], rst_n, ovr_en, done, pol, smp, pre, bits, 37, LEVEL, TIMING)
+        check_run(t, clk[:-1], rst_n, ovr_en, done, pol, smp, pre, dec, bits, 37, LEVEL, TIMING)
     with pytest.raises(MeasureError):
-        check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre[:-1], bits, 37, LEVEL, TIMING)
+        check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre[:-1], dec, bits, 37, LEVEL, TIMING)
     with pytest.raises(MeasureError):
-        check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre, bits[:5], 37, LEVEL, TIMING)
+        check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre, dec[:-1], bits, 37, LEVEL, TIMING)
     with pytest.raises(MeasureError):
-        check_run(t, clk, np.zeros_like(t), ovr_en, done, pol, smp, pre, bits, 37, LEVEL, TIMING)
+        check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre, dec, bits[:5], 37, LEVEL, TIMING)
     with pytest.raises(MeasureError):
-        check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre, bits, 64, LEVEL, TIMING)
+        check_run(t, clk, np.zeros_like(t), ovr_en, done, pol, smp, pre, dec, bits, 37, LEVEL,
+                  TIMING)
+    with pytest.raises(MeasureError):
+        check_run(t, clk, rst_n, ovr_en, done, pol, smp, pre, dec, bits, 64, LEVEL, TIMING)
 
 
 def test_codes_lsb_first():
@@ -244,7 +254,7 @@ def test_codes_lsb_first():
 
 def test_rtl_timing_of_the_sar():
     timing = rtl_timing(ROOT / "rtl/sar.sv")
-    assert (timing.n_start, timing.half, timing.done_cycles) == (8, 5, 68)
+    assert (timing.n_start, timing.half, timing.trial, timing.done_cycles) == (8, 5, 11, 74)
 
 
 @pytest.mark.parametrize("old, new", [("HALF    = 5", "HALF    = HALF_DEFAULT"),
@@ -275,13 +285,34 @@ def test_case_targets_sit_off_the_boundaries():
         assert abs(x - np.floor(x) - 0.5) > 0.199
 
 
-@pytest.mark.parametrize("done_cycles", [68, 100])
+@pytest.mark.parametrize("done_cycles", [74, 100])
 def test_case_lines_leave_room_for_done(done_cycles):
-    lines = bench.case_lines(37.3, 33, 36, None, None, done_cycles)
+    lines = bench.case_lines(37.3, 35, 38, None, None, done_cycles)
     params = dict(kv.split("=") for line in lines.splitlines() for kv in line.split()[1:])
-    assert float(params["t_rst0"]) == pytest.approx(bench.T_REL + 33 * T_CLK)
+    assert float(params["t_rst0"]) == pytest.approx(bench.T_REL + 35 * T_CLK)
     assert float(params["t_stop"]) >= float(params["t_rst1"]) + max(done_cycles, 80) * T_CLK
     assert float(params["t_ovr0"]) > float(params["t_stop"])
+
+
+def cycle_after_release(x):
+    """The trial cycle that a bench event x cycles after the release falls in: (bit, cycle), or
+    None after done (clock edges at 50 ns + n*T_CLK, as in benches/sar.sp)."""
+    t = bench.T_REL + x * bench.T_CLK
+    edge = int(np.floor((t - 50e-9) / T_CLK)) - int(np.floor((bench.T_REL - 50e-9) / T_CLK))
+    timing = rtl_timing(ROOT / "rtl/sar.sv")
+    if edge >= timing.done_cycles:
+        return None
+    k = edge - timing.n_start
+    return 5 - k // timing.trial, k % timing.trial
+
+
+def test_events_fall_in_their_cycles():
+    events = {name: (rst0, ovr0) for name, _, rst0, _, ovr0, _ in bench.EVENTS}
+    assert cycle_after_release(events["reset_in_bit3"][0]) == (3, TIMING.half)
+    assert cycle_after_release(events["reset_after_done"][0]) is None
+    bit, cycle = cycle_after_release(events["ovr_in_bit1"][1])
+    assert bit == 1 and cycle < TIMING.half
+    assert cycle_after_release(events["ovr_after_done"][1]) is None
 
 
 def test_bench_without_run_folder_fails(tmp_path):
@@ -313,6 +344,16 @@ def test_sar_reset_in_icarus(tmp_path):
 def test_reset_test_catches_an_unknown_pre(tmp_path):
     text = (ROOT / "rtl/sar.sv").read_text()
     unknown = text.replace("assign pre      = search &", "assign pre      = 1'bz | search &")
+    assert unknown != text
+    (tmp_path / "sar.sv").write_text(unknown)
+    r = icarus(tmp_path, tmp_path / "sar.sv")
+    assert r.returncode != 0
+    assert "unknown output" in r.stdout
+
+
+def test_reset_test_catches_an_unknown_dec(tmp_path):
+    text = (ROOT / "rtl/sar.sv").read_text()
+    unknown = text.replace("assign dec      = search &", "assign dec      = 1'bz | search &")
     assert unknown != text
     (tmp_path / "sar.sv").write_text(unknown)
     r = icarus(tmp_path, tmp_path / "sar.sv")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 KIT_SPICE = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PORTS = ["vdd", "vss", "clk", "rst_n", "ovr_en", "cmp",
-         *(f"sar_code{bit}" for bit in range(5, -1, -1)), "pol", "smp", "done", "pre"]
+         *(f"sar_code{bit}" for bit in range(5, -1, -1)), "pol", "smp", "done", "pre", "dec"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 
