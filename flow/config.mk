@@ -21,7 +21,7 @@ export SETUP_SLACK_MARGIN = 0.5
 
 # floorplan
 # The core is on the site grid (0.46 x 2.72 um) and wide enough for two straps of the
-# platform's met4 and met5 grid (27.1 um pitch); about 125 cells fill 43% of it.
+# platform's met4 and met5 grid (27.1 um pitch); 127 cells fill 46% of it.
 export DIE_AREA      = 0 0 60 60
 export CORE_AREA     = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.6
