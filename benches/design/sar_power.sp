@@ -7,10 +7,12 @@ sar_power design bench: the routed SAR's supply power over one calibration, on t
 .include $ROOT/build/sar/sar.spice
 
 * timeline
-* Reset is released at t_rel; the SAR decides bit j (5 down to 0) at the clock edge
-* n_start + (6 - j)*2*half after the release and raises done at edge n_start + 12*half (rtl/sar.sv).
+* Reset is released at t_rel; a trial is 2*half + 1 cycles (the + half, the - half and the
+* decision cycle). The SAR decides bit j (5 down to 0) at the clock edge n_start + (6 - j)*trial
+* after the release and raises done at edge n_start + 6*trial (rtl/sar.sv).
 .param t_rel = 300n n_start = 8 half = 5 t_clk = 100n t_edge = 50n
-.param t_done = {t_rel + (n_start + 12*half)*t_clk}
+.param trial = {2*half + 1}
+.param t_done = {t_rel + (n_start + 6*trial)*t_clk}
 .csparam t_stop = {t_done + 1.5u}
 .csparam t_from = {t_rel}
 .csparam t_idle = {t_done + 0.5u}
@@ -32,7 +34,7 @@ Rovr   ovrs  ovr_en 1k
 * comparator decisions
 * cmp = 1 clears the bit under trial; the pattern 1 0 0 0 1 0 (MSB first) searches to code 29.
 * Each level is set half a clock after the edge that ends the trial before.
-.param t_bit = {2*half*t_clk}
+.param t_bit = {trial*t_clk}
 .param t_b5 = {t_rel + n_start*t_clk}
 Vcmps  cmps  0 pwl(0 0 {t_b5} 0 {t_b5 + 2n} {vdd}
 + {t_b5 + t_bit} {vdd} {t_b5 + t_bit + 2n} 0
@@ -42,7 +44,7 @@ Rcmp   cmps  cmp 1k
 
 * the SAR and its loads
 * Loads are estimated: 5 fF of gates and wiring on each output (DAC mux, master, clkgen).
-Xsar vdd vss clk rst_n ovr_en cmp sar5 sar4 sar3 sar2 sar1 sar0 pol smp done pre sar
+Xsar vdd vss clk rst_n ovr_en cmp sar5 sar4 sar3 sar2 sar1 sar0 pol smp done pre dec sar
 C5    sar5 0 5f
 C4    sar4 0 5f
 C3    sar3 0 5f
@@ -53,10 +55,12 @@ Cpol  pol  0 5f
 Csmp  smp  0 5f
 Cdone done 0 5f
 Cpre  pre  0 5f
+Cdec  dec  0 5f
 
 * At ngspice's default trtol of 7, trapezoidal steps let the flip-flops race through at clock
 * edges and the counter wrapped at 8; with trtol = 1 and a 2 ns step limit done still rose three
-* edges early. trtol = 1 with a 1 ns limit counts right (done at edge 68, code 29, signoff sim sar_power).
+* edges early. trtol = 1 with a 1 ns limit counts right (done at edge 74, code 29, signoff sim
+* sar_power at tt).
 .options trtol=1
 
 .control
