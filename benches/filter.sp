@@ -14,6 +14,9 @@ filter: calibration from reset, offset, HD3 and power in one transient; .ac and 
 * rtl/sar.sv), then the 2 us offset window, then the sine at t_sig: one period to settle and one for
 * the FFT
 .param t_rel = 24u n_start = 8 half = 5
+* clk starts 1 us before the release: clkgen is stopped under reset, so the hold needs no clock,
+* and its edges would only cost time points
+.param t_clk0 = {t_rel - 950n}
 .param t_sig = {t_rel + (n_start + 6*(2*half + 1) + 1)*100n + 2.2u}
 .csparam t_stop = {t_sig + 10.2u}
 Vrsts rsts 0 pwl(0 0 {t_rel} 0 {t_rel + 2n} {vdd})

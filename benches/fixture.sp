@@ -8,10 +8,13 @@
 * power-up: vdd and vref ramp from 0 V over 1 us in the transient; .op, .ac and .noise take the
 * dc values
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-* vref and clk from outside the IP through real source impedances, clk with 2 ns edges
+* vref and clk from outside the IP through real source impedances, clk with 2 ns edges from t_clk0
+* (set by the deck). One clk pulse at 1.2 us makes d_cosim evaluate the SAR under reset, since it
+* drives no output before its first input event; a gate-level SAR drives its reset state at once.
 Vrefs vrefs 0 dc 0.9 pwl(0 0 1u 0.9)
 Rref  vrefs vref 1k
-Vclks clks 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
+Vclk1 clks clkp pwl(0 0 1.2u 0 1.202u {vdd} 1.25u {vdd} 1.252u 0)
+Vclks clkp 0 pulse(0 {vdd} {t_clk0} 2n 2n 48n 100n)
 Rclk  clks clk 500
 Vovr_en ovr_en 0 {lin_run*vdd}
 Vovr0 ovr0 0 {lin_run*vdd*codebit(frozen_code, 0)}

@@ -4,8 +4,9 @@
 * cds samples v_out on capp and capn, the capacitor side of the phi1 switches (review case 2).
 * Each side is its own SC resistor to vref: Cg (top plate) goes to the node in phi1 and to
 * vref in phi2, so R_se = 1/(f Cg) per side and R_sc = 2/(f Cg) differential. With
-* Cg + C1 = 2 C_sc*(1 - a^4) = 2.481 pF, the preset's settling scale (see below) brings R_sc back
-* to 1/(f C_sc) = 79.6 kohm at 10 MHz (C_sc = 1.2566 pF = C_d1/6.366).
+* Cg + C1 = 2 C_sc*(1 - a^4)*(1 - 0.0094) = 2.458 pF: the preset's settling scale (see below)
+* brings R_sc back to 1/(f C_sc) = 79.6 kohm at 10 MHz (C_sc = 1.2566 pF = C_d1/6.366), less the
+* 0.94% trim of the master against the filter at tt.
 * Why grounded and not one floating C_sc: the replica's CMFB holds out2 and out1 follows
 * only by matching; a floating cap gives out1's common mode no DC path, so any source/sink
 * mismatch (0.1 uA into a cascoded node) rails it. Each side to vref holds out1's CM with
@@ -15,12 +16,14 @@
 * the phi2 reset settles: cds samples the cap side after the phi1 switch has opened, so the
 * replica current through R_on (node above cap by i*R_on) is no error.
 .subckt sc_res vdd vss vref outp outn capp capn s1 s1b rs rsb prs prsb
-* switched caps: 2.481 pF a side in all, of which cds's sampling cap C1 supplies 0.5 pF in both
+* switched caps: 2.458 pF a side in all, of which cds's sampling cap C1 supplies 0.5 pF in both
 * halves (cds's C_x stands in for it while the islands float). Cg = 31.67 um squared centred
 * sc_err over the four corners at 2 C_sc; the preset's scale 1 - a^4 = 0.987 (a = 0.337 with
-* HALF = 5) takes 1.7% off Cg: w = l = 31.39 um, bottom plate on vss
-XCgp capp vss sky130_fd_pr__cap_mim_m3_1 w=31.39 l=31.39
-XCgn capn vss sky130_fd_pr__cap_mim_m3_1 w=31.39 l=31.39
+* HALF = 5) takes 1.7% off Cg (31.39 um), and 0.94% less switched capacitance moves the master's
+* balance down by the 0.67 code it sat above the filter's need at tt: w = l = 31.21 um, bottom
+* plate on vss
+XCgp capp vss sky130_fd_pr__cap_mim_m3_1 w=31.21 l=31.21
+XCgn capn vss sky130_fd_pr__cap_mim_m3_1 w=31.21 l=31.21
 * hold caps, one a side to vss: 1.26 pF (w = l = 25.1 um). A side's node then holds its own
 * common mode between phi1s (a floating cap alone leaves the CM on a few fF of drain, where
 * the phi1 gate's charge and out1's mismatch current swing it by a volt), and a step

@@ -72,21 +72,28 @@ The IP has the following pins.
 3. Operation
 ============
 
-3.1 Reset
----------
+3.1 Reset and power-up
+----------------------
 
-While rst_n is low the search is reset, done is low and the DAC holds the MSB trial code (32).
-The bias must be running before the first trial. It starts within 3.63 us of a 1 us supply ramp
-at every corner, and the first trial begins 3.2 us after rst_n rises.
+While rst_n is low the search is reset, done is low, the DAC holds the MSB trial code (32) and
+the clock generator is stopped with the replica's output tied to vref, so clk may start at any
+time before rst_n rises. After the supply ramps up, the bias, the DAC and the transconductors'
+common-mode loops need time to start: the loops' integrators slew from empty, and the output
+common modes settle within 10 mV of vref up to 18 us after the start of a 1 us ramp (section
+4.2). rst_n must therefore stay low for at least 24 us from the start of the supply and vref
+ramp, that is 23 us after they are valid.
 
 3.2 Calibration
 ---------------
 
-After rst_n rises the SAR waits 32 clock cycles, then tries each bit MSB first for 18 cycles: 9
-with +v_cal (50 mV) at the replica and 9 with -v_cal. The comparator decides in the last cycle
-of each bit, and the bit is cleared when G_rep·R_sc > 1. done rises 140 clock cycles after the
-release of reset (14 us at 10 MHz), and the clock generator then stops, so nothing switches near
-the filter once the code is frozen.
+After rst_n rises the SAR waits 8 clock cycles, then tries each bit MSB first for 11 cycles: 5
+with +v_cal (50 mV) at the replica, 5 with -v_cal and one decision cycle. The first cycle of each
+polarity shorts the two sides of the switched-capacitor node, so each half settles from zero to
+the same fraction of its final value. The islands of the double sampler store the + half's sample
+at the change of polarity, and the comparator is strobed in the decision cycle, over 100 ns after
+the - half's sample, on inputs that no longer move. The bit is cleared when G_rep·R_sc > 1. done
+rises 74 clock cycles after the release of reset (7.4 us at 10 MHz), and the clock generator then
+stops, so nothing switches near the filter once the code is frozen.
 
 .. figure:: plots/calibration_code.png
 

@@ -344,12 +344,22 @@ review of the change (design review, section 6) and the first runs met these fai
 - A supply ramp showed that the filter itself starts slowly. The DAC's output arrives 3 to 5 us
   after the ramp, the cells' and the replica's common-mode loops then start with their PI
   capacitors empty and slew them up at about 0.1 V/us, and the output common modes overshoot
-  to the rail on the way. They settle within 10 mV of vref by 12 us at tt, 10 us at ff_cold and
-  17 us at ss_cold (scratch cuts of the filter deck with rst_n held, run to 16 us). A release at
-  4 us calibrated a replica that was not working yet. rst_n must therefore stay low for 24 us
-  from the start of the supply ramp, the filter bench releases it at exactly that time, and it
-  prints the margin between the last start-up and the first trial (start_margin_us). A faster
-  start-up would need the common-mode loops' integrators preset, which changes the drawn cell.
+  to the rail on the way (scratch cuts of the filter deck with rst_n held, run to 16 us, at the
+  four corners). A release at 4 us calibrated a replica that was not working yet. rst_n must
+  therefore stay low for 24 us from the start of the supply ramp, and the filter bench releases
+  it at exactly that time. The output common mode is within 10 mV of its value at the release
+  from 12.2 us (tt), 17.7 us (ss_cold), 14.8 us (ss_hot) and 10.1 us (ff_cold), 7.0 to 14.6 us
+  before the first trial (cm_start_us and start_margin_us, ``sim filter`` at the four corners
+  on the tree after commit 125a30f). A faster start-up would need the common-mode loops'
+  integrators preset, which changes the drawn cell.
+- d_cosim drives no output before its first input event, so with the clock starting just
+  before the release the DAC sat at code 0 through the hold and jumped to 32 at the first clk
+  edge, which threw the ladder's common mode 230 mV off. A gate-level SAR drives its reset state
+  at once; the bench gives d_cosim one clk pulse at 1.2 us for the same effect.
+- With every decision right, the master still balanced 0.67 code above the filter's need at tt
+  (code 29, 1.0157 MHz, where 28 gives 1.0034), the systematic error that the review after three
+  landings calls G3. Half of the 30 mismatch parts would then sit within 2.5% of the +4% edge.
+  Cg is trimmed by 0.94% of the switched capacitance to centre tt.
 
 Earlier failures of the first cut: the bias loop had 21 degrees of margin with the v_cal load
 inside it (tail and mirror resized, 2 pF on vg); start-up failed at ss_hot while it sensed the

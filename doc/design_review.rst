@@ -9,8 +9,10 @@ gmc_filter design review
 1. Scope
 ========
 
-This table holds every finding of the three reviews of the filter: the review of the plan
-(R1 to R12), the second review of the plan (S1 to S3) and the review of the first cut (F1 to F8).
+This table holds every finding of the reviews of the filter: the review of the plan (R1 to
+R12), the second review of the plan (S1 to S3), the review of the first cut (F1 to F8), the
+review after three landings (G1 to G9, L1 to L5, D1 to D5) and the review of the change to the
+master's decision (H1 to H4).
 Each row gives the failing case, its severity, the fix and the run or test that shows it handled,
 or the row of ``signoff/pending`` that keeps it open. Severity is *high* where a binding row of
 the specification fails, *medium* where a budget or a bench's truth is at stake, and *low*
@@ -53,11 +55,13 @@ The findings below were made on the plan before any circuit existed.
      - met for the chord; spread as in the README's results
    * - R3 The SC node's value and settling were undefined: calibration at tt
      - high
-     - v_out sampled at the fall of phi1 on the capacitor side; C_h about C_sc; the SC node
-       settles to 0.1% in 8 cycles, so HALF = 9 and done comes at 140 cycles.
-     - settle_cycles 8 at the four corners (master bench, commit 896fea0); done_cycles 140 at the
-       four corners (CI rehearsal, commit ae56bce); at tt the frozen code is 29 and the
-       exhaustive sweep's best is 28 (code_sweep tt, commit ae56bce).
+     - v_out sampled at the fall of phi1 on the capacitor side; C_h about C_sc. The SC node is
+       preset at the start of each half by shorting its sides, so a half settles as
+       v_out*(1 - a^n) with a scale common to both halves: HALF = 5, a decision cycle, done at 74
+       cycles (140 before, with HALF = 9 and no preset).
+     - master bench: +-0.5% of G read within 3% of its expected input and decided right at the
+       four corners (``sim master``, see G1); done_cycles 74 (filter bench, see G1); at tt the
+       frozen code is 29 and the exhaustive sweep's best is 28 (code_sweep tt, commit ae56bce).
      - settling met; the frozen code is one above the sweep's best at tt: ``frozen_code_vs_sweep``
        in signoff/pending
    * - R4 Cell B's CMFB ran open: the operating point at tt

@@ -6,7 +6,7 @@ code_sweep: the whole filter's -3 dB frequency at every ovr_code, and the code n
 .include levels/master.sp
 .include levels/gmc_core.sp
 .include benches/fixture.sp
-.param t_sig = 1u
+.param t_sig = 1u t_clk0 = 50n
 Vrst rst_n 0 0
 Vsar sar_lo 0 0
 Rs0 sar0 sar_lo 1

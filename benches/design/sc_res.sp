@@ -10,9 +10,9 @@ sc_res design bench: R_sc against 1/(f*C_sc)
 * sc_err_pct = (R_sc*f*C_ref - 1)*100 with v_out on the capacitor side just after the phi1
 * gate opens (what cds uses); sc_err_node_pct takes v_out on the node side at phi1's fall
 * (review case 2: the replica current through R_on lifts the node above the cap).
-* C_ref = C_sc*(1 - a^4), the switched capacitance that the preset's settling scale brings back
-* to C_sc (a = 0.3367, HALF = 5), with C_sc = 1.2566 pF scaled by this corner's MIM, measured
-* on a copy of Cg.
+* C_ref = C_sc*(1 - a^4)*(1 - 0.0094), the switched capacitance that the preset's settling scale
+* brings back to C_sc (a = 0.3367, HALF = 5), less the master's trim against the filter at tt,
+* with C_sc = 1.2566 pF scaled by this corner's MIM, measured on a copy of Cg.
 .param polv=1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -30,7 +30,7 @@ Xcds vdd vss vref vcalp vcaln pol smp 0 0 phi1 phi2 0 inp inn capp capn cmpp cmp
 Iip 0 outp 0.628u
 Iin outn 0 0.628u
 * copy of Cg charged with 1 pC
-XCt ct 0 sky130_fd_pr__cap_mim_m3_1 w=31.39 l=31.39
+XCt ct 0 sky130_fd_pr__cap_mim_m3_1 w=31.21 l=31.21
 It 0 ct PWL(0 0 1n 10u 100n 10u 101n 0)
 Rct ct 0 1g
 .save v(outp) v(outn) v(capp) v(capn) v(phi1) v(ct)
@@ -44,7 +44,7 @@ let vcd = v(capp) - v(capn)
 let vnd = v(outp) - v(outn)
 meas tran vcap1 find vcd at=$&tc
 meas tran vnode1 find vnd at=$&tf
-let cfac = 1e-12/vct/(2e-15*31.39*31.39)
+let cfac = 1e-12/vct/(2e-15*31.21*31.21)
 set cfs = $&cfac
 set vc1s = $&vcap1
 set vn1s = $&vnode1
@@ -57,7 +57,7 @@ let vcd = v(capp) - v(capn)
 let vnd = v(outp) - v(outn)
 meas tran vcap2 find vcd at=$&tc
 meas tran vnode2 find vnd at=$&tf2
-let csc = 1.2566e-12*(1 - 0.3367^4)*$cfs
+let csc = 1.2566e-12*(1 - 0.3367^4)*(1 - 0.0094)*$cfs
 let rcap = ($vc1s + vcap2)/2/0.628e-6
 let rnode = ($vn1s + vnode2)/2/0.628e-6
 let sc_err_pct = (rcap*1e7*csc - 1)*100
