@@ -358,8 +358,9 @@ review of the change (design review, section 6) and the first runs met these fai
   at once; the bench gives d_cosim one clk pulse at 1.2 us for the same effect.
 - With every decision right, the master still balanced 0.67 code above the filter's need at tt
   (code 29, 1.0157 MHz, where 28 gives 1.0034), the systematic error that the review after three
-  landings calls G3. Half of the 30 mismatch parts would then sit within 2.5% of the +4% edge.
-  Cg is trimmed by 0.94% of the switched capacitance to centre tt.
+  landings calls G3. With the spread of the last CI (1.28% sigma over 30 samples) about a mean
+  1.6% high, the largest of 30 samples can be expected near the +4% edge (an estimate). Cg is
+  trimmed by 0.94% of the switched capacitance to centre tt.
 
 Earlier failures of the first cut: the bias loop had 21 degrees of margin with the v_cal load
 inside it (tail and mirror resized, 2 pF on vg); start-up failed at ss_hot while it sensed the

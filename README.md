@@ -24,11 +24,11 @@ What is not met or not built is listed, with its reason, in `signoff/pending`.
 ```
  inp,inn ──► [ LADDER: cells D A B C, caps 1:2:1 ] ──► outp,outn (2 pF/side)
                          ▲ Itune x4
- clk ─► [ CLKGEN φ1 φ2 ]─┼──────────────────────────────┐   (stopped by done)
+ clk ─► [ CLKGEN φ1 φ2 ]─┼──────────────────────────────┐   (stopped by done or rst_n low)
  vref ─► [ BIAS ] ─► [ ITUNE_DAC 6b, 5 outputs ] ◄─ [ OVR MUX ] ◄─ ovr_en, ovr_code
                          │ Itune x1 (half an LSB low)  ▲ sar_code
    [ MASTER: replica (R1 x4) ─► SC resistor ─► CDS ─► STRONGARM ]─cmp─► [ SAR (SystemVerilog) ]
-                ▲ pol, smp ◄──────────────────────────────────────────── rst_n ─► done, code
+                ▲ pol, smp, pre, dec ◄────────────────────────────────── rst_n ─► done, code
 ```
 
 ## Results
@@ -107,9 +107,12 @@ On a fresh machine of the project's kind, each of these does all the set-up it n
     make sar-spice  # the routed SAR as kit-cell SPICE, for the design bench sar_power
     make plots      # the datasheet's plots in doc/plots (after make signoff and make sweeps)
 
-`bash .ci/run` runs `make check` and prints its own run time. `make filter` runs reset, calibration, offset window and the
-200 kHz sine in one transient, then .op, .ac and .noise at the frozen code, and prints f3db_mhz,
-done_cycles, code, code_op, vos_mv, hd3_dbc, vn_nv, power_mw, gain_db and the node common modes.
+`bash .ci/run` runs `make check` and prints its own run time. `make filter` runs the supply ramp,
+24 us of reset, the calibration, the offset window and the 200 kHz sine in one transient, then
+.op, .ac and .noise at the frozen code, and prints f3db_mhz, done_cycles, code, code_op, vos_mv,
+hd3_dbc, vn_nv, power_mw, gain_db, the node common modes, the comparator's input and decision at
+every trial (cmp_in_mv_k, cmp_out_k) and the start-up margins (bias_start_us, cm_start_us,
+start_margin_us).
 A single design bench runs with `signoff sim signoff/gmc_filter.toml BENCH --corner tt`.
 
 ## Layout of the repository
