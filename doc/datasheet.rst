@@ -24,7 +24,7 @@ the filter's at every code, so the plain search rounds to the nearest code.
 .. figure:: plots/ac_response.png
 
    AC response at the frozen code against an ideal third-order Butterworth at 1.00 MHz (filter
-   bench, tt, schematic, CI of commit 4ada175).
+   bench, tt, schematic, CI of commit 369ef69).
 
 2. Pins
 =======
@@ -97,7 +97,7 @@ stops, so nothing switches near the filter once the code is frozen.
 
 .. figure:: plots/calibration_code.png
 
-   The DAC's code during a calibration (filter bench, tt, schematic, CI of commit 4ada175).
+   The DAC's code during a calibration (filter bench, tt, schematic, CI of commit 369ef69).
 
 3.3 Override
 ------------
@@ -154,9 +154,10 @@ the Verilog-A model of section 5. The runs are:
 
    * - Run
      - What was run
-   * - CI 4ada175
-     - ``bash .ci/run`` on a clean clone of commit 4ada175 with HOME empty (79 min 59 s on 8
-       cores); figures from its ``spec/values.csv`` and run folders
+   * - CI 369ef69
+     - ``bash .ci/run`` on a clean clone of commit 369ef69 with HOME empty (61 min 44 s on 8
+       cores, SIGNOFF PASS for both configurations); figures from its ``spec/values.csv`` and
+       run folders
    * - EXT fc58ea1
      - ``signoff sim signoff/gmc_filter.toml BENCH`` with the -D set named in
        ``signoff/gmc_filter.toml`` that puts the extraction into every instance, commit fc58ea1
@@ -179,32 +180,46 @@ The filter's figures after calibration are listed below.
      - Source, run
    * - -3 dB frequency, MHz (frozen code)
      - 0.96 to 1.04
-     - 1.0158 (29)
+     - 1.0033 (28)
      - 0.9889 (45)
-     - 1.0211 (52)
-     - 1.0075 (9)
-     - schematic, CI 4ada175
+     - 1.0210 (52)
+     - 0.9894 (8)
+     - schematic, CI 369ef69
    * - -3 dB frequency, MHz (frozen code)
      - 0.96 to 1.04
      - 1.0126 (29)
      -
      -
      -
-     - extracted, EXT fc58ea1
+     - extracted, EXT fc58ea1 (the master before its redesign)
    * - clock cycles from reset to done
      - 200 max
-     - 140
-     - 140
-     - 140
-     - 140
-     - schematic, CI 4ada175
+     - 74
+     - 74
+     - 74
+     - 74
+     - schematic, CI 369ef69
+   * - output common mode within 10 mV, us from the supply ramp's start
+     -
+     - 12.2
+     - 17.7
+     - 14.8
+     - 10.1
+     - schematic, CI 369ef69
+   * - margin from that to the first trial, us
+     -
+     - 12.5
+     - 7.0
+     - 10.0
+     - 14.6
+     - schematic, CI 369ef69
    * - HD3, 200 mVpp differential at 200 kHz, dBc
      - -35 max
      - -70.1
      - -69.7
      - -68.1
-     - -69.5
-     - schematic, CI 4ada175
+     - -68.8
+     - schematic, CI 369ef69
    * - HD3, dBc
      - -35 max
      - -69.7
@@ -214,25 +229,25 @@ The filter's figures after calibration are listed below.
      - extracted, EXT fc58ea1
    * - input-referred noise at 100 kHz, nV/rtHz
      - 500 max
-     - 224.9
+     - 225.2
      -
      -
      -
-     - schematic, CI 4ada175
+     - schematic, CI 369ef69
    * - power, mW
      - 6 max
-     - 3.76
+     - 3.74
      -
      -
      -
-     - schematic, CI 4ada175
+     - schematic, CI 369ef69
    * - pass-band gain at 10 kHz, dB
      -
      - -0.09
      -
      -
      -
-     - schematic, CI 4ada175
+     - schematic, CI 369ef69
 
 The noise is an estimate from .noise at the frozen code with the clock stopped; ngspice has no
 periodic noise analysis, and the calibration clock is stopped once done rises.
@@ -240,11 +255,11 @@ periodic noise analysis, and the calibration clock is stopped once done rises.
 .. figure:: plots/hd3_spectrum.png
 
    Output spectrum for 200 mVpp differential at 200 kHz (filter bench, tt, schematic, CI of
-   commit 4ada175).
+   commit 369ef69).
 
 .. figure:: plots/noise_density.png
 
-   Input-referred noise density (filter bench, tt, schematic, CI of commit 4ada175).
+   Input-referred noise density (filter bench, tt, schematic, CI of commit 369ef69).
 
 4.3 Mismatch
 ------------
@@ -261,24 +276,32 @@ The mismatch figures were taken over 30 fixed-seed samples at tt.
      - Source, run
    * - spread of the calibrated -3 dB frequency, sigma/mean
      - 2% max
-     - 1.28% (codes 27 to 31)
-     - schematic, CI 4ada175
+     - 1.13% (codes 26 to 29)
+     - schematic, CI 369ef69
+   * - calibrated -3 dB frequency, every sample
+     - 0.96 to 1.04 MHz
+     - 0.9787 to 1.0278 MHz
+     - schematic, CI 369ef69
+   * - decisions against their input beyond 0.2 mV, every sample
+     - 0
+     - 0
+     - schematic, CI 369ef69
    * - differential output offset, sigma
      - 15 mV max
-     - 6.82 mV
-     - schematic, CI 4ada175
+     - 5.86 mV
+     - schematic, CI 369ef69
    * - transconductor G, sigma/mean a cell
      - 0.8% max
      - 0.59%
-     - schematic, CI 4ada175
+     - schematic, CI 369ef69
    * - transconductor input offset, sigma a cell
      - 8 mV max
      - 5.01 mV
-     - schematic, CI 4ada175
+     - schematic, CI 369ef69
    * - comparator input offset, sigma
      - 0.144 mV max
-     - 0.062 mV
-     - schematic, CI 4ada175
+     - 0.037 mV
+     - schematic, CI 369ef69
 
 4.4 Loops and start-up
 ----------------------
@@ -302,7 +325,7 @@ The stability of every feedback loop and the start-up of the bias are listed bel
      - 79.4
      - 77.0
      - 62.2
-     - schematic, CI 4ada175
+     - schematic, CI 369ef69
    * - V-to-I loops, least phase margin, degrees
      - 50 min
      - 60.7 to 75.0 over the four corners
@@ -316,7 +339,7 @@ The stability of every feedback loop and the start-up of the bias are listed bel
      - 69.8
      - 65.3
      - 61.3
-     - schematic, CI 4ada175
+     - schematic, CI 369ef69
    * - common-mode loop, least phase margin, degrees
      - 50 min
      - 52.0 to 62.3 over the four corners
@@ -330,14 +353,14 @@ The stability of every feedback loop and the start-up of the bias are listed bel
      - 51.9
      - 64.2
      - 54.2
-     - schematic, CI 4ada175
+     - schematic, CI 369ef69
    * - bias start-up to 1%, us
      - 4 max
      - 2.73
      - 3.63
      - 2.77
      - 2.21
-     - schematic, CI 4ada175
+     - schematic, CI 369ef69
 
 5. Model
 ========
@@ -436,8 +459,9 @@ to 11 MHz at every corner.
      - 8 (0.991)
      - 13 (1.080)
 
-The transistor master freezes one to two codes above the master model (29, 45, 52 and 9 at 10
-MHz), which is listed in ``signoff/pending`` as frozen_code_vs_sweep.
+The transistor master freezes on 28, 45, 52 and 8 at 10 MHz (CI 369ef69): on the model's code at
+tt, one below it at ss_cold and ff_cold and two above it at ss_hot, which is listed in
+``signoff/pending`` as frozen_code_vs_sweep.
 
 .. figure:: plots/code_vs_fclk.png
 
@@ -468,9 +492,18 @@ The search is synthesisable SystemVerilog (rtl/sar.sv). Its ports are listed bel
    * - sar_code[5:0]
      - output
      - the code under trial, frozen once done is high
-   * - pol, smp
+   * - pol
      - output
-     - polarity of v_cal at the replica, and the sampling cycle of each half
+     - polarity of v_cal at the replica: high in the + half, while waiting and after done
+   * - pre
+     - output
+     - the first cycle of each half, in which the SC node is preset
+   * - smp
+     - output
+     - the last switched cycle of each half, and the decision cycle
+   * - dec
+     - output
+     - the decision cycle after the - half, in which the comparator is strobed
    * - done
      - output
      - high once the code is frozen
@@ -479,13 +512,13 @@ The SAR's self-checking bench runs the RTL through d_cosim against the master mo
 targets, 0.2 to 0.25 LSB from a code boundary on both sides of the boundaries at 1, 2, 4, every
 multiple of 8, 60, 62 and 63, and below and above the range. It also pulses reset in the middle
 of a search and after done, and raises ovr_en in the middle of a search and after done. Every
-search ended on the code nearest its target with done 140 cycles after the release, and while
-the SAR was held done was low and the code was the MSB trial (``sar``: 34 searches, 0 failures,
-``signoff sim`` at commit 7c11bab). An Icarus test checks that no output is unknown after reset
-(pytest).
+search ended on the code nearest its target with done exactly 74 cycles after the release, pol,
+smp, pre and dec followed the RTL's timing in every cycle, and while the SAR was held done was
+low and the code was the MSB trial (``sar``: 34 searches, 0 failures, ``signoff sim`` at commit
+0cdd4e5). An Icarus test checks that no output is unknown after reset (pytest).
 
 The SAR was taken through the stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) with the
-constraints and results below (``sar_flow``, ``signoff sim`` at commit 2939eca).
+constraints and results below (``sar_flow``, ``signoff sim`` at commit 4887b8d).
 
 .. list-table::
    :header-rows: 1
@@ -497,19 +530,20 @@ constraints and results below (``sar_flow``, ``signoff sim`` at commit 2939eca).
    * - corners
      - ss, 100 C, 1.60 V and ff, -40 C, 1.95 V in one run
    * - die, core
-     - 60 × 60 um, 48.8 × 49.0 um, 138 instances (19 flip-flops, 30 tap cells)
+     - 60 × 60 um, 48.8 × 49.0 um, 127 instances (15 flip-flops)
    * - setup slack, hold slack
-     - 75.94 ns, 0.23 ns
+     - 75.94 ns, 0.21 ns
    * - DRC errors
      - 0
    * - LVS
      - not run: the flow's ``make lvs`` fails as installed (KLayout's netlist reader takes
        the separator " / " in the platform CDL's spare-cell macro for a seventh pin of conb_1)
 
-On transistors, the routed SAR draws 9.03 uW over a calibration and 6.99 uW after done (kit
+On transistors, the routed SAR draws 8.70 uW over a calibration and 6.07 uW after done (kit
 cells from the flow's netlist, no extracted wiring, tt, 10 MHz; ``signoff sim`` of the
-``sar_power`` bench at commit 4284de7, 34 minutes on one thread). With the filter's 3.76 mW the total at tt is 3.77 mW
-against the 6 mW limit. The filter bench co-simulates the RTL, which draws nothing.
+``sar_power`` bench at tt on the tree of commit 57b29e4). With the filter's power at tt
+(section 4.2) the SAR adds less than 0.01 mW against the 6 mW limit. The filter bench
+co-simulates the RTL, which draws nothing.
 
 7. Layout
 =========
@@ -517,7 +551,7 @@ against the 6 mW limit. The filter bench co-simulates the RTL, which draws nothi
 The transconductor (gm_cell, with its two V-to-I op-amps and its common-mode amplifier) is drawn
 by ``tools/draw_gm_cell.py``. Its gain-cell pairs and R1 are in common centroid with dummies. It
 measures 149.86 by 366.00 um (54,850 um²), has 0 DRC errors in KLayout and Magic and matches its
-schematic in netgen (``signoff run signoff/gm_cell.toml``, SIGNOFF PASS in CI 4ada175).
+schematic in netgen (``signoff run signoff/gm_cell.toml``, SIGNOFF PASS in CI 369ef69).
 
 .. figure:: plots/gm_cell_layout.png
 

@@ -49,7 +49,9 @@ The same sample's deck, run up to that trial with gear integration, decides it l
 preamplifier does not make the trapezoidal steps safe in every sample; gear integration costs
 twice the time points. In the CI of commit 4ada175, after the common-mode loop's compensation
 changed, all 30 samples decided every trial right, sample 12 included (code 28, 1.0102 MHz). The
-case no longer shows, but it is not ruled out, so it stays listed in signoff/pending.
+case no longer shows, but it is not ruled out, so the row cmp_wrong_samples now judges all 30
+samples at the 0.2 mV margin: 0 in the CI of commit 369ef69, where five of the 204 decisions
+went against inputs within 0.08 mV of zero, about twice the comparator's offset sigma.
 
 **The filter bench is slow.** Newton takes about 5.3 iterations a time point and the clock
 brings about 77 time points a cycle. Without the clock the same circuit needs 319 points in 3 us
@@ -332,14 +334,13 @@ review of the change (design review, section 6) and the first runs met these fai
 - Sample A was first released by a set-reset latch 3 ns after phi1's fall. The held island still
   lagged vref by 0.10 mV from the cap node's ramp, and the preamplifier's first stage had not
   followed it back (1.85 mV at its output), so the auto-zero stored 0.22 mV. Every -0.22 mV trial
-  was decided high (3 of 6 wrong, scratch runs of the master bench at tt on the tree before commit
-  cc3e568). Native n auto-zero switches were ruled out as the cause: regular-VT ones gave the
+  was decided high (3 of 6 wrong, scratch runs of the master bench at tt before commit cc3e568). Native n auto-zero switches were ruled out as the cause: regular-VT ones gave the
   same offset. The islands are now released at pol's fall, about 50 ns after the cap nodes
-  stop, which leaves no state in cds, and the master bench decides +-0.22 mV right (``sim
-  master tt``, commit cc3e568).
+  stop, which leaves no state in cds, and the master bench decides +-0.21 to +-0.22 mV right at
+  the four corners (CI of commit 369ef69).
 - With clkgen stopped under reset, the replica's out1 had no load and railed, and the filter
   bench froze on code 32 (1.0558 MHz): its first trial read -0.82 mV where the later ones
-  extrapolate to about +1.4 mV (``sim filter tt`` on commit 4fc63dc). While clkgen is idle, cds
+  extrapolate to about +1.4 mV (``sim filter tt`` on the tree of commit 4fc63dc). While clkgen is idle, cds
   now keeps sc_res's phi1 gate on beside its reset, which ties out1 to vref.
 - A supply ramp showed that the filter itself starts slowly. The DAC's output arrives 3 to 5 us
   after the ramp, the cells' and the replica's common-mode loops then start with their PI
@@ -349,18 +350,20 @@ review of the change (design review, section 6) and the first runs met these fai
   therefore stay low for 24 us from the start of the supply ramp, and the filter bench releases
   it at exactly that time. The output common mode is within 10 mV of its value at the release
   from 12.2 us (tt), 17.7 us (ss_cold), 14.8 us (ss_hot) and 10.1 us (ff_cold), 7.0 to 14.6 us
-  before the first trial (cm_start_us and start_margin_us, ``sim filter`` at the four corners
-  on the tree after commit 125a30f). A faster start-up would need the common-mode loops'
+  before the first trial (cm_start_us and start_margin_us, CI of commit 369ef69). A faster start-up would need the common-mode loops'
   integrators preset, which changes the drawn cell.
 - d_cosim drives no output before its first input event, so with the clock starting just
   before the release the DAC sat at code 0 through the hold and jumped to 32 at the first clk
-  edge, which threw the ladder's common mode 230 mV off. A gate-level SAR drives its reset state
+  edge, which threw the ladder's common mode 230 mV off (``sim filter`` at tt before commit
+  ba92465). A gate-level SAR drives its reset state
   at once; the bench gives d_cosim one clk pulse at 1.2 us for the same effect.
 - With every decision right, the master still balanced 0.67 code above the filter's need at tt
-  (code 29, 1.0157 MHz, where 28 gives 1.0034), the systematic error that the review after three
-  landings calls G3. With the spread of the last CI (1.28% sigma over 30 samples) about a mean
+  (code 29, 1.0157 MHz, where 28 gives 1.0034; ``sim filter`` at the four corners on the tree of
+  commit 125a30f), the systematic error that the review after three landings calls G3. With the spread of the last CI (1.28% sigma over 30 samples) about a mean
   1.6% high, the largest of 30 samples can be expected near the +4% edge (an estimate). Cg is
-  trimmed by 0.94% of the switched capacitance to centre tt.
+  trimmed by 0.94% of the switched capacitance to centre tt: tt then froze on 28 (1.0033 MHz)
+  and the 30 samples lay at 0.9787 to 1.0278 MHz, while ss_cold moved from 46 to 45 and ff_cold
+  from 9 to 8 (CI of commit 369ef69).
 
 Earlier failures of the first cut: the bias loop had 21 degrees of margin with the v_cal load
 inside it (tail and mirror resized, 2 pF on vg); start-up failed at ss_hot while it sensed the
@@ -467,8 +470,13 @@ mismatch sample 1 at tt, where the native switches decided every trial right (CI
 01313d4 against the CI of commit 4ada175). The lvt n switch is weak at ss_cold (1.62 V on its
 gate, 0.9 V at its source), which is the first suspect. The native switches are back: the filter at ss_cold
 then froze on code 45 (0.98887 MHz) with every trial decided right (``sim filter ss_cold``, the
-tree of commit 01313d4 with the native switches). The offset at the hot fast crossing stays
-listed. The common-mode loop's margin at ss with low passives, 0.23
+tree of commit 01313d4 with the native switches). That wrong decision came with the strobe on a
+moving cap node, which is gone (section 2, "The master's decision on still nodes"). All four
+auto-zero n switches are now regular-VT nfet_01v8, which stay off at any swing of the coupling
+nodes, while the lvt p switches close the auto-zero at ss_cold: the offset is 0.055 mV at
+x_ff_rc_high and -0.010 to +0.016 mV at the other three crossings and the four corners (``sim
+strongarm`` through tools/crossings.toml, tree of commit 125a30f), and the filter bench decides
+every trial outside the 0.2 mV margin right at the four corners with them. The common-mode loop's margin at ss with low passives, 0.23
 degree under its row at first, was mended with the compensation for the drawn cell (section 2).
 The filter bench was not run at the crossings.
 

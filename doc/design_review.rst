@@ -60,10 +60,10 @@ The findings below were made on the plan before any circuit existed.
        v_out*(1 - a^n) with a scale common to both halves: HALF = 5, a decision cycle, done at 74
        cycles (140 before, with HALF = 9 and no preset).
      - master bench: +-0.5% of G read within 3% of its expected input and decided right at the
-       four corners (``sim master``, see G1); done_cycles 74 (filter bench, see G1); at tt the
-       frozen code is 29 and the exhaustive sweep's best is 28 (code_sweep tt, commit ae56bce).
-     - settling met; the frozen code is one above the sweep's best at tt: ``frozen_code_vs_sweep``
-       in signoff/pending
+       four corners (see G1); done_cycles 74 at the four corners; at tt the frozen code is 28,
+       the exhaustive sweep's best (CI of commit 369ef69; code_sweep tt, commit ae56bce).
+     - met at tt; at the other corners the frozen code is off the sweep's best:
+       ``frozen_code_vs_sweep`` in signoff/pending
    * - R4 Cell B's CMFB ran open: the operating point at tt
      - medium
      - Common mode by node; cell B's CMFB amplifier is now powered down (pin cmen low).
@@ -176,8 +176,8 @@ The first cut was reviewed on its landed netlists with short benches.
        ss_cold froze on code 45, 0.989 MHz. Mismatch sample 12 at tt decided one trial wrong
        (-1.93 mV), which gear integration decides right. In the CI of commit 4ada175 all 30
        samples decided every trial right.
-     - met at the corners; the risk under mismatch stays open: ``latch_flip_under_mismatch`` in
-       signoff/pending
+     - met: row cmp_wrong_samples now judges all 30 samples at the 0.2 mV margin, 0 in the CI of
+       commit 369ef69
    * - F2 Cell-to-cell G mismatch alone breaks the spread row
      - high
      - Degenerated pfet_01v8 fold reference and sources, 512 um^2 I1 sinks, no PMOS output
@@ -205,18 +205,20 @@ The first cut was reviewed on its landed netlists with short benches.
      - met
    * - F6 A spurious strobe before phi1
      - medium
-     - The strobe window is plain logic with no stored state.
-     - row decisions: 6 strobes for 6 bits at the four corners (CI rehearsal, commit ae56bce).
+     - The strobe window is plain logic with no stored state: phi2 AND dec AND NOT(dec's
+       delayed complement), in the decision cycle.
+     - row decisions: 6 strobes for 6 bits at the four corners (CI of commit 369ef69).
      - met
    * - F7 The filter bench cost too much
      - medium
-     - Clocked nfets out of the failing -40 C bin (L = 0.18 um or W = 0.65 um), HALF = 9,
-       tmax 10 ns, the sine right after the offset window, one settling and one FFT period.
+     - Clocked nfets out of the failing -40 C bin (L = 0.18 um or W = 0.65 um), tmax 10 ns, the
+       sine right after the offset window, one settling and one FFT period; 74 clocks to done
+       with the SC node preset; no clock edges through most of the reset hold.
        A smooth clock and a digital clock through a dac_bridge were tried and kept out: the
        first stepped over the clock edges, the second saved 5% (design notes, "Benches and
        logic").
-     - 15 to 17 minutes a run at the four corners with four runs in parallel beside other work
-       (sim filter at the four corners, commit 8d4b213); ff_cold no longer times out.
+     - 7 min 37 s to 11 min 31 s a run with eight in parallel, 11,860 time points at tt (CI of
+       commit 369ef69), against 15 to 17 minutes before.
      - open: ``filter_bench_run_time`` in signoff/pending
    * - F8 Schematics and benches were idealised
      - medium
@@ -225,3 +227,153 @@ The first cut was reviewed on its landed netlists with short benches.
        10 pF decoupling in the core, clk through 500 ohm with 2 ns edges, rst_n through 1 kohm.
      - the filter rows with those sources (CI rehearsal, commit ae56bce).
      - met but for sc_res's wire loads: ``sc_res_wire_loads`` in signoff/pending
+
+5. Review after three landings
+==============================
+
+Four reviewers read commit cfa1c44 (circuits, layout, documents and tests, and the planned
+change to the master) and measured its clean-clone CI and waveforms. Findings G3, G5, G6, G8,
+L1 to L5 and D1 to D5 belong to later work and stay listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 30 30 16
+
+   * - Finding and failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - G1 Decisions against the input's sign, unseen: 20 of 204 decisions in the 34 filter runs,
+       up to +0.786 mV decided low, with cmp_wrong's 1 mV margin counting none
+     - high
+     - Decisions on still nodes: the cap nodes hold each sample (sc_res's reset skipped in the
+       smp and decision cycles), sample A is stored at pol's fall about 50 ns after they stop,
+       and the comparator is strobed in a decision cycle over 100 ns after sample B. The margin
+       is 0.2 mV and the filter bench prints every decision's input.
+     - master bench: +-0.21 to +-0.22 mV (0.5% of G) decided right in 6 of 6 trials at the four
+       corners; row cmp_settle 0.018 to 0.060 uV at the strobe; rows cmp_wrong and
+       cmp_wrong_samples 0 at the 0.2 mV margin at the four corners and in all 30 samples, where
+       199 of the 204 decisions agree with the sign of their input and the other five lie
+       within 0.08 mV of zero (CI of commit 369ef69)
+     - met
+   * - G2 A mismatch part outside +-4%: tt sample 19 at 1.0471 MHz
+     - high
+     - G1; row f3db_every_sample judges each of the 30 samples.
+     - row f3db_every_sample: 0.9787 to 1.0278 MHz over the 30 samples, sample 19 at 1.0147 MHz
+       (CI of commit 369ef69)
+     - met
+   * - G3 The master's and the filter's systematic errors: ss_hot balanced 2 codes high with
+       every decision right, an ideal master puts the model filter at 0.978 MHz at ss_cold
+     - medium
+     - Not in this change. The master's balance is now measured by the master bench at each
+       corner (itune_bal_ua), and out1's conductance loss is printed (out1_loss_pct 0.26 to 0.85%).
+     - itune_bal_ua and out1_loss_pct 0.26 to 0.84% (master bench at the four corners, CI of
+       commit 369ef69); Cg trimmed by 0.94% so that tt freezes on its nearest code 28
+     - open: ``frozen_code_vs_sweep`` and ``replica_out1_resistance`` in signoff/pending
+   * - G4 The double sampling keeps 9.5% of the replica's offset: C1 switched fully in the +
+       half and about half in the - half
+     - medium
+     - A 0.241 pF C_x joins each cap node while the islands float, so both halves switch
+       Cg + C1; Cg is trimmed to keep R_sc.
+     - row replica_offset: a 10 mV replica offset moves the balance by -0.756 LSB before the fix
+       and by -0.006 to +0.003 LSB after it at the four corners (``sim master_offset`` at commit
+       ded8782, and the CI of commit 369ef69); the halves' switched capacitance 10.17% apart
+       before, within 0.06% after.
+     - met
+   * - G5 The capacitor ratio from four unit sizes, cap nodes without wire loads
+     - medium
+     - Not in this change.
+     - none yet
+     - open: ``mim_unit_ratio`` and ``sc_res_wire_loads`` in signoff/pending
+   * - G6 Loop benches at typical currents, vi_loop exciting one half only
+     - medium
+     - Not in this change.
+     - none yet
+     - open: ``loop_benches_bias_currents`` in signoff/pending
+   * - G7 The filter bench starts settled: vdd DC, bias and replica at their operating point
+     - high
+     - vdd and vref ramp from 0 V over 1 us, each source keeping its dc value for .op, .ac and
+       .noise; the code is read against the final supply. The ramp showed that the DAC and the
+       common-mode loops need up to 18 us to start, so rst_n must stay low for 24 us from
+       the ramp's start (datasheet, section 3.1), clkgen is stopped with out1 tied to vref
+       while rst_n is low, and the bench releases rst_n at exactly 24 us.
+     - the filter bench prints bias_start_us, cm_start_us and start_margin_us: the output common
+       mode settles 12.2 (tt), 17.7 (ss_cold), 14.8 (ss_hot) and 10.1 us (ff_cold) after the
+       ramp's start, 7.0 to 14.6 us before the first trial, and 11.7 to 12.8 us in the 30
+       samples (CI of commit 369ef69)
+     - met
+   * - G8 The DAC has no junction capacitance
+     - medium
+     - Not in this change.
+     - none yet
+     - open: ``itune_dac_junctions`` in signoff/pending
+   * - G9 CI at 78 to 92 minutes, and the extraction not in it
+     - medium
+     - 74 clocks from reset to done instead of 140 (N_START 8, HALF 5, a decision cycle); the
+       extraction by default is not in this change.
+     - done_cycles 74 at the four corners (row done_fast); the CI took 61 min 44 s on 8 cores
+       against 90 min 49 s for cfa1c44 (CI of commit 369ef69)
+     - clocks met; 60 minutes and the extraction stay open: ``ci_run_time`` and
+       ``extracted_cell_in_filter`` in signoff/pending
+   * - L1 to L5 Layout matching: pairs that set G and offset drawn apart, the top resistor row
+       not mirrored, the sense string split without dummies, differential wiring unequal, no
+       taps under the resistor and MIM block
+     - medium
+     - Not in this change.
+     - none yet
+     - open: ``layout_matching`` in signoff/pending
+   * - D1 to D5 Documents and tests: cited commits not in the history, outside targets quoted, no
+       known-answer test of the filter's post step, the SAR bench ignoring pol and smp, the flow
+       report accepting one corner
+     - medium
+     - The SAR bench now checks pol, smp, pre and dec cycle by cycle and done at exactly 74
+       cycles; the rest is not in this change.
+     - ``sim sar``: 34 searches, 0 failures (commit 0cdd4e5); pytest cases of the pattern check
+     - partly met: ``review_repairs`` in signoff/pending
+
+6. Review of the change to the master's decision
+================================================
+
+Before the design work, one reviewer with no part in it read the specification, the changed
+plan and the concrete change (SAR timing, reset hold, preset, sample A, strobe, C_x) and tried to
+break it, by hand and with scratch decks of the cfa1c44 circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 30 30 16
+
+   * - Finding and failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - H1 The strobe, six delay stages after phi2's rise, comes before the preamplifier has
+       settled: 8.2 ns after phi1's fall at ff_cold, 0.179 mV still to settle at the input
+       (0.078 mV at tt), because the stages track gates and the preamp its R and C
+     - high
+     - A decision cycle: the comparator is strobed in its phi2, over 100 ns after sample B.
+     - row cmp_settle: 0.018 to 0.060 uV at the four corners (CI of commit 369ef69)
+     - met
+   * - H2 The preset from the replica's inputs loads v_cal's taps, whose bias loop lets x move
+       6.4 mV for about five clocks: -0.39% (tt) to -0.80% (ss_hot) of G in every decision
+     - high
+     - The preset shorts the two sides of the SC node and of the cap nodes, so no charge
+       leaves the SC resistor; each half settles as v_out*(1 - a^4), a scale shared by both
+       halves, and Cg is 1.7% smaller for it.
+     - master bench: decisions at +-0.5% of G read 0.208 to 0.224 mV against 0.214 to 0.223
+       expected, all right, at the four corners (``sim master`` at the four corners, tree of
+       commit 125a30f); row sc_switch_err -0.15 to +0.07% (CI of commit 369ef69)
+     - met
+   * - H3 The specification's sentence on a first trial 3.2 us after the release no longer
+       holds: with N_START = 8 it comes 0.8 us after the release
+     - low
+     - The datasheet states the hold: rst_n low for 24 us from the supply ramp's start, which
+       the filter bench applies; the bias, the DAC and the loops start under reset.
+     - filter bench's start_margin_us at the four corners (see G7)
+     - met for the IP; the sentence is the specification's own
+   * - H4 The design benches strongarm and sc_res still instantiated clkgen with its old ports
+     - low
+     - Every bench takes clkgen's run and idle pins and cds's new pins.
+     - rows sc_switch_err and cmp_offset run (CI of commit 369ef69)
+     - met

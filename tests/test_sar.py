@@ -341,19 +341,10 @@ def test_sar_reset_in_icarus(tmp_path):
     assert "unknowns = 0" in r.stdout and "sar reset test passed" in r.stdout
 
 
-def test_reset_test_catches_an_unknown_pre(tmp_path):
+@pytest.mark.parametrize("output", ["pre", "dec"])
+def test_reset_test_catches_an_unknown_output(tmp_path, output):
     text = (ROOT / "rtl/sar.sv").read_text()
-    unknown = text.replace("assign pre      = search &", "assign pre      = 1'bz | search &")
-    assert unknown != text
-    (tmp_path / "sar.sv").write_text(unknown)
-    r = icarus(tmp_path, tmp_path / "sar.sv")
-    assert r.returncode != 0
-    assert "unknown output" in r.stdout
-
-
-def test_reset_test_catches_an_unknown_dec(tmp_path):
-    text = (ROOT / "rtl/sar.sv").read_text()
-    unknown = text.replace("assign dec      = search &", "assign dec      = 1'bz | search &")
+    unknown = text.replace(f"assign {output:<9s}= search &", f"assign {output:<9s}= 1'bz | search &")
     assert unknown != text
     (tmp_path / "sar.sv").write_text(unknown)
     r = icarus(tmp_path, tmp_path / "sar.sv")
