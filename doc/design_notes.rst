@@ -258,17 +258,17 @@ phi1's charge-sharing step, pulling the other way (scratch cuts of the master be
 and reads about 2% high because the gain cell compresses, so the bench now also prints
 itune_cds_ua, where the comparator's input crosses zero.
 
-A fix in cds (commits 96aa0d1 and 8e6b563) skips sc_res's reset in the decision cycle, strobes
-six long delay stages after phi2 rises on a still cap node, releases the islands only after
-phi1 or phi2 has been seen in the smp cycle, and times each delay chain on the delay stage's slow
-edge (6.7 ns falling against 2 ns rising at ss_cold; the first chain timed the fast edge, so at
+A fix in cds, made on a branch whose commits never reached main's history, skipped sc_res's
+reset in the decision cycle, strobed six long delay stages after phi2 rose on a still cap node,
+released the islands only after phi1 or phi2 had been seen in the smp cycle, and timed each delay
+chain on the delay stage's slow edge (6.7 ns falling against 2 ns rising at ss_cold; the first chain timed the fast edge, so at
 ss_cold sample A came after phi2 had reset the cap nodes). The comparator then decides 0.20%
 (tt), 0.42% (ss_cold), 0.66% (ss_hot) and 0.30% (ff_cold) above the ideal balance. With the
 clkgen of that time the filter froze on 28 (1.0033 MHz) at tt, 45 (0.9889) at ss_cold, 52
 (1.0211) at ss_hot and 8 (0.9894) at ff_cold, with no wrong decision (``sim filter`` at the four
-corners, commit 8e6b563). Merged with the redesigned clkgen it froze on 28, 46 (0.9995), 52 and
+corners, on that branch). Merged with the redesigned clkgen it froze on 28, 46 (0.9995), 52 and
 10 (1.0246), but at ff_cold two trials were decided low for +1.33 and +2.94 mV at the comparator
-(cmp_wrong 2, ``sim filter`` at the four corners on the merge of commits 8e6b563 and 4f1f0b5).
+(cmp_wrong 2, ``sim filter`` at the four corners on that branch merged with commit 4f1f0b5).
 That clkgen alone also decided wrong at ff_cold (see "clkgen redesigned for fewer time points")
 and was taken out. The cds fix was not run again with the old clkgen under mismatch in the time
 left, so it is kept out of the product for now. The leftover error past the master is on the filter's side: Cg's MIM edge term (+0.93% at

@@ -277,8 +277,8 @@ L1 to L5 and D1 to D5 belong to later work and stay listed in ``signoff/pending`
      - A 0.241 pF C_x joins each cap node while the islands float, so both halves switch
        Cg + C1; Cg is trimmed to keep R_sc.
      - row replica_offset: a 10 mV replica offset moves the balance by -0.756 LSB before the fix
-       and by -0.006 to +0.003 LSB after it at the four corners (``sim master_offset`` at commit
-       ded8782, and the CI of commit 369ef69); the halves' switched capacitance 10.17% apart
+       and by -0.006 to +0.003 LSB after it at the four corners (``sim master_offset`` on the
+       cells of commit cfa1c44 before, the CI of commit 369ef69 after); the halves' switched capacitance 10.17% apart
        before, within 0.06% after.
      - met
    * - G5 The capacitor ratio from four unit sizes, cap nodes without wire loads
