@@ -8,7 +8,7 @@
 * phi1 lies inside clk high and phi2 inside clk low (each ends one buffer delay after its
 * clk edge). A cross-coupled NOR pair starts each phase only after the other has fallen at
 * its own output pin; the gap is a feedback delay line of two loaded stages plus a NOR:
-* 3.7 ns at ff_cold, 6.3 ns at tt, 13 ns at ss_cold. cds closes its sampling in this gap.
+* 3.7 ns at ff_cold, 6.3 ns at tt, 13 ns at ss_cold.
 .subckt clkgen vdd vss clk stop run phi1 phi1b phi2 phi2b idle
 
 * input gate: ckb = NAND(clk, NOT stop, run) restores slow edges and stops the clock
