@@ -68,8 +68,8 @@ Xl7   rst   rstb  vdd vss cds_inv wn=1 wp=2 lgn=0.18
 
 * sc_res phases: phi1 gate kept off in dec, phi2 reset skipped in smp and dec. The pfet
 * gate (s1b, rsb) switches one inverter ahead of the nfet gate, as clkgen's phases do.
-* While clkgen is idle the phi1 gate is on as well as the reset, which ties out1 to vref: a
-* floating out1 rails in a few us and takes the replica's CMFB with it.
+* While clkgen is idle the phi1 gate is on as well as the reset, which ties out1 to vref:
+* unloaded, out1 would integrate the replica's 0.6 uA to a rail within about 2 us.
 Xl8   dec   decb  vdd vss cds_inv
 Xl9a  phi1  idle  p1i   vdd vss cds_nor2
 Xl9b  p1i   p1o   vdd vss cds_inv

@@ -338,10 +338,11 @@ review of the change (design review, section 6) and the first runs met these fai
   same offset. The islands are now released at pol's fall, about 50 ns after the cap nodes
   stop, which leaves no state in cds, and the master bench decides +-0.21 to +-0.22 mV right at
   the four corners (CI of commit 369ef69).
-- With clkgen stopped under reset, the replica's out1 had no load and railed, and the filter
-  bench froze on code 32 (1.0558 MHz): its first trial read -0.82 mV where the later ones
-  extrapolate to about +1.4 mV (``sim filter tt`` on the tree of commit 4fc63dc). While clkgen is idle, cds
-  now keeps sc_res's phi1 gate on beside its reset, which ties out1 to vref.
+- With clkgen stopped under reset, the replica's out1 had no load and ran to a rail. While
+  clkgen is idle, cds now keeps sc_res's phi1 gate on beside its reset, which ties out1 to vref.
+  That alone did not mend the first trial: the filter bench still froze on code 32 (1.0558 MHz),
+  its first trial reading -0.82 mV where the later ones extrapolate to about +1.4 mV (``sim
+  filter tt`` with and without the tie, before commit 1960aeb). The cause was the start-up below.
 - A supply ramp showed that the filter itself starts slowly. The DAC's output arrives 3 to 5 us
   after the ramp, the cells' and the replica's common-mode loops then start with their PI
   capacitors empty and slew them up at about 0.1 V/us, and the output common modes overshoot
