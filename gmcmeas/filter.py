@@ -19,7 +19,6 @@ SETTLE_PERIODS = 1     # periods of the tone left out after it starts
 FFT_PERIODS = 1        # whole periods in the FFT
 VOS_WINDOW = 2e-6      # s after done
 F_NOISE = 100e3        # Hz
-CMP_MARGIN = 0.2e-3    # V: about 3 sigma of the comparator's offset
 BIAS_TOL = 0.01        # the start-up row's band
 CM_TOL = 10e-3         # V: the output common mode's band
 START_WINDOW = 0.5e-6  # s before the release that gives the final values
@@ -99,7 +98,7 @@ def measure_tran(path: Path) -> dict[str, float]:
         "hd3_dbc": hd3_dbc(t, out_d, F_SIG, t0, FFT_PERIODS),
         "power_mw": 1e3 * window_mean(t, -vdd * i_vdd, t0, t1),
         "decisions": len(found),
-        "cmp_wrong": count_wrong(found, CMP_MARGIN),
+        "cmp_wrong": count_wrong(found),
         "cmp_in_min_mv": 1e3 * min(abs(v) for _, v, _ in found),
         "bias_start_us": 1e6 * t_bias,
         "cm_start_us": 1e6 * t_cm,

@@ -7,6 +7,7 @@ import numpy as np
 
 F_REF = 10e3        # Hz: the pass-band reference of f3db
 DROP_DB = 3.01      # dB below the reference
+CMP_MARGIN = 0.2e-3  # V: about 3 sigma of the comparator's offset
 
 
 class MeasureError(Exception):
@@ -145,13 +146,13 @@ def read_decisions(t, strobe, v_in, out, clk, level: float) -> list[tuple[float,
     return found
 
 
-def count_wrong(found, margin: float = 0.2e-3) -> int:
+def count_wrong(found, margin: float = CMP_MARGIN) -> int:
     """Decisions of read_decisions that disagree with their input's sign by more than margin."""
     return sum(1 for _, v, high in found if abs(v) > margin and (v > 0) != high)
 
 
 def wrong_decisions(t, strobe, v_in, out, clk, level: float,
-                    margin: float = 0.2e-3) -> tuple[int, int]:
+                    margin: float = CMP_MARGIN) -> tuple[int, int]:
     """Strobes, and those whose decision disagrees with the input's sign by more than margin."""
     found = read_decisions(t, strobe, v_in, out, clk, level)
     return len(found), count_wrong(found, margin)
