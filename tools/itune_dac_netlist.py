@@ -81,13 +81,21 @@ Cwvcp vcp  vss 80f
 a(".ends itune_dac")
 
 
+# fingers share their inner diffusions, sources outermost; each strip 0.29 um long, perimeter whole
+def diffusions(w, nf):
+    wf, nd, ns = w / nf, (nf + 1) // 2, nf // 2 + 1
+    return (f"ad={nd * wf * 0.29:.6g} as={ns * wf * 0.29:.6g}"
+            f" pd={nd * 2 * (wf + 0.29):.6g} ps={ns * 2 * (wf + 0.29):.6g}")
+
+
 def junctions(line):
-    """Source and drain areas of a single-finger device (nf devices get theirs from the model)."""
-    m = re.match(r"XM\S+ .* w=([\d.]+) ", line)
-    if not m or " nf=" in line or " ad=" in line:
+    """Source and drain areas and perimeters on every transistor line, from its w and nf."""
+    if not line.startswith("XM"):
         return line
-    w = float(m.group(1))
-    return f"{line} ad={w * 0.29:.4g} as={w * 0.29:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"
+    w, nf = re.search(r" w=([\d.]+) ", line), re.search(r" nf=(\d+)", line)
+    if not w or " ad=" in line:
+        raise SystemExit(f"itune_dac_netlist: no w, or areas already given: {line}")
+    return f"{line} {diffusions(float(w.group(1)), int(nf.group(1)) if nf else 1)}"
 
 
 text = "\n".join(L) + "\n"
