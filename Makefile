@@ -12,7 +12,7 @@ OSDI     := build/gmc_cell.osdi build/gmc_master.osdi
 # Build
 # -------------------------------------------------------------------
 # SAR for d_cosim, Verilog-A models, gm_cell's layout and merged extraction
-all: build/sar_cosim.so build/gds/gm_cell.gds build/extracted/gm_cell_merged.spice $(OSDI)
+all: build/sar_cosim.so build/gds/gm_cell.gds build/extracted/gm_cell_reduced.spice $(OSDI)
 
 build/%.osdi: models/%.va
 	mkdir -p build
@@ -33,12 +33,19 @@ gds: build/gds/gm_cell.gds
 build/gds/gm_cell.gds: tools/draw_gm_cell.py
 	$(KLAYOUT_PYTHON) tools/draw_gm_cell.py
 
-# the extraction for the -D set of signoff/gmc_filter.toml
-extracted: build/extracted/gm_cell_merged.spice
+# gm_cell's extraction as the filter simulates it: fingers merged, couplings under 1 fF grounded
+extracted: build/extracted/gm_cell_reduced.spice
 
 build/extracted/gm_cell_merged.spice: build/gds/gm_cell.gds tools/merge_fingers.py signoff/gm_cell.toml
 	signoff extract signoff/gm_cell.toml gm_cell
 	$(PYTHON) tools/merge_fingers.py build/extracted/gm_cell.spice $@
+
+build/extracted/gm_cell_reduced.spice: build/extracted/gm_cell_merged.spice tools/ground_couplings.py
+	$(PYTHON) tools/ground_couplings.py $< $@ 1e-15
+
+# the replica's estimated wire loads (committed), from the drawn cell's extraction
+wires: build/extracted/gm_cell_merged.spice
+	$(PYTHON) tools/gm_wires.py $< cells/gm_wires.sp
 
 # -------------------------------------------------------------------
 # Datasheet
@@ -116,11 +123,13 @@ signoff: all
 	signoff run signoff/gm_cell.toml
 	signoff run signoff/gmc_filter.toml
 
-# CI: both sign-off runs, then the open items
+# CI: both sign-off runs, then the open items. gm_cell's checks (DRC, LVS, its G bench) run on
+# two cores beside the filter's first wave of simulations; their report follows the filter's.
 check: setup test all
-	status=0; signoff run signoff/gm_cell.toml || status=$$?; \
+	status=0; signoff run -j 2 signoff/gm_cell.toml > build/gm_cell_signoff.log 2>&1 & cell=$$!; \
 	signoff run signoff/gmc_filter.toml || status=$$?; \
+	wait $$cell || status=$$?; cat build/gm_cell_signoff.log; \
 	echo "== signoff/pending: the rows and parts not met or not built yet"; \
 	cat signoff/pending; exit $$status
 
-.PHONY: all gds extracted plots filter-plots model-plots sweeps setup test filter signoff check flow sar-spice
+.PHONY: all gds extracted wires plots filter-plots model-plots sweeps setup test filter signoff check flow sar-spice

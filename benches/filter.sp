@@ -41,7 +41,12 @@ set xtrtol=7
 * in front now gives the latch 50 to 109 times its input, settled by the strobe. The post step
 * prints the comparator's input at every decision, and cmp_wrong counts those that disagree with
 * its sign by more than 0.2 mV, at every corner and sample.
-tran 2n $&t_stop 0 10n
+* tmax 50 ns: the clock's edges and the sine set the steps from the release on; under reset the
+* bias and common-mode loops settle in steps of tmax. KLU factors the extracted cells' denser
+* matrix in 28% less time than Sparse 1.3 (scratch cuts of this deck at tt); ngspice's noise
+* analysis runs only on Sparse, which the reload below takes back
+option klu
+tran 2n $&t_stop 0 50n
 write filter_tran.raw
 * the code against the final supply, not the ramp's first point
 let vh = v(vdd)[length(v(vdd))-1]/2
@@ -59,6 +64,7 @@ echo "code = $&code_tran"
 alterparam lin_run = 1
 alterparam frozen_code = $&code_tran
 reset
+option sparse
 save all
 op
 let vh = v(vdd)/2
@@ -69,6 +75,9 @@ foreach b 0 1 2 3 4 5
   let w = 2*w
 end
 echo "code_op = $&code_op"
+set code_frozen = "$&code_op"
+let vdd_op = v(vdd)
+set vdd_final = "$&vdd_op"
 let cm1 = 1000*((v(xcore.xlad.n1p) + v(xcore.xlad.n1n))/2 - v(vref))
 let cm2 = 1000*((v(xcore.xlad.n2p) + v(xcore.xlad.n2n))/2 - v(vref))
 let cm3 = 1000*((v(outp) + v(outn))/2 - v(vref))
@@ -77,8 +86,26 @@ echo "cm_n2_mv = $&cm2"
 echo "cm_n3_mv = $&cm3"
 ac dec 40 10k 10Meg
 write filter_ac.raw v(outp) v(outn)
+* the neighbour on the side of 1.00 MHz (the other one at code 0 or 63), for code_miss_lsb
+let hdb = db(v(outp) - v(outn))
+meas ac gain_ref_db find hdb at=10k
+meas ac gain_1m_db find hdb at=1e6
+let step = 2*((gain_ref_db - gain_1m_db) gt 3.01) - 1
+let near = $code_frozen + step
+let step = step + 2*(near lt 0) - 2*(near gt 63)
+set step_side = "$&step"
 noise v(outp,outn) vd dec 20 10k 1Meg
 setplot noise1
 write filter_noise.raw
+* the override's sources are altered in place, so no reload is needed
+let near = $code_frozen + $step_side
+let w = 1
+foreach b 0 1 2 3 4 5
+  let vbit = (floor(near/w) - 2*floor(near/(2*w)))*$vdd_final
+  alter vovr$b dc = $&vbit
+  let w = 2*w
+end
+ac dec 40 10k 10Meg
+write filter_ac_step{$step_side}.raw v(outp) v(outn)
 .endc
 .end

@@ -33,12 +33,12 @@ XPc2  vcaln pold  inp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 XPd1  vcalp polbd inn vss sky130_fd_pr__nfet_03v3_nvt  w=2 l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPd2  vcalp pold  inn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sampling caps: 0.5 pF each, kT/C of the 1 pF island is 64 uV (0.13% of G a decision).
-* C1 = C2 from the same drawing, so k is the same for v_out and v_in
-XC1p  capn cmpp sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-XC2p  inp  cmpp sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-XC1n  capp cmpn sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-XC2n  inn  cmpn sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
+* sampling caps: 8 units of the ladder's MIM each (0.475 pF), kT/C of the island is 66 uV
+* (0.14% of G a decision). C1 = C2, so k is the same for v_out and v_in
+XC1p  capn cmpp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=8 mult=8
+XC2p  inp  cmpp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=8 mult=8
+XC1n  capp cmpn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=8 mult=8
+XC2n  inn  cmpn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=8 mult=8
 
 * island reset to vref: nvt 3.6/0.5 with plvt 1/0.35 give 0.4 kohm at ff_cold, 0.7 kohm at tt,
 * 1.1 at ss_hot. Half-size dummies driven the other way take back the channel charge, so only
@@ -108,6 +108,10 @@ Cw11  rs     vss 8f
 Cw12  rsb    vss 8f
 Cw13  prs    vss 8f
 Cw14  prsb   vss 8f
+Cw15  inp    vss 8f
+Cw16  inn    vss 8f
+Cw17  cxp    vss 4f
+Cw18  cxn    vss 4f
 
 * C1 compensation
 * With the islands floating (pol low) C1 loads its cap node only in series with C2 and the
@@ -116,8 +120,10 @@ Cw14  prsb   vss 8f
 * through the + half. Its switches follow pold, after the islands' release and before phi1;
 * any charge they share with a cap node is cleared by the next preset. Switches as sc_res's
 * phi1 gates (R_on*C_x under 1 ns).
-XCxp  cxp  vss  sky130_fd_pr__cap_mim_m3_1 w=10.82 l=10.82  $ 0.241 pF: R_sc of the halves within 0.06%
-XCxn  cxn  vss  sky130_fd_pr__cap_mim_m3_1 w=10.82 l=10.82
+* C_x = 4 units, 0.238 pF against the 0.228 pF that C1's series term leaves (C_in 42 fF): the halves'
+* switched capacitance differs by 10 fF, 0.4% of C_sw, which a replica offset sees
+XCxp  cxp  vss  sky130_fd_pr__cap_mim_m3_1 w=10.52 l=10.52
+XCxn  cxn  vss  sky130_fd_pr__cap_mim_m3_1 w=10.52 l=10.52
 XQ1   capp polbd cxp  vss sky130_fd_pr__nfet_03v3_nvt  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQ2   capp pold  cxp  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQ3   cxp  pold  vref vss sky130_fd_pr__nfet_03v3_nvt  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,33 +3,37 @@
 *-------------------------------------------------------------------
 * cds samples v_out on capp and capn, the capacitor side of the phi1 switches (review case 2).
 * Each side is its own SC resistor to vref: Cg (top plate) goes to the node in phi1 and to
-* vref in phi2, so R_se = 1/(f Cg) per side and R_sc = 2/(f Cg) differential. With
-* Cg + C1 = 2 C_sc*(1 - a^4)*(1 - 0.0094) = 2.458 pF: the preset's settling scale (see below)
-* brings R_sc back to 1/(f C_sc) = 79.6 kohm at 10 MHz (C_sc = 1.2566 pF = C_d1/6.366), less the
-* 0.94% trim of the master against the filter at tt.
+* vref in phi2, so R_se = 1/(f C_sw) per side and R_sc = 2/(f C_sw) differential, with C_sw the
+* whole switched capacitance of a side: Cg, cds's C1 and the cap node's wiring. The preset's
+* settling scale 1 - a^4 (see below) makes the balance G_rep*R_sc*(1 - a^4) = 1, so the master's
+* C_sc is C_sw/(2*(1 - a^4)).
 * Why grounded and not one floating C_sc: the replica's CMFB holds out2 and out1 follows
 * only by matching; a floating cap gives out1's common mode no DC path, so any source/sink
 * mismatch (0.1 uA into a cascoded node) rails it. Each side to vref holds out1's CM with
 * about 25 kohm (0.1 uA of mismatch: 2.6 mV), and the cap ratio to the filter's C_d1 is
 * unchanged; the price is 4x the MIM of a floating C_sc.
-* The charge that leaves the node per clock is exactly (Cg + C1)*(v(cap) at phi1's fall - vref) if
+* The charge that leaves the node per clock is exactly C_sw*(v(cap) at phi1's fall - vref) if
 * the phi2 reset settles: cds samples the cap side after the phi1 switch has opened, so the
 * replica current through R_on (node above cap by i*R_on) is no error.
 .subckt sc_res vdd vss vref outp outn capp capn s1 s1b rs rsb prs prsb
-* switched caps: 2.458 pF a side in all, of which cds's sampling cap C1 supplies 0.5 pF in both
-* halves (cds's C_x stands in for it while the islands float). Cg = 31.67 um squared centred
-* sc_err over the four corners at 2 C_sc; the preset's scale 1 - a^4 = 0.987 (a = 0.337 with
-* HALF = 5) takes 1.7% off Cg (31.39 um), and 0.94% less switched capacitance moves the master's
-* balance down by the 0.67 code it sat above the filter's need at tt: w = l = 31.21 um, bottom
-* plate on vss
-XCgp capp vss sky130_fd_pr__cap_mim_m3_1 w=31.21 l=31.21
-XCgn capn vss sky130_fd_pr__cap_mim_m3_1 w=31.21 l=31.21
-* hold caps, one a side to vss: 1.26 pF (w = l = 25.1 um). A side's node then holds its own
+* switched caps: 40 units of the ladder's MIM a side (levels/ladder.sp), 32 in Cg and 8 in cds's
+* C1 (cds's C_x stands in for C1 while the islands float), so C_sw/C_d1 is a count. With the cap
+* node's 20 fF of wiring and 8.5 fF of switch junctions, C_sw = 2.405 pF at tt (sc_res bench)
+* against the ladder's C_d1 = 7.806 pF; bottom plate on vss
+XCgp capp vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=32 mult=32
+XCgn capn vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=32 mult=32
+* hold caps, one a side to vss: 21 units, 1.25 pF. A side's node then holds its own
 * common mode between phi1s (a floating cap alone leaves the CM on a few fF of drain, where
 * the phi1 gate's charge and out1's mismatch current swing it by a volt), and a step
-* decays by C_h/(C_h + Cg + C1) = 0.33 each clock (10 clocks: 2e-5); ripple stays under v_out/2
-XChp outp vss sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1
-XChn outn vss sky130_fd_pr__cap_mim_m3_1 w=25.1 l=25.1
+* decays by C_h/(C_h + C_sw) = 0.34 each clock (10 clocks: 2e-5); ripple stays under v_out/2
+XChp outp vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=21 mult=21
+XChn outn vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=21 mult=21
+* estimated wire loads: each cap node runs past Cg's 32 units, the phi1 and reset switches, the
+* preset and cds's C1 and C_x switch (about 150 um of met2); out1 from the replica to the hold caps
+Cw1   capp   vss 20f
+Cw2   capn   vss 20f
+Cw3   outp   vss 15f
+Cw4   outn   vss 15f
 * Switch devices: the n side of every gate is the native nfet_03v3_nvt. At ss_cold an
 * nfet_01v8_lvt with its source at vref (0.9 V, body effect) and 1.62 V on its gate has
 * R_on = 540 kohm per um: it is off. The native gives 2.5 kohm per um at tt and ss_cold,

@@ -481,7 +481,95 @@ every trial outside the 0.2 mV margin right at the four corners with them. The c
 degree under its row at first, was mended with the compensation for the drawn cell (section 2).
 The filter bench was not run at the crossings.
 
-4. Budgets of the plan
+4. The extracted cell and the calibration's accuracy
+====================================================
+
+Runs named ``x-sim BENCH C`` below are ``signoff sim`` with the tree's default configuration
+(gm_cell's extraction in every instance) on the working tree of this change, before its commit;
+those marked "schematic" took ``--schematic -D gm_wires=gm_wires``.
+
+**The extraction cost 1.4 to 1.8 times a schematic run.** The merged extraction holds 1,117
+capacitors on 119 nets a cell, 999 of them couplings, and its sense resistors are 48 strips
+with their own nodes. The time points were the same as the schematic's (11,883 against 11,860 at
+tt), so the cost lay in each Newton iteration. Scratch cuts of the filter deck (3 us of
+calibration at tt, four runs in parallel) took 215 s on the schematic, 308 s on the full
+extraction, 261 s with the couplings under 1 fF grounded and 249 s with all of them grounded.
+tools/ground_couplings.py (``make``) now moves every coupling under 1 fF to vss at both of its
+nets, so each net keeps its total: 677 of 999 couplings go. The filter at the four corners on
+the full and on the reduced extraction (commit 708506c's circuits, ``sim filter`` with each
+netlist) froze on the same codes (28, 45, 52, 8), f3db 1.0002, 0.98513 against 0.98518,
+1.0191 and 0.98446 against 0.98451 MHz, noise and power the same to five digits, hd3 within
+0.04 dB (-69.586 against -69.550 dBc at tt), which is about twice what a change of tmax alone
+moves it. Merging the sense resistor's strips saved a further 5% in a scratch cut and was left
+out. Two bench settings did the rest, with figures unchanged (code, f3db to five digits, hd3
+within 0.014 dB at tt and ff_cold): tmax 50 ns, which thins the reset hold from 2,266 to 588
+points, and KLU, which factors the denser matrix in 28% less time than Sparse 1.3. ngspice's
+noise analysis refuses KLU, so the deck takes Sparse back for its .op, .ac and .noise.
+
+**Every MIM capacitor is a count of one unit.** Cg, cds's C1 and C2, the hold caps and the
+ladder's C1 to C3 are now m = N instances of one 5.3 um unit (59.4 fF at tt). C_x stays a plate
+of its own, because it stands in for C1's series term with the island's C_in, which no count of
+MIM can follow. Its own edge term moves the halves apart by 0.06 to 0.40% over the corners
+(halves_pct, ``x-sim sc_res`` at the four corners), half of which reaches the balance. The
+sc_switch_err row now takes its reference from the node itself: the 40 units measured on a copy,
+the 20 fF of estimated wiring and the switches' junctions measured on off copies (8.5 fF at tt).
+Against the units and wiring alone it read -0.42% at tt, which was those junctions.
+
+**Each ladder node's own capacitance.** The node_cap bench drives each pin pair of the extracted
+cell with the others held: 17.5 fF (out1), 21.6 fF (out2), 42.2 fF (input) and 675.9 fF (sense
+string) differential at tt. A ladder node therefore carries 0.796 pF (n1) or 0.757 pF (n2, n3)
+of its own, where the ladder had subtracted only the sense string's design 0.625 pF. The MIM
+counts now make up the rest.
+
+**f3db within 1% at every corner (row f3db_close).** Three attempts, each ``x-sim filter`` at the
+four corners; code_miss_lsb is the frozen code minus the fractional code of 1.00 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 0: before (CI of commit 369ef69, schematic)
+     - 28, 1.0033 MHz, +0.24
+     - 45, 0.9889, about -1.1
+     - 52, 1.0210, about +2.2
+     - 8, 0.9894, about -0.6
+   * - 1: one MIM unit, node capacitance subtracted, wire loads on sc_res and cds
+     - 25, 0.9811, -1.32
+     - 45, 0.9769
+     - 51, 1.0015
+     - 5, 0.9805
+   * - 2: n+ diffusion lead resistors at 0.93 of tau_x, C1 of 118 units
+     - 25, 1.0017, +0.12
+     - 45, 1.0081, +0.83
+     - 51, 1.0225, +2.29
+     - 5, 0.9998, -0.01
+   * - 3: the lead resistors at tau_lead = tau_x at tt
+     - 25, 0.9968, -0.24
+     - 45, 1.0030, +0.28
+     - 51, 1.0160, +1.68
+     - 5, 0.9961, -0.21
+
+Attempt 1 printed code_miss_lsb only at tt (its noise analysis stopped on KLU, see above); the
+others are read from f3db at the frozen code. The first attempt moved every corner by the same
+amount, as a change of the capacitor ratio must. What moved with temperature was on the
+filter's side: the model fits put the cell's excess phase at tau_x = 7.7 ns at tt, 7.7 ns at
+ss_cold, 10.4 ns at ss_hot and 5.5 ns at ff_cold at the calibrated codes, while the poly lead
+resistors gave 7.6, 9.5, 10.0 and 5.6 ns. Each nanosecond of surplus lowers f3db by about 0.8%
+(the model filter at ss_cold with the lead resistors scaled, scratch runs of the model deck of
+the CI of commit 369ef69). The lead resistors are now n+ diffusion, whose 1400 ppm/K leaves
+0.9 ns at ss_cold. The model's ideal master now lands on the code nearest 1.00 MHz at tt, ss_cold
+and ff_cold and one code high at ss_hot (``x-sim model_sweep`` at the four corners, attempt 2).
+The transistor master sits one code above the model's at ss_cold and ss_hot, where the replica's
+out1 conductance takes 0.53% and 0.83% of G (out1_loss_pct, ``x-sim master``; 0.33% at tt,
+0.25% at ff_cold). That loss is g_o of the folded outputs against the SC resistor's 40 kohm a
+side; halving it needs twice C_sc and G_rep = G/2, against the architecture's R1 x 4. So ss_hot
+stays 1.6% high and the row stays in signoff/pending.
+
+5. Budgets of the plan
 ======================
 
 The architecture's budgets that are still missed are listed with their figures.

@@ -266,11 +266,16 @@ L1 to L5 and D1 to D5 belong to later work and stay listed in ``signoff/pending`
    * - G3 The master's and the filter's systematic errors: ss_hot balanced 2 codes high with
        every decision right, an ideal master puts the model filter at 0.978 MHz at ss_cold
      - medium
-     - Not in this change. The master's balance is now measured by the master bench at each
-       corner (itune_bal_ua), and out1's conductance loss is printed (out1_loss_pct 0.26 to 0.85%).
-     - itune_bal_ua and out1_loss_pct 0.26 to 0.84% (master bench at the four corners, CI of
-       commit 369ef69); Cg trimmed by 0.94% so that tt freezes on its nearest code 28
-     - open: ``frozen_code_vs_sweep`` and ``replica_out1_resistance`` in signoff/pending
+     - The filter bench prints code_miss_lsb from .ac at the frozen code and its neighbour
+       towards 1.00 MHz; row f3db_close holds f3db within 1%. The filter-side error that moved
+       with temperature was the poly lead resistors against the cell's excess phase: they are
+       n+ diffusion now (design notes, section 4). The replica's out1 loss is found and sized,
+       not reduced.
+     - code_miss_lsb -0.24 (tt), +0.28 (ss_cold), +1.68 (ss_hot), -0.21 (ff_cold) against
+       +0.24, about -1.1, +2.2 and -0.6 before; out1_loss_pct 0.25 to 0.83% (``sim filter`` and
+       ``sim master`` at the four corners on the tree of this change, before its commit)
+     - partly met: ``gmc_filter:spec:f3db_close`` (ss_hot) and ``replica_out1_resistance`` in
+       signoff/pending
    * - G4 The double sampling keeps 9.5% of the replica's offset: C1 switched fully in the +
        half and about half in the - half
      - medium
@@ -283,9 +288,13 @@ L1 to L5 and D1 to D5 belong to later work and stay listed in ``signoff/pending`
      - met
    * - G5 The capacitor ratio from four unit sizes, cap nodes without wire loads
      - medium
-     - Not in this change.
-     - none yet
-     - open: ``mim_unit_ratio`` and ``sc_res_wire_loads`` in signoff/pending
+     - Cg, cds's C1 and C2, the hold caps and the ladder's C1 to C3 are counts of one 5.3 um
+       MIM unit; each ladder node's own capacitance (node_cap bench on the extraction) comes off
+       its count; sc_res and cds carry estimated wire loads on the cap, out1, v_cal and C_x
+       nodes. C_x stays a plate of its own, since it follows the island's C_in.
+     - ``sim node_cap tt``: 0.796 pF on n1, 0.757 pF on n2 and n3; ``sim sc_res`` at the four
+       corners: sc_switch_err -0.19 to +0.06%, the halves 0.06 to 0.40% apart (halves_pct)
+     - met
    * - G6 Loop benches at typical currents, vi_loop exciting one half only
      - medium
      - Not in this change.
@@ -305,9 +314,10 @@ L1 to L5 and D1 to D5 belong to later work and stay listed in ``signoff/pending`
      - met
    * - G8 The DAC has no junction capacitance
      - medium
-     - Not in this change.
-     - none yet
-     - open: ``itune_dac_junctions`` in signoff/pending
+     - tools/itune_dac_netlist.py writes ad, as, pd and ps on every transistor from its w and nf.
+     - ``sim itune_dac`` at the four corners: rows rounding_* unchanged, settling 0.4 to 0.7 ns
+       slower (commit b1614db)
+     - met
    * - G9 CI at 78 to 92 minutes, and the extraction not in it
      - medium
      - 74 clocks from reset to done instead of 140 (N_START 8, HALF 5, a decision cycle); the

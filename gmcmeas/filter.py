@@ -10,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, crossings, f3db, hd3_dbc, read_decisions, rising_edges,
-                      settle_time, count_wrong, window_mean, _interp_logf)
+from .measure import (MeasureError, code_miss, crossings, f3db, hd3_dbc, read_decisions,
+                      rising_edges, settle_time, count_wrong, window_mean, _interp_logf)
+from .sar import codes
 from .raw import RawFileError, read_raw
 
 F_SIG = 200e3          # Hz, the HD3 tone
@@ -121,6 +122,27 @@ def measure_ac(path: Path) -> dict[str, float]:
     }
 
 
+def frozen_code(path: Path) -> int:
+    """The code at the end of the transient, against half the final supply."""
+    p = _plot(path, "transient")
+    half = _vec(p, path, "v(vdd)", "vdd")[-1] / 2
+    bits = [_vec(p, path, f"v(code{k})", f"code{k}")[-1:] for k in range(6)]
+    return int(codes(bits, half)[0])
+
+
+def measure_code_miss(folder: Path) -> dict[str, float]:
+    """f3db one code away from the frozen one, towards 1.00 MHz (the deck's filter_ac_step1.raw
+    or filter_ac_step-1.raw), and the frozen code's miss."""
+    frozen = frozen_code(folder / "filter_tran.raw")
+    steps = [s for s in (-1, 1) if (folder / f"filter_ac_step{s}.raw").exists()]
+    if len(steps) != 1:
+        raise MeasureError(f"one neighbour's .ac was expected, found steps {steps}")
+    found = {frozen: measure_ac(folder / "filter_ac.raw")["f3db_mhz"] * 1e6,
+             frozen + steps[0]: measure_ac(folder / f"filter_ac_step{steps[0]}.raw")["f3db_mhz"] * 1e6}
+    return {"f3db_next_mhz": found[frozen + steps[0]] / 1e6, "code_next": frozen + steps[0],
+            "code_miss_lsb": code_miss(found, frozen)}
+
+
 def measure_noise(path: Path) -> dict[str, float]:
     p = _plot(path, "noise spectral density")
     f = _vec(p, path, "frequency")
@@ -141,6 +163,11 @@ def main(argv: list[str]) -> int:
             print(f"gmcmeas: {path}: {e}" if not isinstance(e, RawFileError) else f"gmcmeas: {e}",
                   file=sys.stderr)
             return 2
+    try:
+        figs.update(measure_code_miss(d))
+    except (RawFileError, MeasureError, KeyError) as e:
+        print(f"gmcmeas: {d}: {e}", file=sys.stderr)
+        return 2
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0

@@ -110,6 +110,20 @@ def settle_time(t, v, final: float, tol: float, t_end: float) -> float:
     return float(t[i] - err[i] * (t[i + 1] - t[i]) / (err[i + 1] - err[i]))
 
 
+def code_miss(f3db_by_code: dict[int, float], frozen: int, target: float = 1e6) -> float:
+    """Frozen code minus the fractional code whose f3db is the target, interpolated linearly
+    between the two codes that bracket it (or extrapolated from the nearest two)."""
+    codes = sorted(f3db_by_code)
+    if len(codes) < 2:
+        raise MeasureError("code_miss needs f3db at two codes or more")
+    freqs = [f3db_by_code[c] for c in codes]
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise MeasureError(f"f3db does not rise with the code: {dict(zip(codes, freqs))}")
+    k = int(np.clip(np.searchsorted(freqs, target), 1, len(codes) - 1))
+    (c0, c1), (f0, f1) = codes[k - 1:k + 1], freqs[k - 1:k + 1]
+    return float(frozen - (c0 + (target - f0) * (c1 - c0) / (f1 - f0)))
+
+
 def spread(values) -> float:
     """Sigma (n - 1) over mean."""
     x = np.asarray(values, float)

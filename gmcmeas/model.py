@@ -28,9 +28,9 @@ I_BASE = 42.5              # filter outputs' Itune at code 0, in I_lsb
 I_BASE_REP = 42.0          # the replica's, half an I_lsb below
 I_REF = 20e-6              # A, Itune of the pole and g_o fits
 F_PHASE = 1e6              # Hz, where the excess phase is taken
-C_DESIGN = 2e-15 * 42.94 ** 2  # F, a ladder MIM of 42.79 um drawn (the kit adds 0.15 um)
-R_DESIGN = 522.0           # ohm, the C1 phase-lead resistor
-C_SC_TT = 1.2566e-12       # F, the master's C_sc at tt (sc_res)
+C_DESIGN = 118 * 2e-15 * 5.45 ** 2  # F, the ladder's C1: 118 MIM units of 5.3 um (the kit adds 0.15 um)
+R_DESIGN = 543.5           # ohm, the C1 phase-lead resistor (n+ diffusion)
+C_SC_TT = 1.2148e-12       # F, the master's C_sc at tt: C_sw/(2*(1 - a^4)) (sc_res)
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 

@@ -19,29 +19,31 @@ XD vdd vss vref inp inn n1p n1n n1p n1n n1p n1n ctl1 ctl1 ctl1 it1 ib1 vdd gm_ce
 XA vdd vss vref n1p n1n n2p n2n n1n n1p n2p n2n ctl2 ctl2 ctl1 it2 ib2 vdd gm_cell
 XB vdd vss vref n2p n2n n1n n1p outp outn vref vref ctlb ctl1 ctl3 it3 ib3 vss gm_cell
 XC vdd vss vref outp outn outn outp n2n n2p outp outn ctl3 ctl3 ctl2 it4 ib4 vdd gm_cell
-* Integrating caps, cap_mim_m3_1 at 2 fF/um^2, what is left after each node's own capacitance:
-* the owning cell's CMFB sense string puts 0.625 pF differential on its node (0.25 pF across each
-* 2 Mohm sense resistor, 1 pF grounded each side), so C1 = 8 - 0.625 = 7.375 pF = 2 x (42.94 um)^2,
-* C2 = 16 - 0.625 = 15.375 pF = 4 x (43.84 um)^2, C3 = 8 - 1 (load) - 0.625 = 6.375 pF =
-* 2 x (39.92 um)^2, each drawn 0.15 um smaller (the kit adds 0.15 um to w and l). The output
-* pairs' own drain capacitance (estimated wire and device loads, about 0.1 pF a node) is not
-* subtracted yet: first cut.
-XC1a n1p_c n1n_c sky130_fd_pr__cap_mim_m3_1 w=42.79 l=42.79
-XC1b n1p_c n1n_c sky130_fd_pr__cap_mim_m3_1 w=42.79 l=42.79
-XC2a n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=43.69 l=43.69
-XC2b n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=43.69 l=43.69
-XC2c n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=43.69 l=43.69
-XC2d n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=43.69 l=43.69
-XC3a n3p_c n3n_c sky130_fd_pr__cap_mim_m3_1 w=39.77 l=39.77
-XC3b n3p_c n3n_c sky130_fd_pr__cap_mim_m3_1 w=39.77 l=39.77
-* Phase-lead resistors, res_high_po, half of R_lead on each side of each floating cap:
-* tau_lead = R_lead*C = 7.62 ns cancels the drawn cell's excess phase at 1 MHz (2.74 deg at tt from
-* the vi_loop bench on its extraction, tan(2.74 deg)/(2*pi*1 MHz) = 7.62 ns).
-* At w = 5.73 um a unit is 72.8 ohm + 56.6 ohm/um * l (tt): 522 ohm (C1), 251 ohm (C2), 604 ohm (C3).
-XRL1p n1p n1p_c vss sky130_fd_pr__res_high_po w=5.73 l=7.94
-XRL1n n1n n1n_c vss sky130_fd_pr__res_high_po w=5.73 l=7.94
-XRL2p n2p n2p_c vss sky130_fd_pr__res_high_po w=5.73 l=3.15
-XRL2n n2n n2n_c vss sky130_fd_pr__res_high_po w=5.73 l=3.15
-XRL3p outp n3p_c vss sky130_fd_pr__res_high_po w=5.73 l=9.38
-XRL3n outn n3n_c vss sky130_fd_pr__res_high_po w=5.73 l=9.38
+* Integrating caps: every MIM capacitor of the filter and of its master is a number of one unit,
+* cap_mim_m3_1 at w = l = 5.3 um (59.4 fF at tt, the kit adds 0.15 um to each side), so C_d1/C_sc
+* is a count at every cap corner. Each node's own capacitance comes off its design value: the
+* cells' pins on it at 1 MHz on the extraction (node_cap bench at tt: 0.796 pF on n1, 0.757 pF on
+* n2 and n3, the sense string's 0.676 pF included) and the 1 pF load outside the IP on n3.
+* C1 = 118, C2 = 250, C3 = 102 units: C_d1 = 7.806 pF, C_d2 = 2.000 C_d1, C_d3 = 1.000 C_d1.
+* C_d1 against the master's 40 units puts tt's frozen code on its fractional code to 0.1 LSB.
+XC1a n1p_c n1n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=59 mult=59
+XC1b n1p_c n1n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=59 mult=59
+XC2a n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=63 mult=63
+XC2b n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=63 mult=63
+XC2c n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=62 mult=62
+XC2d n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=62 mult=62
+XC3a n3p_c n3n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=51 mult=51
+XC3b n3p_c n3n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=51 mult=51
+* Phase-lead resistors, half of R_lead on each side of each floating cap: tau_lead = R_lead*C =
+* 7.62 ns at tt, the cell's excess phase at the calibrated code (tau_x 7.7 ns at tt, 10.4 ns at
+* ss_hot, 5.5 ns at ff_cold, model fits on the extraction). tau_x grows with temperature, so the
+* resistors are n+ diffusion (about 1400 ppm/K) rather than high-resistance poly (about
+* 500 ppm/K), which at ss_cold put tau_lead 2.35 ns above tau_x and f3db 1.9% low; n+ diffusion
+* leaves 0.9 ns there. res_generic_nd at w = 2 um: 544 ohm (C1), 256 ohm (C2), 629 ohm (C3) at tt.
+XRL1p n1p n1p_c vss sky130_fd_pr__res_generic_nd w=2 l=9.14
+XRL1n n1n n1n_c vss sky130_fd_pr__res_generic_nd w=2 l=9.14
+XRL2p n2p n2p_c vss sky130_fd_pr__res_generic_nd w=2 l=4.31
+XRL2n n2n n2n_c vss sky130_fd_pr__res_generic_nd w=2 l=4.31
+XRL3p outp n3p_c vss sky130_fd_pr__res_generic_nd w=2 l=10.57
+XRL3n outn n3n_c vss sky130_fd_pr__res_generic_nd w=2 l=10.57
 .ends ladder

@@ -21,16 +21,16 @@ NA vdd vss vref n1p  n1n  n2p  n2n  n1n  n1p  n2p  n2n  code0 code1 code2 code3 
 NB vdd vss vref n2p  n2n  n1n  n1p  outp outn vref vref code0 code1 code2 code3 code4 code5 gmc_cell_va
 NC vdd vss vref outp outn outn outp n2n  n2p  outp outn code0 code1 code2 code3 code4 code5 gmc_cell_va
 
-* integrating caps, design values of the ladder
-C1   n1p_c n1n_c {7.375p*c_scale}
-C2   n2p_c n2n_c {15.375p*c_scale}
-C3   n3p_c n3n_c {6.375p*c_scale}
+* integrating caps, design values of the ladder: 118, 250 and 102 MIM units of 59.405 fF
+C1   n1p_c n1n_c {7.00979p*c_scale}
+C2   n2p_c n2n_c {14.8513p*c_scale}
+C3   n3p_c n3n_c {6.05931p*c_scale}
 
 * phase-lead resistors, half of R_lead each side
-RL1p n1p  n1p_c {522*r_scale}
-RL1n n1n  n1n_c {522*r_scale}
-RL2p n2p  n2p_c {251*r_scale}
-RL2n n2n  n2n_c {251*r_scale}
-RL3p outp n3p_c {604*r_scale}
-RL3n outn n3n_c {604*r_scale}
+RL1p n1p  n1p_c {543.5*r_scale}
+RL1n n1n  n1n_c {543.5*r_scale}
+RL2p n2p  n2p_c {256.5*r_scale}
+RL2n n2n  n2n_c {256.5*r_scale}
+RL3p outp n3p_c {628.8*r_scale}
+RL3n outn n3n_c {628.8*r_scale}
 .ends filter_model

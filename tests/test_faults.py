@@ -21,7 +21,7 @@ def test_there_are_fault_patches():
 def test_fault_patch_applies(patch, tmp_path):
     assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
     copy = tmp_path / "copy"
-    for folder in ("cells", "levels", "benches", "rtl", "tools"):
+    for folder in ("cells", "levels", "benches", "rtl", "tools", "signoff"):
         shutil.copytree(ROOT / folder, copy / folder)
     r = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy,
                        capture_output=True, text=True, timeout=60)

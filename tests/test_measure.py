@@ -11,6 +11,7 @@ from scipy import signal
 
 from gmcmeas import (MeasureError, RawFileError, f3db, hd3_dbc, input_referred_noise, read_raw,
                      window_mean, rising_edges, read_decisions, settle_time, wrong_decisions)
+from gmcmeas.measure import code_miss
 
 from conftest import ROOT
 
@@ -212,3 +213,19 @@ def test_decisions_garbled_lengths():
     t, s, v, o, c = _latch_run([5e-3, -4e-3], [1, 0])
     with pytest.raises(MeasureError):
         wrong_decisions(t, s[:-3], v, o, c, 0.9)
+
+
+def test_code_miss_between_neighbours():
+    # f3db 0.99, 1.01 and 1.03 MHz at codes 27, 28 and 29: 1.00 MHz lies at code 27.5
+    found = {27: 0.99e6, 28: 1.01e6, 29: 1.03e6}
+    assert code_miss(found, 28) == pytest.approx(0.5)
+    assert code_miss(found, 27) == pytest.approx(-0.5)
+
+
+def test_code_miss_extrapolated_past_the_neighbours():
+    assert code_miss({45: 0.95e6, 46: 0.96e6, 47: 0.97e6}, 46) == pytest.approx(-4.0)
+
+
+def test_code_miss_refuses_a_falling_f3db():
+    with pytest.raises(MeasureError):
+        code_miss({27: 1.01e6, 28: 0.99e6}, 28)

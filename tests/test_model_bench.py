@@ -17,7 +17,7 @@ KNOWN = {"i_lsb": 0.3e-6, "ig_r1": 0.37, "i_k": 250e-6, "tau_x0": 6.4e-9, "tau_x
 def block_log(known=KNOWN, codes=FIT_CODES):
     """The block deck's log for a cell that follows the model exactly."""
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
-             f"r1_ohm = {known['r1']}", "r_lead_ohm = 527.22", "c_mim_f = 3.7246E-12"]
+             f"r1_ohm = {known['r1']}", "r_lead_ohm = 548.94", "c_mim_f = 7.0798E-12"]
     for c in codes:
         it = (I_BASE + c) * known["i_lsb"]
         g = it / known["ig_r1"] / (1 + it / known["i_k"])
@@ -39,8 +39,8 @@ def test_fit_recovers_the_cell():
     assert p["tau_x1"] == pytest.approx(KNOWN["tau_x1"], rel=1e-3)
     assert p["g_o0"] == pytest.approx(KNOWN["g_o0"], rel=1e-6)
     assert p["g_o1"] == pytest.approx(KNOWN["g_o1"], rel=1e-6)
-    assert p["c_scale"] == pytest.approx(3.7246e-12 / (2e-15 * 42.94 ** 2), rel=1e-9)
-    assert p["r_scale"] == pytest.approx(527.22 / 522, rel=1e-9)
+    assert p["c_scale"] == pytest.approx(7.0798e-12 / (118 * 2e-15 * 5.45 ** 2), rel=1e-9)
+    assert p["r_scale"] == pytest.approx(548.94 / 543.5, rel=1e-9)
     assert p["g_fit_err_pct"] < 1e-4
 
 

@@ -7,12 +7,12 @@ sc_res design bench: R_sc against 1/(f*C_sc)
 * part of the switched capacitance: whole with its island held, pol = 1, and with its C_x in
 * series with C2 with the island floating, pol = 0; R_sc is the mean of the two, as the CDS
 * sees it). sc_res runs on clkgen's phases here, with no preset.
-* sc_err_pct = (R_sc*f*C_ref - 1)*100 with v_out on the capacitor side just after the phi1
+* sc_err_pct = (R_sc*f*C_sw/2 - 1)*100 with v_out on the capacitor side just after the phi1
 * gate opens (what cds uses); sc_err_node_pct takes v_out on the node side at phi1's fall
 * (review case 2: the replica current through R_on lifts the node above the cap).
-* C_ref = C_sc*(1 - a^4)*(1 - 0.0094), the switched capacitance that the preset's settling scale
-* brings back to C_sc (a = 0.3367, HALF = 5), less the master's trim against the filter at tt,
-* with C_sc = 1.2566 pF scaled by this corner's MIM, measured on a copy of Cg.
+* C_sw is a side's whole switched capacitance: its 40 MIM units at this corner, measured on a
+* copy, the cap node's 20 fF of estimated wiring and its switches' junctions, measured on off
+* copies of the four switches that touch the node (phi1 gate, reset, preset, C_x's switch).
 .param polv=1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -29,11 +29,22 @@ Xcds vdd vss vref vcalp vcaln pol smp 0 0 phi1 phi2 0 inp inn capp capn cmpp cmp
 + s1 s1b rs rsb prs prsb cds
 Iip 0 outp 0.628u
 Iin outn 0 0.628u
-* copy of Cg charged with 1 pC
-XCt ct 0 sky130_fd_pr__cap_mim_m3_1 w=31.21 l=31.21
+* copy of the 40 units charged with 1 pC
+XCt ct 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=40 mult=40
 It 0 ct PWL(0 0 1n 10u 100n 10u 101n 0)
 Rct ct 0 1g
-.save v(outp) v(outn) v(capp) v(capn) v(phi1) v(ct)
+* off copies of the cap node's switches (nvt gates at 0, plvt gates at vdd)
+Vcj  cj 0 dc 0.9 ac 1
+Vsw  sw 0 0.9
+XJ1n sw 0   cj 0   sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XJ1p sw vdd cj vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XJ2n cj 0   sw 0   sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJ2p cj vdd sw vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XJ3n cj 0   sw 0   sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJ3p cj vdd sw vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XJ4n cj 0   sw 0   sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XJ4p cj vdd sw vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.save v(outp) v(outn) v(capp) v(capn) v(phi1) v(ct) i(vcj)
 .tran 0.1n 2.52u
 .control
 run
@@ -44,8 +55,8 @@ let vcd = v(capp) - v(capn)
 let vnd = v(outp) - v(outn)
 meas tran vcap1 find vcd at=$&tc
 meas tran vnode1 find vnd at=$&tf
-let cfac = 1e-12/vct/(2e-15*31.21*31.21)
-set cfs = $&cfac
+let cmim = 1e-12/vct
+set cmims = $&cmim
 set vc1s = $&vcap1
 set vn1s = $&vnode1
 alterparam polv = 0
@@ -57,11 +68,21 @@ let vcd = v(capp) - v(capn)
 let vnd = v(outp) - v(outn)
 meas tran vcap2 find vcd at=$&tc
 meas tran vnode2 find vnd at=$&tf2
-let csc = 1.2566e-12*(1 - 0.3367^4)*(1 - 0.0094)*$cfs
-let rcap = ($vc1s + vcap2)/2/0.628e-6
-let rnode = ($vn1s + vnode2)/2/0.628e-6
+set vc2s = $&vcap2
+set vn2s = $&vnode2
+ac lin 1 1e6 1e6
+let cj = imag(-i(vcj))/(2*pi*1e6)
+let c_j_ff = cj*1e15
+echo "c_j_ff = $&c_j_ff"
+let csc = ($cmims + 20e-15 + cj)/2
+let rcap = ($vc1s + $vc2s)/2/0.628e-6
+let rnode = ($vn1s + $vn2s)/2/0.628e-6
 let sc_err_pct = (rcap*1e7*csc - 1)*100
 let sc_err_node_pct = (rnode*1e7*csc - 1)*100
+* the halves' switched capacitance apart: C1 whole (+ half) against C1 in series with C2 and the
+* island's C_in, with C_x beside it (- half)
+let halves_pct = ($vc2s - $vc1s)/(($vc1s + $vc2s)/2)*100
+echo "halves_pct = $&halves_pct"
 let c_sc_pf = csc*1e12
 let r_sc_kohm = rcap*1e-3
 echo "c_sc_pf = $&c_sc_pf"

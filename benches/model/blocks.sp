@@ -43,11 +43,12 @@ Vt2n t2n 0 0.9
 Vsnp snp 0 dc 0.9 ac 0
 Vsnn snn 0 dc 0.9 ac 0
 
-* passives of the ladder's sizes (design: 2 fF/um^2 at 42.94 um, 522 ohm) and gm_cell's R1
+* passives of the ladder's sizes (design: C1's 118 units at 2 fF/um^2 and 5.45 um, 543.5 ohm)
+* and gm_cell's R1
 Vcs  cs 0 dc 0 ac 1
-XCS  cs 0 sky130_fd_pr__cap_mim_m3_1 w=42.79 l=42.79
+XCS  cs 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=118 mult=118
 Vrs  rs 0 1
-XRS  rs 0 0 sky130_fd_pr__res_high_po w=5.73 l=7.94
+XRS  rs 0 0 sky130_fd_pr__res_generic_nd w=2 l=9.14
 Vr1  r1 0 1
 XR1A r1  r1a 0 sky130_fd_pr__res_high_po w=1.41 l=81.09
 XR1B r1a 0   0 sky130_fd_pr__res_high_po w=1.41 l=81.09
