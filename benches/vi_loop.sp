@@ -2,22 +2,25 @@ vi_loop: phase margin of both V-to-I loops of gm_cell at codes 0 and 63 and at t
 *-------------------------------------------------------------------
 * vi_loop.sp  phase margin of the V-to-I loops
 *-------------------------------------------------------------------
-* Each half is a unity-feedback follower from its input to M1's source, so the loop gain comes from
-* labelled nets that survive extraction: T = H/(1 - H) with H = v(sp)/v(inp).
+* Each half is a unity-feedback follower from its input to M1's source, so the loop gains come from
+* labelled nets that survive extraction: T = H/(1 - H), with H = v(sp,sn)/v(inp,inn) for the
+* differential loop and (v(sp) + v(sn))/(v(inp) + v(inn)) for the common-mode loop.
 Vdd vdd 0 {vdd}
 Vref vref 0 0.9
 Vcm  vc 0 0.9
 Vcmg cmg 0 0.7
+* unused bias and DAC outputs, between the cells' itune and ib pin voltages (0.6 to 0.8 V)
+Vtie tie 0 0.7
 
-* loop inputs, one source a half (AC magnitude set one at a time)
-Vi0p  i0p  0 0.9
-Vi0n  i0n  0 0.9
-Vi63p i63p 0 0.9
-Vi63n i63n 0 0.9
-Vir0p  ir0p  0 0.925
-Vir0n  ir0n  0 0.875
-Vir63p ir63p 0 0.925
-Vir63n ir63n 0 0.875
+* loop inputs, one pair an instance (AC set per instance and mode)
+Vip0   ip0   0 0.9
+Vin0   in0   0 0.9
+Vip63  ip63  0 0.9
+Vin63  in63  0 0.9
+Vipr0  ipr0  0 0.925
+Vinr0  inr0  0 0.875
+Vipr63 ipr63 0 0.925
+Vinr63 inr63 0 0.875
 
 * XT: one differential AC source split +/- 1/2
 Vd  vd 0 0 ac 1
@@ -30,29 +33,40 @@ V2p o2p 0 0.9
 V2n o2n 0 0.9
 .ends hold
 
+* bias and DAC for each code, set by ovr0..5 with ovr_en high
+* (filter cell on ibg1 and o1, replica on ibg5 and orep)
+XB0   vdd 0 vref bg0 tie tie tie bgr0 bd0 vcp0 vcn0 bias
+XD0   vdd 0 bd0 0 0 0 0 0 0 0 0 0 0 0 0 vdd
++     c0b0 c0b1 c0b2 c0b3 c0b4 c0b5 tn0 tie tie tie tnr0 itune_dac
+XB63  vdd 0 vref bg63 tie tie tie bgr63 bd63 vcp63 vcn63 bias
+XD63  vdd 0 bd63 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++     c63b0 c63b1 c63b2 c63b3 c63b4 c63b5 tn63 tie tie tie tnr63 itune_dac
+
+* ammeters
+Vib0   bg0    ib0    0
+Vit0   tn0    it0    0
+Vib63  bg63   ib63   0
+Vit63  tn63   it63   0
+Vibr0  bgr0   ibr0   0
+Vitr0  tnr0   itr0   0
+Vibr63 bgr63  ibr63  0
+Vitr63 tnr63  itr63  0
+
 * code 0
-Ib0   vdd ib0 10u
-It0   vdd it0 12.1u
-X0    vdd 0 vref i0p i0n a1p a1n a2p a2n vref vref ctl0 cmg cmg it0 ib0 vdd gm_cell
+X0    vdd 0 vref ip0 in0 a1p a1n a2p a2n vref vref ctl0 cmg cmg it0 ib0 vdd gm_cell
 XH0   a1p a1n a2p a2n hold
 
 * code 63
-Ib63  vdd ib63 10u
-It63  vdd it63 30.1u
-X63   vdd 0 vref i63p i63n b1p b1n b2p b2n vref vref ctl63 cmg cmg it63 ib63 vdd gm_cell
+X63   vdd 0 vref ip63 in63 b1p b1n b2p b2n vref vref ctl63 cmg cmg it63 ib63 vdd gm_cell
 XH63  b1p b1n b2p b2n hold
 
 * replica, code 0 and 63
-IbR0  vdd ibr0 10u
-ItR0  vdd itr0 12.1u
-XR0   vdd 0 vref ir0p ir0n c1p c1n c2p c2n vref vref ctlr0 cmg cmg itr0 ibr0 vdd gm_rep
+XR0   vdd 0 vref ipr0 inr0 c1p c1n c2p c2n vref vref ctlr0 cmg cmg itr0 ibr0 vdd gm_rep
 XHR0  c1p c1n c2p c2n hold
-IbR63 vdd ibr63 10u
-ItR63 vdd itr63 30.1u
-XR63  vdd 0 vref ir63p ir63n d1p d1n d2p d2n vref vref ctlr63 cmg cmg itr63 ibr63 vdd gm_rep
+XR63  vdd 0 vref ipr63 inr63 d1p d1n d2p d2n vref vref ctlr63 cmg cmg itr63 ibr63 vdd gm_rep
 XHR63 d1p d1n d2p d2n hold
 
-* typical: G and excess phase
+* typical: G and excess phase at ib = 10 uA, Itune = 20 uA (ideal sources)
 IbT   vdd ibt 10u
 ItT   vdd itt 20u
 XT    vdd 0 vref tinp tinn t1p t1n t2p t2n vref vref ctlt cmg cmg itt ibt vdd gm_cell
@@ -63,6 +77,20 @@ VT2n  t2n 0 0.9
 
 .control
 op
+* bias and DAC currents at the corner
+let ib_ua = i(vib0)*1e6
+let ib_rep_ua = i(vibr0)*1e6
+let itune_c0_ua = i(vit0)*1e6
+let itune_c63_ua = i(vit63)*1e6
+let itune_rep_c0_ua = i(vitr0)*1e6
+let itune_rep_c63_ua = i(vitr63)*1e6
+echo "ib_ua = $&ib_ua"
+echo "ib_rep_ua = $&ib_rep_ua"
+echo "itune_c0_ua = $&itune_c0_ua"
+echo "itune_c63_ua = $&itune_c63_ua"
+echo "itune_rep_c0_ua = $&itune_rep_c0_ua"
+echo "itune_rep_c63_ua = $&itune_rep_c63_ua"
+
 * R8: the highest M1 gate (op-amp output) at the operating point
 let vg = vector(8)
 let vg[0] = v(x0.gp)
@@ -88,137 +116,44 @@ let phase_1m_deg = -ph1m
 echo "g_us = $&g_us"
 echo "phase_1m_deg = $&phase_1m_deg"
 
-* loop gains, one half at a time
+* loop gains, one instance at a time, differential (d, +1/2 and -1/2) and common mode (c, both +1)
+* sg is the sign of the n terms in H. alter takes one parameter a line, so acmag and acphase
+* are set apart.
 alter vd acmag=0
-alter vi0p acmag=1
-ac dec 40 1e5 3e9
-let hl = v(x0.sp)/v(i0p)
-let tl = hl/(1 - hl)
-let tdb = db(tl)
-let tph = cph(tl)*180/pi
-meas ac ugf_p_0 when tdb=0 fall=1
-meas ac phu_p_0 find tph when tdb=0 fall=1
-let pm_p_0_deg = 180 + phu_p_0
-let ugf_p_0_mhz = ugf_p_0/1e6
-echo "ugf_p_0_mhz = $&ugf_p_0_mhz"
-echo "pm_p_0_deg = $&pm_p_0_deg"
-set sv_p_0 = "$&pm_p_0_deg"
-alter vi0p acmag=0
-
-alter vi0n acmag=1
-ac dec 40 1e5 3e9
-let hl = v(x0.sn)/v(i0n)
-let tl = hl/(1 - hl)
-let tdb = db(tl)
-let tph = cph(tl)*180/pi
-meas ac ugf_n_0 when tdb=0 fall=1
-meas ac phu_n_0 find tph when tdb=0 fall=1
-let pm_n_0_deg = 180 + phu_n_0
-let ugf_n_0_mhz = ugf_n_0/1e6
-echo "ugf_n_0_mhz = $&ugf_n_0_mhz"
-echo "pm_n_0_deg = $&pm_n_0_deg"
-set sv_n_0 = "$&pm_n_0_deg"
-alter vi0n acmag=0
-
-alter vi63p acmag=1
-ac dec 40 1e5 3e9
-let hl = v(x63.sp)/v(i63p)
-let tl = hl/(1 - hl)
-let tdb = db(tl)
-let tph = cph(tl)*180/pi
-meas ac ugf_p_63 when tdb=0 fall=1
-meas ac phu_p_63 find tph when tdb=0 fall=1
-let pm_p_63_deg = 180 + phu_p_63
-let ugf_p_63_mhz = ugf_p_63/1e6
-echo "ugf_p_63_mhz = $&ugf_p_63_mhz"
-echo "pm_p_63_deg = $&pm_p_63_deg"
-set sv_p_63 = "$&pm_p_63_deg"
-alter vi63p acmag=0
-
-alter vi63n acmag=1
-ac dec 40 1e5 3e9
-let hl = v(x63.sn)/v(i63n)
-let tl = hl/(1 - hl)
-let tdb = db(tl)
-let tph = cph(tl)*180/pi
-meas ac ugf_n_63 when tdb=0 fall=1
-meas ac phu_n_63 find tph when tdb=0 fall=1
-let pm_n_63_deg = 180 + phu_n_63
-let ugf_n_63_mhz = ugf_n_63/1e6
-echo "ugf_n_63_mhz = $&ugf_n_63_mhz"
-echo "pm_n_63_deg = $&pm_n_63_deg"
-set sv_n_63 = "$&pm_n_63_deg"
-alter vi63n acmag=0
-
-alter vir0p acmag=1
-ac dec 40 1e5 3e9
-let hl = v(xr0.sp)/v(ir0p)
-let tl = hl/(1 - hl)
-let tdb = db(tl)
-let tph = cph(tl)*180/pi
-meas ac ugf_p_r0 when tdb=0 fall=1
-meas ac phu_p_r0 find tph when tdb=0 fall=1
-let pm_p_r0_deg = 180 + phu_p_r0
-let ugf_p_r0_mhz = ugf_p_r0/1e6
-echo "ugf_p_r0_mhz = $&ugf_p_r0_mhz"
-echo "pm_p_r0_deg = $&pm_p_r0_deg"
-set sv_p_r0 = "$&pm_p_r0_deg"
-alter vir0p acmag=0
-
-alter vir0n acmag=1
-ac dec 40 1e5 3e9
-let hl = v(xr0.sn)/v(ir0n)
-let tl = hl/(1 - hl)
-let tdb = db(tl)
-let tph = cph(tl)*180/pi
-meas ac ugf_n_r0 when tdb=0 fall=1
-meas ac phu_n_r0 find tph when tdb=0 fall=1
-let pm_n_r0_deg = 180 + phu_n_r0
-let ugf_n_r0_mhz = ugf_n_r0/1e6
-echo "ugf_n_r0_mhz = $&ugf_n_r0_mhz"
-echo "pm_n_r0_deg = $&pm_n_r0_deg"
-set sv_n_r0 = "$&pm_n_r0_deg"
-alter vir0n acmag=0
-
-alter vir63p acmag=1
-ac dec 40 1e5 3e9
-let hl = v(xr63.sp)/v(ir63p)
-let tl = hl/(1 - hl)
-let tdb = db(tl)
-let tph = cph(tl)*180/pi
-meas ac ugf_p_r63 when tdb=0 fall=1
-meas ac phu_p_r63 find tph when tdb=0 fall=1
-let pm_p_r63_deg = 180 + phu_p_r63
-let ugf_p_r63_mhz = ugf_p_r63/1e6
-echo "ugf_p_r63_mhz = $&ugf_p_r63_mhz"
-echo "pm_p_r63_deg = $&pm_p_r63_deg"
-set sv_p_r63 = "$&pm_p_r63_deg"
-alter vir63p acmag=0
-
-alter vir63n acmag=1
-ac dec 40 1e5 3e9
-let hl = v(xr63.sn)/v(ir63n)
-let tl = hl/(1 - hl)
-let tdb = db(tl)
-let tph = cph(tl)*180/pi
-meas ac ugf_n_r63 when tdb=0 fall=1
-meas ac phu_n_r63 find tph when tdb=0 fall=1
-let pm_n_r63_deg = 180 + phu_n_r63
-let ugf_n_r63_mhz = ugf_n_r63/1e6
-echo "ugf_n_r63_mhz = $&ugf_n_r63_mhz"
-echo "pm_n_r63_deg = $&pm_n_r63_deg"
-set sv_n_r63 = "$&pm_n_r63_deg"
-alter vir63n acmag=0
-let pmv = vector(8)
-let pmv[0] = $sv_p_0
-let pmv[1] = $sv_n_0
-let pmv[2] = $sv_p_63
-let pmv[3] = $sv_n_63
-let pmv[4] = $sv_p_r0
-let pmv[5] = $sv_n_r0
-let pmv[6] = $sv_p_r63
-let pmv[7] = $sv_n_r63
-let pm_deg = vecmin(pmv)
+set pm_min = 360
+foreach k 0 63 r0 r63
+  foreach sg -1 1
+    if $sg < 0
+      set m = d
+      alter vip$k acmag=0.5
+      alter vin$k acmag=0.5
+      alter vin$k acphase=180
+    else
+      set m = c
+      alter vip$k acmag=1
+      alter vin$k acmag=1
+      alter vin$k acphase=0
+    end
+    ac dec 40 1e5 3e9
+    let hl = (v(x{$k}.sp) + $sg*v(x{$k}.sn))/(v(ip{$k}) + $sg*v(in{$k}))
+    let tl = hl/(1 - hl)
+    let tdb = db(tl)
+    let tph = cph(tl)*180/pi
+    meas ac ugf_{$m}_{$k} when tdb=0 fall=1
+    meas ac phu_{$m}_{$k} find tph when tdb=0 fall=1
+    let pm = 180 + phu_{$m}_{$k}
+    let ugf_mhz = ugf_{$m}_{$k}/1e6
+    echo "ugf_{$m}_{$k}_mhz = $&ugf_mhz"
+    echo "pm_{$m}_{$k}_deg = $&pm"
+    let pm_least = $pm_min
+    if pm < pm_least
+      set pm_min = "$&pm"
+    end
+  end
+  alter vip$k acmag=0
+  alter vin$k acmag=0
+end
+let pm_deg = $pm_min
 echo "pm_deg = $&pm_deg"
 .endc
 .end

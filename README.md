@@ -15,8 +15,8 @@ self-checking bench against the model's master and goes through the stock OpenRO
 sky130_fd_sc_hd. The datasheet is `doc/datasheet.rst`.
 The whole circuit calibrates itself at the four corners of the specification and under mismatch.
 The transconductor (gm_cell) is drawn by a klayout.db script and passes Magic DRC and netgen LVS.
-The CI simulates its schematic with the drawn cell's extracted wiring as loads; its extraction, with
-the fingers merged, goes into every instance through a -D set named in `signoff/gmc_filter.toml`.
+Every instance of it in the filter's benches simulates its capacitance extraction, fingers
+merged and couplings under 1 fF grounded (`make extracted`), in CI as in design runs.
 What is not met or not built is listed, with its reason, in `signoff/pending`.
 
 ## Block diagram
@@ -104,7 +104,8 @@ On a fresh machine of the project's kind, each of these does all the set-up it n
     make filter     # the main job: the filter bench at the typical corner, printing its figures
     make check      # the tests: pytest, then both signoff runs, then signoff/pending
     make gds        # gm_cell's layout, build/gds/gm_cell.gds, from tools/draw_gm_cell.py
-    make extracted  # its extraction (signoff extract) with the fingers merged by tools/merge_fingers.py
+    make extracted  # its extraction (signoff extract), fingers merged, couplings under 1 fF grounded
+    make wires      # cells/gm_wires.sp, the replica's wire loads, from that extraction (committed)
     make sweeps     # the model's f3db at all 64 codes and its calibration against f_clk (not in CI)
     make flow       # the SAR through the stock OpenROAD flow (flow/config.mk, sky130hd) into build/flow
     make sar-spice  # the routed SAR as kit-cell SPICE, for the design bench sar_power
@@ -131,5 +132,5 @@ A single design bench runs with `signoff sim signoff/gmc_filter.toml BENCH --cor
 | `tests/` | pytest cases, the SAR's reset test in Icarus (`sar_reset_tb.sv`); `cases/`: test inputs written here, with their generator; `faults/`: the planted faults (two in circuits, one in the layout, one in the logic) that the sign-off's fault check applies to a copy |
 | `flow/` | the SAR's flow configuration (`config.mk`) and constraints (`sar.sdc`) |
 | `signoff/` | `gmc_filter.toml` (kind models), `gm_cell.toml` (kind analog: the drawn cell), the locked `gmc_filter.limits.toml`, `pending` |
-| `tools/` | `draw_gm_cell.py` (the layout), `plot_gm_cell_layout.py` (its picture), `plot_filter.py` and `plot_model.py` (the datasheet's curves), `merge_fingers.py` (the extraction that the filter can simulate), the DAC's netlist writer, `crossings.toml` (block benches at the crossings of the ranges, outside CI), the set-up script |
+| `tools/` | `draw_gm_cell.py` (the layout), `plot_gm_cell_layout.py` (its picture), `plot_filter.py` and `plot_model.py` (the datasheet's curves), `merge_fingers.py` and `ground_couplings.py` (the extraction that the filter simulates), `gm_wires.py` (the replica's wire loads from that extraction), the DAC's netlist writer, `crossings.toml` (block benches at the crossings of the ranges, outside CI), the set-up script |
 | `doc/` | `datasheet.rst`, `design_review.rst` (every review finding and how it is handled), `design_notes.rst` (failures met, with cause and fix), `plots/` |
