@@ -24,7 +24,7 @@ the filter's at every code, so the plain search rounds to the nearest code.
 .. figure:: plots/ac_response.png
 
    AC response at the frozen code against an ideal third-order Butterworth at 1.00 MHz (filter
-   bench, tt, schematic, CI of commit 369ef69).
+   bench, tt, extracted, CI of commit 74f7423).
 
 2. Pins
 =======
@@ -79,7 +79,7 @@ While rst_n is low the search is reset, done is low, the DAC holds the MSB trial
 the clock generator is stopped with the replica's output tied to vref, so clk may start at any
 time before rst_n rises. After the supply ramps up, the bias, the DAC and the transconductors'
 common-mode loops need time to start: the loops' integrators slew from empty, and the output
-common modes settle within 10 mV of vref up to 18 us after the start of a 1 us ramp (section
+common modes settle within 10 mV of vref up to 18.3 us after the start of a 1 us ramp (section
 4.2). rst_n must therefore stay low for at least 24 us from the start of the supply and vref
 ramp, that is 23 us after they are valid.
 
@@ -97,7 +97,7 @@ stops, so nothing switches near the filter once the code is frozen.
 
 .. figure:: plots/calibration_code.png
 
-   The DAC's code during a calibration (filter bench, tt, schematic, CI of commit 369ef69).
+   The DAC's code during a calibration (filter bench, tt, extracted, CI of commit 74f7423).
 
 3.3 Override
 ------------
@@ -121,7 +121,7 @@ The corners are those of the specification:
      - Process
      - Supply
      - Temperature
-     - res_high_po, MIM
+     - resistors, MIM
    * - tt
      - tt
      - 1.80 V
@@ -143,10 +143,11 @@ The corners are those of the specification:
      - -40 C
      - low
 
-Each figure names its source and run. "Schematic" means every block as transistors, with the
-drawn transconductor's extracted wiring as estimated loads. "Extracted" means the drawn
-transconductor's extraction (capacitance only, fingers merged) in every instance. "Model" means
-the Verilog-A model of section 5. The runs are:
+Each figure names its source and run. "Extracted" means the drawn transconductor's extraction
+(capacitance only, fingers merged, couplings under 1 fF grounded) in every instance of gm_cell,
+with every other block as transistors from its schematic; it is the configuration's default and
+what CI runs. "Schematic" means gm_cell's schematic with its drawn wiring as estimated loads.
+"Model" means the Verilog-A model of section 5. The runs are:
 
 .. list-table::
    :header-rows: 1
@@ -154,13 +155,12 @@ the Verilog-A model of section 5. The runs are:
 
    * - Run
      - What was run
-   * - CI 369ef69
-     - ``bash .ci/run`` on a clean clone of commit 369ef69 with HOME empty (61 min 44 s on 8
-       cores, SIGNOFF PASS for both configurations); figures from its ``spec/values.csv`` and
-       run folders
-   * - EXT fc58ea1
-     - ``signoff sim signoff/gmc_filter.toml BENCH`` with the -D set named in
-       ``signoff/gmc_filter.toml`` that puts the extraction into every instance, commit fc58ea1
+   * - CI 74f7423
+     - ``bash .ci/run`` on a clean clone of commit 74f7423 with HOME empty (70 min 39 s on 8
+       cores, SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter with row f3db_close at ss_hot); figures from its ``spec/values.csv`` and run folders
+   * - design runs
+     - ``signoff sim signoff/gmc_filter.toml BENCH`` at each corner on the working tree of
+       this change before commit 522abef (design notes, section 4)
 
 4.2 Filter
 ----------
@@ -180,86 +180,86 @@ The filter's figures after calibration are listed below.
      - Source, run
    * - -3 dB frequency, MHz (frozen code)
      - 0.96 to 1.04
-     - 1.0033 (28)
-     - 0.9889 (45)
-     - 1.0210 (52)
-     - 0.9894 (8)
-     - schematic, CI 369ef69
-   * - -3 dB frequency, MHz (frozen code)
-     - 0.96 to 1.04
-     - 1.0126 (29)
+     - 0.9968 (25)
+     - 1.0030 (45)
+     - 1.0160 (51)
+     - 0.9961 (5)
+     - extracted, CI 74f7423
+   * - the same, within 1% (row f3db_close)
+     - 0.99 to 1.01
+     - met
+     - met
+     - missed
+     - met
+     - extracted, CI 74f7423
+   * - frozen code less the fractional code of 1.00 MHz, LSB
      -
-     -
-     -
-     - extracted, EXT fc58ea1 (the master before its redesign)
+     - -0.24
+     - +0.28
+     - +1.68
+     - -0.21
+     - extracted, CI 74f7423
    * - clock cycles from reset to done
      - 200 max
      - 74
      - 74
      - 74
      - 74
-     - schematic, CI 369ef69
+     - extracted, CI 74f7423
    * - output common mode within 10 mV, us from the supply ramp's start
      -
-     - 12.2
-     - 17.7
-     - 14.8
-     - 10.1
-     - schematic, CI 369ef69
+     - 12.6
+     - 18.3
+     - 15.2
+     - 10.5
+     - extracted, CI 74f7423
    * - margin from that to the first trial, us
      -
-     - 12.5
-     - 7.0
-     - 10.0
-     - 14.6
-     - schematic, CI 369ef69
+     - 12.2
+     - 6.4
+     - 9.5
+     - 14.2
+     - extracted, CI 74f7423
    * - HD3, 200 mVpp differential at 200 kHz, dBc
      - -35 max
-     - -70.1
-     - -69.7
-     - -68.1
-     - -68.8
-     - schematic, CI 369ef69
-   * - HD3, dBc
-     - -35 max
-     - -69.7
-     -
-     -
-     -
-     - extracted, EXT fc58ea1
+     - -69.5
+     - -70.0
+     - -68.0
+     - -65.9
+     - extracted, CI 74f7423
    * - input-referred noise at 100 kHz, nV/rtHz
      - 500 max
-     - 225.2
+     - 226.3
      -
      -
      -
-     - schematic, CI 369ef69
+     - extracted, CI 74f7423
    * - power, mW
      - 6 max
-     - 3.74
+     - 3.69
      -
      -
      -
-     - schematic, CI 369ef69
+     - extracted, CI 74f7423
    * - pass-band gain at 10 kHz, dB
      -
      - -0.09
      -
      -
      -
-     - schematic, CI 369ef69
+     - extracted, CI 74f7423
 
 The noise is an estimate from .noise at the frozen code with the clock stopped; ngspice has no
 periodic noise analysis, and the calibration clock is stopped once done rises.
 
 .. figure:: plots/hd3_spectrum.png
 
-   Output spectrum for 200 mVpp differential at 200 kHz (filter bench, tt, schematic, CI of
-   commit 369ef69).
+   Output spectrum for 200 mVpp differential at 200 kHz (filter bench, tt, extracted, CI of
+   commit 74f7423).
 
 .. figure:: plots/noise_density.png
 
-   Input-referred noise density (filter bench, tt, schematic, CI of commit 369ef69).
+   Input-referred noise density (filter bench, tt, extracted, CI of commit 74f7423).
 
 4.3 Mismatch
 ------------
@@ -276,32 +276,32 @@ The mismatch figures were taken over 30 fixed-seed samples at tt.
      - Source, run
    * - spread of the calibrated -3 dB frequency, sigma/mean
      - 2% max
-     - 1.13% (codes 26 to 29)
-     - schematic, CI 369ef69
+     - 0.69% (codes 24 to 27)
+     - extracted, CI 74f7423
    * - calibrated -3 dB frequency, every sample
      - 0.96 to 1.04 MHz
-     - 0.9787 to 1.0278 MHz
-     - schematic, CI 369ef69
+     - 0.9876 to 1.0240 MHz
+     - extracted, CI 74f7423
    * - decisions against their input beyond 0.2 mV, every sample
      - 0
      - 0
-     - schematic, CI 369ef69
+     - extracted, CI 74f7423
    * - differential output offset, sigma
      - 15 mV max
-     - 5.86 mV
-     - schematic, CI 369ef69
+     - 5.82 mV
+     - extracted, CI 74f7423
    * - transconductor G, sigma/mean a cell
      - 0.8% max
-     - 0.59%
-     - schematic, CI 369ef69
+     - 0.67%
+     - extracted, CI 74f7423
    * - transconductor input offset, sigma a cell
      - 8 mV max
-     - 5.01 mV
-     - schematic, CI 369ef69
+     - 5.07 mV
+     - extracted, CI 74f7423
    * - comparator input offset, sigma
      - 0.144 mV max
      - 0.037 mV
-     - schematic, CI 369ef69
+     - extracted, CI 74f7423
 
 4.4 Loops and start-up
 ----------------------
@@ -319,48 +319,34 @@ The stability of every feedback loop and the start-up of the bias are listed bel
      - ss_hot
      - ff_cold
      - Source, run
-   * - V-to-I loops, least phase margin, degrees
+   * - V-to-I loops, differential and common mode, least phase margin, degrees
      - 50 min
+     - 63.2
+     - 72.0
      - 69.2
-     - 79.4
-     - 77.0
-     - 62.2
-     - schematic, CI 369ef69
-   * - V-to-I loops, least phase margin, degrees
-     - 50 min
-     - 60.7 to 75.0 over the four corners
-     -
-     -
-     -
-     - extracted, EXT fc58ea1
+     - 55.9
+     - extracted, CI 74f7423
    * - common-mode loop, least phase margin, degrees
      - 50 min
-     - 65.1
-     - 69.8
-     - 65.3
-     - 61.3
-     - schematic, CI 369ef69
-   * - common-mode loop, least phase margin, degrees
-     - 50 min
-     - 52.0 to 62.3 over the four corners
-     -
-     -
-     -
-     - extracted, EXT fc58ea1
+     - 58.0
+     - 57.3
+     - 61.9
+     - 52.5
+     - extracted, CI 74f7423
    * - reference loop phase margin, degrees
      - 50 min
      - 60.3
      - 51.9
      - 64.2
      - 54.2
-     - schematic, CI 369ef69
+     - extracted, CI 74f7423
    * - bias start-up to 1%, us
      - 4 max
      - 2.73
      - 3.63
      - 2.77
      - 2.21
-     - schematic, CI 369ef69
+     - extracted, CI 74f7423
 
 5. Model
 ========
@@ -379,8 +365,8 @@ capacitors and phase-lead resistors as design values. The master model compares 
 gm_cell at codes 0, 16, 32, 48 and 63 at the same corner, then compares the model filter's -3 dB
 frequency with the transistor filter's at codes 0, 32 and 63.
 
-The model's agreement with the transistors is listed below (``signoff sim`` of the bench
-``model`` at each corner, commit 00fe898).
+The model's agreement with the transistors is listed below (``model`` bench at each corner,
+extracted, CI 74f7423).
 
 .. list-table::
    :header-rows: 1
@@ -391,25 +377,25 @@ The model's agreement with the transistors is listed below (``signoff sim`` of t
      - at code 63
      - err_pct (limit 3)
    * - tt
-     - 0.6249 / 0.6256
-     - 1.0567 / 1.0558
-     - 1.4442 / 1.4492
-     - 0.35
+     - 0.6450 / 0.6454
+     - 1.0932 / 1.0917
+     - 1.5008 / 1.5055
+     - 0.31
    * - ss_cold
-     - 0.5158 / 0.5164
-     - 0.8586 / 0.8575
-     - 1.1587 / 1.1621
-     - 0.29
+     - 0.5196 / 0.5199
+     - 0.8692 / 0.8675
+     - 1.1789 / 1.1822
+     - 0.28
    * - ss_hot
-     - 0.4807 / 0.4812
-     - 0.8179 / 0.8180
-     - 1.1269 / 1.1294
-     - 0.22
+     - 0.4820 / 0.4821
+     - 0.8216 / 0.8211
+     - 1.1334 / 1.1354
+     - 0.18
    * - ff_cold
-     - 0.8446 / 0.8459
-     - 1.4090 / 1.4055
-     - 1.9042 / 1.9133
-     - 0.48
+     - 0.8981 / 0.8990
+     - 1.5038 / 1.5000
+     - 2.0385 / 2.0489
+     - 0.51
 
 The model carries the sweeps that are too long for the transistors (``make sweeps``, not in CI).
 Every corner reaches 1.00 MHz inside the code range, and no step between neighbouring codes
@@ -459,9 +445,11 @@ to 11 MHz at every corner.
      - 8 (0.991)
      - 13 (1.080)
 
-The transistor master freezes on 28, 45, 52 and 8 at 10 MHz (CI 369ef69): on the model's code at
-tt, one below it at ss_cold and ff_cold and two above it at ss_hot, which is listed in
-``signoff/pending`` as frozen_code_vs_sweep.
+The sweeps above are of the tree of commit 7c11bab, before the ladder and the master took their
+capacitors as counts of one MIM unit and the phase-lead resistors became n+ diffusion, and were
+not run again on this tree. The transistor master now freezes on 25, 45, 51 and 5 at 10 MHz (CI
+74f7423), the code nearest 1.00 MHz at tt, ss_cold and ff_cold and 1.68 codes above the
+fractional code at ss_hot (row f3db_close, listed in ``signoff/pending``).
 
 .. figure:: plots/code_vs_fclk.png
 
@@ -551,7 +539,7 @@ co-simulates the RTL, which draws nothing.
 The transconductor (gm_cell, with its two V-to-I op-amps and its common-mode amplifier) is drawn
 by ``tools/draw_gm_cell.py``. Its gain-cell pairs and R1 are in common centroid with dummies. It
 measures 149.86 by 366.00 um (54,850 um²), has 0 DRC errors in KLayout and Magic and matches its
-schematic in netgen (``signoff run signoff/gm_cell.toml``, SIGNOFF PASS in CI 369ef69).
+schematic in netgen (``signoff run signoff/gm_cell.toml``, SIGNOFF PASS in CI 74f7423).
 
 .. figure:: plots/gm_cell_layout.png
 

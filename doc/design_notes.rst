@@ -567,7 +567,21 @@ The transistor master sits one code above the model's at ss_cold and ss_hot, whe
 out1 conductance takes 0.53% and 0.83% of G (out1_loss_pct, ``x-sim master``; 0.33% at tt,
 0.25% at ff_cold). That loss is g_o of the folded outputs against the SC resistor's 40 kohm a
 side; halving it needs twice C_sc and G_rep = G/2, against the architecture's R1 x 4. So ss_hot
-stays 1.6% high and the row stays in signoff/pending.
+stays 1.6% high and the row stays in signoff/pending. The CI of commit 74f7423 gave attempt 3's
+figures to every printed digit at the four corners, a spread of 0.69% (codes 24 to 27) and
+0.9876 to 1.0240 MHz over the 30 samples.
+
+**The V-to-I loops at the corner's own currents.** vi_loop now takes ib and Itune from the bias
+block and the DAC at codes 0 and 63 (ib 8.60 uA at ss_hot to 11.93 uA at ff_cold, Itune 10.4 to
+36.0 uA) and drives each instance's loop differentially and in common mode. On the schematic
+with the old method the least margin was 62.2 to 79.4 degrees, with the new one 60.9 to 78.1
+(``sim vi_loop`` at the four corners, tree of commit 708506c with and without the new bench).
+On the extraction the common-mode loop is the lesser everywhere: 56.1 degrees at ff_cold
+against 66.2 for the differential loop (merged extraction), 55.9 on the reduced one, the one
+figure that the coupling reduction moved by more than 0.1 (``x-sim vi_loop`` at the four
+corners). gm_dc's version on the corner's own currents did not reach a DC operating point on the
+extraction at tt within its runs (gmin stepping failed, then a transient op), so it is not in
+this change.
 
 5. Budgets of the plan
 ======================
@@ -595,5 +609,5 @@ The architecture's budgets that are still missed are listed with their figures.
      - ``sim gm_dc`` at the four corners, commit fc58ea1
    * - filter bench run time
      - 5 minutes at tt, 10 elsewhere
-     - 15 to 17 minutes, four runs in parallel
-     - ``sim filter`` at the four corners, commit 8d4b213
+     - 7.8 to 12.7 minutes on the extraction, seven to ten simulations in parallel
+     - ``x-sim filter`` at the four corners (section 4)

@@ -297,9 +297,12 @@ L1 to L5 and D1 to D5 belong to later work and stay listed in ``signoff/pending`
      - met
    * - G6 Loop benches at typical currents, vi_loop exciting one half only
      - medium
-     - Not in this change.
-     - none yet
-     - open: ``loop_benches_bias_currents`` in signoff/pending
+     - vi_loop takes ib and Itune from bias and itune_dac at codes 0 and 63 and drives each
+       loop differentially and in common mode; pm_deg is the lesser. gm_dc is not changed yet.
+     - old against new method on the schematic: 62.2 to 79.4 and 60.9 to 78.1 degrees; on the
+       extraction the common-mode loop is the lesser, 55.9 to 72.1 degrees (design notes,
+       section 4)
+     - partly met: ``loop_benches_bias_currents`` in signoff/pending
    * - G7 The filter bench starts settled: vdd DC, bias and replica at their operating point
      - high
      - vdd and vref ramp from 0 V over 1 us, each source keeping its dc value for .op, .ac and
@@ -320,12 +323,14 @@ L1 to L5 and D1 to D5 belong to later work and stay listed in ``signoff/pending`
      - met
    * - G9 CI at 78 to 92 minutes, and the extraction not in it
      - medium
-     - 74 clocks from reset to done instead of 140 (N_START 8, HALF 5, a decision cycle); the
-       extraction by default is not in this change.
-     - done_cycles 74 at the four corners (row done_fast); the CI took 61 min 44 s on 8 cores
-       against 90 min 49 s for cfa1c44 (CI of commit 369ef69)
-     - clocks met; 60 minutes and the extraction stay open: ``ci_run_time`` and
-       ``extracted_cell_in_filter`` in signoff/pending
+     - 74 clocks from reset to done instead of 140 (N_START 8, HALF 5, a decision cycle). gm_cell's
+       extraction is now in every instance by default, with couplings under 1 fF grounded, KLU
+       and tmax 50 ns in the filter deck, and gm_cell's sign-off runs beside the filter's.
+     - done_cycles 74 at the four corners (row done_fast); CI 61 min 44 s on the schematic
+       (commit 369ef69), then 70 min 39 s with the extraction in every instance (CI of commit
+       74f7423), against 90 min 49 s for cfa1c44; signoff's notes no longer list gm_cell among
+       the blocks simulated without a layout
+     - extraction met; 60 minutes open: ``ci_run_time`` in signoff/pending
    * - L1 to L5 Layout matching: pairs that set G and offset drawn apart, the top resistor row
        not mirrored, the sense string split without dummies, differential wiring unequal, no
        taps under the resistor and MIM block

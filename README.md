@@ -34,50 +34,50 @@ What is not met or not built is listed, with its reason, in `signoff/pending`.
 ## Results
 
 The datasheet, `doc/datasheet.rst`, gives these figures with their conditions and plots. The
-figures below come from these runs, all on one thread an ngspice run:
+figures below come from this run, on one thread an ngspice run:
 
 | Run | What was run |
 |---|---|
-| CI run | `bash .ci/run` on a clean clone of commit 369ef69 with HOME empty: SIGNOFF PASS for gm_cell and for gmc_filter, in 61 min 44 s on 8 cores; figures from its `spec/values.csv` and run folders |
-| extraction runs | `signoff sim signoff/gmc_filter.toml BENCH` with the -D set of `signoff/gmc_filter.toml`, which puts gm_cell's extraction (fingers merged) into every instance, at commit fc58ea1, before the master's decision was redesigned |
+| CI run | `bash .ci/run` on a clean clone of commit 74f7423 with HOME empty: SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter (row f3db_close at ss_hot, listed in `signoff/pending`), every planted fault caught, 70 min 39 s on 8 cores; figures from its `spec/values.csv` and run folders |
 
-The CI takes every filter figure on the schematics, with gm_cell's wiring from its own extraction as
-estimated loads (see `extracted_cell_in_filter` in `signoff/pending`). The extraction runs give
-the drawn cell's figures in the column "extracted".
+Every row that simulates gm_cell takes its extraction in every instance (fingers merged,
+couplings under 1 fF grounded); the other blocks, which are not drawn, are their schematics.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run | Extracted (extraction runs) | Status |
-|---|---|---|---|---|---|---|---|---|
-| f3db, MHz after calibration (code) | 0.96 to 1.04 | 1.0033 (28) | 0.9889 (45) | 1.0210 (52) | 0.9894 (8) | CI run | 1.0126 (29) at tt | met |
-| done, cycles (done_fast) | <= 200 (<= 80) | 74 | 74 | 74 | 74 | CI run | 140 at tt | met |
-| hd3, dBc | <= -35 (stretch -40) | -70.1 | -69.7 | -68.1 | -68.8 | CI run | -69.7 at tt | met, stretch met |
-| noise at 100 kHz, nV/rtHz | <= 500 (stretch 250) | 225.2 | | | | CI run | 225.1 | met, stretch met |
-| power, mW | <= 6 | 3.74 | | | | CI run | 3.75 | met |
-| cmp_wrong (0.2 mV margin), decisions / strobes | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | CI run | 0 / 6 at tt (1 mV margin) | met |
-| cmp_wrong_samples | 0 in every sample | 0 in all 30 samples | | | | CI run | not run | met |
-| spread, sigma/mean of f3db | <= 2% | 1.13% over 30 samples (codes 26 to 29) | | | | CI run | not run | met |
-| f3db_every_sample, MHz | 0.96 to 1.04 | 0.9787 to 1.0278 over 30 samples | | | | CI run | not run | met |
-| offset, sigma of vos | <= 15 mV | 5.86 mV over 30 samples | | | | CI run | not run | met |
-| replica_offset, LSB for 10 mV | within +-0.1 | -0.0002 | -0.0019 | -0.0060 | 0.0028 | CI run | | met |
-| cmp_settle, uV at the strobe | <= 50 | 0.052 | 0.018 | 0.060 | 0.037 | CI run | | met |
-| pm, degrees | >= 50 | 69.2 | 79.4 | 77.0 | 62.2 | CI run | 60.7 to 75.0 | met |
-| cmfb_pm, degrees | >= 50 | 65.1 | 69.8 | 65.3 | 61.3 | CI run | 52.0 to 62.3 | met |
-| bias_pm, degrees | >= 50 | 60.3 | 51.9 | 64.2 | 54.2 | CI run | | met |
-| startup, us | <= 4 | 2.73 | 3.63 | 2.77 | 2.21 | CI run | | met |
-| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.59% over 30 samples | | | | CI run | not run | met |
-| gm_offset, sigma a cell | <= 8 mV | 5.01 mV over 30 samples | | | | CI run | not run | met |
-| cmp_offset, sigma | <= 0.144 mV | 0.037 mV over 30 samples | | | | CI run | | met |
-| rounding at codes 0, 28, 63, LSB | 0.45 to 0.55 | 0.5000 | 0.5007 | 0.5004 | 0.4995 | CI run | | met |
-| sc_switch_err, % | within +-0.2 | -0.044 | -0.137 | -0.153 | 0.072 | CI run | | met |
-| gm_cell DRC, LVS | 0 errors, match | 0 and 0 errors (KLayout, Magic), LVS match, 54,850 um^2 | | | | CI run | | met |
-| model, err_pct (Verilog-A against transistors) | <= 3% | 0.35 | 0.29 | 0.22 | 0.48 | CI run | | met |
-| sar, failures (34 searches) | 0 | 0 | | | | CI run | | met |
-| flow_setup, flow_hold (ns), flow_drc | >= 0, >= 0, 0 | 75.94, 0.21, 0 | | | | CI run | | met |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| f3db, MHz after calibration (code) | 0.96 to 1.04 | 0.9968 (25) | 1.0030 (45) | 1.0160 (51) | 0.9961 (5) | met |
+| f3db_close, MHz; code_miss_lsb | 0.99 to 1.01 | 0.9968; -0.24 | 1.0030; +0.28 | 1.0160; +1.68 | 0.9961; -0.21 | open at ss_hot |
+| done, cycles (done_fast) | <= 200 (<= 80) | 74 | 74 | 74 | 74 | met |
+| hd3, dBc | <= -35 (stretch -40) | -69.5 | -70.0 | -68.0 | -65.9 | met, stretch met |
+| noise at 100 kHz, nV/rtHz | <= 500 (stretch 250) | 226.3 | | | | met, stretch met |
+| power, mW | <= 6 | 3.69 | | | | met |
+| cmp_wrong (0.2 mV margin), decisions / strobes | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | met |
+| cmp_wrong_samples | 0 in every sample | 0 in all 30 samples | | | | met |
+| spread, sigma/mean of f3db | <= 2% | 0.69% over 30 samples (codes 24 to 27) | | | | met |
+| f3db_every_sample, MHz | 0.96 to 1.04 | 0.9876 to 1.0240 over 30 samples | | | | met |
+| offset, sigma of vos | <= 15 mV | 5.82 mV over 30 samples | | | | met |
+| replica_offset, LSB for 10 mV | within +-0.1 | 0.025 | 0.006 | 0.003 | 0.035 | met |
+| cmp_settle, uV at the strobe | <= 50 | 0.052 | 0.018 | 0.059 | 0.038 | met |
+| pm, degrees (differential and common-mode loops) | >= 50 | 63.2 | 72.0 | 69.2 | 55.9 | met |
+| cmfb_pm, degrees | >= 50 | 58.0 | 57.3 | 61.9 | 52.5 | met |
+| bias_pm, degrees | >= 50 | 60.3 | 51.9 | 64.2 | 54.2 | met |
+| startup, us | <= 4 | 2.73 | 3.63 | 2.77 | 2.21 | met |
+| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.67% over 30 samples | | | | met |
+| gm_offset, sigma a cell | <= 8 mV | 5.07 mV over 30 samples | | | | met |
+| cmp_offset, sigma | <= 0.144 mV | 0.037 mV over 30 samples | | | | met |
+| rounding at codes 0, 28, 63, LSB | 0.45 to 0.55 | 0.5000 | 0.5007 | 0.5004 | 0.4995 | met |
+| sc_switch_err, % | within +-0.2 | -0.067 | 0.060 | 0.054 | -0.189 | met |
+| gm_cell DRC, LVS | 0 errors, match | 0 and 0 errors (KLayout, Magic), LVS match, 54,850 um^2 | | | | met |
+| model, err_pct (Verilog-A against transistors) | <= 3% | 0.31 | 0.28 | 0.18 | 0.51 | met |
+| sar, failures (34 searches) | 0 | 0 | | | | met |
+| flow_setup, flow_hold (ns), flow_drc | >= 0, >= 0, 0 | 75.94, 0.21, 0 | | | | met |
 
-The ranges in the column "extracted" span the four corners. The calibration freezes on the code
-nearest 1.00 MHz at tt; at ss_cold 46 gives 0.9995 MHz, at ss_hot 50 gives 1.0021 and at ff_cold
-9 gives 1.0075, which is the open item `frozen_code_vs_sweep`. The code read at the operating
-point before .ac equals the frozen code at every corner and sample (CI run). The filter needs
-rst_n held low for 24 us from the start of its supply ramp (datasheet, section 3.1).
+The calibration freezes on the code nearest 1.00 MHz at tt, ss_cold and ff_cold; at ss_hot it
+lands 1.68 codes above the fractional code of 1.00 MHz, because the replica's out1 conductance
+and the cell's excess phase both grow with temperature (`gmc_filter:spec:f3db_close` and
+`replica_out1_resistance` in `signoff/pending`). The code read at the operating point before .ac
+equals the frozen code at every corner and sample (CI run). The filter needs rst_n held low for
+24 us from the start of its supply ramp (datasheet, section 3.1).
 
 ## Tools the project needs
 
