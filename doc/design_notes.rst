@@ -581,7 +581,12 @@ against 66.2 for the differential loop (merged extraction), 55.9 on the reduced 
 figure that the coupling reduction moved by more than 0.1 (``x-sim vi_loop`` at the four
 corners). gm_dc's version on the corner's own currents did not reach a DC operating point on the
 extraction at tt within its runs (gmin stepping failed, then a transient op), so it is not in
-this change.
+this change. That version, finished after the CI of commit 74f7423 with a 50 us pseudo-transient
+operating point, gives cmfb_pm 48.99 degrees at ff_cold on the extraction: K4, four pairs at
+code 63, crosses at 12.1 MHz with ib = 11.93 uA and Itune = 36.0 uA from the bias and the DAC,
+against 51.97 degrees at 10.0 MHz with the ideal 10 and 30.1 uA. The common-mode loop's crossover
+must come down (cmfb_amp's Rz, or more common-mode capacitance on the node) before that bench
+replaces the present one; K1 at ss_hot, at 58.4 degrees, bounds that change.
 
 5. Budgets of the plan
 ======================

@@ -301,7 +301,8 @@ L1 to L5 and D1 to D5 belong to later work and stay listed in ``signoff/pending`
        loop differentially and in common mode; pm_deg is the lesser. gm_dc is not changed yet.
      - old against new method on the schematic: 62.2 to 79.4 and 60.9 to 78.1 degrees; on the
        extraction the common-mode loop is the lesser, 55.9 to 72.1 degrees (design notes,
-       section 4)
+       section 4). gm_dc on the corner's own currents (not merged) gives cmfb_pm 48.99 degrees
+       at ff_cold on the extraction, under the row's 50
      - partly met: ``loop_benches_bias_currents`` in signoff/pending
    * - G7 The filter bench starts settled: vdd DC, bias and replica at their operating point
      - high
