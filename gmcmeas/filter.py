@@ -130,17 +130,18 @@ def frozen_code(path: Path) -> int:
     return int(codes(bits, half)[0])
 
 
-def measure_code_miss(folder: Path) -> dict[str, float]:
+def measure_code_miss(folder: Path, f3db_frozen_mhz: float) -> dict[str, float]:
     """f3db one code away from the frozen one, towards 1.00 MHz (the deck's filter_ac_step1.raw
     or filter_ac_step-1.raw), and the frozen code's miss."""
     frozen = frozen_code(folder / "filter_tran.raw")
     steps = [s for s in (-1, 1) if (folder / f"filter_ac_step{s}.raw").exists()]
     if len(steps) != 1:
         raise MeasureError(f"one neighbour's .ac was expected, found steps {steps}")
-    found = {frozen: measure_ac(folder / "filter_ac.raw")["f3db_mhz"] * 1e6,
-             frozen + steps[0]: measure_ac(folder / f"filter_ac_step{steps[0]}.raw")["f3db_mhz"] * 1e6}
-    return {"f3db_next_mhz": found[frozen + steps[0]] / 1e6, "code_next": frozen + steps[0],
-            "code_miss_lsb": code_miss(found, frozen)}
+    code_next = frozen + steps[0]
+    f3db_next_mhz = measure_ac(folder / f"filter_ac_step{steps[0]}.raw")["f3db_mhz"]
+    return {"f3db_next_mhz": f3db_next_mhz, "code_next": code_next,
+            "code_miss_lsb": code_miss({frozen: f3db_frozen_mhz * 1e6,
+                                        code_next: f3db_next_mhz * 1e6}, frozen)}
 
 
 def measure_noise(path: Path) -> dict[str, float]:
@@ -164,7 +165,7 @@ def main(argv: list[str]) -> int:
                   file=sys.stderr)
             return 2
     try:
-        figs.update(measure_code_miss(d))
+        figs.update(measure_code_miss(d, figs["f3db_mhz"]))
     except (RawFileError, MeasureError, KeyError) as e:
         print(f"gmcmeas: {d}: {e}", file=sys.stderr)
         return 2
