@@ -23,14 +23,17 @@ XMT   tail vbg vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 p
 * vin on the diode side, so ctl rises with vin
 XMI1  ya vin  tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI2  z  vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML1  ya ya vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML2  z  ya vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* load mirror 2/1: the gate area of 1/2 with twice the gm, so the pole on ya (52 fF of drawn
+* wiring), about 11 MHz with 1/2 at ff_cold, moves well above the four-pair crossover
+XML1  ya ya vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML2  z  ya vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PI compensation: Rz = 44 kohm, Cc = 12.8 pF, zero at 0.28 MHz. With 60 kohm and 5 pF the drawn
+* PI compensation: Rz = 40 kohm, Cc = 12.8 pF, zero at 0.31 MHz. With 60 kohm and 5 pF the drawn
 * cell's wiring on ya and z left the four-pair loop 39 to 49 degrees; the lower mid-band gain
 * brings its crossover down, and the larger Cc keeps the one-pair loop above the zero with low
-* passives at ss and -40 C
-XRZ   z cz vss sky130_fd_pr__res_high_po w=0.35 l=44
+* passives at ss and -40 C. 40 rather than 44 kohm: at ff_cold's own currents the four-pair
+* loop had 49.3 degrees (Design notes, section 4)
+XRZ   z cz vss sky130_fd_pr__res_high_po w=0.35 l=40
 XCC   cz vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
 * native follower, 20 uA: ctl reaches the trim gates at ss_cold; its pole on eight trim gates

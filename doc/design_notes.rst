@@ -216,6 +216,8 @@ corners or at the crossings (scratch copies of the gm_dc run folders with Rz and
   51.97 to 62.31 degrees at the four corners and 52.72 to 58.70 at the crossings. On the
   schematic, 61.31 to 69.81 and 56.13 to 67.36 (``sim gm_dc`` with and without the extraction,
   and the same through tools/crossings.toml, commit fc58ea1). The drawn cell's area is unchanged.
+- Load mirror 2/1 and Rz 40 kohm, after gm_dc took the corner's own currents: 54.88 to 61.26
+  degrees at the four corners and 54.21 to 62.36 at the crossings (section 4).
 
 **The filter on the extraction.** Magic writes each finger as its own transistor, which tripled
 the devices of a cell (224 in place of 76). Each transistor has three body nodes, because the
@@ -579,14 +581,65 @@ with the old method the least margin was 62.2 to 79.4 degrees, with the new one 
 On the extraction the common-mode loop is the lesser everywhere: 56.1 degrees at ff_cold
 against 66.2 for the differential loop (merged extraction), 55.9 on the reduced one, the one
 figure that the coupling reduction moved by more than 0.1 (``x-sim vi_loop`` at the four
-corners). gm_dc's version on the corner's own currents did not reach a DC operating point on the
-extraction at tt within its runs (gmin stepping failed, then a transient op), so it is not in
-this change. That version, finished after the CI of commit 74f7423 with a 50 us pseudo-transient
-operating point, gives cmfb_pm 48.99 degrees at ff_cold on the extraction: K4, four pairs at
-code 63, crosses at 12.1 MHz with ib = 11.93 uA and Itune = 36.0 uA from the bias and the DAC,
-against 51.97 degrees at 10.0 MHz with the ideal 10 and 30.1 uA. The common-mode loop's crossover
-must come down (cmfb_amp's Rz, or more common-mode capacitance on the node) before that bench
-replaces the present one; K1 at ss_hot, at 58.4 degrees, bounds that change.
+corners). gm_dc's first version on the corner's own currents, with bias and the DAC in the deck, did not
+reach a DC operating point on the extraction at tt (gmin stepping failed, then a transient op).
+A second, run after the CI of commit 74f7423 with a 50 us pseudo-transient operating point, gave
+cmfb_pm 48.99 degrees at ff_cold on the extraction: K4, four pairs at code 63, crossed at 12.1 MHz
+with ib = 11.93 uA and Itune = 36.0 uA from the bias and the DAC, against 51.97 degrees at
+10.0 MHz with the ideal 10 and 30.1 uA.
+
+gm_dc now finds the corner's currents in two cheap steps. Bias and the DAC at codes 0 and 63
+first drive voltage sources held at 0.7 V, which are then moved to each cell's ib and itune pin
+voltages. The currents read there are copied into the cells' ideal sources, and a third
+operating point solves the K instances. Every step converged by dynamic gmin stepping at the four
+corners and the crossings. It reads ib 8.60 (ss_hot) to 11.93 uA (ff_cold), and Itune 10.4 to
+14.5 uA at code 0 and 25.8 to 36.0 uA at code 63. On it, the present cmfb_amp gave 49.29 degrees
+for K4 at ff_cold (12.1 MHz) and 57.86 for K1 at ss_hot (0.44 MHz). A stage AC of that loop at
+ff_cold put about -32 degrees of excess phase at 12 MHz in the amplifier from mid to z: the load
+mirror's pole on ya at about 11 MHz (52 fF of drawn wiring on two lvt pfets of 1/2) and z's pole
+at about 36 MHz (71 fF against Rz). The follower added about -6 degrees, the node about -5, and
+the sense capacitors +4. Four variants, each a scratch copy of the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - K4 at ff_cold, degrees
+     - K1 at ss_hot, degrees
+     - output CM error at ff_cold, mV
+   * - present: load mirror 1/2, Rz 44 kohm
+     - 49.29
+     - 57.86
+     - 4.6
+   * - load mirror 2/1, Rz 44 kohm
+     - 51.18
+     - 58.81
+     - 9.2
+   * - load mirror 2/1, Rz 40 kohm
+     - 55.01
+     - 55.29
+     - 9.2 (6.7 at ss_hot)
+   * - load mirror 2/0.5, Rz 44 kohm
+     - 49.39
+     - 59.92
+     - 24.8
+   * - Rz 38 kohm alone
+     - 54.21
+     - 52.39
+     - 4.6
+
+The third variant is drawn: the load mirror 2/1 (the same gate area) halves the ya pole's share,
+and Rz 40 kohm lowers the mid-band gain and so the four-pair crossover, while the zero, now at
+0.31 MHz, still leaves the one-pair loop 55 degrees. The mirror's lower Vsg moves the systematic
+output common-mode error from 4.6 to at most 9.2 mV; no row limits it, and the filter's figures
+did not move. On the new drawing (``signoff run signoff/gm_cell.toml``: SIGNOFF PASS, 54,850
+um^2 as before) cmfb_pm is 59.18 (tt), 61.26 (ss_cold), 55.28 (ss_hot) and 54.88 degrees
+(ff_cold), K1 the least at tt, ss_cold and ss_hot and K4 at ff_cold (``x-sim gm_dc`` at
+the four corners), and 54.21 to 62.36 at the crossings, least at ss, -40 C with low passives
+(``signoff sim tools/crossings.toml gm_dc``). The filter at the four corners froze on the same
+codes with every figure unchanged to its printed digits (25, 45, 51, 5; f3db 0.99683, 1.00296,
+1.01605, 0.99607 MHz; hd3 -69.51, -70.04, -67.93, -65.89 dBc; ``x-sim filter`` at the four
+corners), and vi_loop's pm stayed 55.85 to 72.00 degrees (``x-sim vi_loop``).
 
 5. Budgets of the plan
 ======================

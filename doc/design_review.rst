@@ -226,14 +226,14 @@ The first cut was reviewed on its landed netlists with short benches.
        (gm_cell's taken from its own extraction, cells/gm_wires.sp), vref through 1 kohm with
        10 pF decoupling in the core, clk through 500 ohm with 2 ns edges, rst_n through 1 kohm.
      - the filter rows with those sources (CI rehearsal, commit ae56bce).
-     - met but for sc_res's wire loads: ``sc_res_wire_loads`` in signoff/pending
+     - met; sc_res's wire loads came later, with G5 of the review after three landings
 
 5. Review after three landings
 ==============================
 
 Four reviewers read commit cfa1c44 (circuits, layout, documents and tests, and the planned
-change to the master) and measured its clean-clone CI and waveforms. Findings G3, G5, G6, G8,
-L1 to L5 and D1 to D5 belong to later work and stay listed in ``signoff/pending``.
+change to the master) and measured its clean-clone CI and waveforms. Each finding's status is in
+the table; those not met are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -298,12 +298,15 @@ L1 to L5 and D1 to D5 belong to later work and stay listed in ``signoff/pending`
    * - G6 Loop benches at typical currents, vi_loop exciting one half only
      - medium
      - vi_loop takes ib and Itune from bias and itune_dac at codes 0 and 63 and drives each
-       loop differentially and in common mode; pm_deg is the lesser. gm_dc is not changed yet.
+       loop differentially and in common mode; pm_deg is the lesser. gm_dc takes the same
+       currents into its K instances in two operating-point steps. On those currents the
+       four-pair common-mode loop had 49.29 degrees at ff_cold, so cmfb_amp's load mirror is
+       now 2/1 and its Rz 40 kohm.
      - old against new method on the schematic: 62.2 to 79.4 and 60.9 to 78.1 degrees; on the
        extraction the common-mode loop is the lesser, 55.9 to 72.1 degrees (design notes,
-       section 4). gm_dc on the corner's own currents (not merged) gives cmfb_pm 48.99 degrees
-       at ff_cold on the extraction, under the row's 50
-     - partly met: ``loop_benches_bias_currents`` in signoff/pending
+       section 4). cmfb_pm on the corner's own currents, new drawing: 54.88 to 61.26 degrees at
+       the four corners and 54.21 to 62.36 at the crossings (design notes, section 4)
+     - met
    * - G7 The filter bench starts settled: vdd DC, bias and replica at their operating point
      - high
      - vdd and vref ramp from 0 V over 1 us, each source keeping its dc value for .op, .ac and

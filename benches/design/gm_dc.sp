@@ -7,6 +7,10 @@ gm_dc: gm_cell G, chord error at +/-50 mV, offset, supply current, noise, output
 *   K2  2 pairs (out1, out2),      code 63,  8 pF floating
 *   K4  4 pairs (two cells),       code 63,  8 pF floating (fastest CM loop)
 *   K4S 4 pairs (two cells),       code 0,  16 pF floating + 2 pF grounded a side
+* The K instances run on the corner's own ib and Itune: bias and the DAC at codes 0 and 63 drive
+* voltage sources held at the cells' pin voltages, and ideal sources copy those currents into the
+* cells, so the K nodes keep the operating point that gmin stepping finds. XG stays at the
+* typical 10 and 20 uA, where G and offset are specified.
 Vdd vdd 0 {vdd}
 Vref vref 0 0.9
 Vcm  vc 0 0.9
@@ -30,6 +34,36 @@ Vh2n g2n 0 0.9
 * transresistance taps for .noise: v(nzp,nzn) = 1e4*(i1p - i1n)
 Hzp  nzp 0 Vh1p 1e4
 Hzn  nzn 0 Vh1n 1e4
+* bias and DAC at code 0 (K1, K4S) and code 63 (K2, K4), set by ovr0..5 with ovr_en high
+XB0   vdd 0 vref sb1 sb5 sb5b sbx0 sby0 bd0 vcp0 vcn0 bias
+XD0   vdd 0 bd0 0 0 0 0 0 0 0 0 0 0 0 0 vdd
++     c0b0 c0b1 c0b2 c0b3 c0b4 c0b5 st1 st5 st5b stx0 sty0 itune_dac
+XB63  vdd 0 vref sb2 sb4 sb4b sbx63 sby63 bd63 vcp63 vcn63 bias
+XD63  vdd 0 bd63 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++     c63b0 c63b1 c63b2 c63b3 c63b4 c63b5 st2 st4 st4b stx63 sty63 itune_dac
+* pin-voltage sinks, moved to the cells' ib and itune pin voltages after the first operating point
+Vsb1  sb1  0 0.7
+Vsb2  sb2  0 0.7
+Vsb4  sb4  0 0.7
+Vsb4b sb4b 0 0.7
+Vsb5  sb5  0 0.7
+Vsb5b sb5b 0 0.7
+Vst1  st1  0 0.7
+Vst2  st2  0 0.7
+Vst4  st4  0 0.7
+Vst4b st4b 0 0.7
+Vst5  st5  0 0.7
+Vst5b st5b 0 0.7
+* unused outputs
+Vsx   sbx0 0 0.7
+Vsy   sby0 0 0.7
+Vsx63 sbx63 0 0.7
+Vsy63 sby63 0 0.7
+Vtx   stx0 0 0.7
+Vty   sty0 0 0.7
+Vtx63 stx63 0 0.7
+Vty63 sty63 0 0.7
+
 * K1
 IbK1 vdd ibk1 10u
 ItK1 vdd itk1 12.1u
@@ -65,6 +99,30 @@ CK5n k5n 0 2p
 
 .control
 op
+* the corner's currents into the K cells: each sink moved to its cell's pin voltage, the currents
+* read there and copied into the cells' ideal sources
+foreach k 1 2 4 4b 5 5b
+  let vpin = v(ibk$k)
+  alter vsb$k dc = $&vpin
+  let vpin = v(itk$k)
+  alter vst$k dc = $&vpin
+end
+op
+foreach k 1 2 4 4b 5 5b
+  let icor = i(vsb$k)
+  alter ibk$k dc = $&icor
+  let icor = i(vst$k)
+  alter itk$k dc = $&icor
+end
+op
+let ib_c0_ua = i(vsb1)*1e6
+let ib_c63_ua = i(vsb2)*1e6
+let itune_c0_ua = i(vst1)*1e6
+let itune_c63_ua = i(vst2)*1e6
+echo "ib_c0_ua = $&ib_c0_ua"
+echo "ib_c63_ua = $&ib_c63_ua"
+echo "itune_c0_ua = $&itune_c0_ua"
+echo "itune_c63_ua = $&itune_c63_ua"
 let idd_ua = i(vmg)*1e6
 echo "idd_ua = $&idd_ua"
 let cme = vector(4)
