@@ -1,12 +1,6 @@
 *-------------------------------------------------------------------
 * strongarm.sp  auto-zeroed preamplifier and StrongARM latch comparator
 *-------------------------------------------------------------------
-* Two resistor-loaded stages, each coupled to the next through its own MIM caps. While az is
-* high the inputs sit at vref (cds holds its islands there), so each stage's offset times its
-* gain is stored on its coupling caps, whose far plates are held at vref. The StrongARM's own
-* 3.7 mV sigma is then divided by the preamp gain: 76 at tt, 75 at ss_cold, 51 at ss_hot and
-* 109 at ff_cold, inputs to latch. az falls with cds's island release and stays low until
-* after the decision, 1 us later.
 .subckt strongarm vdd vss vref inp inn clk az azb cmp
 
 * bias: I_ref = (vdd - Vgs)/R_b with R_b of the loads' material, so gm*R_L holds over process
@@ -22,6 +16,8 @@ XRl1p vdd a1p  vss sky130_fd_pr__res_high_po w=0.35 l=150         $ 150 kohm: 0.
 XRl1n vdd a1n  vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * stage 1 output storage: 200 fF each, 8 times stage 2's input
+* While az is high the inputs sit at vref, so each stage's offset times its gain is stored here
+* and the latch's own 3.7 mV sigma is divided by the preamp's gain (51 to 109 over the corners).
 XC1p  a1p b1p  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC1n  a1n b1n  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

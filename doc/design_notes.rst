@@ -160,6 +160,19 @@ dot command, so the model files load their library with ``pre_osdi`` in a ``.con
 instance line is only a warning with exit status 0, so the bench fails on any line that starts
 with "Error" and on any missing figure.
 
+**The filter's post step against known figures.** tests/cases/make_filter_run.py writes a run
+folder whose transient, .ac and .noise files are built from formulas: 3.6 mW drawn from vdd,
++3 mV of output offset, HD3 of -50 dBc, four decisions of which one is wrong and one lies within
+the margin, known start-up times, and third-order Butterworth responses at 0.98 and 1.02 MHz for
+the frozen code and its neighbour. tests/test_filter_post.py runs ``python3 -m gmcmeas filter``
+on it and compares every figure. The test failed on copies of gmcmeas with the sign of power_mw
+or of vos_mv flipped, and with power_mw halved; these three are kept as planted bugs in
+tests/post_faults, each applied to a copy by the test. The same case showed that f3db read the
+Butterworth response 0.12% low (0.97884 against 0.98 MHz): a straight line in dB against log f
+between two points of a 40-points-a-decade sweep lies under the concave response. A cubic
+through the four points around the crossing reads 0.97997 MHz. Every f3db of the filter, the
+model bench and the master moves up by about 0.1% with it.
+
 2. Blocks
 =========
 

@@ -36,9 +36,21 @@ def f3db(freq, h, f_ref: float = F_REF) -> float:
     i = start + below[0]
     if i == 0:
         raise MeasureError("the response starts below the -3 dB level")
-    x0, x1 = np.log10(freq[i - 1]), np.log10(freq[i])
-    y0, y1 = mag_db[i - 1], mag_db[i]
-    return float(10 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0)))
+    # cubic through the four points around the crossing, in dB against log f: a straight line
+    # there reads a third-order Butterworth 0.12% low at 40 points a decade (its dB curve is
+    # concave); the cubic is solved by bisection between the two points that bracket the level
+    x = np.log10(freq)
+    lo = int(np.clip(i - 2, 0, max(len(freq) - 4, 0)))
+    sel = slice(lo, min(lo + 4, len(freq)))
+    poly = np.polyfit(x[sel] - x[i - 1], mag_db[sel], min(3, len(x[sel]) - 1))
+    a, b = 0.0, x[i] - x[i - 1]
+    for _ in range(60):
+        m = 0.5 * (a + b)
+        if np.polyval(poly, m) > target:
+            a = m
+        else:
+            b = m
+    return float(10 ** (x[i - 1] + 0.5 * (a + b)))
 
 
 def _uniform(t, v, t0, t1, n):

@@ -24,3 +24,14 @@ def ngspice(tmp_path):
         return tmp_path
 
     return run
+
+
+def patched_copy(patch, copy, folders, dry_run=False):
+    """Folders of the project copied to copy, with a planted-bug patch applied (or tried)."""
+    assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
+    for folder in folders:
+        shutil.copytree(ROOT / folder, copy / folder)
+    r = subprocess.run(["patch", "-p1", "-i", str(patch)] + (["--dry-run"] if dry_run else []),
+                       cwd=copy, capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return copy

@@ -1,4 +1,6 @@
-"""Slack and DRC figures of the SAR's flow (tools/flow_report.py)."""
+# -------------------------------------------------------------------
+# test_flow_report.py  slack and DRC figures of the SAR's flow
+# -------------------------------------------------------------------
 import shutil
 import subprocess
 import sys

@@ -129,7 +129,7 @@ A single design bench runs with `signoff sim signoff/gmc_filter.toml BENCH --cor
 | `models/` | the Verilog-A model: the cell (`gmc_cell.va`), the master (`gmc_master.va`, `master_model.sp`) and the model filter (`filter_model.sp`) |
 | `benches/` | `filter.sp` (with `fixture.sp`), `vi_loop.sp`, the SAR bench (`sar.sp`, run by `sar.py`); `model/`: the model bench's decks; `design/`: single-block benches and the code sweep |
 | `gmcmeas/` | reads ngspice raw files and measures -3 dB frequency, HD3 by FFT, offset, spread, noise; `python3 -m gmcmeas filter` is the filter bench's post step, `python3 -m gmcmeas model` the model bench |
-| `tests/` | pytest cases, the SAR's reset test in Icarus (`sar_reset_tb.sv`); `cases/`: test inputs written here, with their generator; `faults/`: the planted faults (two in circuits, one in the layout, one in the logic) that the sign-off's fault check applies to a copy |
+| `tests/` | pytest cases, the SAR's reset test in Icarus (`sar_reset_tb.sv`); `cases/`: test inputs written here, with their generator; `faults/`: the planted faults (two in circuits, one in the layout, one in the logic) that the sign-off's fault check applies to a copy; `post_faults/`: planted bugs in the filter's post step, which `test_filter_post.py` applies to a copy of `gmcmeas` and must catch on the known run that `cases/make_filter_run.py` writes |
 | `flow/` | the SAR's flow configuration (`config.mk`) and constraints (`sar.sdc`) |
 | `signoff/` | `gmc_filter.toml` (kind models), `gm_cell.toml` (kind analog: the drawn cell), the locked `gmc_filter.limits.toml`, `pending` |
 | `tools/` | `draw_gm_cell.py` (the layout), `plot_gm_cell_layout.py` (its picture), `plot_filter.py` and `plot_model.py` (the datasheet's curves), `merge_fingers.py` and `ground_couplings.py` (the extraction that the filter simulates), `gm_wires.py` (the replica's wire loads from that extraction), the DAC's netlist writer, `crossings.toml` (block benches at the crossings of the ranges, outside CI), the set-up script |
