@@ -816,3 +816,38 @@ top.shapes(ly.layer(*L_["boundary"])).insert(reg["boundary"].merged())
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
 print("%s: %.2f x %.2f um" % (OUT, bb.width(), bb.height()))
+
+
+def write_centroids(path):
+    """Each MOS device's gate area and its centroid, from the drawn poly over diffusion. A device's
+    fingers are joined by their gate bar, so each merged poly piece of an item is one device: in a
+    common-centroid pair A's leaves downwards and B's upwards, and the shorted dummies neither."""
+    poly, diff = reg["poly"].merged(), reg["diff"]
+    rows = []
+    for item, (x0, x1, base) in POS.items():
+        if item.startswith("RES:"):
+            continue
+        names = item[3:].split(",") if item.startswith("CC:") else [item]
+        wf = item_wf(item)[0]
+        window = db.Region(db.Box(g(x0), g(base - 2.5), g(x1), g(base + wf + 2.5)))
+        for piece in (poly & window).each():
+            gates = list((db.Region(piece) & diff).each())
+            down = piece.bbox().bottom * ly.dbu < base - 1.5
+            up = piece.bbox().top * ly.dbu > base + wf + 1.0
+            if not gates or not (down or up):
+                continue
+            name = names[0] if down else names[-1]
+            area = sum(gt.area() for gt in gates)
+            x = sum(gt.area() * gt.bbox().center().x for gt in gates) / area
+            y = sum(gt.area() * gt.bbox().center().y for gt in gates) / area
+            assert len(gates) == DEV[name][8], name
+            rows.append((name, DEV[name][1], x * ly.dbu, y * ly.dbu, area * ly.dbu ** 2))
+    assert sorted(r[0] for r in rows) == sorted(DEV), "devices without a centroid"
+    with open(path, "w") as out:
+        out.write("name,model,x_um,y_um,gate_um2\n")
+        for row in rows:
+            out.write("%s,%s,%.3f,%.3f,%.4f\n" % row)
+    print("%s: %d devices" % (path, len(rows)))
+
+
+write_centroids(OUT.replace(".gds", "_centroids.csv"))
