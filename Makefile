@@ -119,6 +119,10 @@ test:
 filter: setup all
 	signoff sim signoff/gmc_filter.toml filter --corner tt --samples 0
 
+# gm_cell's offset and G shifts under threshold gradients, on the schematic at the drawn centroids
+gradient: build/gds/gm_cell.gds
+	signoff sim signoff/gmc_filter.toml gm_gradient --schematic --corner tt --samples 0
+
 signoff: all
 	signoff run signoff/gm_cell.toml
 	signoff run signoff/gmc_filter.toml
@@ -132,4 +136,4 @@ check: setup test all
 	echo "== signoff/pending: the rows and parts not met or not built yet"; \
 	cat signoff/pending; exit $$status
 
-.PHONY: all gds extracted wires plots filter-plots model-plots sweeps setup test filter signoff check flow sar-spice
+.PHONY: all gds extracted wires plots filter-plots model-plots sweeps setup test filter gradient signoff check flow sar-spice
