@@ -84,17 +84,17 @@ def test_drawing_names_drop_the_body_instance():
 
 
 def test_figures_and_shifts_from_a_log():
-    log = "Circuit: x\ng_us = 50.25\nvos_mv = -0.125\nnoise = nan\n"
+    log = "Circuit: x\ng_us = 50.25\nvos_mv = -0.125\ng2_us = 50\nvos2_mv = 1e-3\nnoise = nan\n"
     base = gm_gradient.parse_figures(log)
-    assert base == {"g_us": 50.25, "vos_mv": -0.125}
-    vos, g = gm_gradient.shifts(base, {"g_us": 50.55150, "vos_mv": 0.375})
-    assert vos == pytest.approx(0.5)
-    assert g == pytest.approx(0.6)
+    assert base == {"g_us": 50.25, "vos_mv": -0.125, "g2_us": 50.0, "vos2_mv": 0.001}
+    tilted = {"g_us": 50.5515, "vos_mv": 0.375, "g2_us": 49.95, "vos2_mv": -0.499}
+    assert gm_gradient.shifts(base, tilted) == pytest.approx((0.5, 0.6))
+    assert gm_gradient.shifts(base, tilted, "2") == pytest.approx((-0.5, -0.1))
 
 
 def test_gate_source_shifts_vt_by_the_gradient_times_the_centroid(tmp_path):
     """At 1 mV per 100 um in x and in y, MB0 at (100, 0) draws the current of a device with VT
-    1 mV higher, OPP.ML at (-50, 80) of one with |VT| 0.3 mV higher and OPN.ML at (50, 80) 1.3 mV."""
+    1 mV higher, OPP.ML at (-50, 80) of one with |VT| 0.3 mV higher, OPN.ML at (50, 80) 1.3 mV."""
     deck = "\n".join([
         "gate source against VT", KIT, gm_gradient.gate_sources(CELLS, CENTROIDS),
         ".param gradient_x=1 gradient_y=1",

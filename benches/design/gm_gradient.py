@@ -20,6 +20,7 @@ TOP = "gm_cell"
 BODY = "xbody"          # gm_body's instance: the drawing's table names its devices without it
 GRADIENT = 1.0          # mV per 100 um
 CASES = (("x", GRADIENT, 0.0), ("y", 0.0, GRADIENT))
+PRINTED = ("g_us", "vos_mv", "g2_us", "vos2_mv")
 
 MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+$", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -134,7 +135,8 @@ def parse_figures(text: str) -> dict[str, float]:
 
 
 def run(folder: Path, name: str, head: list[str]) -> dict[str, float]:
-    """The deck with head after its title line, run once in folder; g_us and vos_mv."""
+    """The deck with head after its title line, run once in folder; G and offset of both
+    outputs."""
     title, rest = DECK.read_text().split("\n", 1)
     (folder / f"{name}.sp").write_text("\n".join([title, *head, rest]))
     r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
@@ -142,15 +144,18 @@ def run(folder: Path, name: str, head: list[str]) -> dict[str, float]:
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
     figures = parse_figures(r.stdout)
-    if r.returncode != 0 or errors or not {"g_us", "vos_mv"} <= set(figures):
+    if r.returncode != 0 or errors or not set(PRINTED) <= set(figures):
         raise GradientError(f"{name}.sp failed (exit {r.returncode}): "
                             f"{errors[0] if errors else log[-400:]}")
     return figures
 
 
-def shifts(base: dict[str, float], tilted: dict[str, float]) -> tuple[float, float]:
-    """Offset shift in mV and relative G shift in percent against the cell without a gradient."""
-    return tilted["vos_mv"] - base["vos_mv"], (tilted["g_us"] / base["g_us"] - 1) * 100
+def shifts(base: dict[str, float], tilted: dict[str, float],
+           out: str = "") -> tuple[float, float]:
+    """Offset shift in mV and relative G shift in percent of out1 (out "") or out2 (out "2"),
+    against the cell without a gradient."""
+    vos, g = f"vos{out}_mv", f"g{out}_us"
+    return tilted[vos] - base[vos], (tilted[g] / base[g] - 1) * 100
 
 
 def main() -> int:
@@ -166,14 +171,15 @@ def main() -> int:
         cells.write_text(gate_sources(Path(netlist).read_text(), read_centroids(CENTROIDS)))
         include = [f".include {header}", f".include {cells}"]
         base = run(folder, "gradient_none", include + [".param gradient_x=0 gradient_y=0"])
-        print(f"g_us = {base['g_us']:.8g}")
-        print(f"vos_mv = {base['vos_mv']:.6g}")
+        for name in PRINTED:
+            print(f"{name} = {base[name]:.8g}")
         for axis, gx, gy in CASES:
             tilted = run(folder, f"gradient_{axis}",
                          include + [f".param gradient_x={gx:g} gradient_y={gy:g}"])
-            vos, g = shifts(base, tilted)
-            print(f"vos_shift_{axis}_mv = {vos:.4g}")
-            print(f"g_shift_{axis}_pct = {g:.4g}")
+            for out in ("", "2"):
+                vos, g = shifts(base, tilted, out)
+                print(f"vos{out}_shift_{axis}_mv = {vos:.4g}")
+                print(f"g{out}_shift_{axis}_pct = {g:.4g}")
     except (GradientError, OSError) as e:
         print(f"gm_gradient: {e}", file=sys.stderr)
         return 2

@@ -27,20 +27,31 @@ Vh2n g2n 0 0.9
 op
 let io = (i(vh1p)-i(vh1n))/2
 set s_0 = "$&io"
+let io = (i(vh2p)-i(vh2n))/2
+set s2_0 = "$&io"
 alter vd dc=0.001
 op
 let io = (i(vh1p)-i(vh1n))/2
 set s_p1 = "$&io"
+let io = (i(vh2p)-i(vh2n))/2
+set s2_p1 = "$&io"
 alter vd dc=-0.001
 op
 let io = (i(vh1p)-i(vh1n))/2
 set s_m1 = "$&io"
+let io = (i(vh2p)-i(vh2n))/2
+set s2_m1 = "$&io"
 
-* G and input-referred offset as in gm_dc
+* G and input-referred offset of out1 as in gm_dc, and of out2
 let g_ss = ($s_p1 - $s_m1)/0.002
 let g_us = g_ss*1e6
 let vos_mv = -$s_0/g_ss*1000
+let g2_ss = ($s2_p1 - $s2_m1)/0.002
+let g2_us = g2_ss*1e6
+let vos2_mv = -$s2_0/g2_ss*1000
 echo "g_us = $&g_us"
 echo "vos_mv = $&vos_mv"
+echo "g2_us = $&g2_us"
+echo "vos2_mv = $&vos2_mv"
 .endc
 .end
