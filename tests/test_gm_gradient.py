@@ -56,13 +56,14 @@ def test_every_gate_gets_a_source_and_each_instance_its_own_shifts():
     lines = text.splitlines()
     assert "XMIN out gate_xmin vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1" in lines
     assert "Vdvt_xmin gate_xmin inp {-dvt_xmin}" in lines
-    assert "Vdvt_xml gate_xml inp {dvt_xml}" in lines
+    assert "Vdvt_xml gate_xml inp {-dvt_xml}" in lines
     assert "Vdvt_xmb0 gate_xmb0 a {-dvt_xmb0}" in lines
     assert ".subckt amp vdd vss inp out dvt_xmin=0 dvt_xml=0" in lines
     opp = next(line for line in lines if line.startswith("XOPP"))
     opn = next(line for line in lines if line.startswith("XOPN"))
-    assert "dvt_xmin={1e-5*(gradient_x*(-50)+gradient_y*(20))}" in opp
-    assert "dvt_xmin={1e-5*(gradient_x*(50)+gradient_y*(20))}" in opn
+    assert "dvt_xmin={1e-5*share_n*(gradient_x*(-50)+gradient_y*(20))}" in opp
+    assert "dvt_xmin={1e-5*share_n*(gradient_x*(50)+gradient_y*(20))}" in opn
+    assert "dvt_xml={1e-5*share_p*(gradient_x*(50)+gradient_y*(80))}" in opn
     assert not any(line.startswith("Vdvt_xrz") for line in lines)
 
 
@@ -94,15 +95,15 @@ def test_figures_and_shifts_from_a_log():
 
 def test_gate_source_shifts_vt_by_the_gradient_times_the_centroid(tmp_path):
     """At 1 mV per 100 um in x and in y, MB0 at (100, 0) draws the current of a device with VT
-    1 mV higher, OPP.ML at (-50, 80) of one with |VT| 0.3 mV higher, OPN.ML at (50, 80) 1.3 mV."""
+    1 mV higher, OPP.ML at (-50, 80) of one with VT 0.3 mV higher, OPN.ML at (50, 80) 1.3 mV."""
     deck = "\n".join([
         "gate source against VT", KIT, gm_gradient.gate_sources(CELLS, CENTROIDS),
-        ".param gradient_x=1 gradient_y=1",
+        ".param gradient_x=1 gradient_y=1 share_n=1 share_p=1",
         "Vdd vdd 0 1.8", "Va a 0 0.8", "Vb b 0 0.8", "Voa oa 0 0.9", "Vob ob 0 0.9",
         "XG vdd 0 a b oa ob gm_cell",
         ".model n1 nmos level=1 vto=0.501 kp=200u", "Mn oa a 0 0 n1 w=10u l=1u",
-        ".model p03 pmos level=1 vto=-0.5003 kp=100u", "Mpp oa a vdd vdd p03 w=10u l=1u",
-        ".model p13 pmos level=1 vto=-0.5013 kp=100u", "Mpn ob b vdd vdd p13 w=10u l=1u",
+        ".model p03 pmos level=1 vto=-0.4997 kp=100u", "Mpp oa a vdd vdd p03 w=10u l=1u",
+        ".model p13 pmos level=1 vto=-0.4987 kp=100u", "Mpn ob b vdd vdd p13 w=10u l=1u",
         ".control", "op",
         "let mb0 = @m.xg.xbody.xmb0.m1[id]/@mn[id] - 1",
         "let opp_ml = @m.xg.xbody.xopp.xml.m1[id]/@mpp[id] - 1",

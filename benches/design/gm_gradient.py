@@ -19,7 +19,17 @@ CENTROIDS = ROOT / "build/gds/gm_cell_centroids.csv"
 TOP = "gm_cell"
 BODY = "xbody"          # gm_body's instance: the drawing's table names its devices without it
 GRADIENT = 1.0          # mV per 100 um
-CASES = (("x", GRADIENT, 0.0), ("y", 0.0, GRADIENT))
+
+# name, gradient in x and in y, share of NMOS and of PMOS devices. A gradient over one type alone
+# shows what cancels between n and p in the sum.
+CASES = (
+    ("x",   GRADIENT, 0.0,      1, 1),
+    ("y",   0.0,      GRADIENT, 1, 1),
+    ("x_n", GRADIENT, 0.0,      1, 0),
+    ("x_p", GRADIENT, 0.0,      0, 1),
+    ("y_n", 0.0,      GRADIENT, 1, 0),
+    ("y_p", 0.0,      GRADIENT, 0, 1),
+)
 PRINTED = ("g_us", "vos_mv", "g2_us", "vos2_mv")
 
 MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+$", re.I)
@@ -50,8 +60,9 @@ def _master(tokens: list[str]) -> str:
 
 def gate_sources(netlist: str, centroids: dict[str, tuple[float, float]]) -> str:
     """The netlist with a source in series with every MOS gate below gm_cell. A subcircuit takes
-    its devices' shifts as parameters (dvt_DEVICE, in V, raising |VT|), and each instance of it is
-    given them from .param gradient_x and gradient_y (mV per 100 um) and the devices' centroids."""
+    its devices' threshold shifts as parameters (dvt_DEVICE in V, added to VT as the kit's delvto
+    is, for n and p alike), and each instance of it is given them from .param gradient_x and
+    gradient_y (mV per 100 um), share_n and share_p, and the devices' centroids."""
     lines = netlist.splitlines()
     starts, ends, cell = {}, {}, None
     for k, line in enumerate(lines):
@@ -97,13 +108,14 @@ def gate_sources(netlist: str, centroids: dict[str, tuple[float, float]]) -> str
                 reached.add(k)
                 used.add(sub)
                 shifts = []
-                for _, device, _ in mos[sub]:
+                for _, device, kind in mos[sub]:
                     name = drawing_name(inner + [device])
                     if name not in centroids:
                         raise GradientError(f"{name} has no drawn centroid")
                     found.add(name)
                     x, y = centroids[name]
-                    shifts.append(f"dvt_{device}={{1e-5*(gradient_x*({x:g})+gradient_y*({y:g}))}}")
+                    shifts.append(f"dvt_{device}={{1e-5*share_{kind}*"
+                                  f"(gradient_x*({x:g})+gradient_y*({y:g}))}}")
                 lines[k] += " " + " ".join(shifts)
             walk(sub, inner)
 
@@ -112,18 +124,17 @@ def gate_sources(netlist: str, centroids: dict[str, tuple[float, float]]) -> str
     if missing:
         raise GradientError(f"drawn devices not in {TOP}'s schematic: {' '.join(missing)}")
 
-    # gate sources, n and p alike raising |VT| by dvt
+    # gate sources: VT + dvt is the gate less dvt, for n and p alike
     for sub in sorted(used):
         text = "\n".join(lines[starts[sub]:ends[sub]])
         params = []
-        for k, device, kind in mos[sub]:
+        for k, device, _ in mos[sub]:
             tokens = lines[k].split()
             node = f"gate_{device}"
             if re.search(rf"\b{node}\b", text, re.I):
                 raise GradientError(f"{sub} already has a node {node}")
             gate, tokens[2] = tokens[2], node
-            sign = "-" if kind == "n" else ""
-            lines[k] = " ".join(tokens) + f"\nVdvt_{device} {node} {gate} {{{sign}dvt_{device}}}"
+            lines[k] = " ".join(tokens) + f"\nVdvt_{device} {node} {gate} {{-dvt_{device}}}"
             params.append(f"dvt_{device}=0")
         lines[starts[sub]] += " " + " ".join(params)
     return "\n".join(lines) + "\n"
@@ -170,16 +181,18 @@ def main() -> int:
         cells = folder / "cells_gradient.spice"
         cells.write_text(gate_sources(Path(netlist).read_text(), read_centroids(CENTROIDS)))
         include = [f".include {header}", f".include {cells}"]
-        base = run(folder, "gradient_none", include + [".param gradient_x=0 gradient_y=0"])
+        base = run(folder, "gradient_none",
+                   include + [".param gradient_x=0 gradient_y=0 share_n=0 share_p=0"])
         for name in PRINTED:
             print(f"{name} = {base[name]:.8g}")
-        for axis, gx, gy in CASES:
-            tilted = run(folder, f"gradient_{axis}",
-                         include + [f".param gradient_x={gx:g} gradient_y={gy:g}"])
+        for case, gx, gy, share_n, share_p in CASES:
+            tilted = run(folder, f"gradient_{case}",
+                         include + [f".param gradient_x={gx:g} gradient_y={gy:g} "
+                                    f"share_n={share_n} share_p={share_p}"])
             for out in ("", "2"):
                 vos, g = shifts(base, tilted, out)
-                print(f"vos{out}_shift_{axis}_mv = {vos:.4g}")
-                print(f"g{out}_shift_{axis}_pct = {g:.4g}")
+                print(f"vos{out}_shift_{case}_mv = {vos:.4g}")
+                print(f"g{out}_shift_{case}_pct = {g:.4g}")
     except (GradientError, OSError) as e:
         print(f"gm_gradient: {e}", file=sys.stderr)
         return 2

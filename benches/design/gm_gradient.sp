@@ -2,9 +2,9 @@ gm_gradient: gm_cell G and offset under a linear threshold gradient
 *-------------------------------------------------------------------
 * gm_gradient.sp  gm_cell G and offset under a threshold gradient
 *-------------------------------------------------------------------
-* Run by gm_gradient.py, which puts .param gradient_x and gradient_y (mV per 100 um) and gm_cell's
-* schematic ahead of this deck. Each MOS gate of that schematic has a source in series holding
-* delta VT = gradient times the device's drawn centroid.
+* Run by gm_gradient.py, which puts the gradient's parameters and gm_cell's schematic ahead of
+* this deck. Each MOS gate of that schematic has a source in series that holds delta VT, the
+* gradient (mV per 100 um) times the device's drawn centroid.
 Vdd vdd 0 {vdd}
 Vref vref 0 0.9
 Vcm  vc 0 0.9
