@@ -33,22 +33,8 @@ Xbody vdd vss a b oa ob gm_body
 CENTROIDS = {"MB0": (100.0, 0.0), "OPP.MIN": (-50.0, 20.0), "OPP.ML": (-50.0, 80.0),
              "OPN.MIN": (50.0, 20.0), "OPN.ML": (50.0, 80.0)}
 
-# level-1 stand-ins for the kit's subcircuits, VT 0.5 V
-KIT = """.model nlv nmos level=1 vto=0.5 kp=200u
-.model plv pmos level=1 vto=-0.5 kp=100u
-.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1
-M1 d g s b nlv w={w*1u} l={l*1u}
-.ends
-.subckt sky130_fd_pr__nfet_01v8_lvt d g s b w=1 l=1
-M1 d g s b nlv w={w*1u} l={l*1u}
-.ends
-.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1
-M1 d g s b plv w={w*1u} l={l*1u}
-.ends
-.subckt sky130_fd_pr__res_high_po a b s w=1 l=1
-R1 a b 1k
-.ends
-"""
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                   "sky130A/libs.tech/combined/sky130.lib.spice")
 
 
 def test_every_gate_gets_a_source_and_each_instance_its_own_shifts():
@@ -93,31 +79,41 @@ def test_figures_and_shifts_from_a_log():
     assert gm_gradient.shifts(base, tilted, "2") == pytest.approx((-0.5, -0.1))
 
 
-def test_gate_source_shifts_vt_by_the_gradient_times_the_centroid(tmp_path):
-    """At 1 mV per 100 um in x and in y, MB0 at (100, 0) draws the current of a device with VT
-    1 mV higher, OPP.ML at (-50, 80) of one with VT 0.3 mV higher, OPN.ML at (50, 80) 1.3 mV."""
-    deck = "\n".join([
-        "gate source against VT", KIT, gm_gradient.gate_sources(CELLS, CENTROIDS),
-        ".param gradient_x=1 gradient_y=1 share_n=1 share_p=1",
-        "Vdd vdd 0 1.8", "Va a 0 0.8", "Vb b 0 0.8", "Voa oa 0 0.9", "Vob ob 0 0.9",
-        "XG vdd 0 a b oa ob gm_cell",
-        ".model n1 nmos level=1 vto=0.501 kp=200u", "Mn oa a 0 0 n1 w=10u l=1u",
-        ".model p03 pmos level=1 vto=-0.4997 kp=100u", "Mpp oa a vdd vdd p03 w=10u l=1u",
-        ".model p13 pmos level=1 vto=-0.4987 kp=100u", "Mpn ob b vdd vdd p13 w=10u l=1u",
-        ".control", "op",
-        "let mb0 = @m.xg.xbody.xmb0.m1[id]/@mn[id] - 1",
-        "let opp_ml = @m.xg.xbody.xopp.xml.m1[id]/@mpp[id] - 1",
-        "let opn_ml = @m.xg.xbody.xopn.xml.m1[id]/@mpn[id] - 1",
-        'echo "mb0 = $&mb0"', 'echo "opp_ml = $&opp_ml"', 'echo "opn_ml = $&opn_ml"',
-        ".endc", ".end"])
-    (tmp_path / "deck.sp").write_text(deck)
+def test_gate_sources_shift_vt_as_the_kits_delvto_does(tmp_path):
+    """At 1 mV per 100 um in x and in y, MB0 at (100, 0) draws the current of a kit device whose
+    delvto is 1 mV, OPP.ML at (-50, 80) of one with 0.3 mV and OPN.ML at (50, 80) 1.3 mV. The gate
+    source leaves the mobility's field term where it was, so the two differ by about 0.5% of the
+    shift."""
+    nfet, pfet = "sky130_fd_pr__nfet_01v8 w=10 l=1", "sky130_fd_pr__pfet_01v8 w=10 l=1"
+    cases = (("mb0", "xbody.xmb0", nfet, "oa a 0 0", 0.001),
+             ("opp_ml", "xbody.xopp.xml", pfet, "oa a vdd vdd", 0.0003),
+             ("opn_ml", "xbody.xopn.xml", pfet, "ob b vdd vdd", 0.0013))
+    lines = ["gate sources against delvto", f".lib {KIT} tt",
+             gm_gradient.gate_sources(CELLS, CENTROIDS),
+             ".param gradient_x=1 gradient_y=1 share_n=1 share_p=1",
+             "Vdd vdd 0 1.8", "Va a 0 0.8", "Vb b 0 0.8", "Voa oa 0 0.9", "Vob ob 0 0.9",
+             "XG vdd 0 a b oa ob gm_cell"]
+    control = [".control"]
+    for name, path, device, nodes, dvt in cases:
+        model = device.split()[0]
+        lines += [f"X{name}_0 {nodes} {device}", f"X{name}_dvt {nodes} {device}"]
+        control += [f"alter @m.x{name}_dvt.m{model}[delvto] = {dvt}"]
+    control += ["op"]
+    for name, path, device, _, _ in cases:
+        current = f"@m.xg.{path}.m{device.split()[0]}[id]"
+        control += [f"let {name}_shift = {current}/@m.x{name}_0.m{device.split()[0]}[id] - 1",
+                    f"let {name}_error = {current}/@m.x{name}_dvt.m{device.split()[0]}[id] - 1",
+                    f'echo "{name}_shift = $&{name}_shift"',
+                    f'echo "{name}_error = $&{name}_error"']
+    (tmp_path / "deck.sp").write_text("\n".join(lines + control + [".endc", ".end"]) + "\n")
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
                        text=True, timeout=60)
     assert r.returncode == 0, r.stdout + r.stderr
     figures = gm_gradient.parse_figures(r.stdout)
-    assert set(figures) == {"mb0", "opp_ml", "opn_ml"}, r.stdout + r.stderr
-    for name, error in figures.items():
-        assert abs(error) < 1e-6, name
+    for name, _, _, _, _ in cases:
+        shift, error = figures[f"{name}_shift"], figures[f"{name}_error"]
+        assert abs(shift) > 1e-4, name
+        assert abs(error) < 0.02 * abs(shift), name
 
 
 def _table(name):
