@@ -120,7 +120,7 @@ filter: setup all
 	signoff sim signoff/gmc_filter.toml filter --corner tt --samples 0
 
 # gm_cell's offset and G shifts under threshold gradients, on the schematic at the drawn centroids
-gradient: build/gds/gm_cell.gds
+gradient: setup build/gds/gm_cell.gds
 	signoff sim signoff/gmc_filter.toml gm_gradient --schematic --corner tt --samples 0
 
 signoff: all

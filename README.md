@@ -106,6 +106,7 @@ On a fresh machine of the project's kind, each of these does all the set-up it n
     make gds        # gm_cell's layout, build/gds/gm_cell.gds, from tools/draw_gm_cell.py
     make extracted  # its extraction (signoff extract), fingers merged, couplings under 1 fF grounded
     make wires      # cells/gm_wires.sp, the replica's wire loads, from that extraction (committed)
+    make gradient   # gm_cell's offset and G shifts under threshold gradients, on its drawn centroids
     make sweeps     # the model's f3db at all 64 codes and its calibration against f_clk (not in CI)
     make flow       # the SAR through the stock OpenROAD flow (flow/config.mk, sky130hd) into build/flow
     make sar-spice  # the routed SAR as kit-cell SPICE, for the design bench sar_power
