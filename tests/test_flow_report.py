@@ -43,7 +43,7 @@ def run(work):
 def test_known_report_gives_its_worst_slacks_and_violations(tmp_path):
     done = run(flow_work(tmp_path))
     assert done.returncode == 0, done.stderr
-    assert done.stdout.split("\n")[:3] == ["setup_slack_ns = 75.840", "hold_slack_ns = 0.130", "drc_errors = 3"]
+    assert done.stdout.split("\n")[:3] == ["setup_slack_ns = 75.940", "hold_slack_ns = 0.210", "drc_errors = 3"]
 
 
 def test_an_empty_router_report_has_no_violation():
@@ -56,11 +56,11 @@ def test_an_empty_router_report_has_no_violation():
                                           ("finish report_checks -path_delay min", 1)])
 def test_the_worst_path_wins_in_either_order(title, check):
     assert flow_report.timing(FINISH)[check] == flow_report.timing(swapped_paths(FINISH, title))[check]
-    assert flow_report.timing(FINISH) == (75.84, 0.13)
+    assert flow_report.timing(FINISH) == (75.94, 0.21)
 
 
 def test_a_violated_hold_path_is_negative():
-    text = FINISH.replace("0.13   slack (MET)", "-0.02   slack (VIOLATED)")
+    text = FINISH.replace("0.21   slack (MET)", "-0.02   slack (VIOLATED)")
     assert flow_report.timing(text)[1] == -0.02
 
 
@@ -73,13 +73,20 @@ def test_a_missing_report_fails(tmp_path, name):
 
 @pytest.mark.parametrize("garbled", [
     FINISH.replace("finish report_checks -path_delay min", "finish report_checks -path_delay mid"),
-    FINISH.replace("  0.13   slack (MET)", "  0.13   slack"),
+    FINISH.replace("  0.21   slack (MET)", "  0.21   slack"),
     FINISH.replace("Corner: fast", "Corner: default"),
-    FINISH.replace("worst slack max 75.84", "worst slack max 70.00"),
+    FINISH.replace("worst slack max 75.94", "worst slack max 70.00"),
 ])
 def test_a_garbled_timing_report_fails(garbled):
     with pytest.raises(flow_report.ReportError):
         flow_report.timing(garbled)
+
+
+def test_a_report_of_one_corner_fails():
+    with pytest.raises(flow_report.ReportError, match="corners"):
+        flow_report.timing(FINISH.replace("Corner: fast", "Corner: slow"))
+    with pytest.raises(flow_report.ReportError, match="corners"):
+        flow_report.timing(FINISH.replace("Corner: slow", "Corner: fast"))
 
 
 def test_garbled_drc_reports_fail():

@@ -40,18 +40,23 @@ def worst_path_slack(body, title):
         raise ReportError(f"{title}: {starts} paths, {len(corners)} corners and {len(slacks)} slacks")
     if set(corners) - CORNERS:
         raise ReportError(f"{title}: paths of corners {sorted(set(corners))}, not only {sorted(CORNERS)}")
-    return min(slacks)
+    return min(slacks), set(corners)
 
 
 def timing(text):
     """(setup, hold) worst slack in ns from the finish report."""
     found = sections(text)
-    worst = {}
+    worst, seen = {}, set()
     for side, check in (("max", "setup"), ("min", "hold")):
         title = f"finish report_checks -path_delay {side}"
         if title not in found:
             raise ReportError(f"no section '{title}'")
-        worst[check] = worst_path_slack(found[title], title)
+        worst[check], corners = worst_path_slack(found[title], title)
+        seen |= corners
+
+    # a flow run with one corner reports its hold paths at the slow corner too
+    if seen != CORNERS:
+        raise ReportError(f"paths of corners {sorted(seen)} only, where {sorted(CORNERS)} are expected")
 
     # cross-check of the setup figure
     title = "finish report_worst_slack"
