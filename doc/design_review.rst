@@ -346,9 +346,16 @@ the table; those not met are listed in ``signoff/pending``.
        known-answer test of the filter's post step, the SAR bench ignoring pol and smp, the flow
        report accepting one corner
      - medium
-     - The SAR bench now checks pol, smp, pre and dec cycle by cycle and done at exactly 74
-       cycles; the rest is not in this change.
-     - ``sim sar``: 34 searches, 0 failures (commit 0cdd4e5); pytest cases of the pattern check
+     - The SAR bench checks pol, smp, pre and dec cycle by cycle and done at exactly 74
+       cycles. The filter's post step has a known-answer test on a run written by
+       tests/cases/make_filter_run.py, with three planted bugs (power's sign, power halved,
+       offset's sign) that it must catch. flow_report.py fails unless both corners appear among
+       its paths, and tests/cases/flow is written by its generator from a CI's flow reports.
+       Every commit cited in README, the datasheet, doc/ and signoff/pending is in main's
+       history (each checked with git merge-base). The model filter takes the ladder's
+       capacitors from levels/ladder_caps.sp, the unit counts that the ladder's instances use.
+     - ``sim sar``: 34 searches, 0 failures (commit 0cdd4e5); pytest: test_filter_post (the
+       three planted bugs caught), test_flow_report (a report of one corner fails)
      - partly met: ``review_repairs`` in signoff/pending
 
 6. Review of the change to the master's decision

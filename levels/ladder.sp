@@ -14,6 +14,7 @@
 * C_d1 = 8 pF, C_d2 = 16 pF, C_d3 = 8 pF of which 1 pF is the 2 pF-per-side load outside the IP,
 * so G = 2*pi*1 MHz*C_d1 = 50.3 uS. Each floating cap has its phase-lead resistors in series, half
 * each side (R1); the load's 1 pF has none.
+.include ladder_caps.sp
 .subckt ladder vdd vss vref inp inn outp outn it1 it2 it3 it4 ib1 ib2 ib3 ib4
 XD vdd vss vref inp inn n1p n1n n1p n1n n1p n1n ctl1 ctl1 ctl1 it1 ib1 vdd gm_cell
 XA vdd vss vref n1p n1n n2p n2n n1n n1p n2p n2n ctl2 ctl2 ctl1 it2 ib2 vdd gm_cell
@@ -26,14 +27,14 @@ XC vdd vss vref outp outn outn outp n2n n2p outp outn ctl3 ctl3 ctl2 it4 ib4 vdd
 * n2 and n3, the sense string's 0.676 pF included) and the 1 pF load outside the IP on n3.
 * C1 = 118, C2 = 250, C3 = 102 units: C_d1 = 7.806 pF, C_d2 = 2.000 C_d1, C_d3 = 1.000 C_d1.
 * C_d1 against the master's 40 units puts tt's frozen code on its fractional code to 0.1 LSB.
-XC1a n1p_c n1n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=59 mult=59
-XC1b n1p_c n1n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=59 mult=59
-XC2a n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=63 mult=63
-XC2b n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=63 mult=63
-XC2c n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=62 mult=62
-XC2d n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=62 mult=62
-XC3a n3p_c n3n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=51 mult=51
-XC3b n3p_c n3n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=51 mult=51
+XC1a n1p_c n1n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c1_units_a} mult={c1_units_a}
+XC1b n1p_c n1n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c1_units_b} mult={c1_units_b}
+XC2a n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c2_units_a} mult={c2_units_a}
+XC2b n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c2_units_b} mult={c2_units_b}
+XC2c n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c2_units_c} mult={c2_units_c}
+XC2d n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c2_units_d} mult={c2_units_d}
+XC3a n3p_c n3n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c3_units_a} mult={c3_units_a}
+XC3b n3p_c n3n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c3_units_b} mult={c3_units_b}
 * Phase-lead resistors, half of R_lead on each side of each floating cap: tau_lead = R_lead*C =
 * 7.62 ns at tt, the cell's excess phase at the calibrated code (tau_x 7.7 ns at tt, 10.4 ns at
 * ss_hot, 5.5 ns at ff_cold, model fits on the extraction). tau_x grows with temperature, so the

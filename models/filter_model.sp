@@ -6,6 +6,8 @@
 pre_osdi $ROOT/build/gmc_cell.osdi
 .endc
 
+.include ../levels/ladder_caps.sp
+
 .subckt filter_model vdd vss vref inp inn outp outn code0 code1 code2 code3 code4 code5
 + i_lsb=0.2857e-6 i_g=20e-6 r1=19.9e3 i_k=1 tau_x0=7e-9 tau_x1=0 i_ref=20e-6
 + g_o0=30e-9 g_o1=0 c_o=50e-15 c_in=20e-15 g_sns=0.25e-6 c_sns=0.625e-12
@@ -21,10 +23,10 @@ NA vdd vss vref n1p  n1n  n2p  n2n  n1n  n1p  n2p  n2n  code0 code1 code2 code3 
 NB vdd vss vref n2p  n2n  n1n  n1p  outp outn vref vref code0 code1 code2 code3 code4 code5 gmc_cell_va
 NC vdd vss vref outp outn outn outp n2n  n2p  outp outn code0 code1 code2 code3 code4 code5 gmc_cell_va
 
-* integrating caps, design values of the ladder: 118, 250 and 102 MIM units of 59.405 fF
-C1   n1p_c n1n_c {7.00979p*c_scale}
-C2   n2p_c n2n_c {14.8513p*c_scale}
-C3   n3p_c n3n_c {6.05931p*c_scale}
+* integrating caps, the ladder's MIM units of 59.405 fF at tt
+C1   n1p_c n1n_c {c1_units*59.405f*c_scale}
+C2   n2p_c n2n_c {c2_units*59.405f*c_scale}
+C3   n3p_c n3n_c {c3_units*59.405f*c_scale}
 
 * phase-lead resistors, half of R_lead each side
 RL1p n1p  n1p_c {543.5*r_scale}
