@@ -1,29 +1,11 @@
 *-------------------------------------------------------------------
 * cds.sp  calibration input and correlated double sampling
 *-------------------------------------------------------------------
-* pol = 1 applies +v_cal to the replica (inp = vcalp), pol = 0 applies -v_cal. smp marks the
-* last switched cycle of each polarity and the decision cycle after the - half, dec the decision
-* cycle alone, pre the first cycle of each polarity.
-* Each comparator input is a floating island with two equal MIM caps, cmpp to capn (C1p) and to
-* inp (C2p), cmpn to capp (C1n) and to inn (C2n). The islands are held at vref through the + half
-* and released at pol's fall, after its smp cycle (sample A); they then move by
-* k*(change of v(capn)+v(inp)) and k*(change of v(capp)+v(inn)), k = C1/(C1+C2+C_in) = 0.48.
-* At phi1's fall in the - half's smp cycle (sample B) v(cmpp)-v(cmpn) = k*(S+ - S-),
-* S = v_out_d - v_in_d, = k*2*v_cal*(G_rep*R_sc - 1): 0.48 mV per 1% of G, cmp = 1 when
-* G_rep*R_sc > 1.
-* The cap nodes stay still from each sample to the next phi1: sc_res's phi2 reset is skipped in
-* the smp and dec cycles, and its phi1 gate stays off through dec. Sample A is stored about 50 ns
-* after the cap nodes stop, and the comparator is strobed in dec's phi2, over 100 ns after sample
-* B, so the preamp both stores and decides on settled inputs. No gate here holds state.
-* pre shorts the two sides of the SC node in phi1 (sc_res), so each half starts from zero and
-* settles as v_out*(1 - a^n), a = 0.33: a scale common to both halves, so a half needs only a
-* few clocks.
 .subckt cds vdd vss vref vcalp vcaln pol smp pre dec phi1 phi2 idle inp inn capp capn cmpp cmpn strobe rst rstb
 + s1 s1b rs rsb prs prsb
 
-* polarity switches: native n with lvt p (the lvt nfet is off at vref at ss_cold). nvt 2/0.5
-* with plvt 1/0.35 give 1.2 to 2 kohm; they carry only the islands' and the replica input's
-* charge, settled within a few ns of each pol edge
+* polarity switches
+* The n side is native because the lvt nfet is off at vref at ss_cold.
 XPa1  vcalp pold  inp vss sky130_fd_pr__nfet_03v3_nvt  w=2 l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPa2  vcalp polbd inp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPb1  vcaln pold  inn vss sky130_fd_pr__nfet_03v3_nvt  w=2 l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -33,43 +15,42 @@ XPc2  vcaln pold  inp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 XPd1  vcalp polbd inn vss sky130_fd_pr__nfet_03v3_nvt  w=2 l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPd2  vcalp pold  inn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sampling caps: 8 units of the ladder's MIM each (0.475 pF), kT/C of the island is 66 uV
-* (0.14% of G a decision). C1 = C2, so k is the same for v_out and v_in
+* sampling caps
+* k = C1/(C1+C2+C_in) = 0.48 gives 0.48 mV at the comparator per 1% of G error. kT/C of an
+* island is 66 uV (0.14% of G a decision).
 XC1p  capn cmpp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=8 mult=8
 XC2p  inp  cmpp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=8 mult=8
 XC1n  capp cmpn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=8 mult=8
 XC2n  inn  cmpn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=8 mult=8
 
-* island reset to vref: nvt 3.6/0.5 with plvt 1/0.35 give 0.4 kohm at ff_cold, 0.7 kohm at tt,
-* 1.1 at ss_hot. Half-size dummies driven the other way take back the channel charge, so only
-* the mismatch of a small remainder is left.
+* island reset
 XR1   cmpp rst  vref vss sky130_fd_pr__nfet_03v3_nvt  w=3.6 l=0.5  ad=1.04 as=1.04 pd=7.78 ps=7.78
 XR2   cmpp rstb vref vdd sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR3   cmpn rst  vref vss sky130_fd_pr__nfet_03v3_nvt  w=3.6 l=0.5  ad=1.04 as=1.04 pd=7.78 ps=7.78
 XR4   cmpn rstb vref vdd sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half-size dummies
 XR5   cmpp rstb cmpp vss sky130_fd_pr__nfet_03v3_nvt  w=1.8 l=0.5  ad=0.52 as=0.52 pd=4.18 ps=4.18
 XR6   cmpn rstb cmpn vss sky130_fd_pr__nfet_03v3_nvt  w=1.8 l=0.5  ad=0.52 as=0.52 pd=4.18 ps=4.18
 XR7   cmpp rst  cmpp vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XR8   cmpn rst  cmpn vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* pol buffers: the polarity switches move after a delay stage, so at pol's fall the islands are
-* released (rst) before inp and inn start to flip
+* pol buffers
+* The switches move one delay stage after pol, so the islands are released before inp and inn flip.
 Xl1   pol   pold0 vdd vss cds_dlyl
 Xl2   pold0 polb  vdd vss cds_inv
 Xl3   polb  pold  vdd vss cds_inv
 Xl4   pold  polbd vdd vss cds_inv
 
-* sample A: the islands and strongarm's preamp are held through the whole + half and released
-* at pol's fall. The cap nodes have been still since phi1's fall (no reset in the smp cycle), so
-* the preamp's stages settle for about 50 ns before their offset is stored.
+* island release (sample A)
+* Released at pol's fall, about 50 ns after the cap nodes stop, so the preamp stores its offset
+* on settled stages.
 Xl5   pol   rstb0 vdd vss cds_inv wn=1 wp=2 lgn=0.18
 Xl6   rstb0 rst   vdd vss cds_inv wn=1 wp=2 lgn=0.18
 Xl7   rst   rstb  vdd vss cds_inv wn=1 wp=2 lgn=0.18
 
-* sc_res phases: phi1 gate kept off in dec, phi2 reset skipped in smp and dec. The pfet
-* gate (s1b, rsb) switches one inverter ahead of the nfet gate, as clkgen's phases do.
-* While clkgen is idle the phi1 gate is on as well as the reset, which ties out1 to vref:
-* unloaded, out1 would integrate the replica's 0.6 uA to a rail within about 2 us.
+* sc_res phases
+* While clkgen is idle the phi1 gate stays on with the reset, which ties out1 to vref. Unloaded,
+* out1 would integrate the replica's 0.6 uA to a rail within about 2 us.
 Xl8   dec   decb  vdd vss cds_inv
 Xl9a  phi1  idle  p1i   vdd vss cds_nor2
 Xl9b  p1i   p1o   vdd vss cds_inv
@@ -79,13 +60,13 @@ Xl11  smp   smpb  vdd vss cds_inv
 Xl12  phi2  smpb  rsb   vdd vss cds_nand2
 Xl13  rsb   rs    vdd vss cds_inv wn=2 wp=4 lgn=0.18
 
-* preset of the SC node: phi1 of the first cycle of each half
+* SC node preset
 Xl14  pre   phi1  prsb  vdd vss cds_nand2
 Xl15  prsb  prs   vdd vss cds_inv wn=2 wp=4 lgn=0.18
 
-* strobe = phi2 AND dec AND NOT(decb delayed). phi2 is the stateless gap select; the delay keeps
-* the tail of the smp cycle's phi2, which can overlap dec's rise, out of the window. decb falls
-* through the delay stages' slow edges (3 x 1.8 ns at ff_cold) and rises through the fast ones.
+* strobe
+* The delay keeps the smp cycle's phi2 tail, which can overlap dec's rise, out of the window. The
+* strobe falls in dec's phi2, over 100 ns after sample B.
 Xl16  decb  dd1   vdd vss cds_dlyl
 Xl17  dd1   dd2   vdd vss cds_dlyl
 Xl18  dd2   dd3   vdd vss cds_dlyl
@@ -114,14 +95,8 @@ Cw17  cxp    vss 4f
 Cw18  cxn    vss 4f
 
 * C1 compensation
-* With the islands floating (pol low) C1 loads its cap node only in series with C2 and the
-* island's own C_in, C1*(C2+C_in)/(C1+C2+C_in). C_x joins each cap node for the - half, so
-* both halves switch Cg + C1 and the replica's offset cancels in S+ - S-. C_x rests at vref
-* through the + half. Its switches follow pold, after the islands' release and before phi1;
-* any charge they share with a cap node is cleared by the next preset. Switches as sc_res's
-* phi1 gates (R_on*C_x under 1 ns).
-* C_x = 4 units, 0.238 pF against the 0.228 pF that C1's series term leaves (C_in 42 fF): the halves'
-* switched capacitance differs by 10 fF, 0.4% of C_sw, which a replica offset sees
+* C_x joins each cap node for the - half, so both halves switch Cg + C1 and the replica's offset
+* cancels. C_x = 0.238 pF against 0.228 pF of C1's series term leaves 0.4% of C_sw.
 XCxp  cxp  vss  sky130_fd_pr__cap_mim_m3_1 w=10.52 l=10.52
 XCxn  cxn  vss  sky130_fd_pr__cap_mim_m3_1 w=10.52 l=10.52
 XQ1   capp polbd cxp  vss sky130_fd_pr__nfet_03v3_nvt  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -134,13 +109,14 @@ XQ7   cxn  pold  vref vss sky130_fd_pr__nfet_03v3_nvt  w=1 l=0.5  ad=0.29 as=0.2
 XQ8   cxn  polbd vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cds
 
-* inverter: nfets wider than 0.65 um take L = 0.18, out of the bin that stalls Newton at -40 C
+* inverter
+* nfets wider than 0.65 um take L = 0.18, out of the bin that stalls Newton at -40 C.
 .subckt cds_inv a y vdd vss wn=0.65 wp=1.3 lgn=0.15
 XMn   y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lgn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XMp   y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15  ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends cds_inv
 
-* NAND: series nfets 1.3/0.18
+* NAND2
 .subckt cds_nand2 a b y vdd vss
 XMna  y a x   vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.18 ad=0.38 as=0.2  pd=3.18 ps=1.6
 XMnb  x b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.18 ad=0.2  as=0.38 pd=1.6  ps=3.18
@@ -148,7 +124,7 @@ XMpa  y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 p
 XMpb  y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 .ends cds_nand2
 
-* NOR: series pfets 4x the nfets
+* NOR2
 .subckt cds_nor2 a b y vdd vss
 XMna  y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XMnb  y b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -156,7 +132,7 @@ XMpa  x a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.75 as=0.4  pd=5.78 
 XMpb  y b x   vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.4  as=0.75 pd=3.2  ps=5.78
 .ends cds_nor2
 
-* long delay stage, non-inverting (as clkgen's): L = 1 um into 50 fF, 1.8 ns at ff_cold
+* long delay stage
 .subckt cds_dlyl a y vdd vss
 XMn   yb a  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMp   yb a  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.24 as=0.24 pd=2.26 ps=2.26

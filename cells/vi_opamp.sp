@@ -3,19 +3,19 @@
 *-------------------------------------------------------------------
 .subckt vi_opamp vdd vss inp inm out vbn
 
-* tail, 20 uA (W/L = 2 of the 10 uA unit)
+* tail, 20 uA
 XMT   tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.8 as=1.8 pd=12.6 ps=12.6
 
-* input pair: lvt in weak inversion, W/L = 160 and 40 um^2 (offset, and a low Vgs for the tail)
-* inp sits on the output side, so the amplifier is non-inverting from inp to out
+* input pair
+* inp sits on the output side, so the amplifier is non-inverting from inp to out.
 XMIN  xa inm tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=4 ad=12 as=12 pd=92 ps=92
 XMIP  x  inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=4 ad=12 as=12 pd=92 ps=92
 
-* mirror load: lvt, 16 um^2 for offset, W/L = 16
+* mirror load
 XML1  xa xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.4 as=2.4 pd=18.6 ps=18.6
 XML2  x  xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.4 as=2.4 pd=18.6 ps=18.6
 
-* second stage: PMOS common source, W/L = 4x the load's; NMOS sink W/L = 4
+* second stage
 XM6   out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=35.6 ps=35.6
 XM7   out vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.6 as=3.6 pd=24.6 ps=24.6
 

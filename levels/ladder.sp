@@ -1,30 +1,28 @@
 *-------------------------------------------------------------------
 * ladder.sp  third-order Butterworth leapfrog of four transconductors
 *-------------------------------------------------------------------
-* Doubly terminated prototype C1 = 1, L2 = 2, C3 = 1:
+.include ladder_caps.sp
+.subckt ladder vdd vss vref inp inn outp outn it1 it2 it3 it4 ib1 ib2 ib3 ib4
+* leapfrog of the doubly terminated C1 = 1, L2 = 2, C3 = 1
 *   cell  input  output 1            output 2
 *   D     vin    +G vin  -> n1       +G vin  -> n1   (D feeds n1 twice: DC gain 1)
 *   A     n1     +G v1   -> n2       -G v1   -> n1   (termination)
 *   C     n3     -G v3   -> n3       -G v3   -> n2   (termination)
 *   B     n2     -G v2   -> n1       +G v2   -> n3
-* A negative output is the pair wired crossed. Common mode by node (R4): D's CMFB holds n1, A's n2,
-* C's n3; every output pair's sinks take the control of the CMFB owning the node it feeds; B's
-* sense pins tie to vref and its control is left unused.
-* Integrating capacitors, differential-equivalent (a floating cap counts whole, a grounded one half):
-* C_d1 = 8 pF, C_d2 = 16 pF, C_d3 = 8 pF of which 1 pF is the 2 pF-per-side load outside the IP,
-* so G = 2*pi*1 MHz*C_d1 = 50.3 uS. Each floating cap has its phase-lead resistors in series, half
-* each side (R1); the load's 1 pF has none.
-.include ladder_caps.sp
-.subckt ladder vdd vss vref inp inn outp outn it1 it2 it3 it4 ib1 ib2 ib3 ib4
+* A negative output is the pair wired crossed. D's CMFB holds n1, A's n2 and C's n3. Every output
+* pair's sinks take the control of the CMFB owning the node it feeds, and B's sense pins tie to vref.
 XD vdd vss vref inp inn n1p n1n n1p n1n n1p n1n ctl1 ctl1 ctl1 it1 ib1 vdd gm_cell
 XA vdd vss vref n1p n1n n2p n2n n1n n1p n2p n2n ctl2 ctl2 ctl1 it2 ib2 vdd gm_cell
 XB vdd vss vref n2p n2n n1n n1p outp outn vref vref ctlb ctl1 ctl3 it3 ib3 vss gm_cell
 XC vdd vss vref outp outn outn outp n2n n2p outp outn ctl3 ctl3 ctl2 it4 ib4 vdd gm_cell
-* Integrating caps: every MIM capacitor of the filter and of its master is a number of one unit,
-* cap_mim_m3_1 at w = l = 5.3 um (59.4 fF at tt, the kit adds 0.15 um to each side), so C_d1/C_sc
-* is a count at every cap corner. Each node's own capacitance comes off its design value: the
-* cells' pins on it at 1 MHz on the extraction (node_cap bench at tt: 0.796 pF on n1, 0.757 pF on
-* n2 and n3, the sense string's 0.676 pF included) and the 1 pF load outside the IP on n3.
+* integrating caps
+* C_d1 = 8 pF, C_d2 = 16 pF, C_d3 = 8 pF differential-equivalent (a floating cap counts whole, a
+* grounded one half), 1 pF of C_d3 being the load outside the IP, so G = 2*pi*1 MHz*C_d1 = 50.3 uS.
+* Every MIM capacitor of the filter and of its master is a number of one unit, cap_mim_m3_1 at
+* w = l = 5.3 um (59.4 fF at tt, the kit adds 0.15 um to each side), so C_d1/C_sc is a count at
+* every cap corner. Each node's own capacitance comes off its design value: the cells' pins on it
+* at 1 MHz on the extraction (node_cap bench at tt: 0.796 pF on n1, 0.757 pF on n2 and n3, the
+* sense string's 0.676 pF included) and the 1 pF load outside the IP on n3.
 * C1 = 118, C2 = 250, C3 = 102 units: C_d1 = 7.806 pF, C_d2 = 2.000 C_d1, C_d3 = 1.000 C_d1.
 * C_d1 against the master's 40 units puts tt's frozen code on its fractional code to 0.1 LSB.
 XC1a n1p_c n1n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c1_units_a} mult={c1_units_a}

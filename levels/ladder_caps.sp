@@ -1,8 +1,8 @@
 *-------------------------------------------------------------------
 * ladder_caps.sp  the ladder's integrating capacitors in MIM units
 *-------------------------------------------------------------------
-* MIM units of 5.3 um a group, each group one instance in levels/ladder.sp; the model filter
-* takes its capacitors from the same numbers
+* MIM units a group
+* The model filter takes its capacitors from the same counts.
 .param c1_units_a = 59  c1_units_b = 59
 .param c2_units_a = 63  c2_units_b = 63  c2_units_c = 62  c2_units_d = 62
 .param c3_units_a = 51  c3_units_b = 51
