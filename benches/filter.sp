@@ -2,27 +2,23 @@ filter: calibration from reset, offset, HD3 and power in one transient; .ac and 
 *-------------------------------------------------------------------
 * filter.sp  whole filter from reset to frozen code
 *-------------------------------------------------------------------
-* d_cosim holds the SAR's outputs low at an operating point, so .ac and .noise reach the frozen code
-* through ovr_en and ovr_code after a reset with lin_run = 1 (R6).
 .include levels/ladder.sp
 .include levels/master.sp
 .include levels/gmc_core.sp
 .include benches/fixture.sp
-* timeline: vdd and vref ramp over 0 to 1 us, reset is released at t_rel, the shortest hold that the
-* datasheet allows (24 us from the ramp's start: the DAC's output and the CMFB integrators need up
-* to 18 us at ss_cold), done comes n_start + 6*(2*half + 1) clock cycles later (the SAR's timing in
-* rtl/sar.sv), then the 2 us offset window, then the sine at t_sig: one period to settle and one for
-* the FFT
+* timeline
+* Reset is released at t_rel = 24 us, the shortest hold the datasheet allows, because the DAC's
+* output and the CMFB integrators need up to 18 us at ss_cold. After done come the 2 us offset
+* window and the sine, one period to settle and one for the FFT.
 .param t_rel = 24u n_start = 8 half = 5
-* clk starts 1 us before the release: clkgen is stopped under reset, so the hold needs no clock,
-* and its edges would only cost time points
+* clk from just before the release
 .param t_clk0 = {t_rel - 950n}
 .param t_sig = {t_rel + (n_start + 6*(2*half + 1) + 1)*100n + 2.2u}
 .csparam t_stop = {t_sig + 10.2u}
 Vrsts rsts 0 pwl(0 0 {t_rel} 0 {t_rel + 2n} {vdd})
 Rrst  rsts rst_n 1k
-* The SAR (rtl/sar.sv) through d_cosim (Verilator's library: make); the first node of each
-* vector is its MSB
+* SAR through d_cosim
+* The first node of each vector is its MSB.
 .model sar_lib d_cosim simulation="$ROOT/build/sar_cosim.so"
 .model to_d adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model to_a dac_bridge out_low=0 out_high={vdd}
@@ -37,30 +33,28 @@ save v(cmp) v(xcore.xmas.cmpp) v(xcore.xmas.cmpn) v(xcore.xmas.strobe) v(pre) i(
 * XSPICE sets trtol to 1 whenever 'A' devices are present, which triples the time points of this
 * clocked deck; the blocks were designed at ngspice's default trtol of 7, which xtrtol restores
 set xtrtol=7
-* Trapezoidal steps through a bare latch's regeneration resolved it to the wrong side; the preamp
-* in front now gives the latch 50 to 109 times its input, settled by the strobe. The post step
-* prints the comparator's input at every decision, and cmp_wrong counts those that disagree with
-* its sign by more than 0.2 mV, at every corner and sample.
-* tmax 50 ns: the clock's edges and the sine set the steps from the release on; under reset the
-* bias and common-mode loops settle in steps of tmax. KLU factors the extracted cells' denser
-* matrix in 28% less time than Sparse 1.3 (scratch cuts of this deck at tt); ngspice's noise
-* analysis runs only on Sparse, which the reload below takes back
+* Trapezoidal steps through a bare latch's regeneration can resolve it to the wrong side. The
+* preamp gives the latch 50 to 109 times its input, and cmp_wrong (post step) counts decisions
+* that disagree with the comparator input's sign by more than 0.2 mV.
+* KLU factors the extracted cells' denser matrix in 28% less time than Sparse 1.3. The noise
+* analysis runs only on Sparse, which the reload below takes back.
 option klu
 tran 2n $&t_stop 0 50n
 write filter_tran.raw
-* the code against the final supply, not the ramp's first point
+* code threshold at the final supply
 let vh = v(vdd)[length(v(vdd))-1]/2
 let code_tran = 0
 let w = 1
-* the code at the end of the run, frozen since done
+* frozen code
 foreach b 0 1 2 3 4 5
   let bitv = v(code$b)[length(v(code$b))-1]
   let code_tran = code_tran + w*(bitv gt vh)
   let w = 2*w
 end
 echo "code = $&code_tran"
-* reload with ovr_en high and ovr_code = the frozen code; the code the DAC uses at the operating
-* point is printed (R6), and the node common modes (R4)
+* reload at the frozen code
+* d_cosim holds the SAR's outputs low at an operating point, so .ac and .noise reach the frozen
+* code through ovr_en after a reset with lin_run = 1.
 alterparam lin_run = 1
 alterparam frozen_code = $&code_tran
 reset
@@ -86,7 +80,8 @@ echo "cm_n2_mv = $&cm2"
 echo "cm_n3_mv = $&cm3"
 ac dec 40 10k 10Meg
 write filter_ac.raw v(outp) v(outn)
-* the neighbour on the side of 1.00 MHz (the other one at code 0 or 63), for code_miss_lsb
+* neighbour code toward 1.00 MHz
+* At code 0 or 63 the other neighbour is taken.
 let hdb = db(v(outp) - v(outn))
 meas ac gain_ref_db find hdb at=10k
 meas ac gain_1m_db find hdb at=1e6
@@ -97,7 +92,7 @@ set step_side = "$&step"
 noise v(outp,outn) vd dec 20 10k 1Meg
 setplot noise1
 write filter_noise.raw
-* the override's sources are altered in place, so no reload is needed
+* response at the neighbour code
 let near = $code_frozen + $step_side
 let w = 1
 foreach b 0 1 2 3 4 5

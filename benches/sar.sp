@@ -2,9 +2,8 @@ sar: one search of the SAR (d_cosim) against the Verilog-A master model
 *-------------------------------------------------------------------
 * sar.sp  one SAR search against the master model
 *-------------------------------------------------------------------
-* benches/sar.py runs this deck once a case, from its run folder, which holds the case's
-* parameters (sar_case.sp), the SAR's library built from rtl/ (sar_cosim.so) and a .spiceinit
-* for ngspice.
+* benches/sar.py runs this deck from a run folder that holds sar_case.sp, sar_cosim.so and a
+* .spiceinit.
 .include ../models/master_model.sp
 .include sar_case.sp
 
@@ -12,12 +11,13 @@ sar: one search of the SAR (d_cosim) against the Verilog-A master model
 Vdd  vdd 0 1.8
 Vclk clk 0 pulse(0 1.8 50n 2n 2n 48n 100n)
 
-* reset and override, with 2 ns edges
+* reset and override
 Vrst rst_n 0 pwl(0 0 {t_rel} 0 {t_rel + 2n} 1.8 {t_rst0} 1.8 {t_rst0 + 2n} 0
 + {t_rst1} 0 {t_rst1 + 2n} 1.8)
 Vovr ovr_en 0 pwl(0 0 {t_ovr0} 0 {t_ovr0 + 2n} 1.8 {t_ovr1} 1.8 {t_ovr1 + 2n} 0)
 
-* SAR through d_cosim; the first node of each vector is its MSB
+* SAR through d_cosim
+* The first node of each vector is its MSB.
 .model sar_lib d_cosim simulation="./sar_cosim.so"
 .model to_d adc_bridge in_low=0.9 in_high=0.9
 .model to_a dac_bridge out_low=0 out_high=1.8
@@ -26,7 +26,8 @@ Asar [d_cmp d_ovr d_rst d_clk] [d_dec d_pre d_done d_smp d_pol d_s5 d_s4 d_s3 d_
 Aout [d_dec d_pre d_done d_smp d_pol d_s5 d_s4 d_s3 d_s2 d_s1 d_s0]
 + [dec pre done smp pol code5 code4 code3 code2 code1 code0] to_a
 
-* master: the target moves with c_sc, the SAR's clock stays at 10 MHz
+* master model
+* The target moves with c_sc while the SAR's clock stays at 10 MHz.
 Xmaster vdd 0 code0 code1 code2 code3 code4 code5 cmp master_model
 + f_clk={f_clk} c_sc={c_sc} i_lsb={i_lsb} i_g={i_g} r1={r1} i_k={i_k} v_os=0
 
