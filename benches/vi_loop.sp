@@ -2,17 +2,14 @@ vi_loop: phase margin of both V-to-I loops of gm_cell at codes 0 and 63 and at t
 *-------------------------------------------------------------------
 * vi_loop.sp  phase margin of the V-to-I loops
 *-------------------------------------------------------------------
-* Each half is a unity-feedback follower from its input to M1's source, so the loop gains come from
-* labelled nets that survive extraction: T = H/(1 - H), with H = v(sp,sn)/v(inp,inn) for the
-* differential loop and (v(sp) + v(sn))/(v(inp) + v(inn)) for the common-mode loop.
 Vdd vdd 0 {vdd}
 Vref vref 0 0.9
 Vcm  vc 0 0.9
 Vcmg cmg 0 0.7
-* unused bias and DAC outputs, between the cells' itune and ib pin voltages (0.6 to 0.8 V)
+* tie for unused outputs
 Vtie tie 0 0.7
 
-* loop inputs, one pair an instance (AC set per instance and mode)
+* loop inputs
 Vip0   ip0   0 0.9
 Vin0   in0   0 0.9
 Vip63  ip63  0 0.9
@@ -22,10 +19,11 @@ Vinr0  inr0  0 0.875
 Vipr63 ipr63 0 0.925
 Vinr63 inr63 0 0.875
 
-* XT: one differential AC source split +/- 1/2
+* XT drive
 Vd  vd 0 0 ac 1
 Etp tinp vc vd 0 0.5
 Etn tinn vc vd 0 -0.5
+* output holds
 .subckt hold o1p o1n o2p o2n
 V1p o1p 0 0.9
 V1n o1n 0 0.9
@@ -33,8 +31,7 @@ V2p o2p 0 0.9
 V2n o2n 0 0.9
 .ends hold
 
-* bias and DAC for each code, set by ovr0..5 with ovr_en high
-* (filter cell on ibg1 and o1, replica on ibg5 and orep)
+* bias and DAC per code
 XB0   vdd 0 vref bg0 tie tie tie bgr0 bd0 vcp0 vcn0 bias
 XD0   vdd 0 bd0 0 0 0 0 0 0 0 0 0 0 0 0 vdd
 +     c0b0 c0b1 c0b2 c0b3 c0b4 c0b5 tn0 tie tie tie tnr0 itune_dac
@@ -66,7 +63,7 @@ XHR0  c1p c1n c2p c2n hold
 XR63  vdd 0 vref ipr63 inr63 d1p d1n d2p d2n vref vref ctlr63 cmg cmg itr63 ibr63 vdd gm_rep
 XHR63 d1p d1n d2p d2n hold
 
-* typical: G and excess phase at ib = 10 uA, Itune = 20 uA (ideal sources)
+* typical cell, ideal sources
 IbT   vdd ibt 10u
 ItT   vdd itt 20u
 XT    vdd 0 vref tinp tinn t1p t1n t2p t2n vref vref ctlt cmg cmg itt ibt vdd gm_cell
@@ -77,7 +74,7 @@ VT2n  t2n 0 0.9
 
 .control
 op
-* bias and DAC currents at the corner
+* bias and DAC currents
 let ib_ua = i(vib0)*1e6
 let ib_rep_ua = i(vibr0)*1e6
 let itune_c0_ua = i(vit0)*1e6
@@ -91,7 +88,7 @@ echo "itune_c63_ua = $&itune_c63_ua"
 echo "itune_rep_c0_ua = $&itune_rep_c0_ua"
 echo "itune_rep_c63_ua = $&itune_rep_c63_ua"
 
-* R8: the highest M1 gate (op-amp output) at the operating point
+* highest M1 gate
 let vg = vector(8)
 let vg[0] = v(x0.gp)
 let vg[1] = v(x0.gn)
@@ -104,7 +101,7 @@ let vg[7] = v(xr63.gn)
 let vgate_max = vecmax(vg)
 echo "vgate_max = $&vgate_max"
 
-* G and its excess phase (XT), loop inputs AC-grounded
+* G and excess phase
 ac dec 40 1e4 1e9
 let gxt = (i(vt1p) - i(vt1n))/2
 let gph = cph(gxt)*180/pi
@@ -116,9 +113,10 @@ let phase_1m_deg = -ph1m
 echo "g_us = $&g_us"
 echo "phase_1m_deg = $&phase_1m_deg"
 
-* loop gains, one instance at a time, differential (d, +1/2 and -1/2) and common mode (c, both +1)
-* sg is the sign of the n terms in H. alter takes one parameter a line, so acmag and acphase
-* are set apart.
+* loop gains
+* Each half is a unity-feedback follower from its input to M1's source, so T = H/(1 - H) comes
+* from labelled nets that survive extraction. alter takes one parameter a line, so acmag and
+* acphase are set apart.
 alter vd acmag=0
 set pm_min = 360
 foreach k 0 63 r0 r63

@@ -4,7 +4,7 @@ bias design bench: reference current, loop margin and start-up
 *-------------------------------------------------------------------
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vref vref 0 dc 0.9 pwl(0 0 1u 0.9) ac 1
-* outputs into 0 V ammeters held at 0.7 V (gm_cell ib pins, DAC ibd pin sit around there)
+* output loads at 0.7 V
 Vn1 n1 0 0.7
 Vnl nl 0 0.7
 Vl1 ibg1 n1 0
@@ -13,7 +13,7 @@ Vl3 ibg3 nl 0
 Vl4 ibg4 nl 0
 Vl5 ibg5 nl 0
 Vld ibd  nl 0
-* v_cal taps drive sampling switches: capacitive only
+* v_cal tap loads
 Ccp vcalp 0 1p
 Ccn vcaln 0 1p
 Xdut vdd 0 vref ibg1 ibg2 ibg3 ibg4 ibg5 ibd vcalp vcaln bias
@@ -47,7 +47,7 @@ echo "vx_err_mv = $&vx"
 echo "ivref_ua = $&iref_vref"
 echo "idd_ua = $&idd"
 echo "idd_internal_ua = $&iint"
-* copy-to-copy mismatch (meaningful with --samples): each output against ibg1, %
+* --- copy-to-copy mismatch (with --samples)
 let m2 = (i2/i1 - 1)*100
 let m3 = (i3/i1 - 1)*100
 let m4 = (i4/i1 - 1)*100
@@ -60,13 +60,13 @@ echo "mm_ibg4_pct = $&m4"
 echo "mm_ibg5_pct = $&m5"
 echo "mm_ibd_pct = $&md"
 echo "mm_ibg1_iref_pct = $&mr"
-* --- output compliance: ibg1 swept from 0.3 V to vdd-0.45 V
+* --- output compliance
 let vtop = v(vdd) - 0.45
 dc vn1 0.3 $&vtop 0.01
 let ib = i(vl1)
 let flat = (vecmax(ib) - vecmin(ib))/mean(ib)*100
 echo "ibg_flat_pct = $&flat"
-* --- loop: closed-loop response vref -> x; peaking in dB (0 = no peaking)
+* --- closed-loop response, vref to x
 ac dec 20 1k 1g
 let hx = db(v(xdut.x))
 let pk = vecmax(hx)
@@ -74,7 +74,7 @@ echo "loop_peak_db = $&pk"
 meas ac loop_f3db_hz when hx=-3 fall=1
 let f3 = loop_f3db_hz/1e6
 echo "loop_f3db_mhz = $&f3"
-* --- reference loop gain by voltage injection at the probe between x and the op-amp's input
+* --- loop gain by voltage injection
 alter vref acmag=0
 alter @v.xdut.vlp[acmag]=1
 ac dec 40 1k 1g
@@ -89,7 +89,7 @@ let t0_db = tdb[0]
 echo "loop_t0_db = $&t0_db"
 echo "loop_ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
-* --- start-up: vdd and vref ramp 0 -> final in 1 us
+* --- start-up
 tran 10n 20u
 let ibt = i(vl1)
 let ifin = ibt[length(ibt)-1]

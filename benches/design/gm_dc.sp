@@ -2,20 +2,11 @@ gm_dc: gm_cell G, chord error at +/-50 mV, offset, supply current, noise, output
 *-------------------------------------------------------------------
 * gm_dc.sp  transconductor DC, noise and common-mode loop
 *-------------------------------------------------------------------
-* The K instances close the cell's own CMFB on a node of self-terminated integrators:
-*   K1  1 pair  (out1; out2 held), code 0,  16 pF floating + 2 pF grounded a side (slowest CM loop)
-*   K2  2 pairs (out1, out2),      code 63,  8 pF floating
-*   K4  4 pairs (two cells),       code 63,  8 pF floating (fastest CM loop)
-*   K4S 4 pairs (two cells),       code 0,  16 pF floating + 2 pF grounded a side
-* The K instances run on the corner's own ib and Itune: bias and the DAC at codes 0 and 63 drive
-* voltage sources held at the cells' pin voltages, and ideal sources copy those currents into the
-* cells, so the K nodes keep the operating point that gmin stepping finds. XG stays at the
-* typical 10 and 20 uA, where G and offset are specified.
 Vdd vdd 0 {vdd}
 Vref vref 0 0.9
 Vcm  vc 0 0.9
 Vcmg cmg 0 0.75
-* each owning cell's own vref, so the CM loop gains come from vref to the sense mid-point
+* owning cells' vref, for CM loop gains
 Vrk1 vrk1 0 0.9
 Vrk2 vrk2 0 0.9
 Vrk4 vrk4 0 0.9
@@ -24,6 +15,7 @@ Vd   vd 0 0 ac 1
 Ep   gip vc vd 0 0.5
 En   gin vc vd 0 -0.5
 Vmg  vdd vddg 0
+* XG at the typical 10 and 20 uA
 IbG  vdd ibg 10u
 ItG  vdd itg 20u
 XG   vddg 0 vref gip gin g1p g1n g2p g2n vref vref ctlg cmg cmg itg ibg vddg gm_cell
@@ -31,17 +23,19 @@ Vh1p g1p 0 0.9
 Vh1n g1n 0 0.9
 Vh2p g2p 0 0.9
 Vh2n g2n 0 0.9
-* transresistance taps for .noise: v(nzp,nzn) = 1e4*(i1p - i1n)
+* transresistance taps for .noise
 Hzp  nzp 0 Vh1p 1e4
 Hzn  nzn 0 Vh1n 1e4
-* bias and DAC at code 0 (K1, K4S) and code 63 (K2, K4), set by ovr0..5 with ovr_en high
+* bias and DAC at codes 0 and 63
+* They set the K cells' ib and Itune at the corner: ideal sources copy into the cells the currents
+* read at the cells' pin voltages, so the K nodes keep the operating point that gmin stepping finds.
 XB0   vdd 0 vref sb1 sb5 sb5b sbx0 sby0 bd0 vcp0 vcn0 bias
 XD0   vdd 0 bd0 0 0 0 0 0 0 0 0 0 0 0 0 vdd
 +     c0b0 c0b1 c0b2 c0b3 c0b4 c0b5 st1 st5 st5b stx0 sty0 itune_dac
 XB63  vdd 0 vref sb2 sb4 sb4b sbx63 sby63 bd63 vcp63 vcn63 bias
 XD63  vdd 0 bd63 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
 +     c63b0 c63b1 c63b2 c63b3 c63b4 c63b5 st2 st4 st4b stx63 sty63 itune_dac
-* pin-voltage sinks, moved to the cells' ib and itune pin voltages after the first operating point
+* pin-voltage sinks
 Vsb1  sb1  0 0.7
 Vsb2  sb2  0 0.7
 Vsb4  sb4  0 0.7
@@ -64,6 +58,11 @@ Vty   sty0 0 0.7
 Vtx63 stx63 0 0.7
 Vty63 sty63 0 0.7
 
+* CM loop nodes, each cell's own CMFB on self-terminated integrators
+*   K1  1 pair  (out1; out2 held), code 0,  16 pF floating + 2 pF grounded a side (slowest CM loop)
+*   K2  2 pairs (out1, out2),      code 63,  8 pF floating
+*   K4  4 pairs (two cells),       code 63,  8 pF floating (fastest CM loop)
+*   K4S 4 pairs (two cells),       code 0,  16 pF floating + 2 pF grounded a side
 * K1
 IbK1 vdd ibk1 10u
 ItK1 vdd itk1 12.1u
@@ -78,7 +77,7 @@ IbK2 vdd ibk2 10u
 ItK2 vdd itk2 30.1u
 XK2  vdd 0 vrk2 k2n k2p k2p k2n k2p k2n k2p k2n ctlk2 ctlk2 ctlk2 itk2 ibk2 vdd gm_cell
 CK2  k2p k2n 8p
-* K4 (XK4 owns the node; XK4B's sense pins on vref, its CMFB powered down by cmen)
+* K4, XK4 owning the node
 IbK4 vdd ibk4 10u
 ItK4 vdd itk4 30.1u
 XK4  vdd 0 vrk4 k4n k4p k4p k4n k4p k4n k4p k4n ctlk4 ctlk4 ctlk4 itk4 ibk4 vdd gm_cell
@@ -99,8 +98,7 @@ CK5n k5n 0 2p
 
 .control
 op
-* the corner's currents into the K cells: each sink moved to its cell's pin voltage, the currents
-* read there and copied into the cells' ideal sources
+* corner currents into the K cells
 foreach k 1 2 4 4b 5 5b
   let vpin = v(ibk$k)
   alter vsb$k dc = $&vpin
@@ -147,7 +145,7 @@ echo "ctl_k4 = $&ctl_k4"
 let io0 = (i(vh1p)-i(vh1n))/2
 set sv_io0 = "$&io0"
 
-* G, chord error at +/-50 mV DC (R2), input-referred offset
+* G, chord error and offset
 alter vd dc=0.05
 op
 let iot = (i(vh1p)-i(vh1n))/2
@@ -180,7 +178,7 @@ echo "chord_err_pct = $&chord_err_pct"
 echo "vos_mv = $&vos_mv"
 set sv_g = "$&g_ss"
 
-* output conductance: out1 pair stepped +/-50 mV differentially; G*R_node with 4 pairs + sense string
+* output conductance
 alter vh1p dc=0.95
 alter vh1n dc=0.85
 op
@@ -193,7 +191,7 @@ echo "gr_node4 = $&gr_node4"
 alter vh1p dc=0.9
 alter vh1n dc=0.9
 
-* input-referred noise density at 100 kHz (one differential source)
+* input noise at 100 kHz
 noise v(nzp,nzn) vd dec 10 1e4 1e6
 setplot previous
 let vn = inoise_spectrum[10]
@@ -202,7 +200,8 @@ echo "noise_f_chk = $&fchk"
 let vn_nv = vn*1e9
 echo "vn_nv = $&vn_nv"
 
-* CM loop gains: the loop holds the sense mid-point at vref, so H = v(mid)/v(vref) and T = H/(1 - H)
+* CM loop gains
+* The loop holds the sense mid-point at vref, so H = v(mid)/v(vref) and T = H/(1 - H).
 alter vd acmag=0
 alter vrk1 acmag=1
 ac dec 20 1e3 1e9

@@ -3,8 +3,7 @@ gm_gradient: gm_cell G and offset under a linear threshold gradient
 * gm_gradient.sp  gm_cell G and offset under a threshold gradient
 *-------------------------------------------------------------------
 * Run by gm_gradient.py, which puts the gradient's parameters and gm_cell's schematic ahead of
-* this deck. Each MOS gate of that schematic has a source in series that holds delta VT, the
-* gradient (mV per 100 um) times the device's drawn centroid.
+* this deck.
 Vdd vdd 0 {vdd}
 Vref vref 0 0.9
 Vcm  vc 0 0.9
@@ -42,7 +41,7 @@ set s_m1 = "$&io"
 let io = (i(vh2p)-i(vh2n))/2
 set s2_m1 = "$&io"
 
-* G and input-referred offset of out1 as in gm_dc, and of out2
+* G and offset of out1 and out2
 let g_ss = ($s_p1 - $s_m1)/0.002
 let g_us = g_ss*1e6
 let vos_mv = -$s_0/g_ss*1000

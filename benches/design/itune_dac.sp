@@ -3,9 +3,9 @@ itune_dac design bench: codes, replica offset, mux, compliance and settling
 * itune_dac.sp  tuning DAC codes, replica offset and mux
 *-------------------------------------------------------------------
 Vdd vdd 0 {vdd}
-* ideal 10 uA into ibd (what bias sources)
+* ideal 10 uA into ibd
 Iibd vdd ibd 10u
-* outputs held at 0.7 V by 0 V ammeters (o1 on its own node for the compliance sweep)
+* output ammeters at 0.7 V
 Vn1 n1 0 0.7
 Vnl nl 0 0.7
 Vo1 o1 n1 0
@@ -13,14 +13,14 @@ Vo2 o2 nl 0
 Vo3 o3 nl 0
 Vo4 o4 nl 0
 Vorep orep nl 0
-* code pins loaded as by a logic input
+* code pin loads
 Cq0 code0 0 5f
 Cq1 code1 0 5f
 Cq2 code2 0 5f
 Cq3 code3 0 5f
 Cq4 code4 0 5f
 Cq5 code5 0 5f
-* sar code = V(cn) (swept in .dc), gated by tg: 0 until 200 ns, then a 1 ns edge to 1 (settling step)
+* sar code from V(cn), gated by tg
 Vcn cn 0 dc 0
 Vtg tg 0 dc 1 pwl(0 0 200n 0 201n 1)
 Bs0 sar0 0 V = {vdd}*V(tg)*(floor((V(cn)+0.25)/1) - 2*floor((V(cn)+0.25)/2))
@@ -29,7 +29,7 @@ Bs2 sar2 0 V = {vdd}*V(tg)*(floor((V(cn)+0.25)/4) - 2*floor((V(cn)+0.25)/8))
 Bs3 sar3 0 V = {vdd}*V(tg)*(floor((V(cn)+0.25)/8) - 2*floor((V(cn)+0.25)/16))
 Bs4 sar4 0 V = {vdd}*V(tg)*(floor((V(cn)+0.25)/16) - 2*floor((V(cn)+0.25)/32))
 Bs5 sar5 0 V = {vdd}*V(tg)*(floor((V(cn)+0.25)/32) - 2*floor((V(cn)+0.25)/64))
-* ovr code = V(co), ovr_en from its own source
+* ovr code from V(co)
 Vco co 0 dc 0
 Ven ovr_en 0 dc 0
 Bo0 ovr0 0 V = {vdd}*(floor((V(co)+0.25)/1) - 2*floor((V(co)+0.25)/2))
@@ -42,7 +42,7 @@ Xdut vdd 0 ibd sar0 sar1 sar2 sar3 sar4 sar5 ovr0 ovr1 ovr2 ovr3 ovr4 ovr5 ovr_e
 + code0 code1 code2 code3 code4 code5 o1 o2 o3 o4 orep itune_dac
 .options method=gear
 .control
-* --- all 64 sar codes, ovr_en = 0
+* --- all 64 sar codes
 dc vcn 0 63 1
 let i1 = i(vo1)
 let i2 = i(vo2)
@@ -76,7 +76,7 @@ let bo = i1[0]/lsb
 let br = ir[0]/lsbr
 echo "base_lsb_o1 = $&bo"
 echo "base_lsb_orep = $&br"
-* DNL, INL (end-point line) in LSB, worst over o1 and orep
+* DNL and end-point INL
 let kk = vector(64)
 let d1 = abs((i1[1,63] - i1[0,62])/lsb - 1)
 let dr = abs((ir[1,63] - ir[0,62])/lsbr - 1)
@@ -86,7 +86,7 @@ let dnl = max(vecmax(d1), vecmax(dr))
 let inl = max(vecmax(n1), vecmax(nr))
 echo "dnl_lsb = $&dnl"
 echo "inl_lsb = $&inl"
-* output-to-output at code 28 (the typical code) and code 0: o2..o4 against o1, orep against o1 less the half unit
+* output mismatch at codes 28 and 0
 let m2 = (i2[28]/i1[28] - 1)*100
 let m3 = (i3[28]/i1[28] - 1)*100
 let m4 = (i4[28]/i1[28] - 1)*100
@@ -99,7 +99,7 @@ let m2 = (i2[0]/i1[0] - 1)*100
 let mr = (ir[0]/(i1[0]*42/42.5) - 1)*100
 echo "mm_o2_c0_pct = $&m2"
 echo "mm_rep_c0_pct = $&mr"
-* --- override mux: ovr_en = 1, ovr = 63, sar = 0 -> 63; ovr_en = 0, ovr = 42, sar = 21 -> 21
+* --- override mux
 alter vcn dc = 0
 alter vco dc = 63
 alter ven dc = $&v(vdd)
@@ -118,7 +118,7 @@ let q = (v(code0)  gt v(vdd)/2) + 2*(v(code1)  gt v(vdd)/2) + 4*(v(code2)  gt v(
 echo "code_sar = $&q"
 let idd = -i(vdd)*1e6
 echo "idd_c21_ua = $&idd"
-* --- compliance: o1 from 0.3 V to vdd-0.5 V at codes 63 and 0 (spread of the current, %)
+* --- compliance at codes 63 and 0
 let vtop = v(vdd) - 0.5
 set vtop = $&vtop
 alter vcn dc = 63
@@ -131,7 +131,7 @@ dc vn1 0.3 $vtop 0.01
 let io = i(vo1)
 let cp = (vecmax(io) - vecmin(io))/mean(io)*100
 echo "compliance_c0_pct = $&cp"
-* --- settling: sar 0 -> 63 at 200 ns (1 ns edge), o1 to 0.1 % of its final value
+* --- settling to 0.1 %
 alter vcn dc = 63
 tran 0.1n 400n
 let it = i(vo1)

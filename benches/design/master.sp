@@ -2,9 +2,6 @@ master design bench: balance, preset settling, preamp settling at the strobe and
 *-------------------------------------------------------------------
 * master.sp  balance, settling and decisions of the master
 *-------------------------------------------------------------------
-* The master's blocks as levels/master.sp ties them, with the strobe into strongarm switchable
-* (strobe_on) so that the preamp's output can be read without the latch's kickback. pol, smp,
-* pre and dec follow rtl/sar.sv from 1.5 ns after each clk rise, trials of 2*half + 1 cycles.
 .param half=5 n_wait=8 t_clk=100n strobe_on=1 itune_set=20u step_pct=0 clk_hold=0
 .param o1p_dc=0 o1n_dc=0
 .param t_s = {10n + 1.5n + n_wait*t_clk}
@@ -24,12 +21,13 @@ Vcp   vcalp 0 0.925
 Vcn   vcaln 0 0.875
 Iib   vdd   ib 10u
 
-* clk: with clk_hold = 1 it stops low in the first trial's dec cycle, so phi2 and dec stay high
+* clk, stopped by clk_hold
 Vclk  clkf  0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
 Bclk  clk   0 V = v(clkf)*(1 - {clk_hold}*u(time - ({t_s} + {2*half*t_clk} + 60n)))
 
-* SAR pattern: pol, pre, smp, dec (sums of pulses, one period a trial). With clk_hold = 1 the
-* pattern freezes in the first trial's dec cycle: pol low, smp and dec high, pre low.
+* SAR pattern
+* pol, pre, smp and dec follow rtl/sar.sv from 1.5 ns after each clk rise. With clk_hold = 1 the
+* pattern freezes in the first trial's dec cycle.
 Vpol  pols  0 PULSE({vdd} 0 {t_s + half*t_clk} 1n 1n {(half + 1)*t_clk - 1n} {t_trial})
 Vpr1  pres  pr1 PULSE(0 {vdd} {t_s} 1n 1n {t_clk - 1n} {t_trial})
 Vpr2  pr1   0 PULSE(0 {vdd} {t_s + half*t_clk} 1n 1n {t_clk - 1n} {t_trial})
@@ -41,19 +39,21 @@ Bpre  pre   0 V = {clk_hold} > 0.5 && time > {t_s + 2*half*t_clk} ? 0 : v(pres)
 Bsmp  smp   0 V = {clk_hold} > 0.5 && time > {t_s + 2*half*t_clk} ? {vdd} : v(smps)
 Bdec  dec   0 V = {clk_hold} > 0.5 && time > {t_s + 2*half*t_clk} ? {vdd} : v(decs)
 
-* Itune: itune_set, stepped by +-step_pct in alternate trials (+, -, +, ...) from each trial's start
+* Itune, stepped in alternate trials
 Bit   vdd   itune I = {itune_set}*(1 + 0.01*{step_pct}*(1 - 2*(floor(max(time - {t_s}, 0)/{t_trial}) - 2*floor(max(time - {t_s}, 0)/{t_trial}/2))))
 Rit   itune vdd 1g
 
+* master blocks
 Xcg   vdd vss clk 0 vdd phi1 phi1b phi2 phi2b idle clkgen
 Xrep  vdd vss vref inp inn o1p o1n o2 o2 o2 o2 ctl ctl ctl itune ib vdd gm_rep
 Xsc   vdd vss vref o1p o1n capp capn s1 s1b rs rsb prs prsb sc_res
 Xcds  vdd vss vref vcalp vcaln pol smp pre dec phi1 phi2 idle inp inn capp capn cmpp cmpn strobe az azb
 + s1 s1b rs rsb prs prsb cds
+* strobe_on = 0 reads the preamp without the latch's kickback
 Bstb  stb   0 V = {strobe_on}*v(strobe)
 Xsa   vdd vss vref cmpp cmpn stb az azb cmp strongarm
 
-* a second replica at +v_cal with out1 held by sources, for out1's conductance at its swing
+* second replica for out1's conductance
 Xro   vdd vss vref vcalp vcaln r1p r1n r2 r2 r2 r2 rctl rctl rctl itro ibro vdd gm_rep
 Vr1p  r1p   0 {0.9 + o1p_dc}
 Vr1n  r1n   0 {0.9 + o1n_dc}
@@ -61,15 +61,14 @@ Biro  vdd   itro I = {itune_set}
 Ribro vdd   ibro 1g
 Iibro vdd   ibro 10u
 
-* Gear integration: trapezoidal steps through the latch's regeneration can flip its decision
+* Gear, because trapezoidal steps through the latch's regeneration can flip its decision
 .options method=gear
 .save v(cmpp) v(cmpn) v(strobe) v(cmp) v(capp) v(capn) v(phi1) v(phi2) v(o1p) v(o1n)
 .save v(xsa.b2p) v(xsa.b2n) v(dec) v(clk) i(vr1p) i(vr1n)
 
 .control
 set num_threads=1
-* balance: two trials at +-10% about 20 uA, then two at +-3% about the first estimate; each
-* reads the island difference at its strobe
+* balance, at +-10% then +-3% of Itune
 setplot const
 let ibal = 20e-6
 let pct = 10
@@ -99,8 +98,7 @@ let mv_per_pct = slope*0.01*ibal*1e3
 echo "itune_bal_ua = $&ibal_ua"
 echo "mv_per_pct_g = $&mv_per_pct"
 
-* decisions at +-0.5% of G about the balance (a third of an LSB at code 28): each strobe's input
-* against the latch's output at the next clk rise
+* decisions at +-0.5% of G (a third of an LSB at code 28)
 set ibs = $&ibal
 alterparam itune_set = $ibs
 alterparam step_pct = 0.5
@@ -132,7 +130,7 @@ end
 let vmin_mv = vmin*1e3
 let expect_mv = 0.5*mv_per_pct
 
-* out1's swing over the second trial, dec cycle included
+* out1 swing
 meas tran o1max max v(o1p) from=$&t_c to=$&t_d
 meas tran o1min min v(o1p) from=$&t_c to=$&t_d
 let swing_mv = (o1max - o1min)*1e3
@@ -141,9 +139,9 @@ echo "vd_min_mv = $&vmin_mv"
 echo "vd_expect_mv = $&expect_mv"
 echo "out1p_swing_mv = $&swing_mv"
 
-* preamp settling: the first trial at +0.5% with the clock held low in dec, so the islands and
-* the preamp stay still; the latch input at the strobe against 150 ns later, referred to the
-* input. Held longer, the unloaded out1 drifts far enough for its off phi1 gate to leak.
+* preamp settling
+* The clock is held low in dec, so the islands and the preamp stay still. Held longer, the unloaded
+* out1 drifts far enough for its off phi1 gate to leak.
 alterparam strobe_on = 0
 alterparam clk_hold = 1
 reset
@@ -164,7 +162,7 @@ echo "preamp_gain = $&gain"
 echo "preamp_settle_uv = $&settle_uv"
 echo "island_drift_uv = $&island_uv"
 
-* out1 over the + half's last three cycles: its mean a side gives the replica's conductance loss
+* out1 mean, end of the + half
 meas tran o1pm avg v(o1p) from=$&t_a to=$&t_b
 meas tran o1nm avg v(o1n) from=$&t_a to=$&t_b
 let dp = o1pm - 0.9
@@ -172,7 +170,7 @@ let dn = o1nm - 0.9
 set dpv = $&dp
 set dnv = $&dn
 
-* the second replica at the balance: out1 at vref, then at those means
+* conductance loss from the second replica
 op
 let i_zero = i(vr1p) - i(vr1n)
 set izs = $&i_zero

@@ -2,10 +2,6 @@ master_offset design bench: replica offset left after the double sampling
 *-------------------------------------------------------------------
 * master_offset.sp  replica offset through the double sampling
 *-------------------------------------------------------------------
-* The master's blocks with a source vos in series with the replica's inp, twelve clocks a
-* half with no preset so that the SC node settles fully. I_lsb = 20 uA/(42.5 + 28), the DAC's
-* step at tt. The cap nodes hold each half's last sample through that cycle (smp), so the
-* islands are read 20 ns after phi1's fall.
 .param vos=0 itu=20u
 Vdd   vdd   0 {vdd}
 Vss   vss   0 0
@@ -14,7 +10,8 @@ Vcp   vcalp 0 0.925
 Vcn   vcaln 0 0.875
 Vclk  clk   0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
 
-* pol and smp at the SAR's pattern, twelve clocks a half
+* pol and smp, twelve clocks a half
+* No preset, so the SC node settles fully.
 Vpol  pol   0 PWL(0 {vdd} 1.2105u {vdd} 1.2115u 0)
 Vsmp  smp   0 PWL(0 0 1.1105u 0 1.1115u {vdd} 1.2105u {vdd} 1.2115u 0
 + 2.3105u 0 2.3115u {vdd} 2.4105u {vdd} 2.4115u 0)
@@ -38,7 +35,8 @@ Xsa   vdd vss vref cmpp cmpn strobe az azb cmp strongarm
 
 .control
 
-* run 1 and 2: one LSB apart, no offset
+* runs 1 and 2, one LSB apart
+* The islands are read 20 ns after phi1's fall, while the cap nodes hold the half's last sample.
 let i_lsb = 20e-6/70.5
 let itu_b = 20e-6 + i_lsb
 run
@@ -63,7 +61,7 @@ set slopes = $&slope
 set mvs = $&mv_per_lsb
 set ibs = $&itune_bal_ua
 
-* run 3 and 4: at the balance, without and with the 10 mV offset
+* runs 3 and 4, offset 0 and 10 mV
 alterparam itu = $&itune_bal
 reset
 run
@@ -93,7 +91,7 @@ meas tran rc1 find vd at=$&tb
 meas tran sp1 find vc at=$&tp
 meas tran sm1 find vc at=$&tb
 
-* shift in LSB, and C+/C- from each half's response to the offset
+* balance shift and C+/C- mismatch
 let bal_shift_lsb = (rc1 - $rc0s)/$slopes
 let r_sc_mismatch_pct = ((sm1 - $sm0s)/(sp1 - $sp0s) - 1)*100
 let vb0_mv = $rc0s*1e3

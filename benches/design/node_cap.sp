@@ -2,10 +2,6 @@ node_cap: gm_cell's own capacitance at each pin pair, and at each ladder node, a
 *-------------------------------------------------------------------
 * node_cap.sp  the ladder nodes' device and wiring capacitance
 *-------------------------------------------------------------------
-* Every pin pair is held at 0.9 V and one pair at a time is driven differentially (+1/2, -1/2),
-* so C_d = Im((i_p - i_n)/2)/(2 pi f): a floating capacitance counts whole and a grounded one
-* half, as the ladder's C_d1..C_d3 do. The input is held while an output is driven, so the
-* cell's own G and excess phase stay out of the figure.
 Vdd  vdd 0 {vdd}
 Vref vref 0 0.9
 Vcmg cmg 0 0.7
@@ -13,7 +9,7 @@ Vd   vd 0 0 ac 1
 IbX  vdd ib 10u
 ItX  vdd it 20u
 
-* pin pairs: each source pair is 0.9 V +- vd/2 while its pair is driven, 0.9 V otherwise
+* pin pair sources
 Einp inp  vc vd 0 0
 Einn inn  vc vd 0 0
 Eo1p o1p  vc vd 0 0
@@ -26,6 +22,10 @@ Vc   vc 0 0.9
 X1   vdd 0 vref inp inn o1p o1n o2p o2n snp snn ctl cmg cmg it ib vdd gm_cell
 
 .control
+* one pin pair at a time
+* C_d = Im((i_p - i_n)/2)/(2 pi f) counts a floating capacitance whole and a grounded one half, as
+* the ladder's C_d1..C_d3 do. The input is held while an output is driven, so the cell's own G and
+* excess phase stay out of the figure.
 foreach pins o1 o2 sn in
   alter e{$pins}p gain = 0.5
   alter e{$pins}n gain = -0.5

@@ -2,14 +2,12 @@ sar_power design bench: the routed SAR's supply power over one calibration, on t
 *-------------------------------------------------------------------
 * sar_power.sp  SAR supply power at 10 MHz, kit cells
 *-------------------------------------------------------------------
-* The netlist is the flow's routed SAR in sky130_fd_sc_hd cells (make sar-spice); signoff
-* supplies the cells' SPICE from the kit. No wiring capacitance is extracted.
+* The routed SAR in sky130_fd_sc_hd cells (make sar-spice). No wiring capacitance is extracted.
 .include $ROOT/build/sar/sar.spice
 
 * timeline
-* Reset is released at t_rel; a trial is 2*half + 1 cycles (the + half, the - half and the
-* decision cycle). The SAR decides bit j (5 down to 0) at the clock edge n_start + (6 - j)*trial
-* after the release and raises done at edge n_start + 6*trial (rtl/sar.sv).
+* The SAR decides bit j (5 down to 0) at clock edge n_start + (6 - j)*trial after the release and
+* raises done at edge n_start + 6*trial.
 .param t_rel = 300n n_start = 8 half = 5 t_clk = 100n t_edge = 50n
 .param trial = {2*half + 1}
 .param t_done = {t_rel + (n_start + 6*trial)*t_clk}
@@ -23,7 +21,7 @@ sar_power design bench: the routed SAR's supply power over one calibration, on t
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* clock and pins through real source impedances, 2 ns edges
+* clock and pins
 Vclks  clks  0 pulse(0 {vdd} {t_edge} 2n 2n 48n {t_clk})
 Rclk   clks  clk 500
 Vrsts  rsts  0 pwl(0 0 {t_rel} 0 {t_rel + 2n} {vdd})
@@ -42,8 +40,7 @@ Vcmps  cmps  0 pwl(0 0 {t_b5} 0 {t_b5 + 2n} {vdd}
 + {t_b5 + 5*t_bit} {vdd} {t_b5 + 5*t_bit + 2n} 0)
 Rcmp   cmps  cmp 1k
 
-* the SAR and its loads
-* Loads are estimated: 5 fF of gates and wiring on each output (DAC mux, master, clkgen).
+* SAR and its estimated loads
 Xsar vdd vss clk rst_n ovr_en cmp sar5 sar4 sar3 sar2 sar1 sar0 pol smp done pre dec sar
 C5    sar5 0 5f
 C4    sar4 0 5f
@@ -57,10 +54,9 @@ Cdone done 0 5f
 Cpre  pre  0 5f
 Cdec  dec  0 5f
 
-* At ngspice's default trtol of 7, trapezoidal steps let the flip-flops race through at clock
-* edges and the counter wrapped at 8; with trtol = 1 and a 2 ns step limit done still rose three
-* edges early. trtol = 1 with a 1 ns limit counts right (done at edge 74, code 29, signoff sim
-* sar_power at tt).
+* trtol = 1 with a 1 ns step limit, because at the default trtol of 7 trapezoidal steps let the
+* flip-flops race through at clock edges, and with a 2 ns limit done still rose three edges early.
+* These settings count right (done at edge 74, code 29, at tt).
 .options trtol=1
 
 .control
@@ -68,7 +64,7 @@ save v(vdd) i(Vdd) v(clk) v(done) v(sar5) v(sar4) v(sar3) v(sar2) v(sar1) v(sar0
 tran 0.5n $&t_stop 0 1n
 let p_sar = -v(vdd)*i(Vdd)
 
-* calibration and after done
+* power in and after calibration
 meas tran t_done_s when v(done)=0.9 rise=1
 meas tran p_cal avg p_sar from=$&t_from to=$&t_done_s
 meas tran p_done avg p_sar from=$&t_idle to=$&t_stop
@@ -79,7 +75,7 @@ echo "power_uw = $&power_uw"
 echo "power_done_uw = $&power_done_uw"
 echo "done_cycles = $&done_cycles"
 
-* the frozen code
+* frozen code
 let vh = v(vdd)[0]/2
 let code = 0
 let w = 1

@@ -2,17 +2,6 @@ sc_res design bench: R_sc against 1/(f*C_sc)
 *-------------------------------------------------------------------
 * sc_res.sp  SC resistance against 1/(f*C_sc)
 *-------------------------------------------------------------------
-* i = 0.628 uA differential (G_rep * v_cal = 12.57 uS * 50 mV) out of the replica's out1p
-* and into out1n, 10 MHz from clkgen, cds on the cap nodes as in the master (its C1 is
-* part of the switched capacitance: whole with its island held, pol = 1, and with its C_x in
-* series with C2 with the island floating, pol = 0; R_sc is the mean of the two, as the CDS
-* sees it). sc_res runs on clkgen's phases here, with no preset.
-* sc_err_pct = (R_sc*f*C_sw/2 - 1)*100 with v_out on the capacitor side just after the phi1
-* gate opens (what cds uses); sc_err_node_pct takes v_out on the node side at phi1's fall
-* (review case 2: the replica current through R_on lifts the node above the cap).
-* C_sw is a side's whole switched capacitance: its 40 MIM units at this corner, measured on a
-* copy, the cap node's 20 fF of estimated wiring and its switches' junctions, measured on off
-* copies of the four switches that touch the node (phi1 gate, reset, preset, C_x's switch).
 .param polv=1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -23,17 +12,20 @@ Vpol pol 0 {polv*vdd}
 Vsmp smp 0 0
 Vclk clk 0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
 Xcg vdd vss clk 0 vdd phi1 phi1b phi2 phi2b idle clkgen
-* sc_res on clkgen's phases directly: no preset, no skipped reset
+* sc_res on clkgen's phases, no preset
 Xsc vdd vss vref outp outn capp capn phi1 phi1b phi2 phi2b 0 vdd sc_res
 Xcds vdd vss vref vcalp vcaln pol smp 0 0 phi1 phi2 0 inp inn capp capn cmpp cmpn strobe rst rstb
 + s1 s1b rs rsb prs prsb cds
+* replica current, G_rep*v_cal
+* R_sc is the mean of pol = 1 and pol = 0 (C1 whole, then C1 in series with C2 beside C_x), as the
+* CDS sees it.
 Iip 0 outp 0.628u
 Iin outn 0 0.628u
-* copy of the 40 units charged with 1 pC
+* 40-unit copy, charged with 1 pC
 XCt ct 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=40 mult=40
 It 0 ct PWL(0 0 1n 10u 100n 10u 101n 0)
 Rct ct 0 1g
-* off copies of the cap node's switches (nvt gates at 0, plvt gates at vdd)
+* off copies of the node's switches
 Vcj  cj 0 dc 0.9 ac 1
 Vsw  sw 0 0.9
 XJ1n sw 0   cj 0   sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -77,10 +69,11 @@ echo "c_j_ff = $&c_j_ff"
 let csc = ($cmims + 20e-15 + cj)/2
 let rcap = ($vc1s + $vc2s)/2/0.628e-6
 let rnode = ($vn1s + $vn2s)/2/0.628e-6
+* sc_err_pct takes v_out on the capacitor side just after the phi1 gate opens, as cds does.
+* sc_err_node_pct takes it on the node side, which the replica current through R_on lifts.
 let sc_err_pct = (rcap*1e7*csc - 1)*100
 let sc_err_node_pct = (rnode*1e7*csc - 1)*100
-* the halves' switched capacitance apart: C1 whole (+ half) against C1 in series with C2 and the
-* island's C_in, with C_x beside it (- half)
+* switched capacitance of the halves apart
 let halves_pct = ($vc2s - $vc1s)/(($vc1s + $vc2s)/2)*100
 echo "halves_pct = $&halves_pct"
 let c_sc_pf = csc*1e12
