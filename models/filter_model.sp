@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------
 * filter_model.sp  ladder of four gmc_cell models
 *-------------------------------------------------------------------
-* Loads $ROOT/build/gmc_cell.osdi (ROOT: the project's root, from the environment).
+* compiled cell model, ROOT from the environment
 .control
 pre_osdi $ROOT/build/gmc_cell.osdi
 .endc

@@ -28,7 +28,7 @@ module gmc_cell(vdd, vss, vref, inp, inn, out1p, out1n, out2p, out2n, snsp, snsn
   parameter real c_in    = 20e-15    from [0:inf);   // F
   parameter real g_sns   = 0.25e-6   from [0:inf);   // S
   parameter real c_sns   = 0.625e-12 from [0:inf);   // F
-  // common-mode hold of each output pair (stands in for the CMFB, no differential effect)
+  // common-mode hold in place of the CMFB
   parameter real g_cm    = 1e-3      from (0:inf);   // S
   parameter real v_logic = 20e-3     from (0:inf);   // V, width of a code pin's threshold
 
@@ -62,6 +62,7 @@ module gmc_cell(vdd, vss, vref, inp, inn, out1p, out1n, out2p, out2n, snsp, snsn
     I(inp, inn)   <+ c_in*ddt(V(inp, inn));
     I(snsp, snsn) <+ g_sns*V(snsp, snsn) + c_sns*ddt(V(snsp, snsn));
 
+    // common-mode hold
     vcm1 = (V(out1p) + V(out1n))/2 - V(vref);
     vcm2 = (V(out2p) + V(out2n))/2 - V(vref);
     I(out1p, vss) <+ g_cm*vcm1;

@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------
 * master_model.sp  calibration master model for the SAR bench
 *-------------------------------------------------------------------
-* Loads $ROOT/build/gmc_master.osdi (ROOT: the project's root, from the environment).
+* compiled master model, ROOT from the environment
 .control
 pre_osdi $ROOT/build/gmc_master.osdi
 .endc

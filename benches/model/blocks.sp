@@ -2,9 +2,7 @@ model_blocks: gm_cell's G, excess phase and admittances against code, from bias 
 *-------------------------------------------------------------------
 * blocks.sp  gm_cell fit figures against code
 *-------------------------------------------------------------------
-* Itune from itune_dac's o1 at ovr_code, ib from bias's ibg1, as in the filter. Inputs about vref
-* from two sources in antiphase (ac 0.5 each), outputs and sense pins held at 0.9 V by sources that
-* drive the output and sense admittances in turn. @CODES@ is the list of codes.
+* @CODES@ is the list of codes.
 Vdd  vdd 0 {vdd}
 Vref vref 0 0.9
 Vcmg cmg 0 0.75
@@ -43,8 +41,8 @@ Vt2n t2n 0 0.9
 Vsnp snp 0 dc 0.9 ac 0
 Vsnn snn 0 dc 0.9 ac 0
 
-* passives of the ladder's sizes (design: C1's 118 units at 2 fF/um^2 and 5.45 um, 543.5 ohm)
-* and gm_cell's R1
+* ladder passives and R1
+* Design values: C1's 118 units at 2 fF/um^2 and 5.45 um, R_lead 543.5 ohm.
 Vcs  cs 0 dc 0 ac 1
 XCS  cs 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=118 mult=118
 Vrs  rs 0 1
@@ -79,7 +77,7 @@ foreach c @CODES@
   echo "itune_a_c$c = $&it"
   echo "itune_rep_a_c$c = $&irep"
 
-  * G at 10 kHz and its phase at 1 MHz; input admittance
+* G, phase and input admittance
   alter vip acmag = 0.5
   alter vin acmag = 0.5
   ac dec 1 1e4 1e6

@@ -2,9 +2,7 @@ model_filter_ac: the transistor filter's -3 dB response at ovr_code, filter path
 *-------------------------------------------------------------------
 * filter_ac.sp  transistor filter path, .ac at codes
 *-------------------------------------------------------------------
-* The ladder with bias and itune_dac (override mux) as gmc_core wires them, without clkgen and
-* the master; the specification's source (2 kohm a leg) and load (2 pF a side). @CODES@ is the
-* list of codes; each code's .ac is written to filter_ac_cCODE.raw.
+* @CODES@ is the list of codes.
 .include levels/ladder.sp
 Vdd   vdd 0 {vdd}
 Vrefs vrefs 0 0.9
@@ -12,7 +10,7 @@ Rref  vrefs vref 1k
 XCvr1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCvr2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* bias, DAC and ladder; the replica's Itune and bias into a held node
+* bias, DAC and ladder
 Xbias vdd 0 vref ibg1 ibg2 ibg3 ibg4 ibg5 ibd vcalp vcaln bias
 Vhold hold 0 0.7
 Vib5  ibg5 hold 0

@@ -2,9 +2,8 @@ model_model_ac: the Verilog-A model filter's -3 dB response at each code
 *-------------------------------------------------------------------
 * model_ac.sp  model filter, .ac at codes
 *-------------------------------------------------------------------
-* filter_model with the parameters fitted at this corner (.param lines ahead of this deck), the
-* specification's source and load. @CODES@ is the list of codes; each code's .ac is written to
-* model_ac_cCODE.raw.
+* The parameters fitted at this corner come as .param lines ahead of this deck. @CODES@ is the
+* list of codes.
 .include models/filter_model.sp
 .param code = 0
 .func codebit(cc, kk) {floor(cc/2**kk) - 2*floor(cc/2**(kk+1))}
