@@ -11,7 +11,7 @@ filter: calibration from reset, offset, HD3 and power in one transient; .ac and 
 * output and the CMFB integrators need up to 18 us at ss_cold. After done come the 2 us offset
 * window and the sine, one period to settle and one for the FFT.
 .param t_rel = 24u n_start = 8 half = 5
-* clk from just before the release
+* clock start
 .param t_clk0 = {t_rel - 950n}
 .param t_sig = {t_rel + (n_start + 6*(2*half + 1) + 1)*100n + 2.2u}
 .csparam t_stop = {t_sig + 10.2u}
@@ -41,7 +41,7 @@ set xtrtol=7
 option klu
 tran 2n $&t_stop 0 50n
 write filter_tran.raw
-* code threshold at the final supply
+* threshold at the final supply
 let vh = v(vdd)[length(v(vdd))-1]/2
 let code_tran = 0
 let w = 1

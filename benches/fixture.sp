@@ -13,7 +13,7 @@ Rref  vrefs vref 1k
 Vclk1 clks clkp pwl(0 0 1.2u 0 1.202u {vdd} 1.25u {vdd} 1.252u 0)
 Vclks clkp 0 pulse(0 {vdd} {t_clk0} 2n 2n 48n 100n)
 Rclk  clks clk 500
-* override code (lin_run = 1)
+* override code
 Vovr_en ovr_en 0 {lin_run*vdd}
 Vovr0 ovr0 0 {lin_run*vdd*codebit(frozen_code, 0)}
 Vovr1 ovr1 0 {lin_run*vdd*codebit(frozen_code, 1)}
@@ -21,7 +21,7 @@ Vovr2 ovr2 0 {lin_run*vdd*codebit(frozen_code, 2)}
 Vovr3 ovr3 0 {lin_run*vdd*codebit(frozen_code, 3)}
 Vovr4 ovr4 0 {lin_run*vdd*codebit(frozen_code, 4)}
 Vovr5 ovr5 0 {lin_run*vdd*codebit(frozen_code, 5)}
-* input, 200 mVpp at 200 kHz from t_sig
+* input sine from t_sig
 Vd vd 0 dc 0 sin(0 0.1 200k {t_sig}) ac 1
 Ep sp cm vd 0 0.5
 En sn cm vd 0 -0.5

@@ -23,12 +23,12 @@ NA vdd vss vref n1p  n1n  n2p  n2n  n1n  n1p  n2p  n2n  code0 code1 code2 code3 
 NB vdd vss vref n2p  n2n  n1n  n1p  outp outn vref vref code0 code1 code2 code3 code4 code5 gmc_cell_va
 NC vdd vss vref outp outn outn outp n2n  n2p  outp outn code0 code1 code2 code3 code4 code5 gmc_cell_va
 
-* integrating caps, the ladder's MIM units of 59.405 fF at tt
+* integrating caps in MIM units
 C1   n1p_c n1n_c {c1_units*59.405f*c_scale}
 C2   n2p_c n2n_c {c2_units*59.405f*c_scale}
 C3   n3p_c n3n_c {c3_units*59.405f*c_scale}
 
-* phase-lead resistors, half of R_lead each side
+* phase-lead resistors, half each side
 RL1p n1p  n1p_c {543.5*r_scale}
 RL1n n1n  n1n_c {543.5*r_scale}
 RL2p n2p  n2p_c {256.5*r_scale}

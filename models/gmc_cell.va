@@ -21,14 +21,14 @@ module gmc_cell(vdd, vss, vref, inp, inn, out1p, out1n, out2p, out2n, snsp, snsn
   parameter real tau_x0  = 7e-9      from [0:inf);   // s
   parameter real tau_x1  = 0;                        // s
   parameter real i_ref   = 20e-6     from (0:inf);   // A
-  // output pair, input pair and CMFB sense string, differential admittances
+  // differential admittances
   parameter real g_o0    = 30e-9     from [0:inf);   // S at Itune = i_ref
   parameter real g_o1    = 0;                        // S per unit of Itune/i_ref - 1
   parameter real c_o     = 50e-15    from [0:inf);   // F
   parameter real c_in    = 20e-15    from [0:inf);   // F
   parameter real g_sns   = 0.25e-6   from [0:inf);   // S
   parameter real c_sns   = 0.625e-12 from [0:inf);   // F
-  // common-mode hold in place of the CMFB
+  // common-mode hold (the CMFB)
   parameter real g_cm    = 1e-3      from (0:inf);   // S
   parameter real v_logic = 20e-3     from (0:inf);   // V, width of a code pin's threshold
 

@@ -66,7 +66,7 @@ dc vn1 0.3 $&vtop 0.01
 let ib = i(vl1)
 let flat = (vecmax(ib) - vecmin(ib))/mean(ib)*100
 echo "ibg_flat_pct = $&flat"
-* --- closed-loop response, vref to x
+* --- closed-loop response
 ac dec 20 1k 1g
 let hx = db(v(xdut.x))
 let pk = vecmax(hx)
@@ -74,7 +74,7 @@ echo "loop_peak_db = $&pk"
 meas ac loop_f3db_hz when hx=-3 fall=1
 let f3 = loop_f3db_hz/1e6
 echo "loop_f3db_mhz = $&f3"
-* --- loop gain by voltage injection
+* --- loop gain by injection
 alter vref acmag=0
 alter @v.xdut.vlp[acmag]=1
 ac dec 40 1k 1g

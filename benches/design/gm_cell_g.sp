@@ -14,7 +14,7 @@ Ib   vdd ib 10u
 It   vdd it 20u
 XG   vddg 0 vref gip gin g1p g1n g2p g2n vref vref ctl cmg cmg it ib vddg gm_cell
 
-* output holds at the node CM
+* output holds at 0.9 V
 Vh1p g1p 0 0.9
 Vh1n g1n 0 0.9
 Vh2p g2p 0 0.9

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vref vref 0 0.9
 Vcm  vc 0 0.9
 Vcmg cmg 0 0.75
-* owning cells' vref, for CM loop gains
+* owning cells' vref
 Vrk1 vrk1 0 0.9
 Vrk2 vrk2 0 0.9
 Vrk4 vrk4 0 0.9
@@ -15,7 +15,7 @@ Vd   vd 0 0 ac 1
 Ep   gip vc vd 0 0.5
 En   gin vc vd 0 -0.5
 Vmg  vdd vddg 0
-* XG at the typical 10 and 20 uA
+* XG at typical bias
 IbG  vdd ibg 10u
 ItG  vdd itg 20u
 XG   vddg 0 vref gip gin g1p g1n g2p g2n vref vref ctlg cmg cmg itg ibg vddg gm_cell
@@ -98,7 +98,7 @@ CK5n k5n 0 2p
 
 .control
 op
-* corner currents into the K cells
+* corner currents into K cells
 foreach k 1 2 4 4b 5 5b
   let vpin = v(ibk$k)
   alter vsb$k dc = $&vpin

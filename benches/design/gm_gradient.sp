@@ -19,7 +19,7 @@ Vh1n g1n 0 0.9
 Vh2p g2p 0 0.9
 Vh2n g2n 0 0.9
 
-* reltol 1e-6: a 0.06% G shift is 60 pA of the 100 nA that the +/-1 mV steps give
+* reltol 1e-6, because a 0.06% G shift is only 60 pA of the 100 nA that the +/-1 mV steps give
 .options reltol=1e-6
 
 .control
@@ -41,7 +41,7 @@ set s_m1 = "$&io"
 let io = (i(vh2p)-i(vh2n))/2
 set s2_m1 = "$&io"
 
-* G and offset of out1 and out2
+* G and offset, both outputs
 let g_ss = ($s_p1 - $s_m1)/0.002
 let g_us = g_ss*1e6
 let vos_mv = -$s_0/g_ss*1000

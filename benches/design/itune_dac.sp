@@ -20,7 +20,7 @@ Cq2 code2 0 5f
 Cq3 code3 0 5f
 Cq4 code4 0 5f
 Cq5 code5 0 5f
-* sar code from V(cn), gated by tg
+* sar code from V(cn)
 Vcn cn 0 dc 0
 Vtg tg 0 dc 1 pwl(0 0 200n 0 201n 1)
 Bs0 sar0 0 V = {vdd}*V(tg)*(floor((V(cn)+0.25)/1) - 2*floor((V(cn)+0.25)/2))
@@ -86,7 +86,7 @@ let dnl = max(vecmax(d1), vecmax(dr))
 let inl = max(vecmax(n1), vecmax(nr))
 echo "dnl_lsb = $&dnl"
 echo "inl_lsb = $&inl"
-* output mismatch at codes 28 and 0
+* output-to-output mismatch
 let m2 = (i2[28]/i1[28] - 1)*100
 let m3 = (i3[28]/i1[28] - 1)*100
 let m4 = (i4[28]/i1[28] - 1)*100
@@ -118,7 +118,7 @@ let q = (v(code0)  gt v(vdd)/2) + 2*(v(code1)  gt v(vdd)/2) + 4*(v(code2)  gt v(
 echo "code_sar = $&q"
 let idd = -i(vdd)*1e6
 echo "idd_c21_ua = $&idd"
-* --- compliance at codes 63 and 0
+* --- compliance
 let vtop = v(vdd) - 0.5
 set vtop = $&vtop
 alter vcn dc = 63

@@ -68,7 +68,7 @@ Iibro vdd   ibro 10u
 
 .control
 set num_threads=1
-* balance, at +-10% then +-3% of Itune
+* balance search
 setplot const
 let ibal = 20e-6
 let pct = 10
@@ -162,7 +162,7 @@ echo "preamp_gain = $&gain"
 echo "preamp_settle_uv = $&settle_uv"
 echo "island_drift_uv = $&island_uv"
 
-* out1 mean, end of the + half
+* out1 mean, + half
 meas tran o1pm avg v(o1p) from=$&t_a to=$&t_b
 meas tran o1nm avg v(o1n) from=$&t_a to=$&t_b
 let dp = o1pm - 0.9
@@ -170,7 +170,7 @@ let dn = o1nm - 0.9
 set dpv = $&dp
 set dnv = $&dn
 
-* conductance loss from the second replica
+* second replica's conductance loss
 op
 let i_zero = i(vr1p) - i(vr1n)
 set izs = $&i_zero

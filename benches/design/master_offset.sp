@@ -27,8 +27,8 @@ Xcds  vdd vss vref vcalp vcaln pol smp 0 0 phi1 phi2 0 inp inn capp capn cmpp cm
 + s1 s1b rs rsb prs prsb cds
 Xsa   vdd vss vref cmpp cmpn strobe az azb cmp strongarm
 
-* Gear integration: trapezoidal steps through the latch's regeneration can flip its decision.
-* reltol 1e-4: at the default the halves' response to vos scattered by 0.2% with the steps.
+* Gear, because trapezoidal steps through the latch's regeneration can flip its decision.
+* reltol 1e-4, because at the default the halves' response to vos scattered by 0.2% with the steps.
 .options method=gear reltol=1e-4
 .save v(cmpp) v(cmpn) v(capp) v(capn) v(phi1)
 .tran 0.1n 2.45u 0 5n
@@ -61,7 +61,7 @@ set slopes = $&slope
 set mvs = $&mv_per_lsb
 set ibs = $&itune_bal_ua
 
-* runs 3 and 4, offset 0 and 10 mV
+* runs 3 and 4
 alterparam itu = $&itune_bal
 reset
 run

@@ -30,7 +30,7 @@ Vovrs  ovrs  0 0
 Rovr   ovrs  ovr_en 1k
 
 * comparator decisions
-* cmp = 1 clears the bit under trial; the pattern 1 0 0 0 1 0 (MSB first) searches to code 29.
+* cmp = 1 clears the bit under trial, so the pattern 1 0 0 0 1 0 (MSB first) searches to code 29.
 * Each level is set half a clock after the edge that ends the trial before.
 .param t_bit = {trial*t_clk}
 .param t_b5 = {t_rel + n_start*t_clk}

@@ -21,11 +21,11 @@ Xcds vdd vss vref vcalp vcaln pol smp 0 0 phi1 phi2 0 inp inn capp capn cmpp cmp
 * CDS sees it.
 Iip 0 outp 0.628u
 Iin outn 0 0.628u
-* 40-unit copy, charged with 1 pC
+* 40-unit copy at 1 pC
 XCt ct 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=40 mult=40
 It 0 ct PWL(0 0 1n 10u 100n 10u 101n 0)
 Rct ct 0 1g
-* off copies of the node's switches
+* off copies of node switches
 Vcj  cj 0 dc 0.9 ac 1
 Vsw  sw 0 0.9
 XJ1n sw 0   cj 0   sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,7 +73,7 @@ let rnode = ($vn1s + $vn2s)/2/0.628e-6
 * sc_err_node_pct takes it on the node side, which the replica current through R_on lifts.
 let sc_err_pct = (rcap*1e7*csc - 1)*100
 let sc_err_node_pct = (rnode*1e7*csc - 1)*100
-* switched capacitance of the halves apart
+* halves' switched capacitance
 let halves_pct = ($vc2s - $vc1s)/(($vc1s + $vc2s)/2)*100
 echo "halves_pct = $&halves_pct"
 let c_sc_pf = csc*1e12

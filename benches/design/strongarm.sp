@@ -12,7 +12,7 @@ Razb  azbs azb 200
 Vaz   azs  0 PWL(0 {vdd} {t_rel} {vdd} {t_rel+0.2n} 0)
 Vazb  azbs 0 PWL(0 0 {t_rel+0.1n} 0 {t_rel+0.3n} {vdd})
 
-* strobe as wide as this corner's phi1-phi2 gap
+* strobe of the gap's width
 Vclk  ck   0 PULSE(0 {ckon*vdd} 10n 1n 1n 49n 100n)
 Xcg   vdd vss ck 0 vdd phi1 phi1b phi2 phi2b idle clkgen
 Vck   clks 0 PWL(0 0 {t_rel+1u} 0 {t_rel+1u+0.2n} {vdd} {t_rel+1u+tw} {vdd} {t_rel+1u+tw+0.2n} 0)
