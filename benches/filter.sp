@@ -17,8 +17,7 @@ filter: calibration from reset, offset, HD3 and power in one transient; .ac and 
 .csparam t_stop = {t_sig + 10.2u}
 Vrsts rsts 0 pwl(0 0 {t_rel} 0 {t_rel + 2n} {vdd})
 Rrst  rsts rst_n 1k
-* SAR through d_cosim
-* The first node of each vector is its MSB.
+* SAR through d_cosim, MSB first
 .model sar_lib d_cosim simulation="$ROOT/build/sar_cosim.so"
 .model to_d adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model to_a dac_bridge out_low=0 out_high={vdd}
@@ -81,7 +80,6 @@ echo "cm_n3_mv = $&cm3"
 ac dec 40 10k 10Meg
 write filter_ac.raw v(outp) v(outn)
 * neighbour code toward 1.00 MHz
-* At code 0 or 63 the other neighbour is taken.
 let hdb = db(v(outp) - v(outn))
 meas ac gain_ref_db find hdb at=10k
 meas ac gain_1m_db find hdb at=1e6

@@ -16,8 +16,7 @@ Vrst rst_n 0 pwl(0 0 {t_rel} 0 {t_rel + 2n} 1.8 {t_rst0} 1.8 {t_rst0 + 2n} 0
 + {t_rst1} 0 {t_rst1 + 2n} 1.8)
 Vovr ovr_en 0 pwl(0 0 {t_ovr0} 0 {t_ovr0 + 2n} 1.8 {t_ovr1} 1.8 {t_ovr1 + 2n} 0)
 
-* SAR through d_cosim
-* The first node of each vector is its MSB.
+* SAR through d_cosim, MSB first
 .model sar_lib d_cosim simulation="./sar_cosim.so"
 .model to_d adc_bridge in_low=0.9 in_high=0.9
 .model to_a dac_bridge out_low=0 out_high=1.8
@@ -27,7 +26,6 @@ Aout [d_dec d_pre d_done d_smp d_pol d_s5 d_s4 d_s3 d_s2 d_s1 d_s0]
 + [dec pre done smp pol code5 code4 code3 code2 code1 code0] to_a
 
 * master model
-* The target moves with c_sc while the SAR's clock stays at 10 MHz.
 Xmaster vdd 0 code0 code1 code2 code3 code4 code5 cmp master_model
 + f_clk={f_clk} c_sc={c_sc} i_lsb={i_lsb} i_g={i_g} r1={r1} i_k={i_k} v_os=0
 
