@@ -16,8 +16,8 @@ XPd1  vcalp polbd inn vss sky130_fd_pr__nfet_03v3_nvt  w=2 l=0.5  ad=0.58 as=0.5
 XPd2  vcalp pold  inn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sampling caps
-* k = C1/(C1+C2+C_in) = 0.48 gives 0.48 mV at the comparator per 1% of G error. kT/C of an
-* island is 66 uV (0.14% of G a decision).
+* The islands see k*2*v_cal*(G_rep*R_sc - 1), k = C1/(C1+C2+C_in) = 0.48, which is 0.48 mV per
+* 1% of G. kT/C of an island is 66 uV (0.14% of G a decision).
 XC1p  capn cmpp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=8 mult=8
 XC2p  inp  cmpp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=8 mult=8
 XC1n  capp cmpn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=8 mult=8
@@ -96,7 +96,8 @@ Cw18  cxn    vss 4f
 
 * C1 compensation
 * C_x joins each cap node for the - half, so both halves switch Cg + C1 and the replica's offset
-* cancels. C_x = 0.238 pF against 0.228 pF of C1's series term leaves 0.4% of C_sw.
+* cancels. C_x = 0.238 pF against the 0.228 pF of C1's series term, so the halves differ by 10 fF
+* (0.4% of C_sw), which a replica offset sees.
 XCxp  cxp  vss  sky130_fd_pr__cap_mim_m3_1 w=10.52 l=10.52
 XCxn  cxn  vss  sky130_fd_pr__cap_mim_m3_1 w=10.52 l=10.52
 XQ1   capp polbd cxp  vss sky130_fd_pr__nfet_03v3_nvt  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
