@@ -24,7 +24,7 @@ the filter's at every code, so the plain search rounds to the nearest code.
 .. figure:: plots/ac_response.png
 
    AC response at the frozen code against an ideal third-order Butterworth at 1.00 MHz (filter
-   bench, tt, extracted, CI of commit 74f7423).
+   bench, tt, extracted, CI of commit 8115b5c).
 
 2. Pins
 =======
@@ -97,7 +97,7 @@ stops, so nothing switches near the filter once the code is frozen.
 
 .. figure:: plots/calibration_code.png
 
-   The DAC's code during a calibration (filter bench, tt, extracted, CI of commit 74f7423).
+   The DAC's code during a calibration (filter bench, tt, extracted, CI of commit 8115b5c).
 
 3.3 Override
 ------------
@@ -155,8 +155,8 @@ what CI runs. "Schematic" means gm_cell's schematic with its drawn wiring as est
 
    * - Run
      - What was run
-   * - CI 74f7423
-     - ``bash .ci/run`` on a clean clone of commit 74f7423 with HOME empty (70 min 39 s on 8
+   * - CI 8115b5c
+     - ``bash .ci/run`` on a clean clone of commit 8115b5c with HOME empty (33 min 10 s on 8
        cores, SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter with row f3db_close at ss_hot); figures from its ``spec/values.csv`` and run folders
    * - design runs
      - ``signoff sim signoff/gmc_filter.toml BENCH`` at each corner on the working tree of
@@ -184,70 +184,70 @@ The filter's figures after calibration are listed below.
      - 1.0030 (45)
      - 1.0160 (51)
      - 0.9961 (5)
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - the same, within 1% (row f3db_close)
      - 0.99 to 1.01
      - met
      - met
      - missed
      - met
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - frozen code less the fractional code of 1.00 MHz, LSB
      -
      - -0.24
      - +0.28
      - +1.68
      - -0.21
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - clock cycles from reset to done
      - 200 max
      - 74
      - 74
      - 74
      - 74
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - output common mode within 10 mV, us from the supply ramp's start
      -
      - 12.6
      - 18.3
      - 15.2
      - 10.5
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - margin from that to the first trial, us
      -
      - 12.2
      - 6.4
      - 9.5
      - 14.2
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - HD3, 200 mVpp differential at 200 kHz, dBc
      - -35 max
      - -69.5
      - -70.0
      - -68.0
      - -65.9
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - input-referred noise at 100 kHz, nV/rtHz
      - 500 max
      - 226.3
      -
      -
      -
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - power, mW
      - 6 max
      - 3.69
      -
      -
      -
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - pass-band gain at 10 kHz, dB
      -
      - -0.09
      -
      -
      -
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
 
 The noise is an estimate from .noise at the frozen code with the clock stopped; ngspice has no
 periodic noise analysis, and the calibration clock is stopped once done rises.
@@ -255,11 +255,11 @@ periodic noise analysis, and the calibration clock is stopped once done rises.
 .. figure:: plots/hd3_spectrum.png
 
    Output spectrum for 200 mVpp differential at 200 kHz (filter bench, tt, extracted, CI of
-   commit 74f7423).
+   commit 8115b5c).
 
 .. figure:: plots/noise_density.png
 
-   Input-referred noise density (filter bench, tt, extracted, CI of commit 74f7423).
+   Input-referred noise density (filter bench, tt, extracted, CI of commit 8115b5c).
 
 4.3 Mismatch
 ------------
@@ -276,32 +276,32 @@ The mismatch figures were taken over 30 fixed-seed samples at tt.
      - Source, run
    * - spread of the calibrated -3 dB frequency, sigma/mean
      - 2% max
-     - 0.69% (codes 24 to 27)
-     - extracted, CI 74f7423
+     - 0.68% (codes 24 to 27)
+     - extracted, CI 8115b5c
    * - calibrated -3 dB frequency, every sample
      - 0.96 to 1.04 MHz
-     - 0.9876 to 1.0240 MHz
-     - extracted, CI 74f7423
+     - 0.9879 to 1.0230 MHz
+     - extracted, CI 8115b5c
    * - decisions against their input beyond 0.2 mV, every sample
      - 0
      - 0
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - differential output offset, sigma
      - 15 mV max
-     - 5.82 mV
-     - extracted, CI 74f7423
+     - 5.34 mV
+     - extracted, CI 8115b5c
    * - transconductor G, sigma/mean a cell
      - 0.8% max
-     - 0.67%
-     - extracted, CI 74f7423
+     - 0.57%
+     - extracted, CI 8115b5c
    * - transconductor input offset, sigma a cell
      - 8 mV max
      - 5.07 mV
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - comparator input offset, sigma
      - 0.144 mV max
      - 0.037 mV
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
 
 4.4 Loops and start-up
 ----------------------
@@ -325,28 +325,28 @@ The stability of every feedback loop and the start-up of the bias are listed bel
      - 72.0
      - 69.2
      - 55.9
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - common-mode loop, least phase margin, degrees
      - 50 min
-     - 58.0
-     - 57.3
-     - 61.9
-     - 52.5
-     - extracted, CI 74f7423
+     - 59.2
+     - 61.3
+     - 55.3
+     - 54.9
+     - extracted, CI 8115b5c
    * - reference loop phase margin, degrees
      - 50 min
      - 60.3
      - 51.9
      - 64.2
      - 54.2
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
    * - bias start-up to 1%, us
      - 4 max
      - 2.73
      - 3.63
      - 2.77
      - 2.21
-     - extracted, CI 74f7423
+     - extracted, CI 8115b5c
 
 5. Model
 ========
@@ -366,7 +366,7 @@ gm_cell at codes 0, 16, 32, 48 and 63 at the same corner, then compares the mode
 frequency with the transistor filter's at codes 0, 32 and 63.
 
 The model's agreement with the transistors is listed below (``model`` bench at each corner,
-extracted, CI 74f7423).
+extracted, CI 8115b5c).
 
 .. list-table::
    :header-rows: 1
@@ -448,7 +448,7 @@ to 11 MHz at every corner.
 The sweeps above are of the tree of commit 7c11bab, before the ladder and the master took their
 capacitors as counts of one MIM unit and the phase-lead resistors became n+ diffusion, and were
 not run again on this tree. The transistor master now freezes on 25, 45, 51 and 5 at 10 MHz (CI
-74f7423), the code nearest 1.00 MHz at tt, ss_cold and ff_cold and 1.68 codes above the
+8115b5c), the code nearest 1.00 MHz at tt, ss_cold and ff_cold and 1.68 codes above the
 fractional code at ss_hot (row f3db_close, listed in ``signoff/pending``).
 
 .. figure:: plots/code_vs_fclk.png
@@ -539,7 +539,7 @@ co-simulates the RTL, which draws nothing.
 The transconductor (gm_cell, with its two V-to-I op-amps and its common-mode amplifier) is drawn
 by ``tools/draw_gm_cell.py``. Its gain-cell pairs and R1 are in common centroid with dummies. It
 measures 149.86 by 366.00 um (54,850 um²), has 0 DRC errors in KLayout and Magic and matches its
-schematic in netgen (``signoff run signoff/gm_cell.toml``, SIGNOFF PASS in CI 74f7423).
+schematic in netgen (``signoff run signoff/gm_cell.toml``, SIGNOFF PASS in CI 8115b5c).
 
 .. figure:: plots/gm_cell_layout.png
 

@@ -652,7 +652,10 @@ the four corners), and 54.21 to 62.36 at the crossings, least at ss, -40 C with 
 (``signoff sim tools/crossings.toml gm_dc``). The filter at the four corners froze on the same
 codes with every figure unchanged to its printed digits (25, 45, 51, 5; f3db 0.99683, 1.00296,
 1.01605, 0.99607 MHz; hd3 -69.51, -70.04, -67.93, -65.89 dBc; ``x-sim filter`` at the four
-corners), and vi_loop's pm stayed 55.85 to 72.00 degrees (``x-sim vi_loop``).
+corners), and vi_loop's pm stayed 55.85 to 72.00 degrees (``x-sim vi_loop``). The CI of
+commit 8115b5c gave the same figures at the four corners, the least mismatch-sample f3db 0.9879
+and the greatest 1.0230 MHz, an offset sigma of 5.34 mV and gm_sigma 0.57% (30 samples each),
+in 33 min 10 s on 8 cores with the 34 filter runs at 3 min 16 s to 4 min 56 s each.
 
 5. Budgets of the plan
 ======================

@@ -218,8 +218,10 @@ The first cut was reviewed on its landed netlists with short benches.
        first stepped over the clock edges, the second saved 5% (design notes, "Benches and
        logic").
      - 7 min 37 s to 11 min 31 s a run with eight in parallel, 11,860 time points at tt (CI of
-       commit 369ef69), against 15 to 17 minutes before.
-     - open: ``filter_bench_run_time`` in signoff/pending
+       commit 369ef69), against 15 to 17 minutes before; on the extraction, with couplings under
+       1 fF grounded, KLU and tmax 50 ns through the reset hold, 3 min 16 s to 4 min 56 s a run
+       with eight in parallel (CI of commit 8115b5c), within the architecture's 5 minutes.
+     - met
    * - F8 Schematics and benches were idealised
      - medium
      - Junction areas on every device, estimated wire loads on every block but sc_res
@@ -331,10 +333,11 @@ the table; those not met are listed in ``signoff/pending``.
        extraction is now in every instance by default, with couplings under 1 fF grounded, KLU
        and tmax 50 ns in the filter deck, and gm_cell's sign-off runs beside the filter's.
      - done_cycles 74 at the four corners (row done_fast); CI 61 min 44 s on the schematic
-       (commit 369ef69), then 70 min 39 s with the extraction in every instance (CI of commit
-       74f7423), against 90 min 49 s for cfa1c44; signoff's notes no longer list gm_cell among
-       the blocks simulated without a layout
-     - extraction met; 60 minutes open: ``ci_run_time`` in signoff/pending
+       (commit 369ef69), 70 min 39 s with the extraction in every instance (CI of commit
+       74f7423), then 33 min 10 s (CI of commit 8115b5c), against 90 min 49 s for cfa1c44;
+       signoff's notes no longer list gm_cell among the blocks simulated without a layout
+     - met within 60 minutes; the specification's aim of 30 minutes is open: ``ci_run_time``
+       in signoff/pending
    * - L1 to L5 Layout matching: pairs that set G and offset drawn apart, the top resistor row
        not mirrored, the sense string split without dummies, differential wiring unequal, no
        taps under the resistor and MIM block

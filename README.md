@@ -38,7 +38,7 @@ figures below come from this run, on one thread an ngspice run:
 
 | Run | What was run |
 |---|---|
-| CI run | `bash .ci/run` on a clean clone of commit 74f7423 with HOME empty: SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter (row f3db_close at ss_hot, listed in `signoff/pending`), every planted fault caught, 70 min 39 s on 8 cores; figures from its `spec/values.csv` and run folders |
+| CI run | `bash .ci/run` on a clean clone of commit 8115b5c with HOME empty: SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter (row f3db_close at ss_hot, listed in `signoff/pending`), every planted fault caught, 33 min 10 s on 8 cores; figures from its `spec/values.csv` and run folders |
 
 Every row that simulates gm_cell takes its extraction in every instance (fingers merged,
 couplings under 1 fF grounded); the other blocks, which are not drawn, are their schematics.
@@ -53,16 +53,16 @@ couplings under 1 fF grounded); the other blocks, which are not drawn, are their
 | power, mW | <= 6 | 3.69 | | | | met |
 | cmp_wrong (0.2 mV margin), decisions / strobes | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | met |
 | cmp_wrong_samples | 0 in every sample | 0 in all 30 samples | | | | met |
-| spread, sigma/mean of f3db | <= 2% | 0.69% over 30 samples (codes 24 to 27) | | | | met |
-| f3db_every_sample, MHz | 0.96 to 1.04 | 0.9876 to 1.0240 over 30 samples | | | | met |
-| offset, sigma of vos | <= 15 mV | 5.82 mV over 30 samples | | | | met |
+| spread, sigma/mean of f3db | <= 2% | 0.68% over 30 samples (codes 24 to 27) | | | | met |
+| f3db_every_sample, MHz | 0.96 to 1.04 | 0.9879 to 1.0230 over 30 samples | | | | met |
+| offset, sigma of vos | <= 15 mV | 5.34 mV over 30 samples | | | | met |
 | replica_offset, LSB for 10 mV | within +-0.1 | 0.025 | 0.006 | 0.003 | 0.035 | met |
 | cmp_settle, uV at the strobe | <= 50 | 0.052 | 0.018 | 0.059 | 0.038 | met |
 | pm, degrees (differential and common-mode loops) | >= 50 | 63.2 | 72.0 | 69.2 | 55.9 | met |
-| cmfb_pm, degrees | >= 50 | 58.0 | 57.3 | 61.9 | 52.5 | met |
+| cmfb_pm, degrees (at the corner's own bias currents) | >= 50 | 59.2 | 61.3 | 55.3 | 54.9 | met |
 | bias_pm, degrees | >= 50 | 60.3 | 51.9 | 64.2 | 54.2 | met |
 | startup, us | <= 4 | 2.73 | 3.63 | 2.77 | 2.21 | met |
-| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.67% over 30 samples | | | | met |
+| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.57% over 30 samples | | | | met |
 | gm_offset, sigma a cell | <= 8 mV | 5.07 mV over 30 samples | | | | met |
 | cmp_offset, sigma | <= 0.144 mV | 0.037 mV over 30 samples | | | | met |
 | rounding at codes 0, 28, 63, LSB | 0.45 to 0.55 | 0.5000 | 0.5007 | 0.5004 | 0.4995 | met |
