@@ -12,15 +12,16 @@ OUT = "build/gds/gm_cell.gds"
 # ------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------
-# MOS: name, model, drain, gate, source, W, L, nf (schematic), fingers (drawn).
+# MOS: name, model, drain, gate, source, W, L, nf (as the schematic writes it), fingers (drawn).
 # Bodies are vss (NMOS) and vdd (PMOS). Drawn fingers may differ from nf, because LVS merges
 # parallel fingers, but each drawn finger's W must stay in the model bin of the schematic's
-# W/nf (bins start at 3, 5 and 7 um), or the extracted cell simulates another device.
+# W/nf (bins start at 3, 5 and 7 um), or the extracted cell simulates another device. The nf
+# column is for reading only; the drawing uses the drawn fingers.
 MOS = [
     # bias from ib
     ("MB0",     "nfet_01v8",     "ib",       "ib",       "vss",          16,    16,  1,  1),
     ("MB1",     "nfet_01v8",     "vbr",      "ib",       "vss",          16,    16,  1,  1),
-    ("MB2",     "pfet_01v8",     "vbr",      "vbr",      "sb2",          68,     4,  2,  4),
+    ("MB2",     "pfet_01v8",     "vbr",      "vbr",      "sb2",          68,     4,  4,  4),
     ("MB7",     "pfet_01v8_lvt", "vbpc",     "vbpc",     "vdd",           2,     2,  1,  1),
     ("MB8",     "nfet_01v8",     "vbpc",     "ib",       "vss",          16,    16,  1,  1),
     ("MB3",     "nfet_01v8",     "vbnc",     "vbnc",     "vss",           2,     4,  1,  1),
@@ -54,8 +55,8 @@ MOS = [
     ("MC1P",    "nfet_01v8_lvt", "sp",       "vbnc",     "sp1",          24,   0.5,  2,  2),
     ("MS1N",    "nfet_01v8",     "sn1",      "ib",       "vss",          32,    16,  1,  2),
     ("MC1N",    "nfet_01v8_lvt", "sn",       "vbnc",     "sn1",          24,   0.5,  2,  2),
-    ("MFP",     "pfet_01v8",     "dp",       "vbr",      "sfp",         272,     4,  8, 16),
-    ("MFN",     "pfet_01v8",     "dn",       "vbr",      "sfn",         272,     4,  8, 16),
+    ("MFP",     "pfet_01v8",     "dp",       "vbr",      "sfp",         272,     4, 16, 16),
+    ("MFN",     "pfet_01v8",     "dn",       "vbr",      "sfn",         272,     4, 16, 16),
     ("MFCP",    "pfet_01v8_lvt", "ga",       "vbpc",     "dp",           10,   0.5,  1,  1),
     ("MFCN",    "pfet_01v8_lvt", "gb",       "vbpc",     "dn",           10,   0.5,  1,  1),
 
@@ -70,13 +71,13 @@ MOS = [
     ("MTB",     "nfet_01v8",     "vtb",      "itune",    "vss",         120,     6,  1,  6),
 
     # folded output sources and cascodes
-    ("MP1P",    "pfet_01v8",     "a3",       "vpo",      "sr1p",        100,     3,  2,  5),
+    ("MP1P",    "pfet_01v8",     "a3",       "vpo",      "sr1p",        100,     3,  5,  8),
     ("MK1P",    "pfet_01v8_lvt", "out1p",    "vbpc",     "a3",           20,     1,  2,  2),
-    ("MP1N",    "pfet_01v8",     "a4",       "vpo",      "sr1n",        100,     3,  2,  5),
+    ("MP1N",    "pfet_01v8",     "a4",       "vpo",      "sr1n",        100,     3,  5,  8),
     ("MK1N",    "pfet_01v8_lvt", "out1n",    "vbpc",     "a4",           20,     1,  2,  2),
-    ("MP2P",    "pfet_01v8",     "b3",       "vpo",      "sr2p",        100,     3,  2,  5),
+    ("MP2P",    "pfet_01v8",     "b3",       "vpo",      "sr2p",        100,     3,  5,  8),
     ("MK2P",    "pfet_01v8_lvt", "out2p",    "vbpc",     "b3",           20,     1,  2,  2),
-    ("MP2N",    "pfet_01v8",     "b4",       "vpo",      "sr2n",        100,     3,  2,  5),
+    ("MP2N",    "pfet_01v8",     "b4",       "vpo",      "sr2n",        100,     3,  5,  8),
     ("MK2N",    "pfet_01v8_lvt", "out2n",    "vbpc",     "b4",           20,     1,  2,  2),
 
     # CM sinks
@@ -162,21 +163,26 @@ PROBED = ["sp", "sn", "gp", "gn", "mid"]
 # ------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------
-# Rows from the routing channel outwards; "CC:A,B" is a common-centroid pair, "RES:R" a short
-# resistor standing in a row. Every row is centred on the cell's axis (x = 0).
+# Rows from the routing channel outwards; "CC:A,B" is a common-centroid pair with a common
+# source, "U:A,B,...:pattern" devices cut into units of equal fingers and placed in the order of
+# the pattern (letter A the first device), "RES:R" a short resistor standing in a row, "GAP:w" an
+# empty space. Every row is centred on the cell's axis (x = 0), and a device right of the axis is
+# drawn as the mirror image of its partner on the left. The patterns put each pair's centroids
+# together: ABBA CD BAAB and ACDBBDCA E BDCAACDB also map each p device onto its n partner in the
+# mirror; around a reference (ABCBA) each device maps onto itself.
 PMOS_ROWS = [
-    ["MK1P", "MP1P", "MK2P", "MP2P", "MPR", "MP2N", "MK2N", "MP1N", "MK1N"],
-    ["MFP", "MFCP", "MFCN", "MFN"],
+    ["MK1P", "MK2P", "U:MP1P,MP1N,MP2P,MP2N,MPR:ACDBBDCAEBDCAACDB", "MK2N", "MK1N"],
+    ["U:MFP,MFN,MFCP,MFCN:ABBACDBAAB"],
     ["OPP.ML1", "OPP.ML2", "OPP.M6", "MB7", "MB4", "MB2", "CMA.ML1", "CMA.ML2", "CMA.MEI",
      "CMA.MEZ", "CMA.MES", "OPN.M6", "OPN.ML2", "OPN.ML1"],
 ]
 NMOS_ROWS = [
-    ["OPP.MT", "OPP.MIN", "OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "CC:MDA,MDB",
-     "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "OPN.MIP", "OPN.MIN", "OPN.MT"],
+    ["OPP.MT", "CC:OPP.MIN,OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "CC:MDA,MDB",
+     "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "CC:OPN.MIN,OPN.MIP", "OPN.MT"],
     ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3A,MQ4A", "CC:MQ3B,MQ4B",
      "MN2N", "MR2N", "MM2N", "MN1N", "MR1N", "MM1N"],
-    ["MTA", "MT0", "MTR", "MTB"],
-    ["MS1P", "MB0", "MB1", "MB3", "MB8", "MS1N"],
+    ["U:MTA,MTB,MT0,MTR:DABCBAD"],
+    ["MB3", "U:MS1P,MS1N,MB0,MB1,MB8:DABCBAE", "GAP:3.5"],
     ["CMA.MEO", "CMA.MEP", "CMA.MEG", "CMA.MEC", "CMA.MT", "CMA.MI1", "CMA.MI2",
      "CMA.MF", "CMA.MFB"],
 ]
@@ -370,7 +376,8 @@ def strip(x0, y0, wf, L, regions, gates, model, nets, bars=None):
         gx0 = min(bx0, mx0 - 0.06, b0 if route == "down" else bx0)
         gx1 = max(bx1, mx0 + (nm - 1) * 0.36 + 0.23, b1 if route == "down" else bx1)
         box("m1", gx0, yb, gx1, yb + 0.4)
-        term(nets["g" + route], gx0, gx1, yb + 0.2)
+        if nets["g" + route]:
+            term(nets["g" + route], gx0, gx1, yb + 0.2)
     # implants and markers
     top_y = y0 + wf + (1.7 if xs["up"] else 0.9)
     box("psdm" if pch else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + wf + 0.125)
@@ -383,13 +390,64 @@ def strip(x0, y0, wf, L, regions, gates, model, nets, bars=None):
     return x1, top_y
 
 
-def mos(name, x0, y0):
-    _, model, d, gate, s, w, l, nf, fingers = DEV[name]
+def mos(name, x0, y0, fingers=None, gate_bar=True):
+    """A device, or one unit of fingers of it. A strip right of the axis is drawn mirrored, so
+    that a device and its partner across the axis match shape for shape."""
+    _, model, d, gate, s, w, l, nf, drawn = DEV[name]
+    fingers = fingers or drawn
+    width = unit_width(name, fingers)
     regions = ["up" if i % 2 == 0 else "down" for i in range(fingers + 1)]
+    if x0 + width / 2 > 1e-6:
+        regions.reverse()
     wd = fingers * l + (fingers + 1) * SD
-    xs = snap(x0 + (mos_width(name) - wd) / 2)
-    return strip(xs, y0, w / fingers, l, regions, ["down"] * fingers, model,
-                 {"up": s, "down": d, "gdown": gate}, (x0, x0 + mos_width(name)))
+    xs = snap(x0 + (width - wd) / 2)
+    return strip(xs, y0, w / drawn, l, regions, ["down"] * fingers, model,
+                 {"up": s, "down": d, "gdown": gate if gate_bar else None}, (x0, x0 + width))
+
+
+def unit_width(name, fingers):
+    d = DEV[name]
+    return max(MINW, fingers * d[6] + (fingers + 1) * SD)
+
+
+UNIT_GAP = 0.8    # between the units of a group
+
+
+def group_units(item):
+    """'U:A,B,...:pattern': devices in units of equal fingers, one unit a letter of the pattern
+    (A the first device), from left to right."""
+    _, names, pattern = item.split(":")
+    names = names.split(",")
+    units = []
+    for ch in pattern:
+        name = names[ord(ch) - ord("A")]
+        count = pattern.count(ch)
+        assert DEV[name][8] % count == 0, item
+        units.append((name, DEV[name][8] // count))
+    return units
+
+
+def group_width(item):
+    units = group_units(item)
+    return sum(unit_width(n, f) for n, f in units) + UNIT_GAP * (len(units) - 1)
+
+
+def group(item, x0, y0):
+    """Units side by side, each its own strip; when every unit has the same gate net, one met1
+    bar joins their gates and carries a single terminal."""
+    units = group_units(item)
+    gates = {DEV[n][3] for n, _ in units}
+    joint = len(gates) == 1
+    x, top_y = x0, y0
+    for name, f in units:
+        _, ty = mos(name, x, y0, f, not joint)
+        top_y = max(top_y, ty)
+        x += unit_width(name, f) + UNIT_GAP
+    if joint:
+        yb = y0 - 2.05
+        box("m1", x0, yb, x0 + group_width(item), yb + 0.4)
+        term(gates.pop(), x0, x0 + group_width(item), yb + 0.2)
+    return x0 + group_width(item), top_y
 
 
 def cc_width(a, b):
@@ -496,6 +554,10 @@ POS = {}  # item: x0, x1, row base
 
 
 def item_width(item):
+    if item.startswith("U:"):
+        return group_width(item)
+    if item.startswith("GAP:"):
+        return float(item[4:])
     if item.startswith("CC:"):
         return cc_width(*item[3:].split(","))
     if item.startswith("RES:"):
@@ -506,12 +568,18 @@ def item_width(item):
 def item_gap(item):
     if item.startswith("RES:"):
         return GAP_MV
+    if item.startswith("U:") or item.startswith("GAP:"):
+        return GAP
     return GAP_MV if not item.startswith("CC:") and DEV[item][1].endswith("nvt") else GAP
 
 
 def item_wf(item):
     if item.startswith("RES:"):
         return RESD[item[4:]][4] - 2.0, 2.08
+    if item.startswith("GAP:"):
+        return 0.0, 0.0
+    if item.startswith("U:"):
+        return max(DEV[n][5] / DEV[n][8] for n in item.split(":")[1].split(",")), 0.9
     name = item[3:].split(",")[0] if item.startswith("CC:") else item
     d = DEV[name]
     return d[5] / d[8], (1.7 if item.startswith("CC:") else 0.9)
@@ -541,7 +609,11 @@ def place_row(items, y0, pch):
     x = snap(-total / 2)
     top_y = y0
     for k, item in enumerate(items):
-        if item.startswith("CC:"):
+        if item.startswith("GAP:"):
+            ty = y0
+        elif item.startswith("U:"):
+            _, ty = group(item, x, y0)
+        elif item.startswith("CC:"):
             _, ty = cc_pair(*item[3:].split(","), x, y0)
         elif item.startswith("RES:"):
             _, ty = res_item(item[4:], x, y0)

@@ -6,8 +6,9 @@
 #   python3 tools/merge_fingers.py build/extracted/gm_cell.spice build/extracted/gm_cell_merged.spice
 # Magic writes every finger as its own transistor, each with three body nodes (rbodymod = 1), which
 # tripled the filter's devices. Fingers with the same model, finger width, length, gate, bulk and
-# channel nets become one device of nf fingers, as the schematic writes them; every capacitance,
-# resistor segment and shorted dummy stays as extracted.
+# channel nets become one device of nf fingers, nf being the number of fingers drawn, which for
+# several devices differs from the schematic's nf (the total W is the schematic's); every
+# capacitance, resistor segment and shorted dummy stays as extracted.
 import collections
 import sys
 
