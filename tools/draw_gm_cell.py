@@ -188,12 +188,17 @@ NMOS_ROWS = [
 ]
 # resistor rows below the NMOS rows and above the PMOS rows; R1 in common centroid (A C D B)
 # between two dummies
-RES_ROW_TOP = ["CHAIN:RB2A,RB2B,RB2C,RB2D", "RFP", "RP1P", "RP2P", "CHAIN:RPRA,RPRB,RPRC",
+# The top row is mirrored about the axis, its two chains in the middle. In the lower row R1 sits on
+# the axis and the CM sense string (SENSE: the p half's resistors, then the n half's) lies under
+# the plate of CMA.CC, its halves interleaved in pairs of segments (ABBA) between two dummies.
+RES_ROW_TOP = ["RFP", "RP1P", "RP2P", "CHAIN:RB2A,RB2B,RB2C,RB2D", "CHAIN:RPRA,RPRB,RPRC",
                "RP2N", "RP1N", "RFN"]
-RES_ROW = ["CHAIN:RSP1,RSP2,RSN2,RSN1", "R1:R1A,R1C,R1D,R1B", "RX", "CMA.RZ"]
-# MIMs over the resistor row: name, lower-left x, y above the row's bottom
+RES_ROW = ["SENSE:RSP1,RSP2,RSN2,RSN1", "R1:R1A,R1C,R1D,R1B", "RX", "CMA.RZ"]
+RES_AXIS = "R1:R1A,R1C,R1D,R1B"
+# MIMs over the resistor row: name, lower-left x (None: over the sense string, flush with its
+# left end), y above the row's bottom
 CAP_PLACE = {
-    "CMA.CC": (-47.0,  2.0),
+    "CMA.CC": (None,   2.0),
     "CGP":    ( 35.5,  2.0),
     "CGN":    ( 35.5, 29.0),
     "CSP":    ( 35.5, 56.0),
@@ -669,11 +674,73 @@ def body_length(item):
     return max(RESD[n][4] / RESD[n][5] for n in names)
 
 
+BLOCK = []  # met2 jumpers that stubs must keep clear of: x1, x2, y1, y2
+RPOS = {}   # resistor row items: x0, x1
+
+
+def sense_string(names, x, ry0):
+    """The CM sense string: the p half (snsp to mid) and the n half (mid to snsn) in pairs of
+    segments, the pairs in the order P N N P ..., with a dummy at each end. A p pair is joined at
+    its top and its pairs join one another at the bottom; an n pair the other way round. Jumpers
+    between pairs that are not neighbours run in met2 over the heads they pass."""
+    rs = [RESD[n] for n in names]
+    w = rs[0][3]
+    seglen = round(rs[0][4] / rs[0][5] / 0.005) * 0.005
+    nseg = sum(r[5] for r in rs)
+    pitch = w + 1.0
+    xs = [x + 0.7 + pitch / 2 + k * pitch for k in range(nseg + 2)]
+    for xx in xs:
+        res_segment(xx, ry0, w, seglen, (None, None))
+    yb, yt = ry0 - 1.04, ry0 + seglen + 1.04
+    wm = max(w, 0.5)
+
+    def join(a, b, yy):
+        a, b = min(a, b), max(a, b)
+        if b == a + 1:
+            box("m1", xs[a], yy - 0.3, xs[b], yy + 0.3)
+            return
+        box("m2", xs[a] - 0.16, yy - 0.16, xs[b] + 0.16, yy + 0.16)
+        for k in (a, b):
+            box("via", xs[k] - 0.075, yy - 0.075, xs[k] + 0.075, yy + 0.075)
+        BLOCK.append((xs[a] - 0.16, xs[b] + 0.16, yy - 0.16, yy + 0.16))
+
+    def seg(p, side):
+        return 1 + 2 * p + side
+
+    pairs = range(nseg // 2)
+    P = [p for p in pairs if p % 4 in (0, 3)]
+    N = [p for p in pairs if p % 4 in (1, 2)][::-1]
+    for p in P:
+        join(seg(p, 0), seg(p, 1), yt)
+    for p in N:
+        join(seg(p, 0), seg(p, 1), yb)
+    for a, b in zip(P, P[1:]):
+        join(seg(a, 1), seg(b, 0), yb)
+    for a, b in zip(N, N[1:]):
+        join(seg(a, 0), seg(b, 1), yt)
+    for net, k, yy in ((rs[0][1], seg(P[0], 0), yb), (rs[1][2], seg(P[-1], 1), yb),
+                       (rs[2][1], seg(N[0], 1), yt), (rs[3][2], seg(N[-1], 0), yt)):
+        term(net, xs[k] - wm / 2, xs[k] + wm / 2, yy)
+    # dummies: both ends to vss through a strip on their outer side
+    for k, side in ((0, -1), (nseg + 1, 1)):
+        xo = xs[k] + side * (w / 2 + 0.6)
+        box("m1", xo - 0.2, ry0 - 1.5, xo + 0.2, ry0 + seglen + 1.5)
+        box("m1", min(xs[k], xo), ry0 - 1.5, max(xs[k], xo), ry0 - 0.6)
+        box("m1", min(xs[k], xo), ry0 + seglen + 0.6, max(xs[k], xo), ry0 + seglen + 1.5)
+        term("vss", xs[k] - wm / 2, xs[k] + wm / 2, yt)
+    res_marks(xs[0] - w / 2, ry0 - RH, xs[-1] + w / 2, ry0 + seglen + RH)
+
+
 def place_res_row(items, ry0):
     """A row of resistors whose bodies start at ry0."""
     groups = []
     for item in items:
-        if item.startswith("CHAIN:"):
+        if item.startswith("SENSE:"):
+            names = item[6:].split(",")
+            nseg = sum(RESD[n][5] for n in names)
+            groups.append(("sense", names, RESD[names[0]][3],
+                           (RESD[names[0]][3] + 1.0) * (nseg + 2) + 1.4))
+        elif item.startswith("CHAIN:"):
             names = item[6:].split(",")
             segs = []
             for nm in names:
@@ -687,8 +754,15 @@ def place_res_row(items, ry0):
             groups.append(("one", r, r[3], r[3] + 3.0))
     total = sum(gr[3] for gr in groups) + 2.0 * (len(groups) - 1)
     x = snap(-total / 2)
-    for kind, data, w, width in groups:
-        if kind == "chain":
+    if RES_AXIS in items:
+        k = items.index(RES_AXIS)
+        x = snap(-sum(gr[3] + 2.0 for gr in groups[:k]) - groups[k][3] / 2)
+    x_start = x
+    for item, (kind, data, w, width) in zip(items, groups):
+        RPOS[item] = (x, x + width)
+        if kind == "sense":
+            sense_string(data, x, ry0)
+        elif kind == "chain":
             # nodes along the chain, each resistor's ends put in chain order
             ends = []
             for k, r in enumerate(data):
@@ -747,14 +821,15 @@ def place_res_row(items, ry0):
             res_marks(xs[0] - w / 2, ry0 - RH, xs[-1] + w / 2, ry0 + lr + RH)
         else:
             xx = x + width / 2
-            # the top head's stub needs its own column beside the bottom head's
+            # the top head's stub needs its own column beside the bottom head's, outwards
             res_segment(xx, ry0, w, data[4], (data[2], None))
             yt = ry0 + data[4] + 1.04
-            box("m1", xx, yt - 0.3, xx + max(w, 0.5) / 2 + 1.2, yt + 0.3)
-            term(data[1], xx, xx + max(w, 0.5) / 2 + 1.2, yt)
+            reach = (max(w, 0.5) / 2 + 1.2) * (-1 if xx > 1e-6 else 1)
+            box("m1", xx, yt - 0.3, xx + reach, yt + 0.3)
+            term(data[1], min(xx, xx + reach), max(xx, xx + reach), yt)
             res_marks(xx - w / 2, ry0 - RH, xx + w / 2, ry0 + data[4] + RH)
         x += width + 2.0
-    return -total / 2, total / 2
+    return x_start, x - 2.0
 
 
 ry0 = ch2_bottom - 1.5 - max(body_length(i) for i in RES_ROW) - RH
@@ -762,6 +837,8 @@ place_res_row(RES_ROW, ry0)
 if RES_ROW_TOP:
     place_res_row(RES_ROW_TOP, pmos_top + 1.0 + 3.0 + RH)
 for name, (cx, cy) in CAP_PLACE.items():
+    if cx is None:
+        cx = RPOS[RES_ROW[0]][0]
     mim(name, cx, ry0 - RH + cy)
 for name, (item, side, dy) in CAP_OVER.items():
     x0, x1, base = POS[item]
@@ -786,6 +863,9 @@ class Blocked(Exception):
 def free(stubs, x, y1, y2):
     for sx, a, b, _ in stubs:
         if abs(sx - x) < PITCH - 1e-6 and a < y2 + 0.3 and y1 < b + 0.3:
+            return False
+    for bx1, bx2, by1, by2 in BLOCK:
+        if bx1 - 0.32 < x < bx2 + 0.32 and by1 < y2 + 0.3 and y1 < by2 + 0.3:
             return False
     return True
 
