@@ -213,9 +213,18 @@ CAP_OVER = {
     "CNN":    ("M1N",     "right", -1.5),
 }
 
+# differential pairs: their devices are drawn as mirror images about the axis, and the wiring
+# places each p stub at x and its n partner at -x
+PAIRS = [("sp", "sn"), ("gp", "gn"), ("dp", "dn"), ("ga", "gb"), ("a3", "a4"), ("b3", "b4"),
+         ("out1p", "out1n"), ("out2p", "out2n"), ("xap", "xan"), ("xp", "xn"),
+         ("cczp", "cczn"), ("sfp", "sfn"), ("sr1p", "sr1n"), ("sr2p", "sr2n"), ("s1p", "s1n"),
+         ("s2p", "s2n"), ("snsp", "snsn"), ("tailp", "tailn"), ("sp1", "sn1"), ("vta", "vtb"),
+         ("inp", "inn")]
+MIRROR = dict(PAIRS + [(n, p) for p, n in PAIRS])
+
 # channel tracks (met3) from the bottom up, one a net
 TRACKS = [
-    "vss", "vx", "vta", "vtb", "s1p", "s2n", "s2p", "s1n", "cm1", "cm2", "tailp", "tailn", "sp1",
+    "vss", "vx", "vta", "vtb", "s1p", "s1n", "s2p", "s2n", "cm1", "cm2", "tailp", "tailn", "sp1",
     "sn1", "sp", "sn", "inp", "inn", "itune", "ib", "cmen", "enb", "vf", "ga", "gb", "a3", "a4",
     "b3", "b4", "gp", "gn", "dp", "dn", "xap", "xan", "xp", "xn", "cczp", "cczn", "vbnc", "out1p",
     "out1n", "out2p", "out2n", "z", "ya", "vpo", "vbr", "vbpc", "sb2", "sfp", "sfn", "spr", "sr1p",
@@ -870,8 +879,36 @@ def free(stubs, x, y1, y2):
     return True
 
 
+def candidates(job):
+    """A job's stub columns on the 5 nm grid, each with the range it lies in, nearest the middle
+    of that range first."""
+    net, ranges, yt, layer, ty, prefer = job
+    for x1, x2 in ranges:
+        lo, hi = x1 + STUB / 2 + (0.005 if layer == "m1" else 0.06), x2 - STUB / 2 - 0.005
+        centre = (lo + hi) / 2 if prefer is None else prefer
+        grid = {round(v / 0.005) * 0.005 for v in
+                [lo + k * 0.05 for k in range(int((hi - lo) / 0.05) + 1)] + [(lo + hi) / 2]}
+        for x in sorted((v for v in grid if lo - 1e-6 <= v <= hi + 1e-6),
+                        key=lambda v: abs(v - centre)):
+            yield x, lo, hi
+
+
 def column(stubs, job):
-    """The first free stub column of a job, nearest its preferred place."""
+    """The first free stub column of a job, nearest its preferred place. A pair's job places the
+    p net's stub at x and the n net's at -x, both free."""
+    if job[0] == "PAIR":
+        jp, jn = job[1], job[2]
+        ys = [(min(j[2], j[4]) - 0.2, max(j[2], j[4]) + 0.2) for j in (jp, jn)]
+        nlims = [(lo, hi) for _, lo, hi in list(candidates(jn))]
+        for x, _, _ in candidates(jp):
+            if not any(lo - 1e-6 <= -x <= hi + 1e-6 for lo, hi in set(nlims)):
+                continue
+            if not free(stubs, x, *ys[0]) or not free(stubs, -x, *ys[1]):
+                continue
+            if not free([(x, ys[0][0], ys[0][1], None)], -x, *ys[1]):
+                continue
+            return [(x,) + ys[0] + (jp,), (-x,) + ys[1] + (jn,)]
+        raise Blocked
     net, ranges, yt, layer, ty, prefer = job
     y1, y2 = min(yt, ty) - 0.2, max(yt, ty) + 0.2
     for x1, x2 in ranges:
@@ -900,22 +937,56 @@ for net in sorted({t[0] for t in low} & {t[0] for t in high}):
     xs = [(a + b) / 2 for t in low if t[0] == net for a, b in t[1]]
     centre = sum(xs) / len(xs)
     side = [(edge, edge + 10.0), (-edge - 10.0, -edge)][::1 if centre > 0 else -1]
-    gaps = sorted(((p[1] + 0.18, p[1] + 0.82) for p in POS.values()),
-                  key=lambda r: abs(r[0] - centre))[:12]
+    gaps = sorted([(p[1] + 0.18, p[1] + 0.82) for p in POS.values()] +
+                  [(p[0] - 0.82, p[0] - 0.18) for p in POS.values()],
+                  key=lambda r: abs(r[0] - centre))[:24]
     jobs.append((net, gaps + side, track_y[2, net], "riser", track_y[1, net], None))
 jobs += sorted(((net, r, yt, layer, track_y[1, net], None) for net, r, yt, layer in high),
                key=lambda j: -abs(j[2] - j[4]))
+
+
+def mirrored(jp, jn):
+    """Whether two jobs are mirror images: same layer and height, ranges mirrored."""
+    if jp[3] != jn[3] or (jp[3] != "riser" and abs(jp[2] - jn[2]) > 1e-3):
+        return False
+    return any(abs(a + d) < 0.02 and abs(b + c) < 0.02 for a, b in jp[1] for c, d in jn[1])
+
+
+def pair_up(jobs):
+    """Each job of a pair's net whose mirror image is a job of its partner becomes one pair job;
+    failing that, one whose mirror image is a job of its own net (a device in common centroid
+    about the axis)."""
+    out, used = [], set()
+    for k, job in enumerate(jobs):
+        if k in used:
+            continue
+        if job[0] in MIRROR:
+            for net in (MIRROR[job[0]], job[0]):
+                match = [j for j, other in enumerate(jobs) if j not in used and j != k and
+                         other[0] == net and mirrored(job, other)]
+                if match:
+                    used.add(match[0])
+                    job = ("PAIR", job, jobs[match[0]])
+                    break
+        out.append(job)
+    return out
+
+
+jobs = pair_up(jobs)
 for attempt in range(200):
     stubs = []
     try:
         for job in jobs:
-            stubs.append(column(stubs, job) + (job,))
+            if job[0] == "PAIR":
+                stubs += column(stubs, job)
+            else:
+                stubs.append(column(stubs, job) + (job,))
         break
     except Blocked:
         jobs.remove(job)
         jobs.insert(0, job)
 else:
-    sys.exit("no free stub column for %s at x %s y %.2f" % job[:3])
+    sys.exit("no free stub column for %s" % (job[:3],))
 
 span = {}
 for x, y1, y2, (net, ranges, yt, layer, ty, _) in stubs:
@@ -932,6 +1003,14 @@ for x, y1, y2, (net, ranges, yt, layer, ty, _) in stubs:
     for key in keys:
         a, b = span.get(key, (x, x))
         span[key] = (min(a, x), max(b, x))
+
+# a pair's two tracks: one length, mirror images
+for p, n in PAIRS:
+    for ch in (1, 2):
+        if (ch, p) in span and (ch, n) in span:
+            a = min(span[ch, p][0], -span[ch, n][1])
+            b = max(span[ch, p][1], -span[ch, n][0])
+            span[ch, p], span[ch, n] = (a, b), (-b, -a)
 
 for ch, tracks in ((1, TRACKS), (2, TRACKS2)):
     for entry in tracks:
