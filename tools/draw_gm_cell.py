@@ -177,12 +177,12 @@ PMOS_ROWS = [
      "CMA.MEZ", "CMA.MES", "OPN.M6", "OPN.ML2", "OPN.ML1"],
 ]
 NMOS_ROWS = [
-    ["OPP.MT", "CC:OPP.MIN,OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "CC:MDA,MDB",
+    ["OPP.MT", "CC:OPP.MIN,OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "CC:MDA,MDB,x",
      "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "CC:OPN.MIN,OPN.MIP", "OPN.MT"],
-    ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3A,MQ4A", "CC:MQ3B,MQ4B",
+    ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3A,MQ4A", "CC:MQ4B,MQ3B",
      "MN2N", "MR2N", "MM2N", "MN1N", "MR1N", "MM1N"],
     ["U:MTA,MTB,MT0,MTR:DABCBAD"],
-    ["MB3", "U:MS1P,MS1N,MB0,MB1,MB8:DABCBAE", "GAP:3.5"],
+    ["MB3", "U:MS1P,MS1N,MB0,MB1,MB8:DABCBAE", "GAP:MB3"],
     ["CMA.MEO", "CMA.MEP", "CMA.MEG", "CMA.MEC", "CMA.MT", "CMA.MI1", "CMA.MI2",
      "CMA.MF", "CMA.MFB"],
 ]
@@ -196,14 +196,15 @@ RES_ROW_TOP = ["RFP", "RP1P", "RP2P", "CHAIN:RB2A,RB2B,RB2C,RB2D", "CHAIN:RPRA,R
 RES_ROW = ["SENSE:RSP1,RSP2,RSN2,RSN1", "R1:R1A,R1C,R1D,R1B", "RX", "CMA.RZ"]
 RES_AXIS = "R1:R1A,R1C,R1D,R1B"
 # MIMs over the resistor row: name, lower-left x (None: over the sense string, flush with its
-# left end), y above the row's bottom
+# left end), y above the row's bottom, drawn mirrored
 CAP_PLACE = {
-    "CMA.CC": (None,   2.0),
-    "CGP":    ( 35.5,  2.0),
-    "CGN":    ( 35.5, 29.0),
-    "CSP":    ( 35.5, 56.0),
-    "CSN":    ( 35.5, 72.0),
+    "CMA.CC": (None,   2.0, False),
+    "CGP":    (25.0,   2.0, False),
+    "CGN":    (51.5,   2.0, True),
+    "CSP":    (30.5,  29.0, False),
+    "CSN":    (57.0,  29.0, True),
 }
+# (the sense pair's MIMs side by side, mirror images about x = 49.25)
 
 # MIMs over a device row: name, the item they start over, its side, y above the row's base
 CAP_OVER = {
@@ -464,16 +465,18 @@ def group(item, x0, y0):
     return x0 + group_width(item), top_y
 
 
-def cc_width(a, b):
+def cc_width(a, b, *cross):
     fingers = DEV[a][8] + DEV[b][8] + 2
     return fingers * DEV[a][6] + (fingers + 1) * SD + 2.4
 
 
-def cc_pair(a, b, x0, y0):
+def cc_pair(a, b, x0, y0, cross=None):
     """Two devices with a common source in one strip: pairs of fingers around each drain in the
     order A B B A ..., a shorted dummy at each end. A's gates and drains leave downwards, B's
-    upwards."""
+    upwards; crossed ("CC:A,B,x"), A's gates leave upwards and B's downwards, so that each
+    device has one bar on each side."""
     da, db_ = DEV[a], DEV[b]
+    ga, gb = ("up", "down") if cross else ("down", "up")
     assert da[4] == db_[4] and da[5:7] == db_[5:7] and da[8] == db_[8] and da[8] % 4 == 0
     order = []
     for k in range(da[8] // 2):
@@ -481,12 +484,12 @@ def cc_pair(a, b, x0, y0):
     regions, gates = ["li"], ["tie"]
     for p in order:
         regions += ["li", "down" if p == "A" else "up"]
-        gates += ["down" if p == "A" else "up"] * 2
+        gates += [ga if p == "A" else gb] * 2
     regions += ["li", "li"]
     gates += ["tie"]
     w = da[5] / da[8]
     return strip(x0 + 1.2, y0, w, da[6], regions, gates, da[1],
-                 {"li": da[4], "down": da[2], "up": db_[2], "gdown": da[3], "gup": db_[3]})
+                 {"li": da[4], "down": da[2], "up": db_[2], "g" + ga: da[3], "g" + gb: db_[3]})
 
 
 def tap_row(x0, x1, y, pch):
@@ -534,8 +537,21 @@ def res_marks(x0, y0, x1, y1):
     box("psdm", x0 - 0.2 - xm, y0 - 0.2, x1 + 0.2 + xm, y1 + 0.2)
 
 
-def mim(name, x, y):
+def mim(name, x, y, flip=False):
+    """A MIM, its terminals on the top edge: the bottom plate's on the left, the top plate's on
+    the right (flip: the other way round)."""
     _, topnet, botnet, w, l = [c for c in CAP if c[0] == name][0]
+
+    def box(layer, x1, y1, x2, y2):
+        if flip:
+            x1, x2 = 2 * x + w - x1, 2 * x + w - x2
+        globals()["box"](layer, x1, y1, x2, y2)
+
+    def term(net, x1, x2, y, layer):
+        if flip:
+            x1, x2 = 2 * x + w - x2, 2 * x + w - x1
+        globals()["term"](net, x1, x2, y, layer)
+
     box("capm", x, y, x + w, y + l)
     box("m3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
     box("m4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
@@ -571,7 +587,7 @@ def item_width(item):
     if item.startswith("U:"):
         return group_width(item)
     if item.startswith("GAP:"):
-        return float(item[4:])
+        return item_width(item[4:])
     if item.startswith("CC:"):
         return cc_width(*item[3:].split(","))
     if item.startswith("RES:"):
@@ -600,18 +616,25 @@ def item_wf(item):
 
 
 def res_item(name, x0, y0):
-    """A short resistor standing in a device row, its body starting 2 um above the row's base."""
+    """A short resistor standing in a device row, its body starting 2 um above the row's base;
+    right of the axis drawn mirrored."""
     _, a, b, w, l, _ = RESD[name]
     wm = max(w, 0.5)
-    xx = x0 + 3.0 + wm / 2
+    x1 = x0 + item_width("RES:" + name)
+
+    def mx(v):
+        return x0 + x1 - v if x0 + x1 > 0 else v
+
+    xx = mx(x0 + 3.0 + wm / 2)
     ry = y0 - 2.0 + 2.08 - 0.08
     res_segment(xx, ry, w, l, (None, None))
     yb = ry - 1.04
-    box("m1", x0, yb - 0.3, xx, yb + 0.3)
-    term(b, x0, xx + wm / 2, yb)
+    box("m1", mx(x0), yb - 0.3, xx, yb + 0.3)
+    term(b, min(mx(x0), mx(xx + wm / 2)), max(mx(x0), mx(xx + wm / 2)), yb)
     yt = ry + l + 1.04
-    box("m1", xx, yt - 0.3, xx + max(w, 0.5) / 2 + 3.0, yt + 0.3)
-    term(a, xx, xx + max(w, 0.5) / 2 + 3.0, yt)
+    xe = mx(x0 + 3.0 + wm + 3.0)
+    box("m1", xx, yt - 0.3, xe, yt + 0.3)
+    term(a, min(xx, xe), max(xx, xe), yt)
     res_marks(xx - w / 2, ry - RH, xx + w / 2, ry + l + RH)
     return x0 + item_width("RES:" + name), ry + l + RH
 
@@ -628,7 +651,8 @@ def place_row(items, y0, pch):
         elif item.startswith("U:"):
             _, ty = group(item, x, y0)
         elif item.startswith("CC:"):
-            _, ty = cc_pair(*item[3:].split(","), x, y0)
+            parts = item[3:].split(",")
+            _, ty = cc_pair(parts[0], parts[1], x, y0, parts[2:])
         elif item.startswith("RES:"):
             _, ty = res_item(item[4:], x, y0)
         else:
@@ -689,9 +713,10 @@ RPOS = {}   # resistor row items: x0, x1
 
 def sense_string(names, x, ry0):
     """The CM sense string: the p half (snsp to mid) and the n half (mid to snsn) in pairs of
-    segments, the pairs in the order P N N P ..., with a dummy at each end. A p pair is joined at
-    its top and its pairs join one another at the bottom; an n pair the other way round. Jumpers
-    between pairs that are not neighbours run in met2 over the heads they pass."""
+    segments, the pairs in the order P N N P ..., with a dummy at each end. The two segments of a
+    pair are joined at the bottom, pairs at the top: neighbours by met1, others by a met2 jumper
+    over the heads between, the p half's a little below the heads' middle, the n half's above.
+    All four ends of the halves are top heads."""
     rs = [RESD[n] for n in names]
     w = rs[0][3]
     seglen = round(rs[0][4] / rs[0][5] / 0.005) * 0.005
@@ -703,11 +728,12 @@ def sense_string(names, x, ry0):
     yb, yt = ry0 - 1.04, ry0 + seglen + 1.04
     wm = max(w, 0.5)
 
-    def join(a, b, yy):
+    def join(a, b, yy, lane):
         a, b = min(a, b), max(a, b)
         if b == a + 1:
             box("m1", xs[a], yy - 0.3, xs[b], yy + 0.3)
             return
+        yy += lane
         box("m2", xs[a] - 0.16, yy - 0.16, xs[b] + 0.16, yy + 0.16)
         for k in (a, b):
             box("via", xs[k] - 0.075, yy - 0.075, xs[k] + 0.075, yy + 0.075)
@@ -719,17 +745,21 @@ def sense_string(names, x, ry0):
     pairs = range(nseg // 2)
     P = [p for p in pairs if p % 4 in (0, 3)]
     N = [p for p in pairs if p % 4 in (1, 2)][::-1]
-    for p in P:
-        join(seg(p, 0), seg(p, 1), yt)
-    for p in N:
-        join(seg(p, 0), seg(p, 1), yb)
-    for a, b in zip(P, P[1:]):
-        join(seg(a, 1), seg(b, 0), yb)
-    for a, b in zip(N, N[1:]):
-        join(seg(a, 0), seg(b, 1), yt)
-    for net, k, yy in ((rs[0][1], seg(P[0], 0), yb), (rs[1][2], seg(P[-1], 1), yb),
-                       (rs[2][1], seg(N[0], 1), yt), (rs[3][2], seg(N[-1], 0), yt)):
-        term(net, xs[k] - wm / 2, xs[k] + wm / 2, yy)
+    for p in pairs:
+        join(seg(p, 0), seg(p, 1), yb, 0)
+    # the p half from left to right, in at a pair's left head, out at its right; its last pair
+    # the other way round, so that mid joins the n half's first pair beside it
+    ins = [seg(p, 0) for p in P[:-1]] + [seg(P[-1], 1)]
+    outs = [seg(p, 1) for p in P[:-1]] + [seg(P[-1], 0)]
+    for a, b in zip(outs, ins[1:]):
+        join(a, b, yt, -0.55)
+    nins = [seg(p, 1) for p in N]
+    nouts = [seg(p, 0) for p in N]
+    for a, b in zip(nouts, nins[1:]):
+        join(a, b, yt, 0.5)
+    join(outs[-1], nins[0], yt, 0)
+    for net, k in ((rs[0][1], ins[0]), (rs[1][2], outs[-1]), (rs[3][2], nouts[-1])):
+        term(net, xs[k] - wm / 2, xs[k] + wm / 2, yt)
     # dummies: both ends to vss through a strip on their outer side
     for k, side in ((0, -1), (nseg + 1, 1)):
         xo = xs[k] + side * (w / 2 + 0.6)
@@ -845,14 +875,14 @@ ry0 = ch2_bottom - 1.5 - max(body_length(i) for i in RES_ROW) - RH
 place_res_row(RES_ROW, ry0)
 if RES_ROW_TOP:
     place_res_row(RES_ROW_TOP, pmos_top + 1.0 + 3.0 + RH)
-for name, (cx, cy) in CAP_PLACE.items():
+for name, (cx, cy, flip) in CAP_PLACE.items():
     if cx is None:
         cx = RPOS[RES_ROW[0]][0]
-    mim(name, cx, ry0 - RH + cy)
+    mim(name, cx, ry0 - RH + cy, flip)
 for name, (item, side, dy) in CAP_OVER.items():
     x0, x1, base = POS[item]
     w = [c for c in CAP if c[0] == name][0][3]
-    mim(name, x0 if side == "left" else x1 - max(w, 5.2), base + dy)
+    mim(name, x0 if side == "left" else x1 - w, base + dy, side == "right")
 
 # ------------------------------------------------------------------
 # Wiring: a met2 stub from every terminal to its net's met3 track
@@ -874,7 +904,7 @@ def free(stubs, x, y1, y2):
         if abs(sx - x) < PITCH - 1e-6 and a < y2 + 0.3 and y1 < b + 0.3:
             return False
     for bx1, bx2, by1, by2 in BLOCK:
-        if bx1 - 0.32 < x < bx2 + 0.32 and by1 < y2 + 0.3 and y1 < by2 + 0.3:
+        if bx1 - 0.32 < x < bx2 + 0.32 and by1 < y2 + 0.15 and y1 < by2 + 0.15:
             return False
     return True
 
@@ -955,13 +985,16 @@ def mirrored(jp, jn):
 def pair_up(jobs):
     """Each job of a pair's net whose mirror image is a job of its partner becomes one pair job;
     failing that, one whose mirror image is a job of its own net (a device in common centroid
-    about the axis)."""
+    about the axis, or any net's terminals on mirrored devices), or of another pair's net (the
+    two strips in common centroid of MQ3A/MQ4A and MQ4B/MQ3B), so that the wiring around each
+    pair is mirrored too."""
     out, used = [], set()
     for k, job in enumerate(jobs):
         if k in used:
             continue
-        if job[0] in MIRROR:
-            for net in (MIRROR[job[0]], job[0]):
+        if job[0] != "PAIR":
+            nets = [MIRROR[job[0]], job[0]] + sorted(MIRROR) if job[0] in MIRROR else [job[0]]
+            for net in nets:
                 match = [j for j, other in enumerate(jobs) if j not in used and j != k and
                          other[0] == net and mirrored(job, other)]
                 if match:
