@@ -179,7 +179,8 @@ PMOS_ROWS = [
 NMOS_ROWS = [
     ["OPP.MT", "CC:OPP.MIN,OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "CC:MDA,MDB,x",
      "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "CC:OPN.MIN,OPN.MIP", "OPN.MT"],
-    ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3A,MQ4A", "CC:MQ4B,MQ3B",
+    ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3A,MQ4A,h", "CC:MQ4A,MQ3A,h",
+     "CC:MQ4B,MQ3B,h", "CC:MQ3B,MQ4B,h",
      "MN2N", "MR2N", "MM2N", "MN1N", "MR1N", "MM1N"],
     ["U:MTA,MTB,MT0,MTR:DABCBAD"],
     ["MB3", "U:MS1P,MS1N,MB0,MB1,MB8:DABCBAE", "GAP:MB3"],
@@ -226,11 +227,13 @@ MIRROR = dict(PAIRS + [(n, p) for p, n in PAIRS])
 # channel tracks (met3) from the bottom up, one a net
 TRACKS = [
     "vss", "vx", "vta", "vtb", "s1p", "s1n", "s2p", "s2n", "cm1", "cm2", "tailp", "tailn", "sp1",
-    "sn1", "sp", "sn", "inp", "inn", "itune", "ib", "cmen", "enb", "vf", "ga", "gb", "a3", "a4",
-    "b3", "b4", "gp", "gn", "dp", "dn", "xap", "xan", "xp", "xn", "cczp", "cczn", "vbnc", "out1p",
-    "out1n", "out2p", "out2n", "z", "ya", "vpo", "vbr", "vbpc", "sb2", "sfp", "sfn", "spr", "sr1p",
-    "sr1n", "sr2p", "sr2n", "vdd",
+    "sn1", "sp", "sn", "inp", "inn", "itune", "ib", "cmen", "enb", "vf", "ga", "gb", "", "a3", "b3",
+    "b4", "a4", "", "gp", "gn", "dp", "dn", "xap", "xan", "xp", "xn", "cczp", "cczn", "vbnc", "",
+    "out1p", "out2p", "out2n", "out1n", "", "z", "ya", "vpo", "vbr", "vbpc", "sb2", "sfp", "sfn",
+    "spr", "", "sr1p", "sr2p", "sr2n", "sr1n", "", "vdd",
 ]
+# (two pairs whose tracks lie side by side are nested, p1 p2 n2 n1, with an empty track on
+# either side, so that the p and n tracks of each pair have neighbours alike)
 
 # lower channel, between the NMOS rows and the resistor row
 TRACKS2 = [
@@ -465,21 +468,23 @@ def group(item, x0, y0):
     return x0 + group_width(item), top_y
 
 
-def cc_width(a, b, *cross):
-    fingers = DEV[a][8] + DEV[b][8] + 2
+def cc_width(a, b, *opts):
+    fingers = (DEV[a][8] + DEV[b][8]) // (2 if "h" in opts else 1) + 2
     return fingers * DEV[a][6] + (fingers + 1) * SD + 2.4
 
 
-def cc_pair(a, b, x0, y0, cross=None):
+def cc_pair(a, b, x0, y0, opts=()):
     """Two devices with a common source in one strip: pairs of fingers around each drain in the
     order A B B A ..., a shorted dummy at each end. A's gates and drains leave downwards, B's
     upwards; crossed ("CC:A,B,x"), A's gates leave upwards and B's downwards, so that each
-    device has one bar on each side."""
+    device has one bar on each side. "CC:A,B,h" draws half of each device's fingers (the other
+    half in a second strip, "CC:B,A,h", whose bars leave the other way)."""
     da, db_ = DEV[a], DEV[b]
-    ga, gb = ("up", "down") if cross else ("down", "up")
-    assert da[4] == db_[4] and da[5:7] == db_[5:7] and da[8] == db_[8] and da[8] % 4 == 0
+    ga, gb = ("up", "down") if "x" in opts else ("down", "up")
+    fingers = da[8] // (2 if "h" in opts else 1)
+    assert da[4] == db_[4] and da[5:7] == db_[5:7] and da[8] == db_[8] and fingers % 4 == 0
     order = []
-    for k in range(da[8] // 2):
+    for k in range(fingers // 2):
         order += ["A", "B"] if k % 2 == 0 else ["B", "A"]
     regions, gates = ["li"], ["tie"]
     for p in order:
