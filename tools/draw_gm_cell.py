@@ -226,8 +226,8 @@ MIRROR = dict(PAIRS + [(n, p) for p, n in PAIRS])
 
 # channel tracks (met3) from the bottom up, one a net
 TRACKS = [
-    "vss", "vx", "vta", "vtb", "s1p", "s1n", "s2p", "s2n", "cm1", "cm2", "tailp", "tailn", "sp1",
-    "sn1", "sp", "sn", "inp", "inn", "itune", "ib", "cmen", "enb", "vf", "ga", "gb", "", "a3", "b3",
+    "vss", "vx", "vta", "vtb", "s1p", "s1n", "s2p", "s2n", "cm1", "cm2", "", "tailp", "sp1",
+    "sn1", "tailn", "", "sp", "sn", "inp", "inn", "itune", "ib", "cmen", "enb", "vf", "ga", "gb", "", "a3", "b3",
     "b4", "a4", "", "gp", "gn", "dp", "dn", "xap", "xan", "xp", "xn", "cczp", "cczn", "vbnc", "",
     "out1p", "out2p", "out2n", "out1n", "", "z", "ya", "vpo", "vbr", "vbpc", "sb2", "sfp", "sfn",
     "spr", "", "sr1p", "sr2p", "sr2n", "sr1n", "", "vdd",
@@ -237,8 +237,8 @@ TRACKS = [
 
 # lower channel, between the NMOS rows and the resistor row
 TRACKS2 = [
-    "vss", "ib", "cmtail", "ya", "vref", "cmen", "enb", "vbg", "vf", "cmfb_ctl", "z", "mid", "sp",
-    "sn", "vx", "cz", "snsp", "snsn",
+    "vss", "ib", "cmtail", "ya", "vref", "cmen", "enb", "vbg", "vf", "cmfb_ctl", "z", "mid", "", "sp",
+    "sn", "", "vx", "cz", "snsp", "snsn",
 ]
 
 # ------------------------------------------------------------------
@@ -971,11 +971,18 @@ edge = max(r[1] for r in nmos_box) + 1.0
 for net in sorted({t[0] for t in low} & {t[0] for t in high}):
     xs = [(a + b) / 2 for t in low if t[0] == net for a, b in t[1]]
     centre = sum(xs) / len(xs)
-    side = [(edge, edge + 10.0), (-edge - 10.0, -edge)][::1 if centre > 0 else -1]
+    # beside the rows: a pair's risers in the first column, 2 um clear of the others
+    side = [(edge + 2.0, edge + 12.0), (-edge - 12.0, -edge - 2.0)]
+    if net in MIRROR:
+        side = [(edge, edge + 0.85), (-edge - 0.85, -edge)]
+    side = side[::1 if centre > 0 else -1]
     gaps = sorted([(p[1] + 0.18, p[1] + 0.82) for p in POS.values()] +
                   [(p[0] - 0.82, p[0] - 0.18) for p in POS.values()],
                   key=lambda r: abs(r[0] - centre))[:24]
-    jobs.append((net, gaps + side, track_y[2, net], "riser", track_y[1, net], None))
+    # a pair's risers run beside the rows, mirrored, failing that between the rows' items; any
+    # other net's beside the rows too, clear of the pairs' stubs
+    ranges = side + gaps
+    jobs.append((net, ranges, track_y[2, net], "riser", track_y[1, net], None))
 jobs += sorted(((net, r, yt, layer, track_y[1, net], None) for net, r, yt, layer in high),
                key=lambda j: -abs(j[2] - j[4]))
 
