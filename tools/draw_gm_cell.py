@@ -180,7 +180,7 @@ NMOS_ROWS = [
     ["OPP.MT", "CC:OPP.MIN,OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "CC:MDA,MDB,x",
      "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "CC:OPN.MIN,OPN.MIP", "OPN.MT"],
     ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3A,MQ4A,h", "CC:MQ4A,MQ3A,h",
-     "CC:MQ4B,MQ3B,h", "CC:MQ3B,MQ4B,h",
+     "CC:MQ3B,MQ4B,h", "CC:MQ4B,MQ3B,h",
      "MN2N", "MR2N", "MM2N", "MN1N", "MR1N", "MM1N"],
     ["U:MTA,MTB,MT0,MTR:DABCBAD"],
     ["MB3", "U:MS1P,MS1N,MB0,MB1,MB8:DABCBAE", "GAP:MB3"],
@@ -226,7 +226,7 @@ MIRROR = dict(PAIRS + [(n, p) for p, n in PAIRS])
 
 # channel tracks (met3) from the bottom up, one a net
 TRACKS = [
-    "vss", "vx", "vta", "vtb", "s1p", "s1n", "s2p", "s2n", "cm1", "cm2", "", "tailp", "sp1",
+    "vss", "vx", "", "vta", "vtb", "", "s1p", "s1n", "s2p", "s2n", "cm1", "cm2", "", "tailp", "sp1",
     "sn1", "tailn", "", "sp", "sn", "inp", "inn", "itune", "ib", "cmen", "enb", "vf", "ga", "gb", "", "a3", "b3",
     "b4", "a4", "", "gp", "gn", "dp", "dn", "xap", "xan", "xp", "xn", "cczp", "cczn", "vbnc", "",
     "out1p", "out2p", "out2n", "out1n", "", "z", "ya", "vpo", "vbr", "vbpc", "sb2", "sfp", "sfn",
