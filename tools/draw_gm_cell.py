@@ -65,10 +65,10 @@ MOS = [
     ("MDB",     "nfet_01v8",     "gb",       "gb",       "vx",          160,   0.5,  8,  8),
     ("MQ3A",    "nfet_01v8",     "a3",       "ga",       "vta",         160,   0.5,  8,  8),
     ("MQ4A",    "nfet_01v8",     "a4",       "gb",       "vta",         160,   0.5,  8,  8),
-    ("MTA",     "nfet_01v8",     "vta",      "itune",    "vss",         120,     6,  1,  6),
+    ("MTA",     "nfet_01v8",     "vta",      "itune",    "vss",         120,     6,  1,  8),
     ("MQ3B",    "nfet_01v8",     "b3",       "ga",       "vtb",         160,   0.5,  8,  8),
     ("MQ4B",    "nfet_01v8",     "b4",       "gb",       "vtb",         160,   0.5,  8,  8),
-    ("MTB",     "nfet_01v8",     "vtb",      "itune",    "vss",         120,     6,  1,  6),
+    ("MTB",     "nfet_01v8",     "vtb",      "itune",    "vss",         120,     6,  1,  8),
 
     # folded output sources and cascodes
     ("MP1P",    "pfet_01v8",     "a3",       "vpo",      "sr1p",        100,     3,  5,  8),
@@ -168,8 +168,9 @@ PROBED = ["sp", "sn", "gp", "gn", "mid"]
 # the pattern (letter A the first device), "RES:R" a short resistor standing in a row, "GAP:w" an
 # empty space. Every row is centred on the cell's axis (x = 0), and a device right of the axis is
 # drawn as the mirror image of its partner on the left. The patterns put each pair's centroids
-# together: ABBA CD BAAB and ACDBBDCA E BDCAACDB also map each p device onto its n partner in the
-# mirror; around a reference (ABCBA) each device maps onto itself.
+# together: ABBA CD BAAB, ABBA C BAAB and ACDBBDCA E BDCAACDB also map each p device onto its n
+# partner in the mirror; around a reference with two units a device (ABCBA) each device maps
+# onto itself.
 PMOS_ROWS = [
     ["MK1P", "MK2P", "U:MP1P,MP1N,MP2P,MP2N,MPR:ACDBBDCAEBDCAACDB", "MK2N", "MK1N"],
     ["U:MFP,MFN,MFCP,MFCN:ABBACDBAAB"],
@@ -182,7 +183,7 @@ NMOS_ROWS = [
     ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3A,MQ4A,h", "CC:MQ4A,MQ3A,h",
      "CC:MQ3B,MQ4B,h", "CC:MQ4B,MQ3B,h",
      "MN2N", "MR2N", "MM2N", "MN1N", "MR1N", "MM1N"],
-    ["U:MTA,MTB,MT0,MTR:DABCBAD"],
+    ["U:MTA,MTB,MT0,MTR:DABBACBAABD"],
     ["MB3", "U:MS1P,MS1N,MB0,MB1,MB8:DABCBAE", "GAP:MB3"],
     ["CMA.MEO", "CMA.MEP", "CMA.MEG", "CMA.MEC", "CMA.MT", "CMA.MI1", "CMA.MI2",
      "CMA.MF", "CMA.MFB"],
@@ -980,8 +981,8 @@ for net in sorted({t[0] for t in low} & {t[0] for t in high}):
                   [(p[0] - 0.82, p[0] - 0.18) for p in POS.values()],
                   key=lambda r: abs(r[0] - centre))[:24]
     # a pair's risers run beside the rows, mirrored, failing that between the rows' items; any
-    # other net's beside the rows too, clear of the pairs' stubs
-    ranges = side + gaps
+    # other net's between the rows' items, failing that beside the rows, 2 um clear of a pair's
+    ranges = side + gaps if net in MIRROR else gaps + side
     jobs.append((net, ranges, track_y[2, net], "riser", track_y[1, net], None))
 jobs += sorted(((net, r, yt, layer, track_y[1, net], None) for net, r, yt, layer in high),
                key=lambda j: -abs(j[2] - j[4]))
