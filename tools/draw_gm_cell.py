@@ -20,10 +20,10 @@ OUT = "build/gds/gm_cell.gds"
 MOS = [
     # bias from ib
     ("MB0",     "nfet_01v8",     "ib",       "ib",       "vss",          16,    16,  1,  1),
-    ("MB1",     "nfet_01v8",     "vbr",      "ib",       "vss",          16,    16,  1,  1),
+    ("MB1",     "nfet_01v8",     "vbr",      "ib",       "vss",          16,    16,  1,  2),
     ("MB2",     "pfet_01v8",     "vbr",      "vbr",      "sb2",          68,     4,  4,  4),
     ("MB7",     "pfet_01v8_lvt", "vbpc",     "vbpc",     "vdd",           2,     2,  1,  1),
-    ("MB8",     "nfet_01v8",     "vbpc",     "ib",       "vss",          16,    16,  1,  1),
+    ("MB8",     "nfet_01v8",     "vbpc",     "ib",       "vss",          16,    16,  1,  2),
     ("MB3",     "nfet_01v8",     "vbnc",     "vbnc",     "vss",           2,     4,  1,  1),
     ("MB4",     "pfet_01v8_lvt", "vbnc",     "vbpc",     "vdd",           2,     2,  1,  1),
     ("MT0",     "nfet_01v8",     "itune",    "itune",    "vss",          60,     6,  1,  4),
@@ -184,9 +184,9 @@ NMOS_ROWS = [
      "CC:MQ3B,MQ4B,h", "CC:MQ4B,MQ3B,h",
      "MN2N", "MR2N", "MM2N", "MN1N", "MR1N", "MM1N"],
     ["U:MTA,MTB,MT0,MTR:DABBACBAABD"],
-    ["MB3", "U:MS1P,MS1N,MB0,MB1,MB8:DABCBAE", "GAP:MB3"],
-    ["CMA.MEO", "CMA.MEP", "CMA.MEG", "CMA.MEC", "CMA.MT", "CMA.MI1", "CMA.MI2",
-     "CMA.MF", "CMA.MFB"],
+    ["U:MS1P,MS1N,MB0:ABCBA"],
+    ["MB1", "MB3", "CMA.MEO", "CMA.MEP", "CMA.MEG", "CMA.MEC", "CMA.MT", "CMA.MI1", "CMA.MI2",
+     "CMA.MF", "CMA.MFB", "MB8"],
 ]
 # resistor rows below the NMOS rows and above the PMOS rows; R1 in common centroid (A C D B)
 # between two dummies
