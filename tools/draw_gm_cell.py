@@ -178,8 +178,8 @@ PMOS_ROWS = [
      "CMA.MEZ", "CMA.MES", "OPN.M6", "OPN.ML2", "OPN.ML1"],
 ]
 NMOS_ROWS = [
-    ["OPP.MT", "CC:OPP.MIN,OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "CC:MDA,MDB,x",
-     "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "CC:OPN.MIN,OPN.MIP", "OPN.MT"],
+    ["OPP.MT", "RING:CC:OPP.MIN,OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "CC:MDA,MDB,x",
+     "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "RING:CC:OPN.MIN,OPN.MIP", "OPN.MT"],
     ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3A,MQ4A,h", "CC:MQ4A,MQ3A,h",
      "CC:MQ3B,MQ4B,h", "CC:MQ4B,MQ3B,h",
      "MN2N", "MR2N", "MM2N", "MN1N", "MR1N", "MM1N"],
@@ -498,6 +498,28 @@ def cc_pair(a, b, x0, y0, opts=()):
                  {"li": da[4], "down": da[2], "up": db_[2], "g" + ga: da[3], "g" + gb: db_[3]})
 
 
+def tap_strip(x0, y0, x1, y1, pch=False, end=0.1):
+    """A tap strip of any length, without a terminal: it joins others. end: how far its cuts
+    keep from its ends, clear of the cuts of a strip it meets."""
+    box("tap", x0, y0, x1, y1)
+    box("nsdm" if pch else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if x1 - x0 < y1 - y0:
+        cx = (x0 + x1) / 2
+        cuts("licon", cx - 0.085, y0 + end - 0.1, cx + 0.085, y1 - end + 0.1, 0.17, 0.17, 0.1)
+        cuts("mcon", cx - 0.085, y0 + end - 0.1, cx + 0.085, y1 - end + 0.1, 0.17, 0.19, 0.1)
+        box("li", x0 + 0.085, y0, x1 - 0.085, y1)
+        box("m1", x0 + 0.05, y0, x1 - 0.05, y1)
+    else:
+        cy = (y0 + y1) / 2
+        cuts("licon", x0 + end - 0.1, cy - 0.085, x1 - end + 0.1, cy + 0.085, 0.17, 0.17, 0.1)
+        cuts("mcon", x0 + end - 0.1, cy - 0.085, x1 - end + 0.1, cy + 0.085, 0.17, 0.19, 0.1)
+        box("li", x0, y0 + 0.085, x1, y1 - 0.085)
+        box("m1", x0, y0 + 0.05, x1, y1 - 0.05)
+
+
+NTAPS = []  # y of the NMOS tap rows
+
+
 def tap_row(x0, x1, y, pch):
     """Body tap strip: ntap to vdd in the nwell, ptap to vss elsewhere."""
     box("tap", x0, y, x1, y + 0.5)
@@ -507,6 +529,8 @@ def tap_row(x0, x1, y, pch):
     cuts("mcon", x0, y + 0.165, x1, y + 0.335, 0.17, 0.19, 0.1)
     box("m1", x0, y + 0.05, x1, y + 0.45)
     term("vdd" if pch else "vss", x0, x1, y + 0.25)
+    if not pch:
+        NTAPS.append(y)
 
 
 def res_segment(x, y0, w, l, heads):
@@ -589,7 +613,12 @@ for dev in [(m[2], m[3], m[4]) for m in MOS] + [r[1:3] for r in RES] + [c[1:3] f
 POS = {}  # item: x0, x1, row base
 
 
+RING = 1.5  # a guard ring's side: tap strip and space
+
+
 def item_width(item):
+    if item.startswith("RING:"):
+        return item_width(item[5:]) + 2 * RING
     if item.startswith("U:"):
         return group_width(item)
     if item.startswith("GAP:"):
@@ -602,6 +631,8 @@ def item_width(item):
 
 
 def item_gap(item):
+    if item.startswith("RING:"):
+        return GAP
     if item.startswith("RES:"):
         return GAP_MV
     if item.startswith("U:") or item.startswith("GAP:"):
@@ -610,6 +641,8 @@ def item_gap(item):
 
 
 def item_wf(item):
+    if item.startswith("RING:"):
+        return item_wf(item[5:])
     if item.startswith("RES:"):
         return RESD[item[4:]][4] - 2.0, 2.08
     if item.startswith("GAP:"):
@@ -645,13 +678,21 @@ def res_item(name, x0, y0):
     return x0 + item_width("RES:" + name), ry + l + RH
 
 
-def place_row(items, y0, pch):
+def place_row(items, y0, pch, tap_above=None):
+    """A row of items from left to right, centred on the axis. "RING:item" puts a ptap guard ring
+    around an item: a tap strip on each side joins the tap rows below and above the row (the one
+    above starting at tap_above)."""
     widths = [item_width(i) for i in items]
     gaps = [max(item_gap(a), item_gap(b)) for a, b in zip(items, items[1:])]
     total = sum(widths) + sum(gaps)
     x = snap(-total / 2)
     top_y = y0
     for k, item in enumerate(items):
+        x_item = x
+        if item.startswith("RING:"):
+            for xs in (x, x + widths[k] - 0.5):
+                tap_strip(xs, y0 - 3.45, xs + 0.5, tap_above + 0.5, pch, 0.8)
+            item, x = item[5:], x + RING
         if item.startswith("GAP:"):
             ty = y0
         elif item.startswith("U:"):
@@ -663,9 +704,9 @@ def place_row(items, y0, pch):
             _, ty = res_item(item[4:], x, y0)
         else:
             _, ty = mos(item, x, y0)
-        POS[item] = (x, x + widths[k], y0)
+        POS[items[k]] = (x_item, x_item + widths[k], y0)
         top_y = max(top_y, ty)
-        x += widths[k] + (gaps[k] if k < len(gaps) else 0)
+        x = x_item + widths[k] + (gaps[k] if k < len(gaps) else 0)
     return -total / 2, total / 2, top_y
 
 
@@ -683,10 +724,12 @@ y = CH0 - 2.5
 nmos_half = row_width(NMOS_ROWS) / 2
 tap_row(-nmos_half, nmos_half, y + 0.5, False)
 nmos_box = []
+tap_above = y + 0.5
 for items in NMOS_ROWS:
     base = y - max(sum(item_wf(i)) for i in items)
-    nmos_box.append(place_row(items, base, False))
+    nmos_box.append(place_row(items, base, False, tap_above))
     tap_row(-nmos_half, nmos_half, base - 3.45, False)
+    tap_above = base - 3.45
     y = base - 3.6 - 1.0
     if len(nmos_box) == len(NMOS_ROWS) - 1:
         low_split = y  # the last NMOS row wires to the lower channel
