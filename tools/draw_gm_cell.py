@@ -507,14 +507,12 @@ def tap_strip(x0, y0, x1, y1, pch=False, end=0.1):
         cx = (x0 + x1) / 2
         cuts("licon", cx - 0.085, y0 + end - 0.1, cx + 0.085, y1 - end + 0.1, 0.17, 0.17, 0.1)
         cuts("mcon", cx - 0.085, y0 + end - 0.1, cx + 0.085, y1 - end + 0.1, 0.17, 0.19, 0.1)
-        box("li", x0 + 0.085, y0, x1 - 0.085, y1)
-        box("m1", x0 + 0.05, y0, x1 - 0.05, y1)
     else:
         cy = (y0 + y1) / 2
         cuts("licon", x0 + end - 0.1, cy - 0.085, x1 - end + 0.1, cy + 0.085, 0.17, 0.17, 0.1)
         cuts("mcon", x0 + end - 0.1, cy - 0.085, x1 - end + 0.1, cy + 0.085, 0.17, 0.19, 0.1)
-        box("li", x0, y0 + 0.085, x1, y1 - 0.085)
-        box("m1", x0, y0 + 0.05, x1, y1 - 0.05)
+    box("li", x0, y0, x1, y1)
+    box("m1", x0, y0, x1, y1)
 
 
 NTAPS = []  # y of the NMOS tap rows
@@ -1123,6 +1121,35 @@ for net in PORTS + PROBED:
         box("m3pin", a - 0.35, yy - TRACK / 2, b + 0.35, yy + TRACK / 2)
     text = db.Text(net, db.Trans(db.Point(g((a + b) / 2), g(yy))))
     top.shapes(ly.layer(*L_["m3label"])).insert(text)
+
+# ------------------------------------------------------------------
+# Substrate taps: a ptap ring around the cell, joined by the NMOS tap rows, and a grid of ptap
+# strips under the resistor and MIM block: one above and one below the resistor row, one
+# between each two of its items and a few under the MIMs right of it
+# ------------------------------------------------------------------
+bbox = db.Box()
+for r in reg.values():
+    if not r.is_empty():
+        bbox += r.bbox()
+yb_block = ry0 - 5.0
+X0, X1 = bbox.left / 1000.0 - 1.5, bbox.right / 1000.0 + 1.5
+Y0, Y1 = min(bbox.bottom / 1000.0, yb_block) - 1.5, bbox.top / 1000.0 + 1.5
+X0, X1, Y0, Y1 = snap(X0), snap(X1), snap(Y0), snap(Y1)
+tap_strip(X0, Y0, X1, Y0 + 0.5)
+tap_strip(X0, Y1 - 0.5, X1, Y1)
+for xs in (X0, X1 - 0.5):
+    tap_strip(xs, Y0, xs + 0.5, Y1, end=0.8)
+for yy in NTAPS:
+    tap_strip(X0 + 0.5, yy, -nmos_half, yy + 0.5)
+    tap_strip(nmos_half, yy, X1 - 0.5, yy + 0.5)
+yt_block = ch2_bottom - 0.6
+for yy in (yb_block, yt_block):
+    tap_strip(X0 + 0.5, yy, X1 - 0.5, yy + 0.5)
+spans = sorted(RPOS[i] for i in RES_ROW)
+columns = [(a[1] + b[0]) / 2 for a, b in zip(spans, spans[1:])]
+columns += [x for x in [spans[-1][1] + 1.0 + 12.0 * k for k in range(8)] if x < X1 - 3.0]
+for xc in columns:
+    tap_strip(xc - 0.25, yb_block, xc + 0.25, yt_block + 0.5, end=0.8)
 
 # ------------------------------------------------------------------
 # Output
