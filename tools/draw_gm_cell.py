@@ -942,6 +942,9 @@ for k, entry in enumerate(TRACKS2):
     for net in entry.split():
         track_y[2, net] = ch2_top - 0.75 - k * TPITCH
 
+RISER_GAP = 2.0
+
+
 class Blocked(Exception):
     pass
 
@@ -995,9 +998,16 @@ def column(stubs, job):
                 [lo + k * 0.05 for k in range(int((hi - lo) / 0.05) + 1)] + [(lo + hi) / 2]}
         for x in sorted((v for v in grid if lo - 1e-6 <= v <= hi + 1e-6),
                         key=lambda v: abs(v - centre)):
-            if free(stubs, x, y1, y2):
+            if free(stubs, x, y1, y2) and (layer != "riser" or apart(stubs, x)):
                 return x, y1, y2
     raise Blocked
+
+
+def apart(stubs, x):
+    """Whether a riser at x keeps RISER_GAP from every other riser: two risers side by side
+    over the rows would couple (z and vf, the CMA amplifier's gate and drain of its follower,
+    coupled 14.6 fF so)."""
+    return all(abs(sx - x) >= RISER_GAP for sx, _, _, job in stubs if job[3] == "riser")
 
 
 # resistors and MIMs go to the lower channel, one riser a net joins it to the main channel,
