@@ -979,15 +979,22 @@ def column(stubs, job):
     if job[0] == "PAIR":
         jp, jn = job[1], job[2]
         ys = [(min(j[2], j[4]) - 0.2, max(j[2], j[4]) + 0.2) for j in (jp, jn)]
-        nlims = [(lo, hi) for _, lo, hi in list(candidates(jn))]
-        for x, _, _ in candidates(jp):
-            if not any(lo - 1e-6 <= -x <= hi + 1e-6 for lo, hi in set(nlims)):
-                continue
-            if not free(stubs, x, *ys[0]) or not free(stubs, -x, *ys[1]):
-                continue
-            if not free([(x, ys[0][0], ys[0][1], None)], -x, *ys[1]):
-                continue
-            return [(x,) + ys[0] + (jp,), (-x,) + ys[1] + (jn,)]
+        nlims = set((lo, hi) for _, lo, hi in list(candidates(jn)))
+        # first a column whose two stubs lie alike beside the risers (as far from the nearest,
+        # or both 0.8 um clear), failing that any
+        for alike in (True, False):
+            for x, _, _ in candidates(jp):
+                if not any(lo - 1e-6 <= -x <= hi + 1e-6 for lo, hi in nlims):
+                    continue
+                if not free(stubs, x, *ys[0]) or not free(stubs, -x, *ys[1]):
+                    continue
+                if not free([(x, ys[0][0], ys[0][1], None)], -x, *ys[1]):
+                    continue
+                if alike and jp[3] != "riser":
+                    dp, dn = riser_distance(stubs, x), riser_distance(stubs, -x)
+                    if abs(dp - dn) > 0.3 and min(dp, dn) < 0.8:
+                        continue
+                return [(x,) + ys[0] + (jp,), (-x,) + ys[1] + (jn,)]
         raise Blocked
     net, ranges, yt, layer, ty, prefer = job
     y1, y2 = min(yt, ty) - 0.2, max(yt, ty) + 0.2
@@ -1001,6 +1008,10 @@ def column(stubs, job):
             if free(stubs, x, y1, y2) and (layer != "riser" or apart(stubs, x)):
                 return x, y1, y2
     raise Blocked
+
+
+def riser_distance(stubs, x):
+    return min([abs(sx - x) for sx, _, _, job in stubs if job[3] == "riser"] + [99.0])
 
 
 def apart(stubs, x):
