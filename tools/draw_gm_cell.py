@@ -12,17 +12,18 @@ OUT = "build/gds/gm_cell.gds"
 # ------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------
-# MOS: name, model, drain, gate, source, W, L, nf (schematic), fingers (drawn).
+# MOS: name, model, drain, gate, source, W, L, nf (as the schematic writes it), fingers (drawn).
 # Bodies are vss (NMOS) and vdd (PMOS). Drawn fingers may differ from nf, because LVS merges
 # parallel fingers, but each drawn finger's W must stay in the model bin of the schematic's
-# W/nf (bins start at 3, 5 and 7 um), or the extracted cell simulates another device.
+# W/nf (bins start at 3, 5 and 7 um), or the extracted cell simulates another device. The nf
+# column is for reading only; the drawing uses the drawn fingers.
 MOS = [
     # bias from ib
     ("MB0",     "nfet_01v8",     "ib",       "ib",       "vss",          16,    16,  1,  1),
-    ("MB1",     "nfet_01v8",     "vbr",      "ib",       "vss",          16,    16,  1,  1),
-    ("MB2",     "pfet_01v8",     "vbr",      "vbr",      "sb2",          68,     4,  2,  4),
+    ("MB1",     "nfet_01v8",     "vbr",      "ib",       "vss",          16,    16,  1,  2),
+    ("MB2",     "pfet_01v8",     "vbr",      "vbr",      "sb2",          68,     4,  4,  4),
     ("MB7",     "pfet_01v8_lvt", "vbpc",     "vbpc",     "vdd",           2,     2,  1,  1),
-    ("MB8",     "nfet_01v8",     "vbpc",     "ib",       "vss",          16,    16,  1,  1),
+    ("MB8",     "nfet_01v8",     "vbpc",     "ib",       "vss",          16,    16,  1,  2),
     ("MB3",     "nfet_01v8",     "vbnc",     "vbnc",     "vss",           2,     4,  1,  1),
     ("MB4",     "pfet_01v8_lvt", "vbnc",     "vbpc",     "vdd",           2,     2,  1,  1),
     ("MT0",     "nfet_01v8",     "itune",    "itune",    "vss",          60,     6,  1,  4),
@@ -54,8 +55,8 @@ MOS = [
     ("MC1P",    "nfet_01v8_lvt", "sp",       "vbnc",     "sp1",          24,   0.5,  2,  2),
     ("MS1N",    "nfet_01v8",     "sn1",      "ib",       "vss",          32,    16,  1,  2),
     ("MC1N",    "nfet_01v8_lvt", "sn",       "vbnc",     "sn1",          24,   0.5,  2,  2),
-    ("MFP",     "pfet_01v8",     "dp",       "vbr",      "sfp",         272,     4,  8, 16),
-    ("MFN",     "pfet_01v8",     "dn",       "vbr",      "sfn",         272,     4,  8, 16),
+    ("MFP",     "pfet_01v8",     "dp",       "vbr",      "sfp",         272,     4, 16, 16),
+    ("MFN",     "pfet_01v8",     "dn",       "vbr",      "sfn",         272,     4, 16, 16),
     ("MFCP",    "pfet_01v8_lvt", "ga",       "vbpc",     "dp",           10,   0.5,  1,  1),
     ("MFCN",    "pfet_01v8_lvt", "gb",       "vbpc",     "dn",           10,   0.5,  1,  1),
 
@@ -64,19 +65,19 @@ MOS = [
     ("MDB",     "nfet_01v8",     "gb",       "gb",       "vx",          160,   0.5,  8,  8),
     ("MQ3A",    "nfet_01v8",     "a3",       "ga",       "vta",         160,   0.5,  8,  8),
     ("MQ4A",    "nfet_01v8",     "a4",       "gb",       "vta",         160,   0.5,  8,  8),
-    ("MTA",     "nfet_01v8",     "vta",      "itune",    "vss",         120,     6,  1,  6),
+    ("MTA",     "nfet_01v8",     "vta",      "itune",    "vss",         120,     6,  1,  8),
     ("MQ3B",    "nfet_01v8",     "b3",       "ga",       "vtb",         160,   0.5,  8,  8),
     ("MQ4B",    "nfet_01v8",     "b4",       "gb",       "vtb",         160,   0.5,  8,  8),
-    ("MTB",     "nfet_01v8",     "vtb",      "itune",    "vss",         120,     6,  1,  6),
+    ("MTB",     "nfet_01v8",     "vtb",      "itune",    "vss",         120,     6,  1,  8),
 
     # folded output sources and cascodes
-    ("MP1P",    "pfet_01v8",     "a3",       "vpo",      "sr1p",        100,     3,  2,  5),
+    ("MP1P",    "pfet_01v8",     "a3",       "vpo",      "sr1p",        100,     3,  5,  8),
     ("MK1P",    "pfet_01v8_lvt", "out1p",    "vbpc",     "a3",           20,     1,  2,  2),
-    ("MP1N",    "pfet_01v8",     "a4",       "vpo",      "sr1n",        100,     3,  2,  5),
+    ("MP1N",    "pfet_01v8",     "a4",       "vpo",      "sr1n",        100,     3,  5,  8),
     ("MK1N",    "pfet_01v8_lvt", "out1n",    "vbpc",     "a4",           20,     1,  2,  2),
-    ("MP2P",    "pfet_01v8",     "b3",       "vpo",      "sr2p",        100,     3,  2,  5),
+    ("MP2P",    "pfet_01v8",     "b3",       "vpo",      "sr2p",        100,     3,  5,  8),
     ("MK2P",    "pfet_01v8_lvt", "out2p",    "vbpc",     "b3",           20,     1,  2,  2),
-    ("MP2N",    "pfet_01v8",     "b4",       "vpo",      "sr2n",        100,     3,  2,  5),
+    ("MP2N",    "pfet_01v8",     "b4",       "vpo",      "sr2n",        100,     3,  5,  8),
     ("MK2N",    "pfet_01v8_lvt", "out2n",    "vbpc",     "b4",           20,     1,  2,  2),
 
     # CM sinks
@@ -162,37 +163,50 @@ PROBED = ["sp", "sn", "gp", "gn", "mid"]
 # ------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------
-# Rows from the routing channel outwards; "CC:A,B" is a common-centroid pair, "RES:R" a short
-# resistor standing in a row. Every row is centred on the cell's axis (x = 0).
+# Rows from the routing channel outwards; "CC:A,B" is a common-centroid pair with a common
+# source, "U:A,B,...:pattern" devices cut into units of equal fingers and placed in the order of
+# the pattern (letter A the first device), "RES:R" a short resistor standing in a row, "GAP:w" an
+# empty space. Every row is centred on the cell's axis (x = 0), and a device right of the axis is
+# drawn as the mirror image of its partner on the left. The patterns put each pair's centroids
+# together: ABBA CD BAAB, ABBA C BAAB and ACDBBDCA E BDCAACDB also map each p device onto its n
+# partner in the mirror; around a reference with two units a device (ABCBA) each device maps
+# onto itself.
 PMOS_ROWS = [
-    ["MK1P", "MP1P", "MK2P", "MP2P", "MPR", "MP2N", "MK2N", "MP1N", "MK1N"],
-    ["MFP", "MFCP", "MFCN", "MFN"],
+    ["MK1P", "MK2P", "U:MP1P,MP1N,MP2P,MP2N,MPR:ACDBBDCAEBDCAACDB", "MK2N", "MK1N"],
+    ["U:MFP,MFN,MFCP,MFCN:ABBACDBAAB"],
     ["OPP.ML1", "OPP.ML2", "OPP.M6", "MB7", "MB4", "MB2", "CMA.ML1", "CMA.ML2", "CMA.MEI",
      "CMA.MEZ", "CMA.MES", "OPN.M6", "OPN.ML2", "OPN.ML1"],
 ]
 NMOS_ROWS = [
-    ["OPP.MT", "OPP.MIN", "OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "CC:MDA,MDB",
-     "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "OPN.MIP", "OPN.MIN", "OPN.MT"],
-    ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3A,MQ4A", "CC:MQ3B,MQ4B",
+    ["OPP.MT", "RING:CC:OPP.MIN,OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "CC:MDA,MDB,x",
+     "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "RING:CC:OPN.MIN,OPN.MIP", "OPN.MT"],
+    ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3A,MQ4A,h", "CC:MQ4A,MQ3A,h",
+     "CC:MQ3B,MQ4B,h", "CC:MQ4B,MQ3B,h",
      "MN2N", "MR2N", "MM2N", "MN1N", "MR1N", "MM1N"],
-    ["MTA", "MT0", "MTR", "MTB"],
-    ["MS1P", "MB0", "MB1", "MB3", "MB8", "MS1N"],
-    ["CMA.MEO", "CMA.MEP", "CMA.MEG", "CMA.MEC", "CMA.MT", "CMA.MI1", "CMA.MI2",
-     "CMA.MF", "CMA.MFB"],
+    ["U:MTA,MTB,MT0,MTR:DABBACBAABD"],
+    ["U:MS1P,MS1N,MB0:ABCBA"],
+    ["MB1", "MB3", "CMA.MEO", "CMA.MEP", "CMA.MEG", "CMA.MEC", "CMA.MT", "CMA.MI1", "CMA.MI2",
+     "CMA.MF", "CMA.MFB", "MB8"],
 ]
 # resistor rows below the NMOS rows and above the PMOS rows; R1 in common centroid (A C D B)
 # between two dummies
-RES_ROW_TOP = ["CHAIN:RB2A,RB2B,RB2C,RB2D", "RFP", "RP1P", "RP2P", "CHAIN:RPRA,RPRB,RPRC",
+# The top row is mirrored about the axis, its two chains in the middle. In the lower row R1 sits on
+# the axis and the CM sense string (SENSE: the p half's resistors, then the n half's) lies under
+# the plate of CMA.CC, its halves interleaved in pairs of segments (ABBA) between two dummies.
+RES_ROW_TOP = ["RFP", "RP1P", "RP2P", "CHAIN:RB2A,RB2B,RB2C,RB2D", "CHAIN:RPRA,RPRB,RPRC",
                "RP2N", "RP1N", "RFN"]
-RES_ROW = ["CHAIN:RSP1,RSP2,RSN2,RSN1", "R1:R1A,R1C,R1D,R1B", "RX", "CMA.RZ"]
-# MIMs over the resistor row: name, lower-left x, y above the row's bottom
+RES_ROW = ["SENSE:RSP1,RSP2,RSN2,RSN1", "R1:R1A,R1C,R1D,R1B", "RX", "CMA.RZ"]
+RES_AXIS = "R1:R1A,R1C,R1D,R1B"
+# MIMs over the resistor row: name, lower-left x (None: over the sense string, flush with its
+# left end), y above the row's bottom, drawn mirrored
 CAP_PLACE = {
-    "CMA.CC": (-47.0,  2.0),
-    "CGP":    ( 35.5,  2.0),
-    "CGN":    ( 35.5, 29.0),
-    "CSP":    ( 35.5, 56.0),
-    "CSN":    ( 35.5, 72.0),
+    "CMA.CC": (None,   2.0, False),
+    "CGP":    (25.0,   2.0, False),
+    "CGN":    (51.5,   2.0, True),
+    "CSP":    (30.5,  29.0, False),
+    "CSN":    (57.0,  29.0, True),
 }
+# (the sense pair's MIMs side by side, mirror images about x = 49.25)
 
 # MIMs over a device row: name, the item they start over, its side, y above the row's base
 CAP_OVER = {
@@ -202,19 +216,30 @@ CAP_OVER = {
     "CNN":    ("M1N",     "right", -1.5),
 }
 
+# differential pairs: their devices are drawn as mirror images about the axis, and the wiring
+# places each p stub at x and its n partner at -x
+PAIRS = [("sp", "sn"), ("gp", "gn"), ("dp", "dn"), ("ga", "gb"), ("a3", "a4"), ("b3", "b4"),
+         ("out1p", "out1n"), ("out2p", "out2n"), ("xap", "xan"), ("xp", "xn"),
+         ("cczp", "cczn"), ("sfp", "sfn"), ("sr1p", "sr1n"), ("sr2p", "sr2n"), ("s1p", "s1n"),
+         ("s2p", "s2n"), ("snsp", "snsn"), ("tailp", "tailn"), ("sp1", "sn1"), ("vta", "vtb"),
+         ("inp", "inn")]
+MIRROR = dict(PAIRS + [(n, p) for p, n in PAIRS])
+
 # channel tracks (met3) from the bottom up, one a net
 TRACKS = [
-    "vss", "vx", "vta", "vtb", "s1p", "s2n", "s2p", "s1n", "cm1", "cm2", "tailp", "tailn", "sp1",
-    "sn1", "sp", "sn", "inp", "inn", "itune", "ib", "cmen", "enb", "vf", "ga", "gb", "a3", "a4",
-    "b3", "b4", "gp", "gn", "dp", "dn", "xap", "xan", "xp", "xn", "cczp", "cczn", "vbnc", "out1p",
-    "out1n", "out2p", "out2n", "z", "ya", "vpo", "vbr", "vbpc", "sb2", "sfp", "sfn", "spr", "sr1p",
-    "sr1n", "sr2p", "sr2n", "vdd",
+    "vss", "vx", "", "vta", "vtb", "", "s1p", "s1n", "s2p", "s2n", "cm1", "cm2", "", "tailp", "sp1",
+    "sn1", "tailn", "", "sp", "sn", "inp", "inn", "itune", "ib", "cmen", "enb", "vf", "ga", "gb", "", "a3", "b3",
+    "b4", "a4", "", "gp", "gn", "dp", "dn", "xap", "xan", "xp", "xn", "cczp", "cczn", "vbnc", "",
+    "out1p", "out2p", "out2n", "out1n", "", "z", "ya", "vpo", "vbr", "vbpc", "sb2", "sfp", "sfn",
+    "spr", "", "sr1p", "sr2p", "sr2n", "sr1n", "", "vdd",
 ]
+# (two pairs whose tracks lie side by side are nested, p1 p2 n2 n1, with an empty track on
+# either side, so that the p and n tracks of each pair have neighbours alike)
 
 # lower channel, between the NMOS rows and the resistor row
 TRACKS2 = [
-    "vss", "ib", "cmtail", "ya", "vref", "cmen", "enb", "vbg", "vf", "cmfb_ctl", "z", "mid", "sp",
-    "sn", "vx", "cz", "snsp", "snsn",
+    "vss", "ib", "cmtail", "ya", "vref", "cmen", "enb", "vbg", "vf", "cmfb_ctl", "z", "mid", "", "sp",
+    "sn", "", "vx", "cz", "snsp", "snsn",
 ]
 
 # ------------------------------------------------------------------
@@ -370,7 +395,8 @@ def strip(x0, y0, wf, L, regions, gates, model, nets, bars=None):
         gx0 = min(bx0, mx0 - 0.06, b0 if route == "down" else bx0)
         gx1 = max(bx1, mx0 + (nm - 1) * 0.36 + 0.23, b1 if route == "down" else bx1)
         box("m1", gx0, yb, gx1, yb + 0.4)
-        term(nets["g" + route], gx0, gx1, yb + 0.2)
+        if nets["g" + route]:
+            term(nets["g" + route], gx0, gx1, yb + 0.2)
     # implants and markers
     top_y = y0 + wf + (1.7 if xs["up"] else 0.9)
     box("psdm" if pch else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + wf + 0.125)
@@ -383,38 +409,113 @@ def strip(x0, y0, wf, L, regions, gates, model, nets, bars=None):
     return x1, top_y
 
 
-def mos(name, x0, y0):
-    _, model, d, gate, s, w, l, nf, fingers = DEV[name]
+def mos(name, x0, y0, fingers=None, gate_bar=True):
+    """A device, or one unit of fingers of it. A strip right of the axis is drawn mirrored, so
+    that a device and its partner across the axis match shape for shape."""
+    _, model, d, gate, s, w, l, nf, drawn = DEV[name]
+    fingers = fingers or drawn
+    width = unit_width(name, fingers)
     regions = ["up" if i % 2 == 0 else "down" for i in range(fingers + 1)]
+    if x0 + width / 2 > 1e-6:
+        regions.reverse()
     wd = fingers * l + (fingers + 1) * SD
-    xs = snap(x0 + (mos_width(name) - wd) / 2)
-    return strip(xs, y0, w / fingers, l, regions, ["down"] * fingers, model,
-                 {"up": s, "down": d, "gdown": gate}, (x0, x0 + mos_width(name)))
+    xs = snap(x0 + (width - wd) / 2)
+    return strip(xs, y0, w / drawn, l, regions, ["down"] * fingers, model,
+                 {"up": s, "down": d, "gdown": gate if gate_bar else None}, (x0, x0 + width))
 
 
-def cc_width(a, b):
-    fingers = DEV[a][8] + DEV[b][8] + 2
+def unit_width(name, fingers):
+    d = DEV[name]
+    return max(MINW, fingers * d[6] + (fingers + 1) * SD)
+
+
+UNIT_GAP = 0.8    # between the units of a group
+
+
+def group_units(item):
+    """'U:A,B,...:pattern': devices in units of equal fingers, one unit a letter of the pattern
+    (A the first device), from left to right."""
+    _, names, pattern = item.split(":")
+    names = names.split(",")
+    units = []
+    for ch in pattern:
+        name = names[ord(ch) - ord("A")]
+        count = pattern.count(ch)
+        assert DEV[name][8] % count == 0, item
+        units.append((name, DEV[name][8] // count))
+    return units
+
+
+def group_width(item):
+    units = group_units(item)
+    return sum(unit_width(n, f) for n, f in units) + UNIT_GAP * (len(units) - 1)
+
+
+def group(item, x0, y0):
+    """Units side by side, each its own strip; when every unit has the same gate net, one met1
+    bar joins their gates and carries a single terminal."""
+    units = group_units(item)
+    gates = {DEV[n][3] for n, _ in units}
+    joint = len(gates) == 1
+    x, top_y = x0, y0
+    for name, f in units:
+        _, ty = mos(name, x, y0, f, not joint)
+        top_y = max(top_y, ty)
+        x += unit_width(name, f) + UNIT_GAP
+    if joint:
+        yb = y0 - 2.05
+        box("m1", x0, yb, x0 + group_width(item), yb + 0.4)
+        term(gates.pop(), x0, x0 + group_width(item), yb + 0.2)
+    return x0 + group_width(item), top_y
+
+
+def cc_width(a, b, *opts):
+    fingers = (DEV[a][8] + DEV[b][8]) // (2 if "h" in opts else 1) + 2
     return fingers * DEV[a][6] + (fingers + 1) * SD + 2.4
 
 
-def cc_pair(a, b, x0, y0):
+def cc_pair(a, b, x0, y0, opts=()):
     """Two devices with a common source in one strip: pairs of fingers around each drain in the
     order A B B A ..., a shorted dummy at each end. A's gates and drains leave downwards, B's
-    upwards."""
+    upwards; crossed ("CC:A,B,x"), A's gates leave upwards and B's downwards, so that each
+    device has one bar on each side. "CC:A,B,h" draws half of each device's fingers (the other
+    half in a second strip, "CC:B,A,h", whose bars leave the other way)."""
     da, db_ = DEV[a], DEV[b]
-    assert da[4] == db_[4] and da[5:7] == db_[5:7] and da[8] == db_[8] and da[8] % 4 == 0
+    ga, gb = ("up", "down") if "x" in opts else ("down", "up")
+    fingers = da[8] // (2 if "h" in opts else 1)
+    assert da[4] == db_[4] and da[5:7] == db_[5:7] and da[8] == db_[8] and fingers % 4 == 0
     order = []
-    for k in range(da[8] // 2):
+    for k in range(fingers // 2):
         order += ["A", "B"] if k % 2 == 0 else ["B", "A"]
     regions, gates = ["li"], ["tie"]
     for p in order:
         regions += ["li", "down" if p == "A" else "up"]
-        gates += ["down" if p == "A" else "up"] * 2
+        gates += [ga if p == "A" else gb] * 2
     regions += ["li", "li"]
     gates += ["tie"]
     w = da[5] / da[8]
     return strip(x0 + 1.2, y0, w, da[6], regions, gates, da[1],
-                 {"li": da[4], "down": da[2], "up": db_[2], "gdown": da[3], "gup": db_[3]})
+                 {"li": da[4], "down": da[2], "up": db_[2], "g" + ga: da[3], "g" + gb: db_[3]})
+
+
+def tap_strip(x0, y0, x1, y1, pch=False, end=0.1):
+    """A tap strip of any length, without a terminal: it joins others. end: how far its cuts
+    keep from its ends, clear of the cuts of a strip it meets."""
+    box("tap", x0, y0, x1, y1)
+    box("nsdm" if pch else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if x1 - x0 < y1 - y0:
+        cx = (x0 + x1) / 2
+        cuts("licon", cx - 0.085, y0 + end - 0.1, cx + 0.085, y1 - end + 0.1, 0.17, 0.17, 0.1)
+        cuts("mcon", cx - 0.085, y0 + end - 0.1, cx + 0.085, y1 - end + 0.1, 0.17, 0.19, 0.1)
+    else:
+        cy = (y0 + y1) / 2
+        cuts("licon", x0 + end - 0.1, cy - 0.085, x1 - end + 0.1, cy + 0.085, 0.17, 0.17, 0.1)
+        cuts("mcon", x0 + end - 0.1, cy - 0.085, x1 - end + 0.1, cy + 0.085, 0.17, 0.19, 0.1)
+    box("li", x0, y0, x1, y1)
+    box("m1", x0, y0, x1, y1)
+
+
+NTAPS = []  # y of the NMOS tap rows
 
 
 def tap_row(x0, x1, y, pch):
@@ -426,6 +527,8 @@ def tap_row(x0, x1, y, pch):
     cuts("mcon", x0, y + 0.165, x1, y + 0.335, 0.17, 0.19, 0.1)
     box("m1", x0, y + 0.05, x1, y + 0.45)
     term("vdd" if pch else "vss", x0, x1, y + 0.25)
+    if not pch:
+        NTAPS.append(y)
 
 
 def res_segment(x, y0, w, l, heads):
@@ -462,8 +565,21 @@ def res_marks(x0, y0, x1, y1):
     box("psdm", x0 - 0.2 - xm, y0 - 0.2, x1 + 0.2 + xm, y1 + 0.2)
 
 
-def mim(name, x, y):
+def mim(name, x, y, flip=False):
+    """A MIM, its terminals on the top edge: the bottom plate's on the left, the top plate's on
+    the right (flip: the other way round)."""
     _, topnet, botnet, w, l = [c for c in CAP if c[0] == name][0]
+
+    def box(layer, x1, y1, x2, y2):
+        if flip:
+            x1, x2 = 2 * x + w - x1, 2 * x + w - x2
+        globals()["box"](layer, x1, y1, x2, y2)
+
+    def term(net, x1, x2, y, layer):
+        if flip:
+            x1, x2 = 2 * x + w - x2, 2 * x + w - x1
+        globals()["term"](net, x1, x2, y, layer)
+
     box("capm", x, y, x + w, y + l)
     box("m3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
     box("m4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
@@ -495,7 +611,16 @@ for dev in [(m[2], m[3], m[4]) for m in MOS] + [r[1:3] for r in RES] + [c[1:3] f
 POS = {}  # item: x0, x1, row base
 
 
+RING = 1.5  # a guard ring's side: tap strip and space
+
+
 def item_width(item):
+    if item.startswith("RING:"):
+        return item_width(item[5:]) + 2 * RING
+    if item.startswith("U:"):
+        return group_width(item)
+    if item.startswith("GAP:"):
+        return item_width(item[4:])
     if item.startswith("CC:"):
         return cc_width(*item[3:].split(","))
     if item.startswith("RES:"):
@@ -504,52 +629,82 @@ def item_width(item):
 
 
 def item_gap(item):
+    if item.startswith("RING:"):
+        return GAP
     if item.startswith("RES:"):
         return GAP_MV
+    if item.startswith("U:") or item.startswith("GAP:"):
+        return GAP
     return GAP_MV if not item.startswith("CC:") and DEV[item][1].endswith("nvt") else GAP
 
 
 def item_wf(item):
+    if item.startswith("RING:"):
+        return item_wf(item[5:])
     if item.startswith("RES:"):
         return RESD[item[4:]][4] - 2.0, 2.08
+    if item.startswith("GAP:"):
+        return 0.0, 0.0
+    if item.startswith("U:"):
+        return max(DEV[n][5] / DEV[n][8] for n in item.split(":")[1].split(",")), 0.9
     name = item[3:].split(",")[0] if item.startswith("CC:") else item
     d = DEV[name]
     return d[5] / d[8], (1.7 if item.startswith("CC:") else 0.9)
 
 
 def res_item(name, x0, y0):
-    """A short resistor standing in a device row, its body starting 2 um above the row's base."""
+    """A short resistor standing in a device row, its body starting 2 um above the row's base;
+    right of the axis drawn mirrored."""
     _, a, b, w, l, _ = RESD[name]
     wm = max(w, 0.5)
-    xx = x0 + 3.0 + wm / 2
+    x1 = x0 + item_width("RES:" + name)
+
+    def mx(v):
+        return x0 + x1 - v if x0 + x1 > 0 else v
+
+    xx = mx(x0 + 3.0 + wm / 2)
     ry = y0 - 2.0 + 2.08 - 0.08
     res_segment(xx, ry, w, l, (None, None))
     yb = ry - 1.04
-    box("m1", x0, yb - 0.3, xx, yb + 0.3)
-    term(b, x0, xx + wm / 2, yb)
+    box("m1", mx(x0), yb - 0.3, xx, yb + 0.3)
+    term(b, min(mx(x0), mx(xx + wm / 2)), max(mx(x0), mx(xx + wm / 2)), yb)
     yt = ry + l + 1.04
-    box("m1", xx, yt - 0.3, xx + max(w, 0.5) / 2 + 3.0, yt + 0.3)
-    term(a, xx, xx + max(w, 0.5) / 2 + 3.0, yt)
+    xe = mx(x0 + 3.0 + wm + 3.0)
+    box("m1", xx, yt - 0.3, xe, yt + 0.3)
+    term(a, min(xx, xe), max(xx, xe), yt)
     res_marks(xx - w / 2, ry - RH, xx + w / 2, ry + l + RH)
     return x0 + item_width("RES:" + name), ry + l + RH
 
 
-def place_row(items, y0, pch):
+def place_row(items, y0, pch, tap_above=None):
+    """A row of items from left to right, centred on the axis. "RING:item" puts a ptap guard ring
+    around an item: a tap strip on each side joins the tap rows below and above the row (the one
+    above starting at tap_above)."""
     widths = [item_width(i) for i in items]
     gaps = [max(item_gap(a), item_gap(b)) for a, b in zip(items, items[1:])]
     total = sum(widths) + sum(gaps)
     x = snap(-total / 2)
     top_y = y0
     for k, item in enumerate(items):
-        if item.startswith("CC:"):
-            _, ty = cc_pair(*item[3:].split(","), x, y0)
+        x_item = x
+        if item.startswith("RING:"):
+            for xs in (x, x + widths[k] - 0.5):
+                tap_strip(xs, y0 - 3.45, xs + 0.5, tap_above + 0.5, pch, 0.8)
+            item, x = item[5:], x + RING
+        if item.startswith("GAP:"):
+            ty = y0
+        elif item.startswith("U:"):
+            _, ty = group(item, x, y0)
+        elif item.startswith("CC:"):
+            parts = item[3:].split(",")
+            _, ty = cc_pair(parts[0], parts[1], x, y0, parts[2:])
         elif item.startswith("RES:"):
             _, ty = res_item(item[4:], x, y0)
         else:
             _, ty = mos(item, x, y0)
-        POS[item] = (x, x + widths[k], y0)
+        POS[items[k]] = (x_item, x_item + widths[k], y0)
         top_y = max(top_y, ty)
-        x += widths[k] + (gaps[k] if k < len(gaps) else 0)
+        x = x_item + widths[k] + (gaps[k] if k < len(gaps) else 0)
     return -total / 2, total / 2, top_y
 
 
@@ -567,10 +722,12 @@ y = CH0 - 2.5
 nmos_half = row_width(NMOS_ROWS) / 2
 tap_row(-nmos_half, nmos_half, y + 0.5, False)
 nmos_box = []
+tap_above = y + 0.5
 for items in NMOS_ROWS:
     base = y - max(sum(item_wf(i)) for i in items)
-    nmos_box.append(place_row(items, base, False))
+    nmos_box.append(place_row(items, base, False, tap_above))
     tap_row(-nmos_half, nmos_half, base - 3.45, False)
+    tap_above = base - 3.45
     y = base - 3.6 - 1.0
     if len(nmos_box) == len(NMOS_ROWS) - 1:
         low_split = y  # the last NMOS row wires to the lower channel
@@ -597,11 +754,79 @@ def body_length(item):
     return max(RESD[n][4] / RESD[n][5] for n in names)
 
 
+BLOCK = []  # met2 jumpers that stubs must keep clear of: x1, x2, y1, y2
+RPOS = {}   # resistor row items: x0, x1
+
+
+def sense_string(names, x, ry0):
+    """The CM sense string: the p half (snsp to mid) and the n half (mid to snsn) in pairs of
+    segments, the pairs in the order P N N P ..., with a dummy at each end. The two segments of a
+    pair are joined at the bottom, pairs at the top: neighbours by met1, others by a met2 jumper
+    over the heads between, the p half's a little below the heads' middle, the n half's above.
+    All four ends of the halves are top heads."""
+    rs = [RESD[n] for n in names]
+    w = rs[0][3]
+    seglen = round(rs[0][4] / rs[0][5] / 0.005) * 0.005
+    nseg = sum(r[5] for r in rs)
+    pitch = w + 1.0
+    xs = [x + 0.7 + pitch / 2 + k * pitch for k in range(nseg + 2)]
+    for xx in xs:
+        res_segment(xx, ry0, w, seglen, (None, None))
+    yb, yt = ry0 - 1.04, ry0 + seglen + 1.04
+    wm = max(w, 0.5)
+
+    def join(a, b, yy, lane):
+        a, b = min(a, b), max(a, b)
+        if b == a + 1:
+            box("m1", xs[a], yy - 0.3, xs[b], yy + 0.3)
+            return
+        yy += lane
+        box("m2", xs[a] - 0.16, yy - 0.16, xs[b] + 0.16, yy + 0.16)
+        for k in (a, b):
+            box("via", xs[k] - 0.075, yy - 0.075, xs[k] + 0.075, yy + 0.075)
+        BLOCK.append((xs[a] - 0.16, xs[b] + 0.16, yy - 0.16, yy + 0.16))
+
+    def seg(p, side):
+        return 1 + 2 * p + side
+
+    pairs = range(nseg // 2)
+    P = [p for p in pairs if p % 4 in (0, 3)]
+    N = [p for p in pairs if p % 4 in (1, 2)][::-1]
+    for p in pairs:
+        join(seg(p, 0), seg(p, 1), yb, 0)
+    # the p half from left to right, in at a pair's left head, out at its right; its last pair
+    # the other way round, so that mid joins the n half's first pair beside it
+    ins = [seg(p, 0) for p in P[:-1]] + [seg(P[-1], 1)]
+    outs = [seg(p, 1) for p in P[:-1]] + [seg(P[-1], 0)]
+    for a, b in zip(outs, ins[1:]):
+        join(a, b, yt, -0.55)
+    nins = [seg(p, 1) for p in N]
+    nouts = [seg(p, 0) for p in N]
+    for a, b in zip(nouts, nins[1:]):
+        join(a, b, yt, 0.5)
+    join(outs[-1], nins[0], yt, 0)
+    for net, k in ((rs[0][1], ins[0]), (rs[1][2], outs[-1]), (rs[3][2], nouts[-1])):
+        term(net, xs[k] - wm / 2, xs[k] + wm / 2, yt)
+    # dummies: both ends to vss through a strip on their outer side
+    for k, side in ((0, -1), (nseg + 1, 1)):
+        xo = xs[k] + side * (w / 2 + 0.6)
+        box("m1", xo - 0.2, ry0 - 1.5, xo + 0.2, ry0 + seglen + 1.5)
+        box("m1", min(xs[k], xo), ry0 - 1.5, max(xs[k], xo), ry0 - 0.6)
+        box("m1", min(xs[k], xo), ry0 + seglen + 0.6, max(xs[k], xo), ry0 + seglen + 1.5)
+        term("vss", xs[k] - wm / 2, xs[k] + wm / 2, yt)
+    res_marks(xs[0] - w / 2, ry0 - RH, xs[-1] + w / 2, ry0 + seglen + RH)
+
+
 def place_res_row(items, ry0):
     """A row of resistors whose bodies start at ry0."""
     groups = []
     for item in items:
-        if item.startswith("CHAIN:"):
+        if item.startswith("SENSE:"):
+            names = item[6:].split(",")
+            nseg = sum(RESD[n][5] for n in names)
+            groups.append(("sense", names, RESD[names[0]][3],
+                           (RESD[names[0]][3] + 1.0) * (nseg + 2) + 1.4))
+        elif item.startswith("CHAIN:"):
             names = item[6:].split(",")
             segs = []
             for nm in names:
@@ -615,8 +840,15 @@ def place_res_row(items, ry0):
             groups.append(("one", r, r[3], r[3] + 3.0))
     total = sum(gr[3] for gr in groups) + 2.0 * (len(groups) - 1)
     x = snap(-total / 2)
-    for kind, data, w, width in groups:
-        if kind == "chain":
+    if RES_AXIS in items:
+        k = items.index(RES_AXIS)
+        x = snap(-sum(gr[3] + 2.0 for gr in groups[:k]) - groups[k][3] / 2)
+    x_start = x
+    for item, (kind, data, w, width) in zip(items, groups):
+        RPOS[item] = (x, x + width)
+        if kind == "sense":
+            sense_string(data, x, ry0)
+        elif kind == "chain":
             # nodes along the chain, each resistor's ends put in chain order
             ends = []
             for k, r in enumerate(data):
@@ -675,26 +907,29 @@ def place_res_row(items, ry0):
             res_marks(xs[0] - w / 2, ry0 - RH, xs[-1] + w / 2, ry0 + lr + RH)
         else:
             xx = x + width / 2
-            # the top head's stub needs its own column beside the bottom head's
+            # the top head's stub needs its own column beside the bottom head's, outwards
             res_segment(xx, ry0, w, data[4], (data[2], None))
             yt = ry0 + data[4] + 1.04
-            box("m1", xx, yt - 0.3, xx + max(w, 0.5) / 2 + 1.2, yt + 0.3)
-            term(data[1], xx, xx + max(w, 0.5) / 2 + 1.2, yt)
+            reach = (max(w, 0.5) / 2 + 1.2) * (-1 if xx > 1e-6 else 1)
+            box("m1", xx, yt - 0.3, xx + reach, yt + 0.3)
+            term(data[1], min(xx, xx + reach), max(xx, xx + reach), yt)
             res_marks(xx - w / 2, ry0 - RH, xx + w / 2, ry0 + data[4] + RH)
         x += width + 2.0
-    return -total / 2, total / 2
+    return x_start, x - 2.0
 
 
 ry0 = ch2_bottom - 1.5 - max(body_length(i) for i in RES_ROW) - RH
 place_res_row(RES_ROW, ry0)
 if RES_ROW_TOP:
     place_res_row(RES_ROW_TOP, pmos_top + 1.0 + 3.0 + RH)
-for name, (cx, cy) in CAP_PLACE.items():
-    mim(name, cx, ry0 - RH + cy)
+for name, (cx, cy, flip) in CAP_PLACE.items():
+    if cx is None:
+        cx = RPOS[RES_ROW[0]][0]
+    mim(name, cx, ry0 - RH + cy, flip)
 for name, (item, side, dy) in CAP_OVER.items():
     x0, x1, base = POS[item]
     w = [c for c in CAP if c[0] == name][0][3]
-    mim(name, x0 if side == "left" else x1 - max(w, 5.2), base + dy)
+    mim(name, x0 if side == "left" else x1 - w, base + dy, side == "right")
 
 # ------------------------------------------------------------------
 # Wiring: a met2 stub from every terminal to its net's met3 track
@@ -707,6 +942,9 @@ for k, entry in enumerate(TRACKS2):
     for net in entry.split():
         track_y[2, net] = ch2_top - 0.75 - k * TPITCH
 
+RISER_GAP = 2.0
+
+
 class Blocked(Exception):
     pass
 
@@ -715,11 +953,49 @@ def free(stubs, x, y1, y2):
     for sx, a, b, _ in stubs:
         if abs(sx - x) < PITCH - 1e-6 and a < y2 + 0.3 and y1 < b + 0.3:
             return False
+    for bx1, bx2, by1, by2 in BLOCK:
+        if bx1 - 0.32 < x < bx2 + 0.32 and by1 < y2 + 0.15 and y1 < by2 + 0.15:
+            return False
     return True
 
 
+def candidates(job):
+    """A job's stub columns on the 5 nm grid, each with the range it lies in, nearest the middle
+    of that range first."""
+    net, ranges, yt, layer, ty, prefer = job
+    for x1, x2 in ranges:
+        lo, hi = x1 + STUB / 2 + (0.005 if layer == "m1" else 0.06), x2 - STUB / 2 - 0.005
+        centre = (lo + hi) / 2 if prefer is None else prefer
+        grid = {round(v / 0.005) * 0.005 for v in
+                [lo + k * 0.05 for k in range(int((hi - lo) / 0.05) + 1)] + [(lo + hi) / 2]}
+        for x in sorted((v for v in grid if lo - 1e-6 <= v <= hi + 1e-6),
+                        key=lambda v: abs(v - centre)):
+            yield x, lo, hi
+
+
 def column(stubs, job):
-    """The first free stub column of a job, nearest its preferred place."""
+    """The first free stub column of a job, nearest its preferred place. A pair's job places the
+    p net's stub at x and the n net's at -x, both free."""
+    if job[0] == "PAIR":
+        jp, jn = job[1], job[2]
+        ys = [(min(j[2], j[4]) - 0.2, max(j[2], j[4]) + 0.2) for j in (jp, jn)]
+        nlims = set((lo, hi) for _, lo, hi in list(candidates(jn)))
+        # first a column whose two stubs lie alike beside the risers (as far from the nearest,
+        # or both 0.8 um clear), failing that any
+        for alike in (True, False):
+            for x, _, _ in candidates(jp):
+                if not any(lo - 1e-6 <= -x <= hi + 1e-6 for lo, hi in nlims):
+                    continue
+                if not free(stubs, x, *ys[0]) or not free(stubs, -x, *ys[1]):
+                    continue
+                if not free([(x, ys[0][0], ys[0][1], None)], -x, *ys[1]):
+                    continue
+                if alike and jp[3] != "riser":
+                    dp, dn = riser_distance(stubs, x), riser_distance(stubs, -x)
+                    if abs(dp - dn) > 0.3 and min(dp, dn) < 0.8:
+                        continue
+                return [(x,) + ys[0] + (jp,), (-x,) + ys[1] + (jn,)]
+        raise Blocked
     net, ranges, yt, layer, ty, prefer = job
     y1, y2 = min(yt, ty) - 0.2, max(yt, ty) + 0.2
     for x1, x2 in ranges:
@@ -729,9 +1005,20 @@ def column(stubs, job):
                 [lo + k * 0.05 for k in range(int((hi - lo) / 0.05) + 1)] + [(lo + hi) / 2]}
         for x in sorted((v for v in grid if lo - 1e-6 <= v <= hi + 1e-6),
                         key=lambda v: abs(v - centre)):
-            if free(stubs, x, y1, y2):
+            if free(stubs, x, y1, y2) and (layer != "riser" or apart(stubs, x)):
                 return x, y1, y2
     raise Blocked
+
+
+def riser_distance(stubs, x):
+    return min([abs(sx - x) for sx, _, _, job in stubs if job[3] == "riser"] + [99.0])
+
+
+def apart(stubs, x):
+    """Whether a riser at x keeps RISER_GAP from every other riser: two risers side by side
+    over the rows would couple (z and vf, the CMA amplifier's gate and drain of its follower,
+    coupled 14.6 fF so)."""
+    return all(abs(sx - x) >= RISER_GAP for sx, _, _, job in stubs if job[3] == "riser")
 
 
 # resistors and MIMs go to the lower channel, one riser a net joins it to the main channel,
@@ -747,23 +1034,67 @@ edge = max(r[1] for r in nmos_box) + 1.0
 for net in sorted({t[0] for t in low} & {t[0] for t in high}):
     xs = [(a + b) / 2 for t in low if t[0] == net for a, b in t[1]]
     centre = sum(xs) / len(xs)
-    side = [(edge, edge + 10.0), (-edge - 10.0, -edge)][::1 if centre > 0 else -1]
-    gaps = sorted(((p[1] + 0.18, p[1] + 0.82) for p in POS.values()),
-                  key=lambda r: abs(r[0] - centre))[:12]
-    jobs.append((net, gaps + side, track_y[2, net], "riser", track_y[1, net], None))
+    # beside the rows: a pair's risers in the first column, 2 um clear of the others
+    side = [(edge + 2.0, edge + 12.0), (-edge - 12.0, -edge - 2.0)]
+    if net in MIRROR:
+        side = [(edge, edge + 0.85), (-edge - 0.85, -edge)]
+    side = side[::1 if centre > 0 else -1]
+    gaps = sorted([(p[1] + 0.18, p[1] + 0.82) for p in POS.values()] +
+                  [(p[0] - 0.82, p[0] - 0.18) for p in POS.values()],
+                  key=lambda r: abs(r[0] - centre))[:24]
+    # a pair's risers run beside the rows, mirrored, failing that between the rows' items; any
+    # other net's between the rows' items, failing that beside the rows, 2 um clear of a pair's
+    ranges = side + gaps if net in MIRROR else gaps + side
+    jobs.append((net, ranges, track_y[2, net], "riser", track_y[1, net], None))
 jobs += sorted(((net, r, yt, layer, track_y[1, net], None) for net, r, yt, layer in high),
                key=lambda j: -abs(j[2] - j[4]))
+
+
+def mirrored(jp, jn):
+    """Whether two jobs are mirror images: same layer and height, ranges mirrored."""
+    if jp[3] != jn[3] or (jp[3] != "riser" and abs(jp[2] - jn[2]) > 1e-3):
+        return False
+    return any(abs(a + d) < 0.02 and abs(b + c) < 0.02 for a, b in jp[1] for c, d in jn[1])
+
+
+def pair_up(jobs):
+    """Each job of a pair's net whose mirror image is a job of its partner becomes one pair job;
+    failing that, one whose mirror image is a job of its own net (a device in common centroid
+    about the axis, or any net's terminals on mirrored devices), or of another pair's net (the
+    two strips in common centroid of MQ3A/MQ4A and MQ4B/MQ3B), so that the wiring around each
+    pair is mirrored too."""
+    out, used = [], set()
+    for k, job in enumerate(jobs):
+        if k in used:
+            continue
+        if job[0] != "PAIR":
+            nets = [MIRROR[job[0]], job[0]] + sorted(MIRROR) if job[0] in MIRROR else [job[0]]
+            for net in nets:
+                match = [j for j, other in enumerate(jobs) if j not in used and j != k and
+                         other[0] == net and mirrored(job, other)]
+                if match:
+                    used.add(match[0])
+                    job = ("PAIR", job, jobs[match[0]])
+                    break
+        out.append(job)
+    return out
+
+
+jobs = pair_up(jobs)
 for attempt in range(200):
     stubs = []
     try:
         for job in jobs:
-            stubs.append(column(stubs, job) + (job,))
+            if job[0] == "PAIR":
+                stubs += column(stubs, job)
+            else:
+                stubs.append(column(stubs, job) + (job,))
         break
     except Blocked:
         jobs.remove(job)
         jobs.insert(0, job)
 else:
-    sys.exit("no free stub column for %s at x %s y %.2f" % job[:3])
+    sys.exit("no free stub column for %s" % (job[:3],))
 
 span = {}
 for x, y1, y2, (net, ranges, yt, layer, ty, _) in stubs:
@@ -780,6 +1111,14 @@ for x, y1, y2, (net, ranges, yt, layer, ty, _) in stubs:
     for key in keys:
         a, b = span.get(key, (x, x))
         span[key] = (min(a, x), max(b, x))
+
+# a pair's two tracks: one length, mirror images
+for p, n in PAIRS:
+    for ch in (1, 2):
+        if (ch, p) in span and (ch, n) in span:
+            a = min(span[ch, p][0], -span[ch, n][1])
+            b = max(span[ch, p][1], -span[ch, n][0])
+            span[ch, p], span[ch, n] = (a, b), (-b, -a)
 
 for ch, tracks in ((1, TRACKS), (2, TRACKS2)):
     for entry in tracks:
@@ -803,6 +1142,35 @@ for net in PORTS + PROBED:
         box("m3pin", a - 0.35, yy - TRACK / 2, b + 0.35, yy + TRACK / 2)
     text = db.Text(net, db.Trans(db.Point(g((a + b) / 2), g(yy))))
     top.shapes(ly.layer(*L_["m3label"])).insert(text)
+
+# ------------------------------------------------------------------
+# Substrate taps: a ptap ring around the cell, joined by the NMOS tap rows, and a grid of ptap
+# strips under the resistor and MIM block: one above and one below the resistor row, one
+# between each two of its items and a few under the MIMs right of it
+# ------------------------------------------------------------------
+bbox = db.Box()
+for r in reg.values():
+    if not r.is_empty():
+        bbox += r.bbox()
+yb_block = ry0 - 5.0
+X0, X1 = bbox.left / 1000.0 - 1.5, bbox.right / 1000.0 + 1.5
+Y0, Y1 = min(bbox.bottom / 1000.0, yb_block) - 1.5, bbox.top / 1000.0 + 1.5
+X0, X1, Y0, Y1 = snap(X0), snap(X1), snap(Y0), snap(Y1)
+tap_strip(X0, Y0, X1, Y0 + 0.5)
+tap_strip(X0, Y1 - 0.5, X1, Y1)
+for xs in (X0, X1 - 0.5):
+    tap_strip(xs, Y0, xs + 0.5, Y1, end=0.8)
+for yy in NTAPS:
+    tap_strip(X0 + 0.5, yy, -nmos_half, yy + 0.5)
+    tap_strip(nmos_half, yy, X1 - 0.5, yy + 0.5)
+yt_block = ch2_bottom - 0.6
+for yy in (yb_block, yt_block):
+    tap_strip(X0 + 0.5, yy, X1 - 0.5, yy + 0.5)
+spans = sorted(RPOS[i] for i in RES_ROW)
+columns = [(a[1] + b[0]) / 2 for a, b in zip(spans, spans[1:])]
+columns += [x for x in [spans[-1][1] + 1.0 + 12.0 * k for k in range(8)] if x < X1 - 3.0]
+for xc in columns:
+    tap_strip(xc - 0.25, yb_block, xc + 0.25, yt_block + 0.5, end=0.8)
 
 # ------------------------------------------------------------------
 # Output
