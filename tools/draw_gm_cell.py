@@ -318,9 +318,13 @@ def mos_width(name):
     return max(MINW, d[8] * d[6] + (d[8] + 1) * SD)
 
 
-def strip(x0, y0, wf, L, regions, gates, model, nets, bars=None):
+GATES = []  # device, gate box: the centroid file's source
+
+
+def strip(x0, y0, wf, L, regions, gates, model, nets, bars=None, owners=None):
     """One diffusion strip of fingers. regions: route of each source/drain region ('up', 'down'
-    or 'li'); gates: route of each poly finger ('down', 'up' or 'tie'); nets: net of each route."""
+    or 'li'); gates: route of each poly finger ('down', 'up' or 'tie'); nets: net of each route;
+    owners: the device of each finger."""
     n = len(gates)
     x1 = x0 + n * L + (n + 1) * SD
     b0, b1 = bars or (x0, x1)
@@ -364,6 +368,8 @@ def strip(x0, y0, wf, L, regions, gates, model, nets, bars=None):
     xs = {"down": [], "up": []}
     for i, route in enumerate(gates):
         px = x0 + SD + i * (SD + L)
+        if owners and owners[i]:
+            GATES.append((owners[i], px, y0, px + L, y0 + wf))
         if route == "down":
             box("poly", px, y0 - 2.05, px + L, y0 + wf + 0.15)
         elif route == "up":
@@ -421,7 +427,8 @@ def mos(name, x0, y0, fingers=None, gate_bar=True):
     wd = fingers * l + (fingers + 1) * SD
     xs = snap(x0 + (width - wd) / 2)
     return strip(xs, y0, w / drawn, l, regions, ["down"] * fingers, model,
-                 {"up": s, "down": d, "gdown": gate if gate_bar else None}, (x0, x0 + width))
+                 {"up": s, "down": d, "gdown": gate if gate_bar else None}, (x0, x0 + width),
+                 [name] * fingers)
 
 
 def unit_width(name, fingers):
@@ -487,15 +494,18 @@ def cc_pair(a, b, x0, y0, opts=()):
     order = []
     for k in range(fingers // 2):
         order += ["A", "B"] if k % 2 == 0 else ["B", "A"]
-    regions, gates = ["li"], ["tie"]
+    regions, gates, owners = ["li"], ["tie"], [None]
     for p in order:
         regions += ["li", "down" if p == "A" else "up"]
         gates += [ga if p == "A" else gb] * 2
+        owners += [a if p == "A" else b] * 2
     regions += ["li", "li"]
     gates += ["tie"]
+    owners += [None]
     w = da[5] / da[8]
     return strip(x0 + 1.2, y0, w, da[6], regions, gates, da[1],
-                 {"li": da[4], "down": da[2], "up": db_[2], "g" + ga: da[3], "g" + gb: db_[3]})
+                 {"li": da[4], "down": da[2], "up": db_[2], "g" + ga: da[3], "g" + gb: db_[3]},
+                 None, owners)
 
 
 def tap_strip(x0, y0, x1, y1, pch=False, end=0.1):
@@ -1187,35 +1197,20 @@ print("%s: %.2f x %.2f um" % (OUT, bb.width(), bb.height()))
 
 
 def write_centroids(path):
-    """Each MOS device's gate area and its centroid, from the drawn poly over diffusion. A device's
-    fingers are joined by their gate bar, so each merged poly piece of an item is one device: in a
-    common-centroid pair A's leaves downwards and B's upwards, and the shorted dummies neither."""
-    poly, diff = reg["poly"].merged(), reg["diff"]
-    rows = []
-    for item, (x0, x1, base) in POS.items():
-        if item.startswith("RES:"):
-            continue
-        names = item[3:].split(",") if item.startswith("CC:") else [item]
-        wf = item_wf(item)[0]
-        window = db.Region(db.Box(g(x0), g(base - 2.5), g(x1), g(base + wf + 2.5)))
-        for piece in (poly & window).each():
-            gates = list((db.Region(piece) & diff).each())
-            down = piece.bbox().bottom * ly.dbu < base - 1.5
-            up = piece.bbox().top * ly.dbu > base + wf + 1.0
-            if not gates or not (down or up):
-                continue
-            name = names[0] if down else names[-1]
-            area = sum(gt.area() for gt in gates)
-            x = sum(gt.area() * gt.bbox().center().x for gt in gates) / area
-            y = sum(gt.area() * gt.bbox().center().y for gt in gates) / area
-            assert len(gates) == DEV[name][8], name
-            rows.append((name, DEV[name][1], x * ly.dbu, y * ly.dbu, area * ly.dbu ** 2))
-    assert sorted(r[0] for r in rows) == sorted(DEV), "devices without a centroid"
+    """Each MOS device's gate area and the centroid of its drawn fingers."""
+    found = {}
+    for name, x0, y0, x1, y1 in GATES:
+        area = (x1 - x0) * (y1 - y0)
+        a, sx, sy, n = found.get(name, (0.0, 0.0, 0.0, 0))
+        found[name] = (a + area, sx + area * (x0 + x1) / 2, sy + area * (y0 + y1) / 2, n + 1)
+    assert sorted(found) == sorted(DEV), "devices without a centroid"
     with open(path, "w") as out:
         out.write("name,model,x_um,y_um,gate_um2\n")
-        for row in rows:
-            out.write("%s,%s,%.3f,%.3f,%.4f\n" % row)
-    print("%s: %d devices" % (path, len(rows)))
+        for name in DEV:
+            a, sx, sy, n = found[name]
+            assert n == DEV[name][8], name
+            out.write("%s,%s,%.3f,%.3f,%.4f\n" % (name, DEV[name][1], sx / a, sy / a, a))
+    print("%s: %d devices" % (path, len(found)))
 
 
 write_centroids(OUT.replace(".gds", "_centroids.csv"))
