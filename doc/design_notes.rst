@@ -657,6 +657,57 @@ commit 8115b5c gave the same figures at the four corners, the least mismatch-sam
 and the greatest 1.0230 MHz, an offset sigma of 5.34 mV and gm_sigma 0.57% (30 samples each),
 in 33 min 10 s on 8 cores with the 34 filter runs at 3 min 16 s to 4 min 56 s each.
 
+**gm_cell's matching and the gradient bench.** The pairs that set G and the offset are now
+drawn around one centroid in the rows they used: MFP/MFN with their cascodes (ABBA CD BAAB) and
+MB2 between them, the fold sources MP1/MP2 around MPR, MTA/MTB around MT0, MS1P/MS1N around MB0
+and MB1, the op-amps' input pairs in a ptap ring each, and the CM sinks MM1/MM2 and MR1/MR2 side
+by side at the axis. The top resistor row is mirrored, R1 sits on the axis, and the CM sense
+string's halves are interleaved between two dummies. A device right of the axis is the mirror
+image of its partner, and each differential net's stubs and tracks are placed at mirrored
+positions: every pair's extracted capacitance is within 4.1% of its partner's (dp/dn 3.5%,
+cczp/cczn 4.1%; tools/pair_caps.py on the merged extraction). Ptap strips lie under the resistor
+and MIM block and a ptap ring runs round the cell. The cell grew from 54,850 to 65,919 um^2
+(``signoff run signoff/gm_cell.toml``, SIGNOFF PASS). The gradient bench (``make gradient``,
+bench gm_gradient on the schematic, each device shifted by 1 mV per 100 um at its drawn centroid)
+gives, for the x and the y gradient:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - offset, x (out1, out2), mV
+     - G, x, %
+     - offset, y, mV
+     - G, y, %
+   * - before (commit 8115b5c)
+     - -0.039, -1.35
+     - +0.421
+     - 0.000
+     - +0.193
+   * - matched pairs, first cut
+     - +1.378, +0.947
+     - -0.592
+     - 0.000
+     - +0.007
+   * - CM sinks at the axis, MB1 with MB0, MB2 with MFP/MFN
+     - +0.354, +0.433
+     - -0.001
+     - 0.000
+     - -0.030
+
+The first cut left MB1 42 um from MB0 (-0.52% of G) and the CM sinks MM1P/MM1N 105 um apart
+(+0.87 mV), where their mirrored positions add. Its y figure was a cancellation between MB1's
+row below MB0 and MB2's row above MFP/MFN, of 0.22% each. A scan that tilted one device at a time
+found these (scratch runs of gm_gradient). Every figure of the last drawing is under a tenth of the
+random sigma (0.5 mV, 0.06%). The redrawn cell moved the filter's f3db up by about 0.9% at the
+same code (25 at tt: 0.9968 to 1.0060 MHz; ``x-sim filter`` at the four corners), because the
+drawn finger counts of the mirrors changed (MB0 now two fingers like MB1, MTA/MTB eight against
+MT0's four), which the extraction simulates and the replica's schematic does not. The ladder's
+counts went from 118, 250 and 102 to 119, 252 and 103 units (node_cap on the new extraction:
+0.808 pF on n1, 0.768 pF on n2 and n3). cmfb_pm is 60.03 (tt), 62.74 (ss_cold), 56.25 (ss_hot)
+and 52.30 degrees (ff_cold), 55.26 to 61.09 at the crossings, and vi_loop's pm 52.80 to 69.87
+(``x-sim gm_dc`` and ``vi_loop`` at the four corners, crossings through tools/crossings.toml).
+
 5. Budgets of the plan
 ======================
 

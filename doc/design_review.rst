@@ -342,9 +342,16 @@ the table; those not met are listed in ``signoff/pending``.
        not mirrored, the sense string split without dummies, differential wiring unequal, no
        taps under the resistor and MIM block
      - medium
-     - Not in this change.
-     - none yet
-     - open: ``layout_matching`` in signoff/pending
+     - Pairs in common centroid in their rows (MFP/MFN with MB2, MP1/MP2 around MPR, MTA/MTB
+       around MT0, MS1P/MS1N around MB0 and MB1, the op-amps' input pairs, the CM sinks at the
+       axis), the top resistor row mirrored, R1 on the axis, the sense string interleaved
+       between dummies, mirrored stubs and tracks for every differential net, ptap strips under
+       the resistor and MIM block, ptap rings round the op-amps' input pairs and the cell.
+     - gradient bench (make gradient): offset shifts 0.354 and 0.433 mV (out1, out2) and G
+       -0.001% for the x gradient, 0.000 mV and -0.030% for y, against 0.5 mV and 0.06%;
+       pair capacitances within 4.1% (tools/pair_caps.py); SIGNOFF PASS for gm_cell, 65,919
+       um^2 (design notes, section 4)
+     - met but for the sense string's ends: ``layout_sense_string_plate`` in signoff/pending
    * - D1 to D5 Documents and tests: cited commits not in the history, outside targets quoted, no
        known-answer test of the filter's post step, the SAR bench ignoring pol and smp, the flow
        report accepting one corner

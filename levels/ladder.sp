@@ -21,10 +21,10 @@ XC vdd vss vref outp outn outn outp n2n n2p outp outn ctl3 ctl3 ctl2 it4 ib4 vdd
 * Every MIM capacitor of the filter and of its master is a number of one unit, cap_mim_m3_1 at
 * w = l = 5.3 um (59.4 fF at tt, the kit adds 0.15 um to each side), so C_d1/C_sc is a count at
 * every cap corner. Each node's own capacitance comes off its design value: the cells' pins on it
-* at 1 MHz on the extraction (node_cap bench at tt: 0.796 pF on n1, 0.757 pF on n2 and n3, the
-* sense string's 0.676 pF included) and the 1 pF load outside the IP on n3.
-* C1 = 118, C2 = 250, C3 = 102 units: C_d1 = 7.806 pF, C_d2 = 2.000 C_d1, C_d3 = 1.000 C_d1.
-* C_d1 against the master's 40 units puts tt's frozen code on its fractional code to 0.1 LSB.
+* at 1 MHz on the extraction (node_cap bench at tt: 0.808 pF on n1, 0.768 pF on n2 and n3, the
+* sense string's 0.689 pF included) and the 1 pF load outside the IP on n3.
+* C1 = 119, C2 = 252, C3 = 103 units: C_d1 = 7.877 pF, C_d2 = 1.998 C_d1, C_d3 = 1.001 C_d1.
+* C_d1 against the master's 40 units puts tt's frozen code near its fractional code.
 XC1a n1p_c n1n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c1_units_a} mult={c1_units_a}
 XC1b n1p_c n1n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c1_units_b} mult={c1_units_b}
 XC2a n2p_c n2n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c2_units_a} mult={c2_units_a}

@@ -137,9 +137,9 @@ def test_centroid_writer_covers_every_mos_with_its_drawn_gate_area(tmp_path):
         assert row["model"] == mos[name][1]
         assert float(row["gate_um2"]) == pytest.approx(mos[name][5] * mos[name][6], rel=2e-3)
 
-    # the halves of a common-centroid pair share their centroid
-    for row in _table("NMOS_ROWS") + _table("PMOS_ROWS"):
-        for item in row:
-            if item.startswith("CC:"):
-                a, b = item[3:].split(",")
-                assert (rows[a]["x_um"], rows[a]["y_um"]) == (rows[b]["x_um"], rows[b]["y_um"])
+    # pairs that set G and offset share their centroid
+    for a, b in (("MFP", "MFN"), ("MS1P", "MS1N"), ("MTA", "MTB"), ("MP1P", "MP1N"),
+                 ("MP2P", "MP2N"), ("MB0", "MB1"), ("OPP.MIN", "OPP.MIP"), ("OPN.MIN", "OPN.MIP"),
+                 ("MDA", "MDB"), ("MQ3A", "MQ4A"), ("MQ3B", "MQ4B")):
+        assert float(rows[a]["x_um"]) == pytest.approx(float(rows[b]["x_um"]), abs=1e-3)
+        assert float(rows[a]["y_um"]) == pytest.approx(float(rows[b]["y_um"]), abs=1e-3)

@@ -112,9 +112,9 @@ echo "ph_deg = $&ph_deg"
 
 def test_filter_model_is_butterworth(osdi_root):
     # G = 2*pi*1 MHz*C_d1 from Itune = 42.5*i_lsb and i_g*r1 = 1 V; the cells' pins (node_cap
-    # bench at tt) and the 1 pF load complete the ladder's MIM to C_d1 = 7.806 pF, C_d2 = 2 C_d1
+    # bench at tt) and the 1 pF load complete the ladder's MIM to C_d1 = 7.877 pF, C_d2 = 2 C_d1
     # and C_d3 = C_d1: f3db = 1.000 MHz, DC gain 1
-    i_lsb = 2 * math.pi * 1e6 * 7.806e-12 / 42.5
+    i_lsb = 2 * math.pi * 1e6 * 7.877e-12 / 42.5
     deck = f"""filter
 .include {ROOT}/models/filter_model.sp
 .param code = 0
@@ -127,7 +127,7 @@ Rsn sn inn 2k
 Clp outp 0 2p
 Cln outn 0 2p
 XF vdd 0 vref inp inn outp outn c0 c1 c2 c3 c4 c5 filter_model i_lsb={i_lsb} i_g=10e-6
-+ r1=100e3 tau_x0=0 g_o0=0 c_o=19.55e-15 c_in=42.2e-15 g_sns=0 c_sns=0.6759e-12 r_scale=1e-9
++ r1=100e3 tau_x0=0 g_o0=0 c_o=19.52e-15 c_in=40.86e-15 g_sns=0 c_sns=0.6885e-12 r_scale=1e-9
 .control
 ac dec 100 10k 10Meg
 let h = v(outp) - v(outn)

@@ -19,7 +19,7 @@ OUT = "build/gds/gm_cell.gds"
 # column is for reading only; the drawing uses the drawn fingers.
 MOS = [
     # bias from ib
-    ("MB0",     "nfet_01v8",     "ib",       "ib",       "vss",          16,    16,  1,  1),
+    ("MB0",     "nfet_01v8",     "ib",       "ib",       "vss",          16,    16,  1,  2),
     ("MB1",     "nfet_01v8",     "vbr",      "ib",       "vss",          16,    16,  1,  2),
     ("MB2",     "pfet_01v8",     "vbr",      "vbr",      "sb2",          68,     4,  4,  4),
     ("MB7",     "pfet_01v8_lvt", "vbpc",     "vbpc",     "vdd",           2,     2,  1,  1),
@@ -166,26 +166,25 @@ PROBED = ["sp", "sn", "gp", "gn", "mid"]
 # Rows from the routing channel outwards; "CC:A,B" is a common-centroid pair with a common
 # source, "U:A,B,...:pattern" devices cut into units of equal fingers and placed in the order of
 # the pattern (letter A the first device), "RES:R" a short resistor standing in a row, "GAP:w" an
-# empty space. Every row is centred on the cell's axis (x = 0), and a device right of the axis is
+# empty space as wide as item w, or w um. Every row is centred on the cell's axis (x = 0), and a device right of the axis is
 # drawn as the mirror image of its partner on the left. The patterns put each pair's centroids
 # together: ABBA CD BAAB, ABBA C BAAB and ACDBBDCA E BDCAACDB also map each p device onto its n
 # partner in the mirror; around a reference with two units a device (ABCBA) each device maps
 # onto itself.
 PMOS_ROWS = [
     ["MK1P", "MK2P", "U:MP1P,MP1N,MP2P,MP2N,MPR:ACDBBDCAEBDCAACDB", "MK2N", "MK1N"],
-    ["U:MFP,MFN,MFCP,MFCN:ABBACDBAAB"],
-    ["OPP.ML1", "OPP.ML2", "OPP.M6", "MB7", "MB4", "MB2", "CMA.ML1", "CMA.ML2", "CMA.MEI",
+    ["U:MFP,MFN,MFCP,MFCN,MB2:ABBAECDEBAAB"],
+    ["OPP.ML1", "OPP.ML2", "OPP.M6", "MB7", "MB4", "CMA.ML1", "CMA.ML2", "CMA.MEI",
      "CMA.MEZ", "CMA.MES", "OPN.M6", "OPN.ML2", "OPN.ML1"],
 ]
 NMOS_ROWS = [
     ["OPP.MT", "RING:CC:OPP.MIN,OPP.MIP", "OPP.M7", "RES:OPP.RZ", "M1P", "MC1P", "CC:MDA,MDB,x",
      "MC1N", "M1N", "RES:OPN.RZ", "OPN.M7", "RING:CC:OPN.MIN,OPN.MIP", "OPN.MT"],
-    ["MM1P", "MR1P", "MN1P", "MM2P", "MR2P", "MN2P", "CC:MQ3A,MQ4A,h", "CC:MQ4A,MQ3A,h",
-     "CC:MQ3B,MQ4B,h", "CC:MQ4B,MQ3B,h",
-     "MN2N", "MR2N", "MM2N", "MN1N", "MR1N", "MM1N"],
+    ["MN1P", "MN2P", "CC:MQ3A,MQ4A,h", "CC:MQ4A,MQ3A,h", "MR1P", "MR2P", "MM2P", "MM1P",
+     "MM1N", "MM2N", "MR2N", "MR1N", "CC:MQ3B,MQ4B,h", "CC:MQ4B,MQ3B,h", "MN2N", "MN1N"],
     ["U:MTA,MTB,MT0,MTR:DABBACBAABD"],
-    ["U:MS1P,MS1N,MB0:ABCBA"],
-    ["MB1", "MB3", "CMA.MEO", "CMA.MEP", "CMA.MEG", "CMA.MEC", "CMA.MT", "CMA.MI1", "CMA.MI2",
+    ["U:MS1P,MS1N,MB0,MB1:ABCDDCBA"],
+    ["MB3", "CMA.MEO", "CMA.MEP", "CMA.MEG", "CMA.MEC", "CMA.MT", "CMA.MI1", "CMA.MI2",
      "CMA.MF", "CMA.MFB", "MB8"],
 ]
 # resistor rows below the NMOS rows and above the PMOS rows; R1 in common centroid (A C D B)
@@ -630,7 +629,8 @@ def item_width(item):
     if item.startswith("U:"):
         return group_width(item)
     if item.startswith("GAP:"):
-        return item_width(item[4:])
+        rest = item[4:]
+        return float(rest) if rest[0].isdigit() else item_width(rest)
     if item.startswith("CC:"):
         return cc_width(*item[3:].split(","))
     if item.startswith("RES:"):
