@@ -24,7 +24,7 @@ the filter's at every code, so the plain search rounds to the nearest code.
 .. figure:: plots/ac_response.png
 
    AC response at the frozen code against an ideal third-order Butterworth at 1.00 MHz (filter
-   bench, tt, extracted, CI of commit 8115b5c).
+   bench, tt, extracted, CI of commit 582447b).
 
 2. Pins
 =======
@@ -79,7 +79,7 @@ While rst_n is low the search is reset, done is low, the DAC holds the MSB trial
 the clock generator is stopped with the replica's output tied to vref, so clk may start at any
 time before rst_n rises. After the supply ramps up, the bias, the DAC and the transconductors'
 common-mode loops need time to start: the loops' integrators slew from empty, and the output
-common modes settle within 10 mV of vref up to 18.3 us after the start of a 1 us ramp (section
+common modes settle within 10 mV of vref up to 18.0 us after the start of a 1 us ramp (section
 4.2). rst_n must therefore stay low for at least 24 us from the start of the supply and vref
 ramp, that is 23 us after they are valid.
 
@@ -97,7 +97,7 @@ stops, so nothing switches near the filter once the code is frozen.
 
 .. figure:: plots/calibration_code.png
 
-   The DAC's code during a calibration (filter bench, tt, extracted, CI of commit 8115b5c).
+   The DAC's code during a calibration (filter bench, tt, extracted, CI of commit 582447b).
 
 3.3 Override
 ------------
@@ -155,8 +155,8 @@ what CI runs. "Schematic" means gm_cell's schematic with its drawn wiring as est
 
    * - Run
      - What was run
-   * - CI 8115b5c
-     - ``bash .ci/run`` on a clean clone of commit 8115b5c with HOME empty (33 min 10 s on 8
+   * - CI 582447b
+     - ``bash .ci/run`` on a clean clone of commit 582447b with HOME empty (28 min 53 s on 8
        cores, SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter with row f3db_close at ss_hot); figures from its ``spec/values.csv`` and run folders
    * - design runs
      - ``signoff sim signoff/gmc_filter.toml BENCH`` at each corner on the working tree of
@@ -180,74 +180,74 @@ The filter's figures after calibration are listed below.
      - Source, run
    * - -3 dB frequency, MHz (frozen code)
      - 0.96 to 1.04
-     - 0.9968 (25)
-     - 1.0030 (45)
-     - 1.0160 (51)
-     - 0.9961 (5)
-     - extracted, CI 8115b5c
+     - 0.9976 (25)
+     - 1.0054 (45)
+     - 1.0202 (51)
+     - 0.9943 (5)
+     - extracted, CI 582447b
    * - the same, within 1% (row f3db_close)
      - 0.99 to 1.01
      - met
      - met
      - missed
      - met
-     - extracted, CI 8115b5c
+     - extracted, CI 582447b
    * - frozen code less the fractional code of 1.00 MHz, LSB
      -
      - -0.24
-     - +0.28
-     - +1.68
-     - -0.21
-     - extracted, CI 8115b5c
+     - -0.17
+     - +0.53
+     - +2.00
+     - extracted, CI 582447b
    * - clock cycles from reset to done
      - 200 max
      - 74
      - 74
      - 74
      - 74
-     - extracted, CI 8115b5c
+     - extracted, CI 582447b
    * - output common mode within 10 mV, us from the supply ramp's start
      -
      - 12.6
-     - 18.3
-     - 15.2
-     - 10.5
-     - extracted, CI 8115b5c
+     - 12.3
+     - 18.0
+     - 14.9
+     - extracted, CI 582447b
    * - margin from that to the first trial, us
      -
      - 12.2
-     - 6.4
-     - 9.5
-     - 14.2
-     - extracted, CI 8115b5c
+     - 12.4
+     - 6.7
+     - 9.8
+     - extracted, CI 582447b
    * - HD3, 200 mVpp differential at 200 kHz, dBc
      - -35 max
-     - -69.5
-     - -70.0
-     - -68.0
-     - -65.9
-     - extracted, CI 8115b5c
+     - -68.8
+     - -68.4
+     - -66.9
+     - -66.8
+     - extracted, CI 582447b
    * - input-referred noise at 100 kHz, nV/rtHz
      - 500 max
-     - 226.3
+     - 225.7
      -
      -
      -
-     - extracted, CI 8115b5c
+     - extracted, CI 582447b
    * - power, mW
      - 6 max
-     - 3.69
+     - 3.70
      -
      -
      -
-     - extracted, CI 8115b5c
+     - extracted, CI 582447b
    * - pass-band gain at 10 kHz, dB
      -
      - -0.09
      -
      -
      -
-     - extracted, CI 8115b5c
+     - extracted, CI 582447b
 
 The noise is an estimate from .noise at the frozen code with the clock stopped; ngspice has no
 periodic noise analysis, and the calibration clock is stopped once done rises.
@@ -255,11 +255,11 @@ periodic noise analysis, and the calibration clock is stopped once done rises.
 .. figure:: plots/hd3_spectrum.png
 
    Output spectrum for 200 mVpp differential at 200 kHz (filter bench, tt, extracted, CI of
-   commit 8115b5c).
+   commit 582447b).
 
 .. figure:: plots/noise_density.png
 
-   Input-referred noise density (filter bench, tt, extracted, CI of commit 8115b5c).
+   Input-referred noise density (filter bench, tt, extracted, CI of commit 582447b).
 
 4.3 Mismatch
 ------------
@@ -276,32 +276,32 @@ The mismatch figures were taken over 30 fixed-seed samples at tt.
      - Source, run
    * - spread of the calibrated -3 dB frequency, sigma/mean
      - 2% max
-     - 0.68% (codes 24 to 27)
-     - extracted, CI 8115b5c
+     - 0.82% (codes 24 to 27)
+     - extracted, CI 582447b
    * - calibrated -3 dB frequency, every sample
      - 0.96 to 1.04 MHz
-     - 0.9879 to 1.0230 MHz
-     - extracted, CI 8115b5c
+     - 0.9922 to 1.0246 MHz
+     - extracted, CI 582447b
    * - decisions against their input beyond 0.2 mV, every sample
      - 0
      - 0
-     - extracted, CI 8115b5c
+     - extracted, CI 582447b
    * - differential output offset, sigma
      - 15 mV max
-     - 5.34 mV
-     - extracted, CI 8115b5c
+     - 7.53 mV
+     - extracted, CI 582447b
    * - transconductor G, sigma/mean a cell
      - 0.8% max
-     - 0.57%
-     - extracted, CI 8115b5c
+     - 0.55%
+     - extracted, CI 582447b
    * - transconductor input offset, sigma a cell
      - 8 mV max
-     - 5.07 mV
-     - extracted, CI 8115b5c
+     - 3.79 mV
+     - extracted, CI 582447b
    * - comparator input offset, sigma
      - 0.144 mV max
      - 0.037 mV
-     - extracted, CI 8115b5c
+     - extracted, CI 582447b
 
 4.4 Loops and start-up
 ----------------------
@@ -321,32 +321,32 @@ The stability of every feedback loop and the start-up of the bias are listed bel
      - Source, run
    * - V-to-I loops, differential and common mode, least phase margin, degrees
      - 50 min
-     - 63.2
-     - 72.0
-     - 69.2
-     - 55.9
-     - extracted, CI 8115b5c
+     - 62.8
+     - 69.6
+     - 69.9
+     - 52.8
+     - extracted, CI 582447b
    * - common-mode loop, least phase margin, degrees
      - 50 min
-     - 59.2
-     - 61.3
-     - 55.3
-     - 54.9
-     - extracted, CI 8115b5c
+     - 60.0
+     - 62.7
+     - 56.3
+     - 52.3
+     - extracted, CI 582447b
    * - reference loop phase margin, degrees
      - 50 min
      - 60.3
      - 51.9
      - 64.2
      - 54.2
-     - extracted, CI 8115b5c
+     - extracted, CI 582447b
    * - bias start-up to 1%, us
      - 4 max
      - 2.73
      - 3.63
      - 2.77
      - 2.21
-     - extracted, CI 8115b5c
+     - extracted, CI 582447b
 
 5. Model
 ========
@@ -360,13 +360,14 @@ from six pins and gives
 - the output pairs' conductance and capacitance, the input capacitance and the sense string.
 
 The model filter wires four such cells as the transistor ladder is wired, with the ladder's
-capacitors and phase-lead resistors as design values. The master model compares G_rep with
+capacitors from its unit counts (levels/ladder_caps.sp) and its phase-lead resistors as design
+values. The master model compares G_rep with
 1/R_sc = f_clk·C_sc. The ``model`` bench fits every parameter to runs of bias, itune_dac and
 gm_cell at codes 0, 16, 32, 48 and 63 at the same corner, then compares the model filter's -3 dB
 frequency with the transistor filter's at codes 0, 32 and 63.
 
 The model's agreement with the transistors is listed below (``model`` bench at each corner,
-extracted, CI 8115b5c).
+extracted, CI 582447b).
 
 .. list-table::
    :header-rows: 1
@@ -377,25 +378,25 @@ extracted, CI 8115b5c).
      - at code 63
      - err_pct (limit 3)
    * - tt
-     - 0.6450 / 0.6454
-     - 1.0932 / 1.0917
-     - 1.5008 / 1.5055
-     - 0.31
+     - 0.6449 / 0.6457
+     - 1.0946 / 1.0940
+     - 1.5031 / 1.5090
+     - 0.39
    * - ss_cold
-     - 0.5196 / 0.5199
-     - 0.8692 / 0.8675
-     - 1.1789 / 1.1822
-     - 0.28
+     - 0.5204 / 0.5210
+     - 0.8713 / 0.8702
+     - 1.1819 / 1.1853
+     - 0.29
    * - ss_hot
-     - 0.4820 / 0.4821
-     - 0.8216 / 0.8211
-     - 1.1334 / 1.1354
-     - 0.18
+     - 0.4827 / 0.4832
+     - 0.8240 / 0.8235
+     - 1.1374 / 1.1408
+     - 0.30
    * - ff_cold
-     - 0.8981 / 0.8990
-     - 1.5038 / 1.5000
-     - 2.0385 / 2.0489
-     - 0.51
+     - 0.8958 / 0.8974
+     - 1.5020 / 1.4992
+     - 2.0402 / 2.0522
+     - 0.58
 
 The model carries the sweeps that are too long for the transistors (``make sweeps``, not in CI).
 Every corner reaches 1.00 MHz inside the code range, and no step between neighbouring codes
@@ -448,8 +449,8 @@ to 11 MHz at every corner.
 The sweeps above are of the tree of commit 7c11bab, before the ladder and the master took their
 capacitors as counts of one MIM unit and the phase-lead resistors became n+ diffusion, and were
 not run again on this tree. The transistor master now freezes on 25, 45, 51 and 5 at 10 MHz (CI
-8115b5c), the code nearest 1.00 MHz at tt, ss_cold and ff_cold and 1.68 codes above the
-fractional code at ss_hot (row f3db_close, listed in ``signoff/pending``).
+582447b), the code nearest 1.00 MHz at tt and ff_cold, 0.53 codes above the fractional code at
+ss_cold and 2.00 codes above it at ss_hot (row f3db_close, listed in ``signoff/pending``).
 
 .. figure:: plots/code_vs_fclk.png
 
@@ -541,7 +542,7 @@ by ``tools/draw_gm_cell.py``. Its gain-cell pairs, R1 and every pair that sets G
 are in common centroid, and each differential net is wired at mirrored positions. Under a
 threshold gradient of 1 mV per 100 um the offset moves by at most 0.43 mV and G by at most
 0.03% (``make gradient``). It measures 178.39 by 369.52 um (65,919 um²), has 0 DRC errors in
-KLayout and Magic and matches its schematic in netgen (``signoff run signoff/gm_cell.toml``, SIGNOFF PASS in CI 8115b5c).
+KLayout and Magic and matches its schematic in netgen (``signoff run signoff/gm_cell.toml``, SIGNOFF PASS in CI 582447b).
 
 .. figure:: plots/gm_cell_layout.png
 

@@ -707,6 +707,11 @@ counts went from 118, 250 and 102 to 119, 252 and 103 units (node_cap on the new
 0.808 pF on n1, 0.768 pF on n2 and n3). cmfb_pm is 60.03 (tt), 62.74 (ss_cold), 56.25 (ss_hot)
 and 52.30 degrees (ff_cold), 55.26 to 61.09 at the crossings, and vi_loop's pm 52.80 to 69.87
 (``x-sim gm_dc`` and ``vi_loop`` at the four corners, crossings through tools/crossings.toml).
+The CI of commit 582447b gave f3db 0.9976, 1.0054, 1.0202 and 0.9943 MHz at the four corners,
+the 30 samples 0.9922 to 1.0246 MHz with a spread of 0.82%, an output offset sigma of 7.53 mV
+(5.34 mV on the earlier drawing) and gm_offset 3.79 mV (5.07 mV), in 28 min 53 s on 8 cores.
+Why the filter's offset sigma rose while a cell's fell was not looked into; the row's limit is
+15 mV.
 
 5. Budgets of the plan
 ======================

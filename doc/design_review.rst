@@ -275,7 +275,8 @@ the table; those not met are listed in ``signoff/pending``.
        not reduced.
      - code_miss_lsb -0.24 (tt), +0.28 (ss_cold), +1.68 (ss_hot), -0.21 (ff_cold) against
        +0.24, about -1.1, +2.2 and -0.6 before; out1_loss_pct 0.25 to 0.83% (``sim filter`` and
-       ``sim master`` at the four corners on the tree of this change, before its commit)
+       ``sim master`` at the four corners on the tree of this change, before its commit); on
+       the matched drawing -0.17, +0.53, +2.00 and -0.30 (CI of commit 582447b)
      - partly met: ``gmc_filter:spec:f3db_close`` (ss_hot) and ``replica_out1_resistance`` in
        signoff/pending
    * - G4 The double sampling keeps 9.5% of the replica's offset: C1 switched fully in the +
@@ -334,10 +335,10 @@ the table; those not met are listed in ``signoff/pending``.
        and tmax 50 ns in the filter deck, and gm_cell's sign-off runs beside the filter's.
      - done_cycles 74 at the four corners (row done_fast); CI 61 min 44 s on the schematic
        (commit 369ef69), 70 min 39 s with the extraction in every instance (CI of commit
-       74f7423), then 33 min 10 s (CI of commit 8115b5c), against 90 min 49 s for cfa1c44;
-       signoff's notes no longer list gm_cell among the blocks simulated without a layout
-     - met within 60 minutes; the specification's aim of 30 minutes is open: ``ci_run_time``
-       in signoff/pending
+       74f7423), then 33 min 10 s (CI of commit 8115b5c) and 28 min 53 s (CI of commit
+       582447b), against 90 min 49 s for cfa1c44; signoff's notes no longer list gm_cell among
+       the blocks simulated without a layout
+     - met, within the specification's aim of 30 minutes
    * - L1 to L5 Layout matching: pairs that set G and offset drawn apart, the top resistor row
        not mirrored, the sense string split without dummies, differential wiring unequal, no
        taps under the resistor and MIM block
@@ -352,6 +353,7 @@ the table; those not met are listed in ``signoff/pending``.
        pair capacitances within 4.1% (tools/pair_caps.py); SIGNOFF PASS for gm_cell, 65,919
        um^2 (design notes, section 4)
      - met but for the sense string's ends: ``layout_sense_string_plate`` in signoff/pending
+       (SIGNOFF PASS for gm_cell in the CI of commit 582447b)
    * - D1 to D5 Documents and tests: cited commits not in the history, outside targets quoted, no
        known-answer test of the filter's post step, the SAR bench ignoring pol and smp, the flow
        report accepting one corner

@@ -38,42 +38,42 @@ figures below come from this run, on one thread an ngspice run:
 
 | Run | What was run |
 |---|---|
-| CI run | `bash .ci/run` on a clean clone of commit 8115b5c with HOME empty: SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter (row f3db_close at ss_hot, listed in `signoff/pending`), every planted fault caught, 33 min 10 s on 8 cores; figures from its `spec/values.csv` and run folders |
+| CI run | `bash .ci/run` on a clean clone of commit 582447b with HOME empty: SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter (row f3db_close at ss_hot, listed in `signoff/pending`), every planted fault caught, 28 min 53 s on 8 cores; figures from its `spec/values.csv` and run folders |
 
 Every row that simulates gm_cell takes its extraction in every instance (fingers merged,
 couplings under 1 fF grounded); the other blocks, which are not drawn, are their schematics.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| f3db, MHz after calibration (code) | 0.96 to 1.04 | 0.9968 (25) | 1.0030 (45) | 1.0160 (51) | 0.9961 (5) | met |
-| f3db_close, MHz; code_miss_lsb | 0.99 to 1.01 | 0.9968; -0.24 | 1.0030; +0.28 | 1.0160; +1.68 | 0.9961; -0.21 | open at ss_hot |
+| f3db, MHz after calibration (code) | 0.96 to 1.04 | 0.9976 (25) | 1.0054 (45) | 1.0202 (51) | 0.9943 (5) | met |
+| f3db_close, MHz; code_miss_lsb | 0.99 to 1.01 | 0.9976; -0.17 | 1.0054; +0.53 | 1.0202; +2.00 | 0.9943; -0.30 | open at ss_hot |
 | done, cycles (done_fast) | <= 200 (<= 80) | 74 | 74 | 74 | 74 | met |
-| hd3, dBc | <= -35 (stretch -40) | -69.5 | -70.0 | -68.0 | -65.9 | met, stretch met |
-| noise at 100 kHz, nV/rtHz | <= 500 (stretch 250) | 226.3 | | | | met, stretch met |
-| power, mW | <= 6 | 3.69 | | | | met |
+| hd3, dBc | <= -35 (stretch -40) | -68.8 | -68.4 | -66.9 | -66.8 | met, stretch met |
+| noise at 100 kHz, nV/rtHz | <= 500 (stretch 250) | 225.7 | | | | met, stretch met |
+| power, mW | <= 6 | 3.70 | | | | met |
 | cmp_wrong (0.2 mV margin), decisions / strobes | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | met |
 | cmp_wrong_samples | 0 in every sample | 0 in all 30 samples | | | | met |
-| spread, sigma/mean of f3db | <= 2% | 0.68% over 30 samples (codes 24 to 27) | | | | met |
-| f3db_every_sample, MHz | 0.96 to 1.04 | 0.9879 to 1.0230 over 30 samples | | | | met |
-| offset, sigma of vos | <= 15 mV | 5.34 mV over 30 samples | | | | met |
-| replica_offset, LSB for 10 mV | within +-0.1 | 0.025 | 0.006 | 0.003 | 0.035 | met |
+| spread, sigma/mean of f3db | <= 2% | 0.82% over 30 samples (codes 24 to 27) | | | | met |
+| f3db_every_sample, MHz | 0.96 to 1.04 | 0.9922 to 1.0246 over 30 samples | | | | met |
+| offset, sigma of vos | <= 15 mV | 7.53 mV over 30 samples | | | | met |
+| replica_offset, LSB for 10 mV | within +-0.1 | 0.025 | 0.005 | 0.006 | 0.035 | met |
 | cmp_settle, uV at the strobe | <= 50 | 0.052 | 0.018 | 0.059 | 0.038 | met |
-| pm, degrees (differential and common-mode loops) | >= 50 | 63.2 | 72.0 | 69.2 | 55.9 | met |
-| cmfb_pm, degrees (at the corner's own bias currents) | >= 50 | 59.2 | 61.3 | 55.3 | 54.9 | met |
+| pm, degrees (differential and common-mode loops) | >= 50 | 62.8 | 69.6 | 69.9 | 52.8 | met |
+| cmfb_pm, degrees (at the corner's own bias currents) | >= 50 | 60.0 | 62.7 | 56.3 | 52.3 | met |
 | bias_pm, degrees | >= 50 | 60.3 | 51.9 | 64.2 | 54.2 | met |
 | startup, us | <= 4 | 2.73 | 3.63 | 2.77 | 2.21 | met |
-| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.57% over 30 samples | | | | met |
-| gm_offset, sigma a cell | <= 8 mV | 5.07 mV over 30 samples | | | | met |
+| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.55% over 30 samples | | | | met |
+| gm_offset, sigma a cell | <= 8 mV | 3.79 mV over 30 samples | | | | met |
 | cmp_offset, sigma | <= 0.144 mV | 0.037 mV over 30 samples | | | | met |
 | rounding at codes 0, 28, 63, LSB | 0.45 to 0.55 | 0.5000 | 0.5007 | 0.5004 | 0.4995 | met |
 | sc_switch_err, % | within +-0.2 | -0.067 | 0.060 | 0.054 | -0.189 | met |
-| gm_cell DRC, LVS | 0 errors, match | 0 and 0 errors (KLayout, Magic), LVS match, 54,850 um^2 | | | | met |
-| model, err_pct (Verilog-A against transistors) | <= 3% | 0.31 | 0.28 | 0.18 | 0.51 | met |
+| gm_cell DRC, LVS | 0 errors, match | 0 and 0 errors (KLayout, Magic), LVS match, 65,919 um^2; gradient shifts under a tenth of the random sigma (`make gradient`) | | | | met |
+| model, err_pct (Verilog-A against transistors) | <= 3% | 0.39 | 0.29 | 0.30 | 0.58 | met |
 | sar, failures (34 searches) | 0 | 0 | | | | met |
 | flow_setup, flow_hold (ns), flow_drc | >= 0, >= 0, 0 | 75.94, 0.21, 0 | | | | met |
 
-The calibration freezes on the code nearest 1.00 MHz at tt, ss_cold and ff_cold; at ss_hot it
-lands 1.68 codes above the fractional code of 1.00 MHz, because the replica's out1 conductance
+The calibration freezes on the code nearest 1.00 MHz at tt and ff_cold, 0.53 codes above the
+fractional code of 1.00 MHz at ss_cold (within f3db_close) and 2.00 codes above it at ss_hot, because the replica's out1 conductance
 and the cell's excess phase both grow with temperature (`gmc_filter:spec:f3db_close` and
 `replica_out1_resistance` in `signoff/pending`). The code read at the operating point before .ac
 equals the frozen code at every corner and sample (CI run). The filter needs rst_n held low for
@@ -128,10 +128,10 @@ A single design bench runs with `signoff sim signoff/gmc_filter.toml BENCH --cor
 | `levels/` | the levels above, included by the decks: ladder, master, gmc_core (the analog top) |
 | `rtl/` | the SAR (`sar.sv`) and its d_cosim wrapper with one input and one output vector |
 | `models/` | the Verilog-A model: the cell (`gmc_cell.va`), the master (`gmc_master.va`, `master_model.sp`) and the model filter (`filter_model.sp`) |
-| `benches/` | `filter.sp` (with `fixture.sp`), `vi_loop.sp`, the SAR bench (`sar.sp`, run by `sar.py`); `model/`: the model bench's decks; `design/`: single-block benches and the code sweep |
+| `benches/` | `filter.sp` (with `fixture.sp`), `vi_loop.sp`, the SAR bench (`sar.sp`, run by `sar.py`); `model/`: the model bench's decks; `design/`: single-block benches, the code sweep and gm_cell's gradient bench (`gm_gradient.sp`, run by `gm_gradient.py`) |
 | `gmcmeas/` | reads ngspice raw files and measures -3 dB frequency, HD3 by FFT, offset, spread, noise; `python3 -m gmcmeas filter` is the filter bench's post step, `python3 -m gmcmeas model` the model bench |
 | `tests/` | pytest cases, the SAR's reset test in Icarus (`sar_reset_tb.sv`); `cases/`: test inputs written here, with their generator; `faults/`: the planted faults (two in circuits, one in the layout, one in the logic) that the sign-off's fault check applies to a copy; `post_faults/`: planted bugs in the filter's post step, which `test_filter_post.py` applies to a copy of `gmcmeas` and must catch on the known run that `cases/make_filter_run.py` writes |
 | `flow/` | the SAR's flow configuration (`config.mk`) and constraints (`sar.sdc`) |
 | `signoff/` | `gmc_filter.toml` (kind models), `gm_cell.toml` (kind analog: the drawn cell), the locked `gmc_filter.limits.toml`, `pending` |
-| `tools/` | `draw_gm_cell.py` (the layout), `plot_gm_cell_layout.py` (its picture), `plot_filter.py` and `plot_model.py` (the datasheet's curves), `merge_fingers.py` and `ground_couplings.py` (the extraction that the filter simulates), `gm_wires.py` (the replica's wire loads from that extraction), the DAC's netlist writer, `crossings.toml` (block benches at the crossings of the ranges, outside CI), the set-up script |
+| `tools/` | `draw_gm_cell.py` (the layout), `plot_gm_cell_layout.py` (its picture), `plot_filter.py` and `plot_model.py` (the datasheet's curves), `merge_fingers.py` and `ground_couplings.py` (the extraction that the filter simulates), `gm_wires.py` (the replica's wire loads from that extraction), `pair_caps.py` (each differential pair's extracted capacitance), the DAC's netlist writer, `crossings.toml` (block benches at the crossings of the ranges, outside CI), the set-up script |
 | `doc/` | `datasheet.rst`, `design_review.rst` (every review finding and how it is handled), `design_notes.rst` (failures met, with cause and fix), `plots/` |
