@@ -1006,17 +1006,11 @@ def column(stubs, job):
                         continue
                 return [(x,) + ys[0] + (jp,), (-x,) + ys[1] + (jn,)]
         raise Blocked
-    net, ranges, yt, layer, ty, prefer = job
+    _, _, yt, layer, ty, _ = job
     y1, y2 = min(yt, ty) - 0.2, max(yt, ty) + 0.2
-    for x1, x2 in ranges:
-        lo, hi = x1 + STUB / 2 + (0.005 if layer == "m1" else 0.06), x2 - STUB / 2 - 0.005
-        centre = (lo + hi) / 2 if prefer is None else prefer
-        grid = {round(v / 0.005) * 0.005 for v in
-                [lo + k * 0.05 for k in range(int((hi - lo) / 0.05) + 1)] + [(lo + hi) / 2]}
-        for x in sorted((v for v in grid if lo - 1e-6 <= v <= hi + 1e-6),
-                        key=lambda v: abs(v - centre)):
-            if free(stubs, x, y1, y2) and (layer != "riser" or apart(stubs, x)):
-                return x, y1, y2
+    for x, _, _ in candidates(job):
+        if free(stubs, x, y1, y2) and (layer != "riser" or apart(stubs, x)):
+            return x, y1, y2
     raise Blocked
 
 

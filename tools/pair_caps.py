@@ -5,8 +5,9 @@
 #   python3 tools/pair_caps.py build/extracted/gm_cell_merged.spice
 # A net's capacitance is the sum of every capacitor on it, couplings counted whole at both of
 # their nets (as tools/gm_wires.py counts them). Exits 1 when a pair differs by more than 5 %.
-import collections
 import sys
+
+from gm_wires import totals
 
 PAIRS = [("sp", "sn"), ("gp", "gn"), ("dp", "dn"), ("ga", "gb"), ("a3", "a4"), ("b3", "b4"),
          ("out1p", "out1n"), ("out2p", "out2n"), ("xap", "xan"), ("xp", "xn"),
@@ -17,16 +18,6 @@ PAIRS = [("sp", "sn"), ("gp", "gn"), ("dp", "dn"), ("ga", "gb"), ("a3", "a4"), (
 ALIAS = {"xap": "xopp_xa", "xan": "xopn_xa", "xp": "xopp_x", "xn": "xopn_x", "cczp": "xopp_ccz",
          "cczn": "xopn_ccz", "tailp": "xopp_tail", "tailn": "xopn_tail"}
 LIMIT = 0.05
-
-
-def totals(lines):
-    total = collections.Counter()
-    for line in lines:
-        fields = line.split()
-        if len(fields) == 4 and fields[0][0] in "Cc":
-            for net in fields[1:3]:
-                total[net] += float(fields[3])
-    return total
 
 
 def main(argv):
