@@ -712,6 +712,19 @@ the 30 samples 0.9922 to 1.0246 MHz with a spread of 0.82%, an output offset sig
 (5.34 mV on the earlier drawing) and gm_offset 3.79 mV (5.07 mV), in 28 min 53 s on 8 cores.
 Why the filter's offset sigma rose while a cell's fell was not looked into; the row's limit is
 15 mV.
+Four failures were met while drawing it. Fold sources drawn in 25 um fingers failed the
+latch-up rule LU.3 (diffusion over 15 um from a tap) and are 12.5 um fingers now. 0.6 um
+between units failed nsdm.1 and psdm.1 and is 0.8 um. The first substrate strips under the
+resistor row failed on psdm near the resistor marks and on li and met1 notches where strips met.
+The top strip moved up, and li and met1 now cover each strip whole. The risers of z and vf, the
+CMA amplifier's follower gate and drain, ran side by side (14.6 fF) and took cmfb_pm at ff_cold to
+49.81 degrees, so risers are kept 2 um apart. A stale GDS also misled one run: an older copy of
+the drawing script wrote a newer build/gds/gm_cell.gds, so make skipped the redraw. Every
+figure above comes from a redraw made with the GDS removed first.
+
+Of the 204 decisions in the 34 filter runs of the CI of commit 0f5201b, 203 agree with the sign
+of their input. Decision 5 at tt reads -0.067 mV and decides high, inside the 0.2 mV margin of
+cmp_wrong, which therefore counts none.
 
 5. Budgets of the plan
 ======================
