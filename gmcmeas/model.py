@@ -29,7 +29,7 @@ I_BASE_REP = 42.0          # the replica's, half an I_lsb below
 I_REF = 20e-6              # A, Itune of the pole and g_o fits
 F_PHASE = 1e6              # Hz, where the excess phase is taken
 C_DESIGN = 118 * 2e-15 * 5.45 ** 2  # F, the ladder's C1: 118 MIM units of 5.3 um (the kit adds 0.15 um)
-R_DESIGN = 543.5           # ohm, the C1 phase-lead resistor (n+ diffusion)
+R_DESIGN = 641.6           # ohm, the C1 phase-lead resistor (n+ diffusion)
 C_SC_TT = 1.2148e-12       # F, the master's C_sc at tt: C_sw/(2*(1 - a^4)) (sc_res)
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")

@@ -29,10 +29,10 @@ C2   n2p_c n2n_c {c2_units*59.405f*c_scale}
 C3   n3p_c n3n_c {c3_units*59.405f*c_scale}
 
 * phase-lead resistors, half each side
-RL1p n1p  n1p_c {543.5*r_scale}
-RL1n n1n  n1n_c {543.5*r_scale}
-RL2p n2p  n2p_c {256.5*r_scale}
-RL2n n2n  n2n_c {256.5*r_scale}
-RL3p outp n3p_c {628.8*r_scale}
-RL3n outn n3n_c {628.8*r_scale}
+RL1p n1p  n1p_c {641.6*r_scale}
+RL1n n1n  n1n_c {641.6*r_scale}
+RL2p n2p  n2p_c {302.9*r_scale}
+RL2n n2n  n2n_c {302.9*r_scale}
+RL3p outp n3p_c {741.8*r_scale}
+RL3n outn n3n_c {741.8*r_scale}
 .ends filter_model

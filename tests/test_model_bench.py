@@ -40,7 +40,7 @@ def test_fit_recovers_the_cell():
     assert p["g_o0"] == pytest.approx(KNOWN["g_o0"], rel=1e-6)
     assert p["g_o1"] == pytest.approx(KNOWN["g_o1"], rel=1e-6)
     assert p["c_scale"] == pytest.approx(7.0798e-12 / (118 * 2e-15 * 5.45 ** 2), rel=1e-9)
-    assert p["r_scale"] == pytest.approx(548.94 / 543.5, rel=1e-9)
+    assert p["r_scale"] == pytest.approx(548.94 / 641.6, rel=1e-9)
     assert p["g_fit_err_pct"] < 1e-4
 
 

@@ -146,8 +146,8 @@ RES = [
 CAP = [
     ("CNP",     "gn",     "dp",     2,  2),
     ("CNN",     "gp",     "dn",     2,  2),
-    ("OPP.CC",  "gp",     "cczp",  12, 12),
-    ("OPN.CC",  "gn",     "cczn",  12, 12),
+    ("OPP.CC",  "gp",     "cczp",  15, 15),
+    ("OPN.CC",  "gn",     "cczn",  15, 15),
     ("CSP",     "snsp",   "mid",   11, 11),
     ("CSN",     "snsn",   "mid",   11, 11),
     ("CGP",     "snsp",   "vss",   22, 22),

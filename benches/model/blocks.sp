@@ -42,11 +42,11 @@ Vsnp snp 0 dc 0.9 ac 0
 Vsnn snn 0 dc 0.9 ac 0
 
 * ladder passives and R1
-* Design values: C1's 118 units at 2 fF/um^2 and 5.45 um, R_lead 543.5 ohm.
+* Design values: C1's 118 units at 2 fF/um^2 and 5.45 um, R_lead 641.6 ohm.
 Vcs  cs 0 dc 0 ac 1
 XCS  cs 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=118 mult=118
 Vrs  rs 0 1
-XRS  rs 0 0 sky130_fd_pr__res_generic_nd w=2 l=9.14
+XRS  rs 0 0 sky130_fd_pr__res_generic_nd w=2 l=10.79
 Vr1  r1 0 1
 XR1A r1  r1a 0 sky130_fd_pr__res_high_po w=1.41 l=81.09
 XR1B r1a 0   0 sky130_fd_pr__res_high_po w=1.41 l=81.09
