@@ -17,9 +17,9 @@ from .raw import RawFileError, read_raw
 DECK = ROOT / "benches/vi_loop.sp"
 LADDER = ROOT / "levels/ladder.sp"
 
-# the opened loops, by name: cell D in the ladder and the replica, at codes 0 and 63
-LOOPS = {"d_c0": "xl0.xlad.xd", "d_c63": "xl63.xlad.xd", "rep_c0": "xr0", "rep_c63": "xr63"}
-CODES = (0, 63)                          # the ladders' codes, XL0 and XL63
+# the opened loops, by name: cell D in the ladder and the replica
+LOOPS = {"d": "xl.xlad.xd", "rep": "xr"}
+CODES = (0, 63)                          # one run of the deck each
 MODES = {"dm": -1, "cm": 1}              # n half against p half
 AC = "ac dec 20 1e4 1e9"
 
@@ -29,7 +29,7 @@ def _vectors(path: str) -> list[str]:
             f"i(v.{path}.vinj_sp)", f"i(v.{path}.vinj_sn)"]
 
 
-def loop_runs() -> str:
+def loop_runs(code: int) -> str:
     """The deck's loop runs: a voltage and a current injection into every opened loop at once,
     in antiphase (dm) and in phase (cm)."""
     lines = []
@@ -39,7 +39,8 @@ def loop_runs() -> str:
             p, n = f"vinj_{inj}p", f"vinj_{inj}n"
             phase = 0 if MODES[mode] > 0 else 180
             lines += [f"alter {p} acmag=1", f"alter {n} acmag=1", f"alter {n} acphase={phase}", AC,
-                      f"write loop_{mode}_{inj}.raw {' '.join(vectors)} v(inj_{inj}p) v(inj_{inj}n)",
+                      f"write loop_c{code}_{mode}_{inj}.raw {' '.join(vectors)} "
+                      f"v(inj_{inj}p) v(inj_{inj}n)",
                       "destroy all", f"alter {p} acmag=0", f"alter {n} acmag=0"]
     return "\n".join(lines)
 
@@ -55,10 +56,10 @@ def _mode(plot, path, names: tuple[str, str], sign: int) -> np.ndarray:
     return _take(plot, names[0], path) + sign * _take(plot, names[1], path)
 
 
-def loop_of(folder: Path, mode: str, path: str):
+def loop_of(folder: Path, code: int, mode: str, path: str):
     """Frequency and return ratio of one loop, from its voltage and current injection runs."""
     sign = MODES[mode]
-    v_path, i_path = folder / f"loop_{mode}_v.raw", folder / f"loop_{mode}_i.raw"
+    v_path, i_path = folder / f"loop_c{code}_{mode}_v.raw", folder / f"loop_c{code}_{mode}_i.raw"
     v_run, i_run = read_raw(v_path)[0], read_raw(i_path)[0]
     # voltage injection: T_v = -v(driver side)/v(gate side)
     v_a = _mode(v_run, v_path, (f"v({path}.sp)", f"v({path}.sn)"), sign)
@@ -73,11 +74,12 @@ def loop_of(folder: Path, mode: str, path: str):
 
 
 def margins(folder: Path) -> dict[str, tuple[float, float]]:
-    """Unity-gain frequency and phase margin of every loop, by name MODE_LOOP."""
+    """Unity-gain frequency and phase margin of every loop, by name MODE_LOOP_cCODE."""
     found = {}
     for mode in MODES:
-        for name, path in LOOPS.items():
-            found[f"{mode}_{name}"] = phase_margin(*loop_of(folder, mode, path))
+        for code in CODES:
+            for name, path in LOOPS.items():
+                found[f"{mode}_{name}_c{code}"] = phase_margin(*loop_of(folder, code, mode, path))
     return found
 
 
@@ -102,11 +104,14 @@ def main(argv: list[str]) -> int:
         opened = folder / "cells_open.spice"
         opened.write_text(opened_cells(Path(netlist).read_text()))
         head = [f".include {header}", f".include {netlist}", f".include {opened}"]
-        text = _deck(DECK, (), head).replace("@LOOPS@", loop_runs())
-        figures = run_deck(folder, "vi_loop", text)
+        figures = {}
         for code in CODES:
-            if figures.get(f"code_op_c{code}") != code:
-                raise MeasureError(f"the DAC did not take ovr_code {code}")
+            text = _deck(DECK, (code,), head).replace("@LOOPS@", loop_runs(code))
+            run = run_deck(folder, f"vi_loop_c{code}", text)
+            for dac in ("op", "rep"):
+                if run.get(f"code_{dac}_c{code}") != code:
+                    raise MeasureError(f"a DAC did not take ovr_code {code}")
+            figures = {**run, **figures}
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         found = margins(folder)

@@ -210,9 +210,9 @@ def test_the_project_cells_open():
 
 
 def test_loop_of_garbled_run(tmp_path):
-    shutil.copy(ROOT / "tests/cases/garbled_values.raw", tmp_path / "loop_dm_v.raw")
-    shutil.copy(ROOT / "tests/cases/garbled_values.raw", tmp_path / "loop_dm_i.raw")
+    shutil.copy(ROOT / "tests/cases/garbled_values.raw", tmp_path / "loop_c0_dm_v.raw")
+    shutil.copy(ROOT / "tests/cases/garbled_values.raw", tmp_path / "loop_c0_dm_i.raw")
     with pytest.raises(RawFileError):
-        loop_of(tmp_path, "dm", "xl0.xlad.xd")
+        loop_of(tmp_path, 0, "dm", "xl.xlad.xd")
     with pytest.raises(RawFileError):
-        loop_of(tmp_path, "cm", "xl0.xlad.xd")
+        loop_of(tmp_path, 63, "dm", "xl.xlad.xd")
