@@ -104,10 +104,32 @@ the one of commit 7c11bab. The filter bench was run at tt and ff_cold only with 
 at ff_cold (the phi2-to-phi1 separation of 0.34 ns there is the first suspect) is not known.
 
 **Loop gain without probes.** The ideal 0 V probes inside gm_cell were removed, because LVS
-refuses ideal elements. vi_loop now takes T = H/(1-H) with H = v(sp)/v(inp), and gm_dc the same
-from vref to the sense mid-point. On the schematic at tt the new method reads 6 to 7 degrees
-lower than the probes on the V-to-I loops (62.8 against 69.9 at the replica point) and 0.5
-degree lower on the common-mode loop (60.2 against 60.7), so it errs on the safe side.
+refuses ideal elements. gm_dc takes T = H/(1-H) from vref to the sense mid-point, and vi_loop
+took the same with H = v(sp)/v(inp) until the double injection below. On the schematic at tt
+that method read 6 to 7 degrees lower than the probes on the V-to-I loops (62.8 against 69.9 at
+the replica point) and 0.5 degree lower on the common-mode loop (60.2 against 60.7).
+
+**The V-to-I loops read high.** T = H/(1-H) from the follower's closed-loop response is exact
+only where the input reaches sp through the op-amp's differential gain alone. Near the 130 MHz
+crossover it also reaches sp through the input pair's gate capacitance and tail, the op-amp's
+common-mode gain and the drawn cell's inp-to-sp wiring, so the margin read about 8 degrees high.
+The bench also drove the cell from 0 ohm with its outputs held, which cost another 3 to 4
+degrees in the filter. vi_loop now breaks the loop at the gates of each op-amp's
+inverting-input pair (gmcmeas/loop.py flattens the extraction or the schematic and moves those
+gates to a net of their own) and takes T from one voltage and one current injection, both
+halves at once, in antiphase and in phase. It measures cell D inside a copy of the ladder,
+driven through 2 kohm a leg and loaded with 2 pF a side, and the replica, at codes 0 and 63. The
+method gives a known two-stage loop behind 2 kohm to 0.1 degree, where the voltage injection
+alone reads it 34 degrees off (tests/test_loop.py). On the circuit of commit 95cffa7 it read
+41.35 degrees at ff_cold, in common mode (``sim vi_loop ff_cold`` on a worktree of 95cffa7 with
+the new bench), and 50.2 (tt), 55.8 (ss_cold), 58.0 (ss_hot) and 43.2 degrees at ff, 1.98 V,
+85 C with low passives (scratch runs of the same deck on that extraction). Cells A, B and C
+take their inputs from the ladder's nodes, so a break in them also carries the ladder's own
+loops, and at low frequency their T is below 1; they are not measured.
+With both ladders (codes 0 and 63) in one circuit the operating point at ss_cold needed true
+gmin stepping, and every .ac repeats the operating point: over 14 minutes a run. The deck now
+runs once a code, with the four injections applied to cell D and the replica at once, in about
+1.5 (tt) to 2.8 minutes (ss_cold).
 
 **gm_dc's operating point on the extraction at ss_cold.** Gmin and source stepping fail and
 ngspice falls back to a transient operating point, which takes 2 to 4 minutes each (scratch op
@@ -210,6 +232,30 @@ at tt (49.8 at the schematic replica with the extracted wire loads), because M1'
 about 80 fF against the 8 fF estimated. Cc went from 10 x 10 to 12 x 12 um: 60.8 to 75.2
 degrees over the four corners (``sim vi_loop`` at the four corners, commit 21c2953), at an excess
 phase of 2.74 degrees at tt, for which the ladder's phase lead was retuned.
+
+**The common-mode V-to-I loop.** In common mode R1 carries no current, so M1's source sees only
+the cascoded I1 sink and M1 follows its gate with a gain near 1 (0.78 in differential mode). The
+loop gain is 1020 against 800 at ff_cold and the loop crosses over at 127 MHz instead of 104
+MHz, where Cc = 12 x 12 um left 41.4 degrees. Attempts on the extraction of commit 95cffa7 with
+the devices edited, at ff_cold (scratch runs of the vi_loop deck, common mode then differential,
+in degrees):
+
+- Cc 14 x 14 um: 55.2 and 67.9. 15 x 15 um: 61.1 and 73.8. 16 x 16 um: 66.6 and 79.1.
+- Cc 14 x 14 um with Rz at l = 10 um: 51.9 and 60.6; at l = 20 um: 36.8 and 58.3.
+- A MIM from each of R1's mid-points to vss, which gives the common mode the differential
+  mode's degeneration above a few MHz: 50.8 (0.55 pF a mid-point), 53.1 (1 pF) and 54.0 (1.6
+  pF), the differential loop's own 54.0 being the ceiling. With Cc 13 x 13 um and 1 pF: 59.8
+  and 61.3.
+
+Cc 15 x 15 um was kept: the op-amps' compensation alone, no new net in the drawing, and 62.5
+degrees at ff, 1.98 V, 85 C with low passives. The slower loop adds 1.0 (ff_cold) to 1.7 ns
+(ss_hot) to the cell's excess-phase time constant, which left f3db at the frozen codes 1.2%
+(tt) to 4.2% (ss_hot) high. The ladder's phase-lead resistors are therefore 1.18 times longer,
+the factor that leaves ss_cold and ff_cold about equally far inside 1%. The filter then gave
+0.9994 (code 25), 1.0061 (45), 1.0258 (51) and 0.9939 MHz (5), with every other row of the
+bench met as before (``signoff sim`` of filter at the four corners on the working tree of commit
+978ff8d before its commit, with the replica's earlier wire loads). f3db at ss_hot is 0.6% higher
+than before, because tau_x grows there more than the n+ diffusion lead does.
 
 **The common-mode loop lost its margin on the extraction.** With every gm_cell instance on its
 extraction, cmfb_pm fell to 39.0 to 49.4 degrees at the four corners, against 57 to 63 on the
@@ -461,6 +507,11 @@ The results are in the table below.
    * - vi_loop
      - ae56bce
      - pm 63.8 to 76.1 degrees; excess phase 2.32 to 3.04 degrees at 1 MHz: met
+   * - vi_loop
+     - f9b6e99
+     - by double injection, cell D in the ladder and the replica, at the twelve crossings of
+       1.62 and 1.98 V with -40 and 85 C for tt, ss and ff with low passives (the x_*_low
+       corners): pm 60.96 (x_tt_198_m40_low, common mode) to 64.13 degrees: met
    * - gm_dc
      - ae56bce
      - cmfb_pm 49.77 degrees at x_ss_rc_low (50.0 needed) and up to 58.4 elsewhere; chord error

@@ -128,8 +128,8 @@ A single design bench runs with `signoff sim signoff/gmc_filter.toml BENCH --cor
 | `levels/` | the levels above, included by the decks: ladder, master, gmc_core (the analog top) |
 | `rtl/` | the SAR (`sar.sv`) and its d_cosim wrapper with one input and one output vector |
 | `models/` | the Verilog-A model: the cell (`gmc_cell.va`), the master (`gmc_master.va`, `master_model.sp`) and the model filter (`filter_model.sp`) |
-| `benches/` | `filter.sp` (with `fixture.sp`), `vi_loop.sp`, the SAR bench (`sar.sp`, run by `sar.py`); `model/`: the model bench's decks; `design/`: single-block benches, the code sweep and gm_cell's gradient bench (`gm_gradient.sp`, run by `gm_gradient.py`) |
-| `gmcmeas/` | reads ngspice raw files and measures -3 dB frequency, HD3 by FFT, offset, spread, noise; `python3 -m gmcmeas filter` is the filter bench's post step, `python3 -m gmcmeas model` the model bench |
+| `benches/` | `filter.sp` (with `fixture.sp`), `vi_loop.sp` (run by `python3 -m gmcmeas vi_loop`), the SAR bench (`sar.sp`, run by `sar.py`); `model/`: the model bench's decks; `design/`: single-block benches, the code sweep and gm_cell's gradient bench (`gm_gradient.sp`, run by `gm_gradient.py`) |
+| `gmcmeas/` | reads ngspice raw files and measures -3 dB frequency, HD3 by FFT, offset, spread, noise; `python3 -m gmcmeas filter` is the filter bench's post step, `python3 -m gmcmeas model` the model bench, `python3 -m gmcmeas vi_loop` the V-to-I loop bench (`loop.py`: the loop broken at the op-amps' inverting inputs of the extracted or schematic cell, T from a voltage and a current injection) |
 | `tests/` | pytest cases, the SAR's reset test in Icarus (`sar_reset_tb.sv`); `cases/`: test inputs written here, with their generator; `faults/`: the planted faults (two in circuits, one in the layout, one in the logic) that the sign-off's fault check applies to a copy; `post_faults/`: planted bugs in the filter's post step, which `test_filter_post.py` applies to a copy of `gmcmeas` and must catch on the known run that `cases/make_filter_run.py` writes |
 | `flow/` | the SAR's flow configuration (`config.mk`) and constraints (`sar.sdc`) |
 | `signoff/` | `gmc_filter.toml` (kind models), `gm_cell.toml` (kind analog: the drawn cell), the locked `gmc_filter.limits.toml`, `pending` |
