@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import math
 import re
+from typing import NamedTuple
 
 import numpy as np
 
@@ -39,19 +40,24 @@ def _logical_lines(text: str) -> list[str]:
     return lines
 
 
-def read_subckts(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
-    """Every subcircuit of a netlist as name -> (pins, element lines as tokens), lower case."""
-    cells: dict[str, tuple[list[str], list[list[str]]]] = {}
+class Subckt(NamedTuple):
+    pins: list[str]
+    body: list[list[str]]      # element lines as tokens
+    params: bool               # takes parameters, which the loop break does not handle
+
+
+def read_subckts(text: str) -> dict[str, Subckt]:
+    """Every subcircuit of a netlist by name, lower case."""
+    cells: dict[str, Subckt] = {}
     name = None
     for line in _logical_lines(text):
         tokens = line.lower().split()
         if tokens[0] == ".subckt":
             if name is not None:
                 raise NetlistError(f"subcircuit {tokens[1]} opens inside {name}")
-            if any("=" in t for t in tokens[2:]) or "params:" in tokens:
-                raise NetlistError(f"subcircuit {tokens[1]} takes parameters")
+            pins = [t for t in tokens[2:] if "=" not in t and t != "params:"]
             name = tokens[1]
-            cells[name] = (tokens[2:], [])
+            cells[name] = Subckt(pins, [], len(pins) < len(tokens) - 2)
         elif tokens[0] == ".ends":
             if name is None:
                 raise NetlistError(".ends outside a subcircuit")
@@ -59,7 +65,7 @@ def read_subckts(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
         elif name is not None:
             if tokens[0].startswith("."):
                 raise NetlistError(f"{name} holds a control line: {line}")
-            cells[name][1].append(tokens)
+            cells[name].body.append(tokens)
     if name is not None:
         raise NetlistError(f"subcircuit {name} has no .ends")
     return cells
@@ -94,12 +100,14 @@ def flatten(cells, top: str) -> list[list[str]]:
     def expand(cell: str, prefix: str, nets: dict[str, str], depth: int) -> None:
         if depth > 20:
             raise NetlistError(f"{cell} instantiates itself")
-        for tokens in cells[cell][1]:
+        if cells[cell].params:
+            raise NetlistError(f"subcircuit {cell} takes parameters")
+        for tokens in cells[cell].body:
             n = _node_count(tokens)
             nodes = [nets.get(t, t if t == "0" else prefix + t) for t in tokens[1:1 + n]]
             rest = tokens[1 + n:]
             if tokens[0][0] == "x" and rest[0] in cells:
-                pins = cells[rest[0]][0]
+                pins = cells[rest[0]].pins
                 if len(pins) != n or len(rest) > 1:
                     raise NetlistError(f"{tokens[0]} in {cell} does not match {rest[0]}'s pins")
                 inner = prefix + tokens[0] + "_"
@@ -107,8 +115,7 @@ def flatten(cells, top: str) -> list[list[str]]:
             else:
                 flat.append([tokens[0][0] + prefix + tokens[0], *nodes, *rest])
 
-    pins = cells[top][0]
-    expand(top, "", {p: p for p in pins}, 0)
+    expand(top, "", {p: p for p in cells[top].pins}, 0)
     return flat
 
 
@@ -139,7 +146,7 @@ def open_cell(cells, cell: str, nets=("sp", "sn")) -> str:
         if broken == 0:
             raise NetlistError(f"no MOS gate on {net} in {cell}")
         lines += injection(net, gate, v_ctl, i_ctl, f"inj_{net}")
-    pins = cells[cell][0] + list(INJECTION_PINS)
+    pins = cells[cell].pins + list(INJECTION_PINS)
     body = [" ".join(t) for t in flat]
     return "\n".join([f".subckt {cell}_open {' '.join(pins)}", *body, *lines,
                       f".ends {cell}_open"]) + "\n"
@@ -150,7 +157,9 @@ def open_instances(cells, parent: str, cell: str, instances) -> str:
     nets xd_vp, xd_vn, xd_ip and xd_in, added to the pins in the order of the instances."""
     if parent not in cells:
         raise NetlistError(f"the netlist holds no {parent}")
-    pins, body = cells[parent]
+    if cells[parent].params:
+        raise NetlistError(f"subcircuit {parent} takes parameters")
+    pins, body = cells[parent].pins, cells[parent].body
     added, lines, found = [], [], set()
     for tokens in body:
         tokens = list(tokens)

@@ -161,7 +161,7 @@ def test_flatten_names_nets_as_extraction():
 
 def test_open_cell_breaks_inverting_gates_only():
     opened = read_subckts(open_cell(read_subckts(CELL), "cell"))
-    pins, body = opened["cell_open"]
+    pins, body = opened["cell_open"].pins, opened["cell_open"].body
     assert pins == ["vdd", "vss", "inp", "inn", "inj_vp", "inj_vn", "inj_ip", "inj_in"]
     devices = {t[0]: t for t in body}
     assert devices["xxopp_xmin"][2] == "sp_gate"
@@ -180,7 +180,8 @@ def test_open_cell_needs_a_gate_on_the_net():
 
 
 def test_open_instances_adds_pins_in_order():
-    pins, body = read_subckts(open_instances(read_subckts(CELL), "top", "cell", ("xd",)))["top_open"]
+    top = read_subckts(open_instances(read_subckts(CELL), "top", "cell", ("xd",)))["top_open"]
+    pins, body = top.pins, top.body
     assert pins == ["vdd", "vss", "a", "b", "xd_vp", "xd_vn", "xd_ip", "xd_in"]
     assert body[0][-5:] == ["xd_vp", "xd_vn", "xd_ip", "xd_in", "cell_open"]
     assert body[1][-1] == "cell"
@@ -204,7 +205,7 @@ def test_the_project_cells_open():
              "cells/vi_opamp.sp", "cells/cmfb_amp.sp"]
     cells = read_subckts("\n".join((ROOT / f).read_text() for f in files))
     for cell in ("gm_cell", "gm_rep"):
-        body = read_subckts(open_cell(cells, cell))[f"{cell}_open"][1]
+        body = read_subckts(open_cell(cells, cell))[f"{cell}_open"].body
         gates = [t[0] for t in body if t[0][0] == "x" and t[2] in ("sp_gate", "sn_gate")]
         assert sorted(gates) == ["xxbody_xopn_xmin", "xxbody_xopp_xmin"]
 
