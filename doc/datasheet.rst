@@ -24,7 +24,7 @@ the filter's at every code, so the plain search rounds to the nearest code.
 .. figure:: plots/ac_response.png
 
    AC response at the frozen code against an ideal third-order Butterworth at 1.00 MHz (filter
-   bench, tt, extracted, CI of commit 582447b).
+   bench, tt, extracted, CI of commit 4900fe8).
 
 2. Pins
 =======
@@ -97,7 +97,7 @@ stops, so nothing switches near the filter once the code is frozen.
 
 .. figure:: plots/calibration_code.png
 
-   The DAC's code during a calibration (filter bench, tt, extracted, CI of commit 582447b).
+   The DAC's code during a calibration (filter bench, tt, extracted, CI of commit 4900fe8).
 
 3.3 Override
 ------------
@@ -155,12 +155,13 @@ what CI runs. "Schematic" means gm_cell's schematic with its drawn wiring as est
 
    * - Run
      - What was run
-   * - CI 582447b
-     - ``bash .ci/run`` on a clean clone of commit 582447b with HOME empty (28 min 53 s on 8
-       cores, SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter with row f3db_close at ss_hot); figures from its ``spec/values.csv`` and run folders
-   * - design runs
-     - ``signoff sim signoff/gmc_filter.toml BENCH`` at each corner on the working tree of
-       this change before commit 522abef (design notes, section 4)
+   * - CI 4900fe8
+     - ``bash .ci/run`` on a clean clone of commit 4900fe8 with HOME empty (31 min 59 s on 8
+       cores, SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter with row f3db_close at
+       ss_hot); figures from its ``spec/values.csv`` and run folders
+   * - crossings 4900fe8
+     - ``signoff sim tools/crossings.toml vi_loop`` at the twelve x_*_low corners (tt, ss and
+       ff at 1.62 and 1.98 V, -40 and 85 C, low passives) on the tree of commit 4900fe8
 
 4.2 Filter
 ----------
@@ -180,74 +181,74 @@ The filter's figures after calibration are listed below.
      - Source, run
    * - -3 dB frequency, MHz (frozen code)
      - 0.96 to 1.04
-     - 0.9976 (25)
-     - 1.0054 (45)
-     - 1.0202 (51)
-     - 0.9943 (5)
-     - extracted, CI 582447b
+     - 0.9994 (25)
+     - 1.0061 (45)
+     - 1.0258 (51)
+     - 0.9939 (5)
+     - extracted, CI 4900fe8
    * - the same, within 1% (row f3db_close)
      - 0.99 to 1.01
      - met
      - met
      - missed
      - met
-     - extracted, CI 582447b
+     - extracted, CI 4900fe8
    * - frozen code less the fractional code of 1.00 MHz, LSB
      -
-     - -0.24
-     - -0.17
-     - +0.53
-     - +2.00
-     - extracted, CI 582447b
+     - -0.05
+     - +0.60
+     - +2.53
+     - -0.32
+     - extracted, CI 4900fe8
    * - clock cycles from reset to done
      - 200 max
      - 74
      - 74
      - 74
      - 74
-     - extracted, CI 582447b
+     - extracted, CI 4900fe8
    * - output common mode within 10 mV, us from the supply ramp's start
      -
-     - 12.6
      - 12.3
      - 18.0
      - 14.9
-     - extracted, CI 582447b
+     - 10.2
+     - extracted, CI 4900fe8
    * - margin from that to the first trial, us
      -
-     - 12.2
-     - 12.4
+     - 12.5
      - 6.7
      - 9.8
-     - extracted, CI 582447b
+     - 14.5
+     - extracted, CI 4900fe8
    * - HD3, 200 mVpp differential at 200 kHz, dBc
      - -35 max
-     - -68.8
-     - -68.4
-     - -66.9
-     - -66.8
-     - extracted, CI 582447b
+     - -68.7
+     - -68.3
+     - -66.7
+     - -66.7
+     - extracted, CI 4900fe8
    * - input-referred noise at 100 kHz, nV/rtHz
      - 500 max
      - 225.7
      -
      -
      -
-     - extracted, CI 582447b
+     - extracted, CI 4900fe8
    * - power, mW
      - 6 max
      - 3.70
      -
      -
      -
-     - extracted, CI 582447b
+     - extracted, CI 4900fe8
    * - pass-band gain at 10 kHz, dB
      -
      - -0.09
      -
      -
      -
-     - extracted, CI 582447b
+     - extracted, CI 4900fe8
 
 The noise is an estimate from .noise at the frozen code with the clock stopped; ngspice has no
 periodic noise analysis, and the calibration clock is stopped once done rises.
@@ -255,11 +256,11 @@ periodic noise analysis, and the calibration clock is stopped once done rises.
 .. figure:: plots/hd3_spectrum.png
 
    Output spectrum for 200 mVpp differential at 200 kHz (filter bench, tt, extracted, CI of
-   commit 582447b).
+   commit 4900fe8).
 
 .. figure:: plots/noise_density.png
 
-   Input-referred noise density (filter bench, tt, extracted, CI of commit 582447b).
+   Input-referred noise density (filter bench, tt, extracted, CI of commit 4900fe8).
 
 4.3 Mismatch
 ------------
@@ -276,37 +277,42 @@ The mismatch figures were taken over 30 fixed-seed samples at tt.
      - Source, run
    * - spread of the calibrated -3 dB frequency, sigma/mean
      - 2% max
-     - 0.82% (codes 24 to 27)
-     - extracted, CI 582447b
+     - 1.05% (codes 24 to 27)
+     - extracted, CI 4900fe8
    * - calibrated -3 dB frequency, every sample
      - 0.96 to 1.04 MHz
-     - 0.9922 to 1.0246 MHz
-     - extracted, CI 582447b
+     - 0.9787 to 1.0358 MHz
+     - extracted, CI 4900fe8
    * - decisions against their input beyond 0.2 mV, every sample
      - 0
      - 0
-     - extracted, CI 582447b
+     - extracted, CI 4900fe8
    * - differential output offset, sigma
      - 15 mV max
-     - 7.53 mV
-     - extracted, CI 582447b
+     - 5.54 mV
+     - extracted, CI 4900fe8
    * - transconductor G, sigma/mean a cell
      - 0.8% max
-     - 0.55%
-     - extracted, CI 582447b
+     - 0.64%
+     - extracted, CI 4900fe8
    * - transconductor input offset, sigma a cell
      - 8 mV max
-     - 3.79 mV
-     - extracted, CI 582447b
+     - 5.29 mV
+     - extracted, CI 4900fe8
    * - comparator input offset, sigma
      - 0.144 mV max
      - 0.037 mV
-     - extracted, CI 582447b
+     - extracted, CI 4900fe8
 
 4.4 Loops and start-up
 ----------------------
 
-The stability of every feedback loop and the start-up of the bias are listed below.
+The stability of every feedback loop and the start-up of the bias are listed below. The V-to-I
+loops are taken by a voltage and a current injection at the gates of each op-amp's
+inverting-input pair, both halves at once, in antiphase and in phase, in cell D inside the
+ladder (its inputs through 2 kohm a leg, 2 pF on each output) and in the replica, at codes 0 and
+63. Their common mode has the least margin at every corner. The bias start-up is taken with
+vref from a low-impedance source.
 
 .. list-table::
    :header-rows: 1
@@ -321,32 +327,45 @@ The stability of every feedback loop and the start-up of the bias are listed bel
      - Source, run
    * - V-to-I loops, differential and common mode, least phase margin, degrees
      - 50 min
-     - 62.8
-     - 69.6
-     - 69.9
-     - 52.8
-     - extracted, CI 582447b
+     - 70.5
+     - 74.4
+     - 77.6
+     - 61.1
+     - extracted, CI 4900fe8
+   * - the same at the twelve crossings, degrees
+     - 50 min
+     - 60.96 to 64.13, the least at tt, 1.98 V, -40 C
+     -
+     -
+     -
+     - extracted, crossings 4900fe8
    * - common-mode loop, least phase margin, degrees
      - 50 min
      - 60.0
      - 62.7
      - 56.3
-     - 52.3
-     - extracted, CI 582447b
+     - 51.1
+     - extracted, CI 4900fe8
    * - reference loop phase margin, degrees
      - 50 min
      - 60.3
      - 51.9
      - 64.2
      - 54.2
-     - extracted, CI 582447b
-   * - bias start-up to 1%, us
+     - extracted, CI 4900fe8
+   * - bias start-up to 1%, vref from a low-impedance source, us
      - 4 max
      - 2.73
      - 3.63
      - 2.77
      - 2.21
-     - extracted, CI 582447b
+     - extracted, CI 4900fe8
+
+With vref through 1 kohm the bias current follows vref, which the IP's own start-up moves by
+about 1% for a few microseconds while the common-mode loops start. It settles within the reset
+time of section 3.1: I_ref is within 1% of its final value 7.6 (tt), 3.6 (ss_cold), 4.3
+(ss_hot) and 7.7 us (ff_cold) after the start of the supply ramp (bias_start_us of the filter
+bench, which feeds vref through 1 kohm, CI 4900fe8).
 
 5. Model
 ========
@@ -367,7 +386,7 @@ gm_cell at codes 0, 16, 32, 48 and 63 at the same corner, then compares the mode
 frequency with the transistor filter's at codes 0, 32 and 63.
 
 The model's agreement with the transistors is listed below (``model`` bench at each corner,
-extracted, CI 582447b).
+extracted, CI 4900fe8).
 
 .. list-table::
    :header-rows: 1
@@ -378,25 +397,25 @@ extracted, CI 582447b).
      - at code 63
      - err_pct (limit 3)
    * - tt
-     - 0.6449 / 0.6457
-     - 1.0946 / 1.0940
-     - 1.5031 / 1.5090
-     - 0.39
+     - 0.6455 / 0.6463
+     - 1.0964 / 1.0962
+     - 1.5066 / 1.5135
+     - 0.46
    * - ss_cold
-     - 0.5204 / 0.5210
-     - 0.8713 / 0.8702
-     - 1.1819 / 1.1853
-     - 0.29
+     - 0.5206 / 0.5211
+     - 0.8717 / 0.8707
+     - 1.1828 / 1.1865
+     - 0.31
    * - ss_hot
-     - 0.4827 / 0.4832
-     - 0.8240 / 0.8235
-     - 1.1374 / 1.1408
-     - 0.30
+     - 0.4839 / 0.4844
+     - 0.8274 / 0.8270
+     - 1.1437 / 1.1479
+     - 0.37
    * - ff_cold
-     - 0.8958 / 0.8974
-     - 1.5020 / 1.4992
-     - 2.0402 / 2.0522
-     - 0.58
+     - 0.8954 / 0.8971
+     - 1.5011 / 1.4986
+     - 2.0387 / 2.0517
+     - 0.63
 
 The model carries the sweeps that are too long for the transistors (``make sweeps``, not in CI).
 Every corner reaches 1.00 MHz inside the code range, and no step between neighbouring codes
@@ -447,10 +466,11 @@ to 11 MHz at every corner.
      - 13 (1.080)
 
 The sweeps above are of the tree of commit 7c11bab, before the ladder and the master took their
-capacitors as counts of one MIM unit and the phase-lead resistors became n+ diffusion, and were
-not run again on this tree. The transistor master now freezes on 25, 45, 51 and 5 at 10 MHz (CI
-582447b), the code nearest 1.00 MHz at tt and ff_cold, 0.53 codes above the fractional code at
-ss_cold and 2.00 codes above it at ss_hot (row f3db_close, listed in ``signoff/pending``).
+capacitors as counts of one MIM unit, the phase-lead resistors became n+ diffusion and the V-to-I
+op-amps took Cc = 15 x 15 um, and were not run again on this tree. The transistor master now
+freezes on 25, 45, 51 and 5 at 10 MHz (CI 4900fe8), the code nearest 1.00 MHz at tt and ff_cold,
+0.60 codes above the fractional code at ss_cold and 2.53 codes above it at ss_hot (row
+f3db_close, listed in ``signoff/pending``).
 
 .. figure:: plots/code_vs_fclk.png
 
@@ -541,8 +561,9 @@ The transconductor (gm_cell, with its two V-to-I op-amps and its common-mode amp
 by ``tools/draw_gm_cell.py``. Its gain-cell pairs, R1 and every pair that sets G or the offset
 are in common centroid, and each differential net is wired at mirrored positions. Under a
 threshold gradient of 1 mV per 100 um the offset moves by at most 0.43 mV and G by at most
-0.03% (``make gradient``). It measures 178.39 by 369.52 um (65,919 um²), has 0 DRC errors in
-KLayout and Magic and matches its schematic in netgen (``signoff run signoff/gm_cell.toml``, SIGNOFF PASS in CI 582447b).
+0.03% (``make gradient`` on the tree of commit 4900fe8). It measures 178.39 by 369.52 um
+(65,919 um²), has 0 DRC errors in KLayout and Magic and matches its schematic in netgen
+(``signoff run signoff/gm_cell.toml``, SIGNOFF PASS in CI 4900fe8).
 
 .. figure:: plots/gm_cell_layout.png
 

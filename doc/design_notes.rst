@@ -255,7 +255,17 @@ the factor that leaves ss_cold and ff_cold about equally far inside 1%. The filt
 0.9994 (code 25), 1.0061 (45), 1.0258 (51) and 0.9939 MHz (5), with every other row of the
 bench met as before (``signoff sim`` of filter at the four corners on the working tree of commit
 978ff8d before its commit, with the replica's earlier wire loads). f3db at ss_hot is 0.6% higher
-than before, because tau_x grows there more than the n+ diffusion lead does.
+than before, because tau_x grows there more than the n+ diffusion lead does. The CI of commit
+4900fe8 gave the same four figures, pm 61.06 (ff_cold) to 77.55 degrees and cmfb_pm 51.10 to
+62.71 (52.30 to 62.74 before; 55.27 to 59.76 at the four crossings of tools/crossings.toml,
+``signoff sim`` of gm_dc on the tree of commit d146994). Its mismatch figures moved: spread
+1.05% (0.82%), the 30 samples 0.9787 to 1.0358 MHz (0.9922 to 1.0246), output offset 5.54 mV
+(7.53), gm_sigma 0.64% (0.55%) and gm_offset 5.29 mV (3.79). The new extraction lists its
+devices in another order (the first Cc moved from the 14th place to the last), so each sample's
+draws fall on other devices. How much of the change comes from the circuit and how much from
+the draws was not separated. Of the 204 comparator decisions of its 34 filter runs, 203 agree
+with the sign of their input; decision 5 at tt reads -0.066 mV and decides high, inside the
+0.2 mV margin of cmp_wrong, as in the CI of commit 0f5201b.
 
 **The common-mode loop lost its margin on the extraction.** With every gm_cell instance on its
 extraction, cmfb_pm fell to 39.0 to 49.4 degrees at the four corners, against 57 to 63 on the
@@ -508,7 +518,7 @@ The results are in the table below.
      - ae56bce
      - pm 63.8 to 76.1 degrees; excess phase 2.32 to 3.04 degrees at 1 MHz: met
    * - vi_loop
-     - f9b6e99
+     - 4900fe8
      - by double injection, cell D in the ladder and the replica, at the twelve crossings of
        1.62 and 1.98 V with -40 and 85 C for tt, ss and ff with low passives (the x_*_low
        corners): pm 60.96 (x_tt_198_m40_low, common mode) to 64.13 degrees: met
@@ -791,16 +801,16 @@ The architecture's budgets that are still missed are listed with their figures.
      - Run
    * - excess phase of G at 1 MHz
      - at most 0.4 degree
-     - 2.23 to 3.29 degrees on the extraction
-     - ``sim vi_loop`` at the four corners, commit 21c2953
+     - 2.77 to 4.18 degrees on the extraction
+     - vi_loop's phase_1m_deg at the four corners, CI of commit 4900fe8
    * - G*R_node with four pairs
      - at least 100
      - 86.1 at ss_hot (113.6 to 155.3 at the other corners), 78.7 at the crossing x_ff_hot_lowv
      - ``sim gm_dc`` at the four corners, commit cddea4e (schematic)
    * - CMFB loop margin
      - at least 60 degrees
-     - 51.97 at ff_cold on the extraction (61.31 on the schematic)
-     - ``sim gm_dc`` at the four corners, commit fc58ea1
+     - 51.10 at ff_cold on the extraction
+     - row cmfb_pm, CI of commit 4900fe8
    * - filter bench run time
      - 5 minutes at tt, 10 elsewhere
      - 7.8 to 12.7 minutes on the extraction, seven to ten simulations in parallel

@@ -11,8 +11,8 @@ gmc_filter design review
 
 This table holds every finding of the reviews of the filter: the review of the plan (R1 to
 R12), the second review of the plan (S1 to S3), the review of the first cut (F1 to F8), the
-review after three landings (G1 to G9, L1 to L5, D1 to D5) and the review of the change to the
-master's decision (H1 to H4).
+review after three landings (G1 to G9, L1 to L5, D1 to D5), the review of the change to the
+master's decision (H1 to H4) and the findings on commit 95cffa7 (V1, V2).
 Each row gives the failing case, its severity, the fix and the run or test that shows it handled,
 or the row of ``signoff/pending`` that keeps it open. Severity is *high* where a binding row of
 the specification fails, *medium* where a budget or a bench's truth is at stake, and *low*
@@ -414,4 +414,31 @@ break it, by hand and with scratch decks of the cfa1c44 circuits.
      - low
      - Every bench takes clkgen's run and idle pins and cds's new pins.
      - rows sc_switch_err and cmp_offset run (CI of commit 369ef69)
+     - met
+
+7. Findings on commit 95cffa7
+=============================
+
+The findings below were made on the landed circuit and datasheet of commit 95cffa7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 30 30 16
+
+   * - Finding and failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - V1 Common-mode V-to-I loop at 41.4 degrees at ff_cold in the ladder, which vi_loop read
+       8 degrees high
+     - high
+     - Double injection into cell D in the ladder; Cc 15 x 15 um; phase lead 1.18 times
+     - row pm, 61.1 (ff_cold) to 77.6 degrees (CI of commit 4900fe8)
+     - met
+   * - V2 Datasheet: three rows of section 4.2 one corner off; bias start-up without its vref
+       condition
+     - low
+     - Figures under their corners; vref's condition and the 1 kohm case stated
+     - datasheet, sections 4.2 and 4.4 (CI of commit 4900fe8)
      - met

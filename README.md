@@ -38,46 +38,49 @@ figures below come from this run, on one thread an ngspice run:
 
 | Run | What was run |
 |---|---|
-| CI run | `bash .ci/run` on a clean clone of commit 582447b with HOME empty: SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter (row f3db_close at ss_hot, listed in `signoff/pending`), every planted fault caught, 28 min 53 s on 8 cores; figures from its `spec/values.csv` and run folders |
+| CI run | `bash .ci/run` on a clean clone of commit 4900fe8 with HOME empty: SIGNOFF PASS for gm_cell, SIGNOFF OPEN for gmc_filter (row f3db_close at ss_hot, listed in `signoff/pending`), every planted fault caught, 31 min 59 s on 8 cores; figures from its `spec/values.csv` and run folders |
 
 Every row that simulates gm_cell takes its extraction in every instance (fingers merged,
 couplings under 1 fF grounded); the other blocks, which are not drawn, are their schematics.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| f3db, MHz after calibration (code) | 0.96 to 1.04 | 0.9976 (25) | 1.0054 (45) | 1.0202 (51) | 0.9943 (5) | met |
-| f3db_close, MHz; code_miss_lsb | 0.99 to 1.01 | 0.9976; -0.17 | 1.0054; +0.53 | 1.0202; +2.00 | 0.9943; -0.30 | open at ss_hot |
+| f3db, MHz after calibration (code) | 0.96 to 1.04 | 0.9994 (25) | 1.0061 (45) | 1.0258 (51) | 0.9939 (5) | met |
+| f3db_close, MHz; code_miss_lsb | 0.99 to 1.01 | 0.9994; -0.05 | 1.0061; +0.60 | 1.0258; +2.53 | 0.9939; -0.32 | missed at ss_hot |
 | done, cycles (done_fast) | <= 200 (<= 80) | 74 | 74 | 74 | 74 | met |
-| hd3, dBc | <= -35 (stretch -40) | -68.8 | -68.4 | -66.9 | -66.8 | met, stretch met |
+| hd3, dBc | <= -35 (stretch -40) | -68.7 | -68.3 | -66.7 | -66.7 | met, stretch met |
 | noise at 100 kHz, nV/rtHz | <= 500 (stretch 250) | 225.7 | | | | met, stretch met |
 | power, mW | <= 6 | 3.70 | | | | met |
 | cmp_wrong (0.2 mV margin), decisions / strobes | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | met |
 | cmp_wrong_samples | 0 in every sample | 0 in all 30 samples | | | | met |
-| spread, sigma/mean of f3db | <= 2% | 0.82% over 30 samples (codes 24 to 27) | | | | met |
-| f3db_every_sample, MHz | 0.96 to 1.04 | 0.9922 to 1.0246 over 30 samples | | | | met |
-| offset, sigma of vos | <= 15 mV | 7.53 mV over 30 samples | | | | met |
-| replica_offset, LSB for 10 mV | within +-0.1 | 0.025 | 0.005 | 0.006 | 0.035 | met |
+| spread, sigma/mean of f3db | <= 2% | 1.05% over 30 samples (codes 24 to 27) | | | | met |
+| f3db_every_sample, MHz | 0.96 to 1.04 | 0.9787 to 1.0358 over 30 samples | | | | met |
+| offset, sigma of vos | <= 15 mV | 5.54 mV over 30 samples | | | | met |
+| replica_offset, LSB for 10 mV | within +-0.1 | 0.025 | 0.005 | 0.004 | 0.035 | met |
 | cmp_settle, uV at the strobe | <= 50 | 0.052 | 0.018 | 0.059 | 0.038 | met |
-| pm, degrees (differential and common-mode loops) | >= 50 | 62.8 | 69.6 | 69.9 | 52.8 | met |
-| cmfb_pm, degrees (at the corner's own bias currents) | >= 50 | 60.0 | 62.7 | 56.3 | 52.3 | met |
+| pm, degrees (V-to-I loops of cell D in the ladder and of the replica, differential and common mode) | >= 50 | 70.5 | 74.4 | 77.6 | 61.1 | met |
+| cmfb_pm, degrees (at the corner's own bias currents) | >= 50 | 60.0 | 62.7 | 56.3 | 51.1 | met |
 | bias_pm, degrees | >= 50 | 60.3 | 51.9 | 64.2 | 54.2 | met |
-| startup, us | <= 4 | 2.73 | 3.63 | 2.77 | 2.21 | met |
-| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.55% over 30 samples | | | | met |
-| gm_offset, sigma a cell | <= 8 mV | 3.79 mV over 30 samples | | | | met |
+| startup, us (vref from a low-impedance source) | <= 4 | 2.73 | 3.63 | 2.77 | 2.21 | met |
+| gm_sigma, sigma/mean of G a cell | <= 0.8% | 0.64% over 30 samples | | | | met |
+| gm_offset, sigma a cell | <= 8 mV | 5.29 mV over 30 samples | | | | met |
 | cmp_offset, sigma | <= 0.144 mV | 0.037 mV over 30 samples | | | | met |
 | rounding at codes 0, 28, 63, LSB | 0.45 to 0.55 | 0.5000 | 0.5007 | 0.5004 | 0.4995 | met |
 | sc_switch_err, % | within +-0.2 | -0.067 | 0.060 | 0.054 | -0.189 | met |
 | gm_cell DRC, LVS | 0 errors, match | 0 and 0 errors (KLayout, Magic), LVS match, 65,919 um^2; gradient shifts under a tenth of the random sigma (`make gradient`) | | | | met |
-| model, err_pct (Verilog-A against transistors) | <= 3% | 0.39 | 0.29 | 0.30 | 0.58 | met |
+| model, err_pct (Verilog-A against transistors) | <= 3% | 0.46 | 0.31 | 0.37 | 0.63 | met |
 | sar, failures (34 searches) | 0 | 0 | | | | met |
 | flow_setup, flow_hold (ns), flow_drc | >= 0, >= 0, 0 | 75.94, 0.21, 0 | | | | met |
 
-The calibration freezes on the code nearest 1.00 MHz at tt and ff_cold, 0.53 codes above the
-fractional code of 1.00 MHz at ss_cold (within f3db_close) and 2.00 codes above it at ss_hot, because the replica's out1 conductance
-and the cell's excess phase both grow with temperature (`gmc_filter:spec:f3db_close` and
-`replica_out1_resistance` in `signoff/pending`). The code read at the operating point before .ac
-equals the frozen code at every corner and sample (CI run). The filter needs rst_n held low for
-24 us from the start of its supply ramp (datasheet, section 3.1).
+The calibration freezes on the code nearest 1.00 MHz at tt and ff_cold, 0.60 codes above the
+fractional code of 1.00 MHz at ss_cold (within f3db_close) and 2.53 codes above it at ss_hot,
+because the replica's out1 conductance and the cell's excess phase both grow with temperature
+(`gmc_filter:spec:f3db_close` and `replica_out1_resistance` in `signoff/pending`). The code read
+at the operating point before .ac equals the frozen code at every corner and sample (CI run).
+The V-to-I loops also keep 60.96 to 64.13 degrees at the twelve crossings of 1.62 and 1.98 V with
+-40 and 85 C for tt, ss and ff transistors with low passives (`signoff sim tools/crossings.toml
+vi_loop` on the tree of commit 4900fe8). The filter needs rst_n held low for 24 us from the
+start of its supply ramp (datasheet, section 3.1).
 
 ## Tools the project needs
 
