@@ -21,9 +21,8 @@ XM7   out vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.6 as=3.6 pd=24.6 ps=
 
 * compensation: Cc sets the unity-gain frequency gm1/Cc; the nulling resistor Rz > 1/gm6 moves
 * the Miller zero into the left half plane; Rz ~ 7 kohm puts it near the second pole.
-* Cc is 15 x 15 um for the common-mode loop. There R1 carries no current, so M1 follows its gate
-* with a gain near 1 (0.78 in differential mode) and the loop crosses over 1.25 times higher; at
-* 12 x 12 um that loop had 41 degrees at ff_cold in the ladder.
+* Cc is 15 x 15 um for the common-mode loop: there R1 carries no current, so M1 follows its gate
+* with a gain near 1 (0.78 in differential mode) and that loop crosses over 1.25 times higher.
 XCC   out ccz sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XRZ   ccz x vss sky130_fd_pr__res_high_po w=0.69 l=15
 .ends vi_opamp

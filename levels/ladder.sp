@@ -36,11 +36,9 @@ XC3b n3p_c n3n_c sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m={c3_units_b} mult={c3_
 * Phase-lead resistors, half of R_lead on each side of each floating cap: tau_lead = R_lead*C =
 * 8.99 ns at tt, near the cell's excess phase at the calibrated code. tau_x grows with temperature,
 * so the resistors are n+ diffusion (about 1400 ppm/K) rather than high-resistance poly (about
-* 500 ppm/K), which at ss_cold put tau_lead 2.35 ns above tau_x and f3db 1.9% low. Since the
-* V-to-I op-amps' Cc went to 15 x 15 um, tau_x holds about 1.0 ns (ff_cold) to 1.7 ns (ss_hot) more,
-* so R_lead is 1.18 times its former value, the factor that leaves f3db at the frozen codes as far
-* inside 1% at ss_cold as at ff_cold. res_generic_nd at w = 2 um: 642 ohm (C1), 303 ohm (C2),
-* 742 ohm (C3) at tt.
+* 500 ppm/K), which at ss_cold put tau_lead 2.35 ns above tau_x and f3db 1.9% low. R_lead leaves
+* f3db at the frozen codes about as far inside 1% at ss_cold as at ff_cold. res_generic_nd at
+* w = 2 um: 642 ohm (C1), 303 ohm (C2), 742 ohm (C3) at tt.
 XRL1p n1p n1p_c vss sky130_fd_pr__res_generic_nd w=2 l=10.79
 XRL1n n1n n1n_c vss sky130_fd_pr__res_generic_nd w=2 l=10.79
 XRL2p n2p n2p_c vss sky130_fd_pr__res_generic_nd w=2 l=5.09
