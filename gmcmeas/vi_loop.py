@@ -1,5 +1,5 @@
 # -------------------------------------------------------------------
-# vi_loop.py  V-to-I loop bench: double injection in every cell
+# vi_loop.py  V-to-I loop bench: cell D in the ladder and the replica
 # -------------------------------------------------------------------
 from __future__ import annotations
 
